@@ -1,0 +1,41 @@
+* port resistors around the source, held at 290 K by the noise bench
+.subckt port inp inn sp sn
+rp inp sp 50
+rn sn inn 50
+.ends port
+
+* off-chip source inductor, Q = 10 at 1 GHz, 1 ohm DC
+.subckt source_inductor in vss l=40n
+ls in mid {l}
+rq in mid {10*2*3.14159265358979*1e9*l}
+rdc mid vss 1
+.ends source_inductor
+
+* mixer input estimate; its noise belongs to the mixer
+.subckt mixer_load out vss
+rl out vss 1k noisy=0
+cl out vss 150f
+.ends mixer_load
+
+* constant supply for benches that start from the operating point
+.subckt supply_fixed rail vss
+vs src vss dc {vdd}
+rs src rail 1
+.ends supply_fixed
+
+* supply ramp from 0 V, for transients with uic
+.subckt supply_ramp rail vss ramp=1u
+vs src vss dc 0 pwl(0 0 {ramp} {vdd})
+rs src rail 1
+.ends supply_ramp
+
+* trim pins at the default code 100, behind 1 kohm with 1 ns edges
+* start={vdd} holds the pins still for benches that start from the operating point
+.subckt trim_default trim2 trim1 trim0 vss start=0
+v2 s2 vss dc {vdd} pwl(0 {start} 1n {vdd})
+v1 s1 vss dc 0
+v0 s0 vss dc 0
+r2 s2 trim2 1k
+r1 s1 trim1 1k
+r0 s0 trim0 1k
+.ends trim_default

@@ -1,0 +1,49 @@
+DAUNT iip3: two tones of -30 dBm at 1.00 and 1.02 GHz
+.include bench/fixture.spice
+.include circuit/daunt_lna.spice
+
+* available power per tone into 100 ohm
+.param pin_dbm=-30
+.param tone={sqrt(8*100*1e-3*pow(10, pin_dbm/10))}
+.param second=1
+
+xsupply vdd 0 supply_fixed
+xtrim trim2 trim1 trim0 0 trim_default start={vdd}
+xdut vdd 0 inp inn outp outn trim2 trim1 trim0 daunt_lna
+xinductorp inp 0 source_inductor
+xinductorn inn 0 source_inductor
+xport inp inn sp sn port
+vtone1 sp mid dc 0 sin(0 {tone} 1.00e9)
+vtone2 mid sn dc 0 sin(0 {tone*second} 1.02e9)
+xloadp outp 0 mixer_load
+xloadn outn 0 mixer_load
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option reltol=1e-4 vntol=1n abstol=1p method=gear
+op
+let iref = @n.xdut.xbias.xref_wide.nsg13_lv_nmos[ids]
+print iref
+wrdata bias.dat iref
+
+save outp outn v.xsupply.vs#branch
+* two tones, 20 ns to settle, 60 ns recorded on a 1 ps grid
+tran 1p 80n 20n 1p
+let vout = v(outp)-v(outn)
+let isup = -i(v.xsupply.vs)
+linearize vout isup
+wrdata twotone.dat vout isup
+
+* floor check, same settings with one tone
+alterparam second=0
+reset
+save outp outn v.xsupply.vs#branch
+tran 1p 80n 20n 1p
+let vout = v(outp)-v(outn)
+let isup = -i(v.xsupply.vs)
+linearize vout isup
+wrdata floor.dat vout isup
+.endc
+.end

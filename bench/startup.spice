@@ -1,0 +1,40 @@
+DAUNT startup: bias start-up after supply ramps of 1 us and 100 us
+.include bench/fixture.spice
+.include circuit/daunt_lna.spice
+
+.param ramp=1u
+xsupply vdd 0 supply_ramp ramp={ramp}
+xtrim trim2 trim1 trim0 0 trim_default
+xdut vdd 0 inp inn outp outn trim2 trim1 trim0 daunt_lna
+xinductorp inp 0 source_inductor
+xinductorn inn 0 source_inductor
+xport inp inn sp sn port
+vsource sp sn dc 0
+xloadp outp 0 mixer_load
+xloadn outn 0 mixer_load
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option reltol=1e-4 method=gear
+
+* fast ramp
+save @n.xdut.xbias.xref_wide.nsg13_lv_nmos[ids] @n.xdut.xbias.xstart_pullup3.nsg13_lv_pmos[ids]
+tran 1n 4u 0 5n uic
+let iref = @n.xdut.xbias.xref_wide.nsg13_lv_nmos[ids]
+let branch = abs(@n.xdut.xbias.xstart_pullup3.nsg13_lv_pmos[ids])
+linearize iref branch
+wrdata startup_fast.dat iref branch
+
+* slow ramp
+alterparam ramp=100u
+reset
+save @n.xdut.xbias.xref_wide.nsg13_lv_nmos[ids] @n.xdut.xbias.xstart_pullup3.nsg13_lv_pmos[ids]
+tran 10n 103u 0 50n uic
+let iref = @n.xdut.xbias.xref_wide.nsg13_lv_nmos[ids]
+let branch = abs(@n.xdut.xbias.xstart_pullup3.nsg13_lv_pmos[ids])
+linearize iref branch
+wrdata startup_slow.dat iref branch
+.endc
+.end

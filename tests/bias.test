@@ -1,0 +1,219 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $common::tools wrdata.tcl]
+source [file join $common::tools bias.tcl]
+
+set folder [common::scratch bias]
+set env(SIGNOFF_PROCESS) tt
+set env(SIGNOFF_TEMP) 27
+set design [bias::design tt 27]
+
+proc refused {result figure} {
+    lassign $result status output messages
+    return [expr {$status != 0 && ![string match *$figure* $output] && $messages ne ""}]
+}
+
+proc bias_file {name current} {
+    return [common::write [file join $::folder $name] [list " vdd iref" [format " 1.2 %.15e" $current]]]
+}
+
+# window
+test bias-window-edges {the window is 10 % either side of the design value} -body {
+    lassign [bias::window] low high
+    list [common::close_to [expr {0.9 * $design}] $low 1e-15] [common::close_to [expr {1.1 * $design}] $high 1e-15]
+} -result {1 1}
+
+test bias-window-hot {the design value at 85 C follows the temperature exponent} -body {
+    set expected [expr {$design * (358.15 / 300.15) ** $bias::exponent}]
+    common::close_to $expected [bias::design tt 85] 1e-15
+} -result 1
+
+test bias-inside {9 % low and 9 % high both pass} -body {
+    list [bias::verify [expr {0.91 * $design}] low] [bias::verify [expr {1.09 * $design}] high]
+} -result [list [expr {0.91 * $design}] [expr {1.09 * $design}]]
+
+test bias-outside-low {11 % low fails} -body {
+    bias::verify [expr {0.89 * $design}] low
+} -returnCodes error -match glob -result {*outside its start-up window*}
+
+test bias-outside-high {11 % high fails} -body {
+    bias::verify [expr {1.11 * $design}] high
+} -returnCodes error -match glob -result {*outside its start-up window*}
+
+test bias-zero {a reference stuck at zero fails} -body {
+    bias::verify 0.0 stuck
+} -returnCodes error -match glob -result {*outside*}
+
+test bias-unknown-process {a process with no design value fails} -body {
+    bias::design nokit 27
+} -returnCodes error -match glob -result {*no reference design value*}
+
+test bias-no-corner {a run without SIGNOFF_TEMP fails} -body {
+    set saved $env(SIGNOFF_TEMP)
+    unset env(SIGNOFF_TEMP)
+    set code [catch {bias::window} message]
+    set env(SIGNOFF_TEMP) $saved
+    list $code [string match *SIGNOFF_TEMP* $message]
+} -result {1 1}
+
+# release of figures
+test release-prints {figures are printed once the reference lies in its window} -body {
+    bias_file bias.dat $design
+    common::write [file join $folder ac.txt] {"gain_db = 14.5" "s11_max_db = -12.25"}
+    lassign [common::tool release.tcl --figures ac.txt --dir $folder] status output
+    list $status [common::figure $output gain_db] [common::figure $output s11_max_db]
+} -result {0 14.5 -12.25}
+
+test release-held {no figure is printed when the reference lies outside} -body {
+    bias_file low.dat [expr {0.5 * $design}]
+    common::write [file join $folder ac.txt] {"gain_db = 14.5"}
+    refused [common::tool release.tcl --figures ac.txt --bias low.dat --dir $folder] gain_db
+} -result 1
+
+test release-garbled {a line that is no figure fails} -body {
+    bias_file bias.dat $design
+    common::write [file join $folder bad.txt] {"gain_db = 14.5" "s11_max_db = n/a"}
+    refused [common::tool release.tcl --figures bad.txt --dir $folder] gain_db
+} -result 1
+
+test release-missing {a missing figures file fails} -body {
+    bias_file bias.dat $design
+    refused [common::tool release.tcl --figures absent.txt --dir $folder] iref
+} -result 1
+
+test release-no-bias {a missing bias file fails} -body {
+    file delete [file join $folder bias.dat]
+    common::write [file join $folder ac.txt] {"gain_db = 14.5"}
+    refused [common::tool release.tcl --figures ac.txt --dir $folder] gain_db
+} -result 1
+
+# one-tone gain
+proc tone_file {name gain cycles {iref {}}} {
+    if {$iref eq ""} {
+        set iref $::design
+    }
+    set lines [list " time vin vout iref"]
+    set pi [expr {acos(-1.0)}]
+    set count [expr {$cycles * 200}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set t [expr {2.02e-6 + $i * 5e-12}]
+        set vin [expr {0.0141 * sin(2.0 * $pi * 1e9 * $t)}]
+        set vout [expr {$gain * 0.0141 * sin(2.0 * $pi * 1e9 * $t + 2.1) + 0.003}]
+        lappend lines [format " %.15e %.15e %.15e %.15e" $t $vin $vout $iref]
+    }
+    return [common::write [file join $::folder $name] $lines]
+}
+
+test gain-known {a gain of 5.3 with a phase shift and an offset reads 14.486 dB} -body {
+    tone_file tone.dat 5.3 20
+    lassign [common::tool gain.tcl --data tone.dat --dir $folder] status output
+    list $status [common::close_to [expr {20.0 * log10(5.3)}] [common::figure $output gain_db] 1e-3]
+} -result {0 1}
+
+test gain-loss {a gain of 0.5 reads -6.02 dB} -body {
+    tone_file loss.dat 0.5 20
+    lassign [common::tool gain.tcl --data loss.dat --dir $folder] status output
+    list $status [common::close_to -6.0206 [common::figure $output gain_db] 1e-3]
+} -result {0 1}
+
+test gain-partial-cycles {a record of 20.5 cycles fails} -body {
+    set lines [common::lines [tone_file long.dat 5.3 21]]
+    common::write [file join $folder partial.dat] [lrange $lines 0 end-100]
+    refused [common::tool gain.tcl --data partial.dat --dir $folder] gain_db
+} -result 1
+
+test gain-bias-outside {a reference outside its window gives no gain} -body {
+    tone_file starved.dat 5.3 20 [expr {0.2 * $design}]
+    refused [common::tool gain.tcl --data starved.dat --dir $folder] gain_db
+} -result 1
+
+test gain-missing-column {a file without vin fails} -body {
+    tone_file full.dat 5.3 20
+    common::drop_column [file join $folder full.dat] [file join $folder novin.dat] 1
+    refused [common::tool gain.tcl --data novin.dat --dir $folder] gain_db
+} -result 1
+
+# start-up
+# iref is zero until entry, then at the design value, with an optional
+# excursion out of the window from leave to back.
+proc startup_file {name stop entry {leave {}} {back {}} {branch 0.1e-6}} {
+    set lines [list " time iref branch"]
+    set step [expr {$stop / 2000.0}]
+    for {set i 0} {$i <= 2000} {incr i} {
+        set t [expr {$i * $step}]
+        set current [expr {$t < $entry ? 0.0 : $::design}]
+        if {$leave ne "" && $t >= $leave && $t < $back} {
+            set current [expr {1.3 * $::design}]
+        }
+        set start_up [expr {$t < $entry ? 5e-6 : $branch}]
+        lappend lines [format " %.15e %.15e %.15e" $t $current $start_up]
+    }
+    return [common::write [file join $::folder $name] $lines]
+}
+
+proc startup {fast slow} {
+    return [common::tool startup.tcl --fast $fast --slow $slow --fast-ramp 1e-6 --slow-ramp 100e-6 --dir $::folder]
+}
+
+test startup-fast-later {entry 0.3 us after the fast ramp and 0.1 us after the slow one reads 0.3 us} -body {
+    startup_file fast.dat 4e-6 1.3e-6
+    startup_file slow.dat 103e-6 100.1e-6
+    lassign [startup fast.dat slow.dat] status output
+    list $status [common::close_to 0.3 [common::figure $output startup_us] 0.005] \
+        [common::close_to 0.1 [common::figure $output startup_slow_us] 0.06]
+} -result {0 1 1}
+
+test startup-slow-later {entry 0.1 us after the fast ramp and 0.6 us after the slow one reads the slow one} -body {
+    startup_file fast.dat 4e-6 1.1e-6
+    startup_file slow.dat 103e-6 100.6e-6
+    lassign [startup fast.dat slow.dat] status output
+    list $status [common::close_to 0.6 [common::figure $output startup_us] 0.06]
+} -result {0 1}
+
+test startup-before-end {entry during the ramp reads zero} -body {
+    startup_file fast.dat 4e-6 0.8e-6
+    startup_file slow.dat 103e-6 90e-6
+    lassign [startup fast.dat slow.dat] status output
+    list $status [common::figure $output startup_us]
+} -result {0 0.0000}
+
+test startup-excursion {a reference that leaves its window counts from its last entry} -body {
+    startup_file fast.dat 4e-6 1.1e-6 1.4e-6 1.7e-6
+    startup_file slow.dat 103e-6 100.1e-6
+    lassign [startup fast.dat slow.dat] status output
+    list $status [common::close_to 0.7 [common::figure $output startup_us] 0.005]
+} -result {0 1}
+
+test startup-branch-on {a start-up branch left at 2 % of the reference gives no figure} -body {
+    startup_file fast.dat 4e-6 1.1e-6 {} {} [expr {0.02 * $design}]
+    startup_file slow.dat 103e-6 100.1e-6
+    refused [startup fast.dat slow.dat] startup_us
+} -result 1
+
+test startup-branch-off {a start-up branch at 0.5 % of the reference is reported} -body {
+    startup_file fast.dat 4e-6 1.1e-6 {} {} [expr {0.005 * $design}]
+    startup_file slow.dat 103e-6 100.1e-6
+    lassign [startup fast.dat slow.dat] status output
+    list $status [common::close_to 0.5 [common::figure $output branch_pct] 1e-3]
+} -result {0 1}
+
+test startup-stuck {a reference stuck at zero gives no figure} -body {
+    startup_file fast.dat 4e-6 1.0
+    startup_file slow.dat 103e-6 100.1e-6
+    refused [startup fast.dat slow.dat] startup_us
+} -result 1
+
+test startup-short-record {a record that ends under 2 us after the ramp fails} -body {
+    startup_file fast.dat 2.5e-6 1.1e-6
+    startup_file slow.dat 103e-6 100.1e-6
+    refused [startup fast.dat slow.dat] startup_us
+} -result 1
+
+test startup-garbled {a garbled record fails} -body {
+    set lines [common::lines [startup_file fast.dat 4e-6 1.1e-6]]
+    common::write [file join $folder bad.dat] [lreplace $lines 10 10 " 2e-8 x 0"]
+    startup_file slow.dat 103e-6 100.1e-6
+    refused [startup bad.dat slow.dat] startup_us
+} -result 1
+
+unset env(SIGNOFF_PROCESS) env(SIGNOFF_TEMP)
+common::finish

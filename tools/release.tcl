@@ -1,0 +1,55 @@
+set tools [file dirname [file normalize [info script]]]
+source [file join $tools cli.tcl]
+source [file join $tools wrdata.tcl]
+source [file join $tools bias.tcl]
+
+set usage {usage: tclsh tools/release.tcl --figures FILE [--bias FILE] [--dir FOLDER]
+
+Prints the figures that a deck wrote, once its reference current is known
+to lie in the start-up window, as the post script of the ac and current
+benches.
+
+  --figures  lines of the form "name = number" written by the deck
+  --bias     reference current of the run (default bias.dat)
+  --dir      folder for relative file names (default $SIGNOFF_DIR)
+
+The script exits non-zero and prints no figure when either file is missing,
+empty or garbled, or when the reference current lies outside its window.}
+
+cli::main release {
+    set options [cli::parse $argv {--figures {} --bias bias.dat --dir {}} {--figures} $usage]
+    set folder [cli::folder $options]
+    set reference [bias::check [wrdata::resolve [dict get $options --bias] $folder]]
+
+    set path [wrdata::resolve [dict get $options --figures] $folder]
+    set label [file tail $path]
+    if {![file isfile $path]} {
+        error "$label: no such file ($path)"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set figures {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            error "$label: line $number is not 'name = number': $line"
+        }
+        if {[dict exists $figures $name]} {
+            error "$label: $name is given twice"
+        }
+        dict set figures $name [cli::number $name $value]
+    }
+    if {[dict size $figures] == 0} {
+        error "$label: no figure in the file"
+    }
+    dict for {name value} $figures {
+        cli::figure $name $value %.6g
+    }
+    cli::figure iref_ua [expr {1e6 * $reference}]
+}
