@@ -34,5 +34,6 @@ let total = onoise_spectrum
 let source_p = onoise_r.xport.rp
 let source_n = onoise_r.xport.rn
 wrdata noise.dat total source_p source_n
+print all > contributions.txt
 .endc
 .end
