@@ -1,6 +1,7 @@
 DAUNT ac: gain, S11 and input impedance
 .include bench/fixture.spice
 .include circuit/daunt_lna.spice
+.include bench/nodeset.spice
 
 xsupply vdd 0 supply_fixed
 xtrim trim2 trim1 trim0 0 trim_default start={vdd}

@@ -1,6 +1,7 @@
 DAUNT iip3: two tones of -30 dBm at 1.00 and 1.02 GHz
 .include bench/fixture.spice
 .include circuit/daunt_lna.spice
+.include bench/nodeset.spice
 
 * available power per tone into 100 ohm
 .param pin_dbm=-30

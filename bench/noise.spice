@@ -1,6 +1,7 @@
 DAUNT noise: noise figure at 1 GHz against a 290 K source
 .include bench/fixture.spice
 .include circuit/daunt_lna.spice
+.include bench/nodeset.spice
 
 xsupply vdd 0 supply_fixed
 xtrim trim2 trim1 trim0 0 trim_default start={vdd}

@@ -1,6 +1,7 @@
 DAUNT sweep: two tones at -35, -30 and -25 dBm
 .include bench/fixture.spice
 .include circuit/daunt_lna.spice
+.include bench/nodeset.spice
 
 .param pin_dbm=-35
 .param tone={sqrt(8*100*1e-3*pow(10, pin_dbm/10))}

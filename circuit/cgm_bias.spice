@@ -1,15 +1,21 @@
 .subckt cgm_bias vdd vss trim2 trim1 trim0 vb1 icasc vbf nbias
 
 * reference
-xref_diode ndrain ngate vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; one finger of the input pair
-xref_wide wdrain ngate degen vss sg13_lv_nmos w=15u l=0.13u ng=4 ; four such fingers
-xref_res degen vss vss rppd w=2u l=10u ; sets the pair density, retune here
-xref_dcasc ngate vcn ndrain vss sg13_lv_nmos w=20u l=1u ng=4 ; equal cascodes hold both drains near 0.27 V
-xref_wcasc pgate vcn wdrain vss sg13_lv_nmos w=20u l=1u ng=4 ; same as xref_dcasc
-xref_mirror amid pgate vdd vdd sg13_lv_pmos w=72u l=1u ng=12 ; long for output resistance, 12 unit fingers
-xref_mcasc ngate cnsrc amid vdd sg13_lv_pmos w=36u l=0.5u ng=6 ; half the mirror width
-xref_pdiode bmid pgate vdd vdd sg13_lv_pmos w=72u l=1u ng=12 ; same as xref_mirror
-xref_pcasc pgate cnsrc bmid vdd sg13_lv_pmos w=36u l=0.5u ng=6 ; same as xref_mcasc
+* The diode branch carries three times the reference, so the diode side gets three
+* separate instances at the input pair's density while xref_wide and every output
+* mirror keep the reference current. Each instance draws its own length error,
+* and at 0.13 um that part of the mismatch does not shrink with the finger count.
+xref_diode1 ndrain ngate vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; one finger of the input pair
+xref_diode2 ndrain ngate vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; same as xref_diode1
+xref_diode3 ndrain ngate vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; same as xref_diode1
+xref_wide wdrain ngate degen vss sg13_lv_nmos w=240u l=0.13u ng=64 ; 64 such fingers, 1/64 of the diode density
+xref_res degen vss vss rppd w=2u l=22.5u ; sets the pair density, retune here
+xref_dcasc ngate vcn ndrain vss sg13_lv_nmos w=60u l=1u ng=12 ; three times xref_wcasc, so both drains sit near 0.27 V
+xref_wcasc pgate vcn wdrain vss sg13_lv_nmos w=20u l=1u ng=4 ; four 5u fingers
+xref_mirror amid pgate vdd vdd sg13_lv_pmos w=216u l=1u ng=36 ; three times xref_pdiode
+xref_mcasc ngate cnsrc amid vdd sg13_lv_pmos w=108u l=0.5u ng=18 ; half the mirror width
+xref_pdiode bmid pgate vdd vdd sg13_lv_pmos w=72u l=1u ng=12 ; long for output resistance, 12 unit fingers
+xref_pcasc pgate cnsrc bmid vdd sg13_lv_pmos w=36u l=0.5u ng=6 ; half the xref_pdiode width
 
 * cascode gates
 * The pmos cascode gates sit at 0.24 V whatever the supply, so the cascoded mirror
@@ -17,7 +23,7 @@ xref_pcasc pgate cnsrc bmid vdd sg13_lv_pmos w=36u l=0.5u ng=6 ; same as xref_mc
 * feed here the loop has a second operating point with pgate near 0.2 V.
 xcn_source cmid pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=2 ; two unit fingers, 1/6 of the reference
 xcn_pcasc vcn cnsrc cmid vdd sg13_lv_pmos w=6u l=0.5u ng=1 ; same density as xref_mcasc
-xcn_diode vcn vcn cntop vss sg13_lv_nmos w=5u l=1u ng=1 ; one finger of xref_dcasc
+xcn_diode vcn vcn cntop vss sg13_lv_nmos w=5u l=1u ng=1 ; one finger of xref_wcasc
 xcn_rtop cntop cnsrc vss rppd w=0.5u l=9u ; lifts the nmos cascode level 50 mV above the tap
 xcn_rbot cnsrc vss vss rppd w=0.5u l=45u ; 0.24 V tap for the pmos cascode gates
 
@@ -49,16 +55,17 @@ xtrim_scasc psum cnsrc smid vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; half the sum wi
 
 * vb1 replica
 * The replica cascode takes its gate from icasc, which sits at vb2, so the
-* replica drain follows the pair's drain and the 1:16 ratio holds at any vds.
+* replica drain follows the pair's drain and the 2:16 ratio holds at any vds.
 * vb1 is therefore only right with casc_bias connected to icasc.
-xrep_source rmid psum vdd vdd sg13_lv_pmos w=96u l=1u ng=12 ; three times the leg sum
-xrep_pcasc vb1 cnsrc rmid vdd sg13_lv_pmos w=48u l=0.5u ng=6 ; half the source width
-xrep_cascode vb1 icasc rdrain vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; one finger of the cascode pair
-xrep_diode rdrain vb1 vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; one finger of the input pair
+xrep_source rmid psum vdd vdd sg13_lv_pmos w=192u l=1u ng=24 ; six times the leg sum
+xrep_pcasc vb1 cnsrc rmid vdd sg13_lv_pmos w=96u l=0.5u ng=12 ; half the source width
+xrep_cascode vb1 icasc rdrain vss sg13_lv_nmos w=7.5u l=0.13u ng=2 ; two fingers of the cascode pair
+xrep_diode1 rdrain vb1 vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; one finger of the input pair
+xrep_diode2 rdrain vb1 vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; same as xrep_diode1, a separate length draw
 xrep_cap vb1 vss cap_cmim w=42u l=42u ; 2.6 pF, bottom plate on vss
 
 * cascode bias current
-xcasc_source icasc psum vdd vdd sg13_lv_pmos w=96u l=1u ng=12 ; same as xrep_source
+xcasc_source icasc psum vdd vdd sg13_lv_pmos w=96u l=1u ng=12 ; three times the leg sum
 
 * follower bias
 xfol_source vbf pgate vdd vdd sg13_lv_pmos w=36u l=1u ng=6 ; six unit fingers, half the reference
@@ -73,15 +80,15 @@ xsink_diode nbias nbias vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ; one sink finger
 xsink_cap nbias vss cap_cmim w=36u l=36u ; 1.9 pF, bottom plate on vss
 
 * wire load estimates
-xwire_ngate ngate vss cparasitic c=4f
+xwire_ngate ngate vss cparasitic c=8f
 xwire_pgate pgate vss cparasitic c=10f
-xwire_ndrain ndrain vss cparasitic c=2f
-xwire_wdrain wdrain vss cparasitic c=2f
-xwire_degen degen vss cparasitic c=2f
+xwire_ndrain ndrain vss cparasitic c=4f
+xwire_wdrain wdrain vss cparasitic c=6f
+xwire_degen degen vss cparasitic c=4f
 xwire_vcn vcn vss cparasitic c=5f
 xwire_cnsrc cnsrc vss cparasitic c=8f
 xwire_cntop cntop vss cparasitic c=1f
-xwire_amid amid vss cparasitic c=2f
+xwire_amid amid vss cparasitic c=4f
 xwire_bmid bmid vss cparasitic c=2f
 xwire_cmid cmid vss cparasitic c=1f
 xwire_pull1 pull1 vss cparasitic c=1f
@@ -97,8 +104,8 @@ xwire_t2sw t2sw vss cparasitic c=1f
 xwire_lsum lsum vss cparasitic c=3f
 xwire_psum psum vss cparasitic c=5f
 xwire_smid smid vss cparasitic c=1f
-xwire_rmid rmid vss cparasitic c=2f
-xwire_rdrain rdrain vss cparasitic c=1f
+xwire_rmid rmid vss cparasitic c=3f
+xwire_rdrain rdrain vss cparasitic c=2f
 xwire_fsrc fsrc vss cparasitic c=2f
 xwire_nmid nmid vss cparasitic c=1f
 

@@ -1,9 +1,10 @@
 namespace eval bias {
     # reference current at 27 C for each process corner, A, and its
     # temperature exponent, fitted to the operating point of cgm_bias at tt,
-    # slow_hot, slow_cold and fast_cold within 0.1 %
-    variable design {tt 63.4e-6 ss 54.1e-6 ff 76.2e-6}
-    variable exponent 0.406
+    # slow_hot, slow_cold and fast_cold, and at ss and ff at 1.2 V and 27 C,
+    # within 1.3 %
+    variable design {tt 63.4e-6 ss 53.7e-6 ff 74.3e-6}
+    variable exponent 0.482
     variable tolerance 0.10
 }
 
