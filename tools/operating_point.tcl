@@ -75,6 +75,7 @@ proc write_deck {path settings code} {
         lappend lines ".include [file join $::root circuit $block.spice]"
     }
     lappend lines ".include [file join $::root circuit daunt_lna.spice]" \
+        ".include [file join $::root bench nodeset.spice]" \
         "xsupply vdd 0 supply_fixed" \
         "vtrim2 trim2 0 dc [expr {$bit2 * $vdd}]" \
         "vtrim1 trim1 0 dc [expr {$bit1 * $vdd}]" \
