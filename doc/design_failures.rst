@@ -50,3 +50,39 @@ Sweep file names
 
 ``wrdata sweep_$level.dat`` in the sweep deck was read by ngspice as the
 variable ``level.dat`` and failed. The name is written ``sweep_{$level}.dat``.
+
+Reference current spread under mismatch
+---------------------------------------
+
+The first reference used one 3.75 um finger as its diode device and four as
+its wide device (K = 4), with 84 mV across the degeneration resistor. In the
+eight fixed-seed mismatch samples of the iip3 row the reference came out
+between 51.8 and 72.6 uA against 63.4 uA, and three samples fell outside the
+start-up window, so those runs printed no figure. Over 200 samples the
+spread was 10.2 % one sigma. Both devices stay at L = 0.13 um so that the
+reference tracks the input pair, and at that length the kit's mismatch model
+gives every instance a length error that does not shrink with more fingers.
+
+The diode side is now three separate one-finger instances and the wide device
+has 64 fingers (K = 64), with 187 mV across a 2.94 kohm resistor. The spread
+fell to 2.3 % one sigma over 200 samples and to 62.6 to 64.5 uA in the eight
+sign-off samples. The vb1 replica became two separate instances for the same
+reason, which brought the input-pair current spread from 12.5 % to 5.7 % one
+sigma. The bias generator now draws about 0.5 mA instead of 0.3 mA.
+
+Second operating point of the bias loop
+---------------------------------------
+
+While the trim legs were sized, the loop showed a second operating point with
+pgate near 0.2 V when the cascode-gate feed was left without its own cascode.
+``xcn_pcasc`` removes it and must stay.
+
+Operating point of the self-biased loop
+---------------------------------------
+
+From all nodes at zero, Newton, gmin stepping and source stepping fail on the
+loop, and ngspice falls back to a transient operating point, which signoff
+notes on every operating-point bench. ``bench/nodeset.spice`` seeds the loop
+nodes near their solution, after which the operating point converges directly
+at tt, slow_hot and fast_cold. The first operating point at slow_cold still
+takes the fallback. The reference-current check judges every result.

@@ -3,6 +3,18 @@ namespace eval polyfit {}
 # least squares by householder qr
 # The columns are scaled to unit norm first, so the rank test below is
 # relative to a well-conditioned basis and not to the units of the data.
+# Householder reflection of the rows k and below of one column
+proc polyfit::Reflect {v vnorm2 column k} {
+    set part [lrange $column $k end]
+    set dot 0.0
+    foreach a $v c $part {
+        set dot [expr {$dot + $a * $c}]
+    }
+    set factor [expr {2.0 * $dot / $vnorm2}]
+    set part [lmap a $v c $part {expr {$c - $factor * $a}}]
+    return [concat [lrange $column 0 [expr {$k - 1}]] $part]
+}
+
 proc polyfit::solve {columns rhs} {
     set n [llength $columns]
     set m [llength $rhs]
@@ -55,24 +67,9 @@ proc polyfit::solve {columns rhs} {
         }
 
         for {set j $k} {$j < $n} {incr j} {
-            set target [lindex $columns $j]
-            set part [lrange $target $k end]
-            set dot 0.0
-            foreach a $v c $part {
-                set dot [expr {$dot + $a * $c}]
-            }
-            set factor [expr {2.0 * $dot / $vnorm2}]
-            set part [lmap a $v c $part {expr {$c - $factor * $a}}]
-            lset columns $j [concat [lrange $target 0 [expr {$k - 1}]] $part]
+            lset columns $j [Reflect $v $vnorm2 [lindex $columns $j] $k]
         }
-        set part [lrange $b $k end]
-        set dot 0.0
-        foreach a $v c $part {
-            set dot [expr {$dot + $a * $c}]
-        }
-        set factor [expr {2.0 * $dot / $vnorm2}]
-        set part [lmap a $v c $part {expr {$c - $factor * $a}}]
-        set b [concat [lrange $b 0 [expr {$k - 1}]] $part]
+        set b [Reflect $v $vnorm2 $b $k]
     }
 
     # rank check
