@@ -1,9 +1,6 @@
 namespace eval polyfit {}
 
-# least squares by householder qr
-# The columns are scaled to unit norm first, so the rank test below is
-# relative to a well-conditioned basis and not to the units of the data.
-# Householder reflection of the rows k and below of one column
+# householder reflection below row k
 proc polyfit::Reflect {v vnorm2 column k} {
     set part [lrange $column $k end]
     set dot 0.0
@@ -15,6 +12,9 @@ proc polyfit::Reflect {v vnorm2 column k} {
     return [concat [lrange $column 0 [expr {$k - 1}]] $part]
 }
 
+# least squares by householder qr
+# The columns are scaled to unit norm first, so the rank test below is
+# relative to a well-conditioned basis and not to the units of the data.
 proc polyfit::solve {columns rhs} {
     set n [llength $columns]
     set m [llength $rhs]
