@@ -1,38 +1,35 @@
 .subckt lna_core vdd vss inp inn vb1 vb2 drp drn
 
 * input pair
-* gm (1 + A) = 20 mS per side at vgs near 0.60 V, where G300 still offsets G120 and G210
-xm1a d1a gp inp vss sg13_lv_nmos w=60u l=0.13u ng=16
-xm1b d1b gn inn vss sg13_lv_nmos w=60u l=0.13u ng=16
+* The pair sits at vgs = 0.59 V, where the positive G300 of moderate inversion
+* offsets G120 and G210 in the IM3 of the common-gate half circuit.
+xm1a d1a gp inp vss sg13_lv_nmos w=60u l=0.13u ng=16 ; gm (1 + A) = 20 mS per side at 1.1 mA
+xm1b d1b gn inn vss sg13_lv_nmos w=60u l=0.13u ng=16 ; same as xm1a
 
 * cascodes
-* same size as the input pair, so M2 sits at the same inversion coefficient
-xm2a drp vb2 d1a vss sg13_lv_nmos w=60u l=0.13u ng=16
-xm2b drn vb2 d1b vss sg13_lv_nmos w=60u l=0.13u ng=16
+xm2a drp vb2 d1a vss sg13_lv_nmos w=60u l=0.13u ng=16 ; size of the pair, so M2 sits at the same inversion coefficient
+xm2b drn vb2 d1b vss sg13_lv_nmos w=60u l=0.13u ng=16 ; same as xm2a
 
 * cross-coupling
-* about 1 pF each, A = 0.78 with the gate capacitance of M1, bottom plate on the input side
-xcca gp inn cap_cmim w=26u l=26u
-xccb gn inp cap_cmim w=26u l=26u
+xcca gp inn cap_cmim w=26u l=26u ; about 1 pF, A = 0.83 with the pair's gate capacitance, bottom plate on the input
+xccb gn inp cap_cmim w=26u l=26u ; same as xcca
 
 * gate bias
-* 5.2 kohm each, well above the 1 GHz reactance of the coupling capacitor
-xrga vb1 gp vss rppd w=1u l=20u
-xrgb vb1 gn vss rppd w=1u l=20u
+xrga vb1 gp vss rppd w=1u l=20u ; 5.2 kohm, far above the coupling capacitor's reactance at 1 GHz
+xrgb vb1 gn vss rppd w=1u l=20u ; same as xrga
 
 * loads
-* 375 ohm, 7.5 times the 50 ohm source per side, leaving M2 headroom at 1.08 V
-xrla vdd drp vss rppd w=4u l=5.5u
-xrlb vdd drn vss rppd w=4u l=5.5u
+xrla vdd drp vss rppd w=4u l=5.5u ; 375 ohm, 7.5 times the source per side, leaving M2 headroom at 1.08 V
+xrlb vdd drn vss rppd w=4u l=5.5u ; same as xrla
 
-* wire estimates
-xwga gp vss cparasitic c=12f
-xwgb gn vss cparasitic c=12f
-xwia inp vss cparasitic c=15f
-xwib inn vss cparasitic c=15f
-xwda d1a vss cparasitic c=5f
-xwdb d1b vss cparasitic c=5f
-xwoa drp vss cparasitic c=15f
-xwob drn vss cparasitic c=15f
+* wire load estimates
+xwire_gp gp vss cparasitic c=12f
+xwire_gn gn vss cparasitic c=12f
+xwire_inp inp vss cparasitic c=15f
+xwire_inn inn vss cparasitic c=15f
+xwire_d1a d1a vss cparasitic c=5f
+xwire_d1b d1b vss cparasitic c=5f
+xwire_drp drp vss cparasitic c=15f
+xwire_drn drn vss cparasitic c=15f
 
 .ends lna_core

@@ -1,29 +1,25 @@
 .subckt sf_buffer vdd vss drp drn vbf nbias outp outn
 
 * coupling
-* 1 pF against about 60 fF of bootstrapped follower gate, bottom plate on the drain side
-xcap gfp drp cap_cmim w=26u l=26u
-xcan gfn drn cap_cmim w=26u l=26u
+xcap gfp drp cap_cmim w=26u l=26u ; 1 pF against about 60 fF of bootstrapped follower gate, bottom plate on the drain
+xcan gfn drn cap_cmim w=26u l=26u ; same as xcap
 
 * gate bias
-* 10 kohm, 16 MHz corner with the coupling capacitor
-xrbp vbf gfp vss rppd w=0.5u l=20u
-xrbn vbf gfn vss rppd w=0.5u l=20u
+xrbp vbf gfp vss rppd w=0.5u l=20u ; 10 kohm, 16 MHz corner with the coupling capacitor
+xrbn vbf gfn vss rppd w=0.5u l=20u ; same as xrbp
 
 * followers
-* about 1.4 mA each, gm near 20 mS against the 1 kohm load
-xmfp vdd gfp outp vss sg13_lv_nmos w=100u l=0.13u ng=20
-xmfn vdd gfn outn vss sg13_lv_nmos w=100u l=0.13u ng=20
+xmfp vdd gfp outp vss sg13_lv_nmos w=100u l=0.13u ng=20 ; 1.4 mA, gm near 20 mS against the 1 kohm load
+xmfn vdd gfn outn vss sg13_lv_nmos w=100u l=0.13u ng=20 ; same as xmfp
 
 * sinks
-* 25 copies of the 4 um nbias diode, 1.0 mA; long channel for output resistance
-xmsp outp nbias vss vss sg13_lv_nmos w=100u l=0.5u ng=25
-xmsn outn nbias vss vss sg13_lv_nmos w=100u l=0.5u ng=25
+xmsp outp nbias vss vss sg13_lv_nmos w=100u l=0.5u ng=25 ; 25 copies of the nbias diode, 1.0 mA, long for output resistance
+xmsn outn nbias vss vss sg13_lv_nmos w=100u l=0.5u ng=25 ; same as xmsp
 
-* wire estimates
-xwgp gfp vss cparasitic c=10f
-xwgn gfn vss cparasitic c=10f
-xwop outp vss cparasitic c=20f
-xwon outn vss cparasitic c=20f
+* wire load estimates
+xwire_gfp gfp vss cparasitic c=10f
+xwire_gfn gfn vss cparasitic c=10f
+xwire_outp outp vss cparasitic c=20f
+xwire_outn outn vss cparasitic c=20f
 
 .ends sf_buffer
