@@ -22,6 +22,7 @@ unit:
 	$(TCLSH) tests/all.tcl
 
 signoff:
+	@echo "open items (signoff/pending):"; cat signoff/pending; echo
 	@for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done

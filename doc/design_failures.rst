@@ -16,8 +16,8 @@ phases.
 
 The benches now record 60 ns. The spectrum is taken over its first 50 ns, and
 the drift windows at the two ends of the record start exactly one beat period
-apart, so the beat cancels and only true settling remains (0.018 % at
-typical). ``tools/iip3.tcl`` and ``tools/im3_slope.tcl`` refuse drift windows
+apart, so the beat cancels and only true settling remains (0.024 % at
+typical in the CI run). ``tools/iip3.tcl`` and ``tools/im3_slope.tcl`` refuse drift windows
 that are no whole number of beat periods apart.
 
 Even-order products at the floating port

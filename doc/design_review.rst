@@ -56,7 +56,7 @@ carries, and the test or run that covers it. No requirement was eased.
      - medium
      - ``tools/nonlinearity.tcl`` uses 1 + A in place of 2, with A from the
        ac bench.
-     - Tests ``nonlinearity-*``, where A = 1 gives equation (8) exactly and
+     - Tests ``equation-a-one`` and ``equation-a-half``, where A = 1 gives equation (8) exactly and
        A = 0.5 differs.
    * - R6
      - At slow_hot a DC-coupled follower sits near 0.12 V, so its sink leaves
@@ -64,8 +64,9 @@ carries, and the test or run that covers it. No requirement was eased.
      - high
      - The followers are AC-coupled through cap_cmim and biased from
        ``vbf``.
-     - The ac, iip3 and function rows at slow_hot, and the operating point per
-       corner in ``doc/operating_point.rst``.
+     - The ac, iip3 and function rows at slow_hot, and the operating point of
+       every device at each corner in ``runs/op/`` and
+       ``doc/operating_point.rst``.
    * - R7
      - Settling to the final value reads a reference stuck at zero, or a
        start-up that never turns off, as started.
