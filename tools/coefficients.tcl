@@ -3,6 +3,7 @@ source [file join $tools cli.tcl]
 source [file join $tools wrdata.tcl]
 source [file join $tools polyfit.tcl]
 source [file join $tools nonlinearity.tcl]
+source [file join $tools ngspice.tcl]
 
 set usage {usage: tclsh tools/coefficients.tcl [--corner tt] [--temp 27] [--a 0.78] [options]
 
@@ -58,25 +59,15 @@ proc sweep_values {name text} {
     return $values
 }
 
-proc kit_paths {kit corner} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set"
-    }
-    set ngspice [file join $::env(PDK_ROOT) $kit libs.tech ngspice]
-    set library [file join $ngspice models cornerMOSlv.lib]
-    set init [file join $ngspice .spiceinit]
-    foreach path [list $library $init] {
-        if {![file isfile $path]} {
-            error "kit file $path is missing (PDK_ROOT=$::env(PDK_ROOT))"
-        }
-    }
+proc corner_library {corner} {
+    set library [file join [ngspice::kit] models cornerMOSlv.lib]
     set channel [open $library r]
     set text [read $channel]
     close $channel
     if {![regexp -nocase -line "^\\s*\\.lib\\s+mos_$corner\\s*$" $text]} {
         error "corner '$corner' has no section mos_$corner in [file tail $library]"
     }
-    return [list $library $init]
+    return $library
 }
 
 proc write_deck {path library corner temp device gate drain} {
@@ -111,28 +102,11 @@ quit
     close $channel
 }
 
-proc run_sweep {folder library init corner temp device gate drain} {
+proc run_sweep {folder library corner temp device gate drain} {
     file mkdir $folder
-    file copy -force $init [file join $folder .spiceinit]
     file delete -force [file join $folder sweep.dat]
     write_deck [file join $folder sweep.cir] $library $corner $temp $device $gate $drain
-
-    set ::env(PDK) $::kit
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b sweep.cir >& sweep.log} message]
-    cd $here
-    set log [file join $folder sweep.log]
-    set text ""
-    if {[file exists $log]} {
-        set channel [open $log r]
-        set text [read $channel]
-        close $channel
-    }
-    set errors [regexp -all -inline -line {^.*(?:[Ee]rror|ERROR).*$} $text]
-    if {$failed || [llength $errors] > 0} {
-        error "ngspice sweep failed in $folder: [join [lrange [concat $errors [list $message]] 0 4] {; }]"
-    }
+    ngspice::run $folder sweep.cir
     return [file join $folder sweep.dat]
 }
 
@@ -196,12 +170,12 @@ cli::main coefficients {
         set path [dict get $options --sweep]
         set source "sweep file [file tail $path]"
     } else {
-        lassign [kit_paths $kit $corner] library init
+        set library [corner_library $corner]
         set folder [dict get $options --dir]
         if {$folder eq ""} {
             set folder [file join build coefficients $corner]
         }
-        set path [run_sweep $folder $library $init $corner $temp $device $gate $drain]
+        set path [run_sweep $folder $library $corner $temp $device $gate $drain]
         set source "ngspice dc sweep, $kit mos_$corner"
     }
     set values [wrdata::read $path {vgs vds id vth}]

@@ -2,6 +2,7 @@ set tools [file dirname [file normalize [info script]]]
 set root [file dirname $tools]
 source [file join $tools cli.tcl]
 source [file join $tools wrdata.tcl]
+source [file join $tools ngspice.tcl]
 
 set usage {usage: tclsh tools/operating_point.tcl devices|trim [options]
 
@@ -44,26 +45,13 @@ proc instances {block} {
     return $found
 }
 
-proc kit {} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set"
-    }
-    set ngspice [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
-    foreach path [list [file join $ngspice models cornerMOSlv.lib] [file join $ngspice .spiceinit]] {
-        if {![file isfile $path]} {
-            error "kit file $path is missing"
-        }
-    }
-    return $ngspice
-}
-
 proc code_bits {code} {
     return [list [expr {$code >> 2 & 1}] [expr {$code >> 1 & 1}] [expr {$code & 1}]]
 }
 
 proc write_deck {path settings code} {
     dict with settings {}
-    set models [file join [kit] models]
+    set models [file join [ngspice::kit] models]
     lassign [code_bits $code] bit2 bit1 bit0
     set lines [list "DAUNT operating point" \
         ".lib [file join $models cornerMOSlv.lib] mos_$process" \
@@ -108,20 +96,8 @@ proc write_deck {path settings code} {
 proc run {settings code} {
     set folder [file join [dict get $settings dir] code_$code]
     file mkdir $folder
-    file copy -force [file join [kit] .spiceinit] [file join $folder .spiceinit]
     write_deck [file join $folder op.cir] $settings $code
-    set ::env(PDK) ihp-sg13g2
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b op.cir >& op.log} message]
-    cd $here
-    set channel [open [file join $folder op.log] r]
-    set text [read $channel]
-    close $channel
-    set errors [regexp -all -inline -line {^.*(?:[Ee]rror|ERROR).*$} $text]
-    if {$failed || [llength $errors] > 0} {
-        error "ngspice failed in $folder: [join [lrange [concat $errors [list $message]] 0 3] {; }]"
-    }
+    set text [ngspice::run $folder op.cir]
 
     set nodes [dict create]
     set devices [dict create]

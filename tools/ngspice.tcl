@@ -1,0 +1,39 @@
+namespace eval ngspice {}
+
+# the kit's ngspice folder
+proc ngspice::kit {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    set folder [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+    foreach path [list [file join $folder models cornerMOSlv.lib] [file join $folder .spiceinit]] {
+        if {![file isfile $path]} {
+            error "kit file $path is missing (PDK_ROOT=$::env(PDK_ROOT))"
+        }
+    }
+    return $folder
+}
+
+# one batch run of a deck in its own folder
+# The kit's .spiceinit loads the OSDI models and needs PDK set. Any error
+# line in the log fails the run, because ngspice often exits 0 after one.
+proc ngspice::run {folder deck} {
+    file copy -force [file join [kit] .spiceinit] [file join $folder .spiceinit]
+    set ::env(PDK) ihp-sg13g2
+    set log [file rootname $deck].log
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $deck >& $log} message]
+    cd $here
+    set text ""
+    if {[file exists [file join $folder $log]]} {
+        set channel [open [file join $folder $log] r]
+        set text [read $channel]
+        close $channel
+    }
+    set errors [regexp -all -inline -line {^.*(?:[Ee]rror|ERROR).*$} $text]
+    if {$failed || [llength $errors] > 0} {
+        error "ngspice failed in $folder: [join [lrange [concat $errors [list $message]] 0 4] {; }]"
+    }
+    return $text
+}
