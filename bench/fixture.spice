@@ -5,7 +5,7 @@ rn sn inn 50
 .ends port
 
 * off-chip source inductor, Q = 10 at 1 GHz, 1 ohm DC
-.subckt source_inductor in vss l=40n
+.subckt source_inductor in vss l=11n
 ls in mid {l}
 rq in mid {10*2*3.14159265358979*1e9*l}
 rdc mid vss 1

@@ -14,8 +14,15 @@ xdut vdd 0 inp inn outp outn trim2 trim1 trim0 daunt_lna
 xinductorp inp 0 source_inductor
 xinductorn inn 0 source_inductor
 xport inp inn sp sn port
-vtone1 sp mid dc 0 sin(0 {tone} 1.00e9)
-vtone2 mid sn dc 0 sin(0 {tone*second} 1.02e9)
+
+* each tone split about the source's centre, which floats unless centre=1
+* grounds it (1 Tohm stands for the open)
+.param centre=0
+vtone1p sp tp dc 0 sin(0 {tone/2} 1.00e9)
+vtone2p tp mid dc 0 sin(0 {tone*second/2} 1.02e9)
+vtone1n mid tn dc 0 sin(0 {tone/2} 1.00e9)
+vtone2n tn sn dc 0 sin(0 {tone*second/2} 1.02e9)
+rcentre mid 0 {centre > 0 ? 1m : 1t}
 xloadp outp 0 mixer_load
 xloadn outn 0 mixer_load
 
@@ -29,13 +36,14 @@ let iref = @n.xdut.xbias.xref_wide.nsg13_lv_nmos[ids]
 print iref
 wrdata bias.dat iref
 
-save outp outn v.xsupply.vs#branch
+save outp outn xdut.drp xdut.drn v.xsupply.vs#branch
 * two tones, 20 ns to settle, 60 ns recorded on a 1 ps grid
 tran 1p 80n 20n 1p
 let vout = v(outp)-v(outn)
+let vdrain = v(xdut.drp)-v(xdut.drn)
 let isup = -i(v.xsupply.vs)
-linearize vout isup
-wrdata twotone.dat vout isup
+linearize vout vdrain isup
+wrdata twotone.dat vout vdrain isup
 
 * floor check, same settings with one tone
 alterparam second=0

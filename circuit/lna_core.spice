@@ -14,6 +14,14 @@ xm2b drn vb2 d1b vss sg13_lv_nmos w=60u l=0.13u ng=16 ; same as xm2a
 xcca gp inn cap_cmim w=26u l=26u ; about 1 pF, A = 0.83 with the pair's gate capacitance, bottom plate on the input
 xccb gn inp cap_cmim w=26u l=26u ; same as xcca
 
+* common-mode return at the inputs
+* The floating port leaves the even-order common-mode current of the pair no
+* path at 2f and f1 + f2 but the source inductors, and the voltage it builds
+* mixes back into IM3. These shunts give it about 40 ohm at 2 GHz and are
+* resonated with the source inductors for the differential signal.
+xcsa inp vss cap_cmim w=36.5u l=36.5u ; 2 pF, bottom plate on vss
+xcsb inn vss cap_cmim w=36.5u l=36.5u ; same as xcsa
+
 * gate bias
 xrga vb1 gp vss rppd w=1u l=20u ; 5.2 kohm, far above the coupling capacitor's reactance at 1 GHz
 xrgb vb1 gn vss rppd w=1u l=20u ; same as xrga

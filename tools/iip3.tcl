@@ -5,7 +5,7 @@ source [file join $tools twotone.tcl]
 source [file join $tools bias.tcl]
 
 set usage {usage: tclsh tools/iip3.tcl --f1 HZ --f2 HZ --pin DBM [--data FILE] [--floor FILE] [--span S]
-       [--bias FILE] [--dir FOLDER]
+       [--bias FILE] [--drain COLUMN] [--dir FOLDER]
 
 Two-tone IIP3 from a transient, run as the post script of the iip3 bench.
 
@@ -17,6 +17,8 @@ Two-tone IIP3 from a transient, run as the post script of the iip3 bench.
                the whole record)
   --bias       reference current of the run, checked against its window
                before any figure is printed (see tools/bias.tcl)
+  --drain      a further column of the two-tone file, measured the same way
+               and printed as iip3_drain_dbm (the core's drains)
   --dir        folder for relative file names (default $SIGNOFF_DIR)
 
 Both files come from ngspice with wr_singlescale and wr_vecnames set, after
@@ -39,6 +41,7 @@ Figures printed (amplitudes are peak values, dBV):
   tone_high_dbv    tone at f2
   im3_low_dbv      product at 2f1-f2
   im3_high_dbv     product at 2f2-f1
+  iip3_drain_dbm   the worse intercept in the --drain column
   floor_margin_db  reported product over the larger product bin of the floor run
   idd_drift_pct    change of the mean of isup from the first to the last 10 ns
   iref_ua          reference current, with --bias
@@ -50,7 +53,7 @@ or garbled, when the samples are not uniform, when idd_drift_pct exceeds
 cli::main iip3 {
     set options [cli::parse $argv {
         --f1 {} --f2 {} --pin {} --data twotone.dat --floor floor.dat --dir {}
-        --span {} --bias {}
+        --span {} --bias {} --drain {}
     } {--f1 --f2 --pin} $usage]
     set first [cli::number --f1 [dict get $options --f1]]
     set second [cli::number --f2 [dict get $options --f2]]
@@ -64,16 +67,27 @@ cli::main iip3 {
         set reference [bias::check [wrdata::resolve [dict get $options --bias] $folder]]
     }
 
-    set record [twotone::load [wrdata::resolve [dict get $options --data] $folder] {vout isup}]
+    set drain [dict get $options --drain]
+    set columns [list vout isup]
+    if {$drain ne ""} {
+        lappend columns $drain
+    }
+    set record [twotone::load [wrdata::resolve [dict get $options --data] $folder] $columns]
     set data [twotone::head $record $span]
     set floor [twotone::head [twotone::load [wrdata::resolve [dict get $options --floor] $folder] {vout}] $span]
 
     set result [twotone::measure $data $first $second $pin]
+    if {$drain ne ""} {
+        set drain_result [twotone::measure $data $first $second $pin $drain]
+    }
     set drift [twotone::drift $record [expr {abs($second - $first)}]]
     set margin [twotone::floor_margin $floor $data $first $second [dict get $result im3_dbv]]
 
     foreach name {iip3_dbm iip3_low_dbm iip3_high_dbm tone_low_dbv tone_high_dbv im3_low_dbv im3_high_dbv} {
         cli::figure $name [dict get $result $name]
+    }
+    if {$drain ne ""} {
+        cli::figure iip3_drain_dbm [dict get $drain_result iip3_dbm]
     }
     cli::figure floor_margin_db $margin
     cli::figure idd_drift_pct $drift

@@ -140,10 +140,10 @@ proc twotone::Bins {data first second} {
 # one two-tone measurement
 # Each product is referred to its neighbouring tone, and the worse
 # (lower) intercept is the result.
-proc twotone::measure {data first second pin} {
+proc twotone::measure {data first second pin {column vout}} {
     set label [dict get $data label]
     set bins [Bins $data $first $second]
-    set levels [amplitudes $data vout [list \
+    set levels [amplitudes $data $column [list \
         [dict get $bins low] [dict get $bins high] \
         [dict get $bins product_low] [dict get $bins product_high]]]
     lassign $levels tone_low tone_high im3_low im3_high
