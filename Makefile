@@ -5,7 +5,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function ac noise iip3 sweep current startup
 SIM := build/signoff
 
-.PHONY: all typical test unit signoff records coefficients trim operating-point noise-record sweep-record cpu clean
+.PHONY: all typical test unit signoff records coefficients trim operating-point noise-record sweep-record cpu clean \
+	cancellation prediction port-gap trim-report
 
 all: typical
 
@@ -20,6 +21,11 @@ test: unit signoff
 
 unit:
 	$(TCLSH) tests/all.tcl
+
+# kit rules LU.b and the space beside wide lines, on the drawn core
+.PHONY: rules
+rules: layout
+	$(TCLSH) tools/rules.tcl --gds build/gds/lna_core.gds --top lna_core
 
 signoff:
 	@echo "open items (signoff/pending):"; cat signoff/pending; echo
@@ -76,6 +82,42 @@ cpu:
 	      | awk '{ printf "%-9s %8.1f\n", $$1, $$2 + $$3 }'; \
 	  done; } > build/cpu.txt
 	mv build/cpu.txt runs/cpu/tt.txt
+
+# IM3 cancellation of the core alone against vb1, with the common-mode shunts and without
+cancellation:
+	@mkdir -p build runs/cancellation
+	{ echo "command: make cancellation"; \
+	  $(TCLSH) tools/cancellation.tcl --dir build/cancellation/with; } > build/cancellation.txt
+	mv build/cancellation.txt runs/cancellation/tt.txt
+	{ echo "command: make cancellation (xcsa and xcsb left out, source inductors at 40 nH)"; \
+	  $(TCLSH) tools/cancellation.tcl --without "xcsa xcsb" --inductor 40n --dir build/cancellation/without; } > build/cancellation.txt
+	mv build/cancellation.txt runs/cancellation/tt_without_shunts.txt
+
+# the prediction of equation (8) at the drawn width and the operating point's drain voltages
+prediction:
+	$(TCLSH) tools/coefficients.tcl --corner tt --temp 27 --a 0.83 --width 60 --vds1 0.34 --vds2 0.445 \
+	  --dir build/coefficients/drawn --out runs/coefficients/tt_drawn.txt
+
+# IIP3 of the whole IP with the port's centre floating (centre=0) and grounded (centre=1)
+port-gap:
+	@mkdir -p build/port_gap runs/port_gap
+	$(SIGNOFF) sim signoff/daunt.toml iip3 --corner tt --samples 0 --at centre=0,1 --out build/port_gap/run > build/port_gap/iip3.log 2>&1; \
+	  status=$$?; { echo "command: make port-gap"; cat build/port_gap/iip3.log; echo; \
+	  $(TCLSH) tools/at_table.tcl --param centre --figures "iip3:iip3_dbm iip3:iip3_drain_dbm" --gap iip3:iip3_dbm build/port_gap/iip3.log 2>&1 \
+	  || status=1; } > build/port_gap.txt; mv build/port_gap.txt runs/port_gap/tt.txt; exit $$status
+
+# IIP3 and small-signal noise figure at every trim code at typical
+trim-report:
+	@mkdir -p build/trim_report runs/trim_report
+	$(SIGNOFF) sim signoff/daunt.toml iip3 --corner tt --samples 0 --at trim_code=0,1,2,3,4,5,6,7 --out build/trim_report/iip3 > build/trim_report/iip3.log 2>&1; \
+	  status=$$?; \
+	  $(SIGNOFF) sim signoff/daunt.toml noise --corner tt --samples 0 --at trim_code=0,1,2,3,4,5,6,7 --out build/trim_report/noise > build/trim_report/noise.log 2>&1 \
+	  || status=1; { echo "command: make trim-report"; \
+	  echo "noise figure from the small-signal .noise analysis of the noise bench"; \
+	  $(TCLSH) tools/at_table.tcl --param trim_code --figures "iip3:iip3_dbm iip3:iip3_drain_dbm noise:nf_db" \
+	    --peak iip3:iip3_dbm build/trim_report/iip3.log build/trim_report/noise.log 2>&1 || status=1; \
+	  echo; cat build/trim_report/iip3.log build/trim_report/noise.log; } > build/trim_report.txt; \
+	  mv build/trim_report.txt runs/trim_report/tt.txt; exit $$status
 
 clean:
 	rm -rf build

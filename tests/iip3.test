@@ -256,4 +256,36 @@ test iip3-floor-settings {a floor run with another step fails} -body {
     refused [iip3 --dir $folder --floor coarse.dat]
 } -result 1
 
+# drain column
+# vdrain carries a cubic with its own intercept, so the two figures differ
+test iip3-drain-column {a second cubic in the drain column gives its own intercept} -body {
+    set drains [common::scratch iip3-drain]
+    set a3_drain [expr {-4.0 / 3.0 * $a1 / [common::pin_amplitude 9.0] ** 2}]
+    set outputs [common::cubic $a1 $a3 $x 1.00e9 1.02e9]
+    set inner [common::cubic $a1 $a3_drain $x 1.00e9 1.02e9]
+    set channel [open [file join $drains twotone.dat] w]
+    puts $channel " time                   vout                   vdrain                 isup"
+    for {set i 0} {$i <= 6000} {incr i} {
+        set t [expr {20e-9 + $i * 10e-12}]
+        puts $channel [format " %.15e  %.15e  %.15e  %.15e" $t [apply $outputs $t] [apply $inner $t] 1.4e-3]
+    }
+    close $channel
+    file copy [file join $folder floor.dat] [file join $drains floor.dat]
+    set tone_drain [expr {abs($a1 * $x + 9.0 / 4.0 * $a3_drain * $x ** 3)}]
+    set product_drain [expr {abs(3.0 / 4.0 * $a3_drain * $x ** 3)}]
+    set exact_drain [expr {-30.0 + 10.0 * log10($tone_drain / $product_drain)}]
+    lassign [iip3 --dir $drains --drain vdrain] status output
+    list $status [common::close_to $exact [common::figure $output iip3_dbm] 0.001] \
+        [common::close_to $exact_drain [common::figure $output iip3_drain_dbm] 0.001]
+} -result {0 1 1}
+
+test iip3-drain-missing {a drain column that the file lacks fails} -body {
+    refused [iip3 --dir $folder --drain vdrain]
+} -result 1
+
+test iip3-drain-absent {without --drain no drain figure is printed} -body {
+    lassign [iip3 --dir $folder] status output
+    list $status [string match *iip3_drain_dbm* $output]
+} -result {0 0}
+
 common::finish

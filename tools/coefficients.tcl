@@ -27,6 +27,8 @@ Nonlinearity Model, Section IV, equation (8), with 1 + A in place of its 2).
   --dir      run folder for the deck, log and sweep (default build/coefficients/CORNER)
   --out      table file (default: standard output)
   --sweep    analyse this sweep file instead of running ngspice
+  --width    hold both devices at this width in um, as drawn, instead of
+             rescaling it at each row (default: rescaled)
 
 The kit is found through $PDK_ROOT (PDK=ihp-sg13g2 is set for ngspice, and
 the kit's .spiceinit is copied into the run folder to load the OSDI models).
@@ -141,7 +143,7 @@ cli::main coefficients {
     set options [cli::parse $argv {
         --corner tt --temp 27 --a 0.78 --rs 50 --rload 375 --vds1 0.30 --vds2 0.35
         --vgs {0.35 0.80 0.005} --vds {0.15 0.55 0.005} --window 0.02 --order 5
-        --dir {} --out {} --sweep {}
+        --dir {} --out {} --sweep {} --width {}
     } {} $usage]
     set corner [dict get $options --corner]
     if {![regexp {^[a-z]+$} $corner]} {
@@ -161,6 +163,13 @@ cli::main coefficients {
     }
     if {$a <= -1.0} {
         error "option --a must lie above -1"
+    }
+    set fixed_width [dict get $options --width]
+    if {$fixed_width ne ""} {
+        set fixed_width [cli::number --width $fixed_width]
+        if {$fixed_width <= 0.0} {
+            error "option --width must be positive"
+        }
     }
     set gate [sweep_values --vgs [dict get $options --vgs]]
     set drain [sweep_values --vds [dict get $options --vds]]
@@ -216,7 +225,11 @@ cli::main coefficients {
         }
         set m2 [nonlinearity::local $grid $vgs2 $vds2 $window $window $order]
 
-        set scale [expr {1.0 / ($rs * (1.0 + $a) * [dict get $m1 gm])}]
+        if {$fixed_width eq ""} {
+            set scale [expr {1.0 / ($rs * (1.0 + $a) * [dict get $m1 gm])}]
+        } else {
+            set scale [expr {$fixed_width / $width}]
+        }
         set scaled1 [dict map {name value} $m1 {expr {$value * $scale}}]
         set scaled2 [dict map {name value} $m2 {expr {$value * $scale}}]
         set im3 [nonlinearity::cg_im3 $scaled1 $scaled2 $rs $rload $a]
@@ -251,7 +264,11 @@ cli::main coefficients {
     lappend lines [format "a = %g, rs_ohm = %g, rload_ohm = %g, vds_m1_v = %.3f, vds_m2_v = %.3f" $a $rs $rload $vds1 $vds2]
     lappend lines [format "fit = total order %d over +-%.1f mV in vgs and vds" $order [expr {1e3 * $window}]]
     lappend lines "vth = PSP operating-point vth at each bias"
-    lappend lines "gm_over_id in 1/V; g300 g030 g120 g210 in A/V^3 for the swept device; brackets in A/V^3 for the rescaled width"
+    if {$fixed_width eq ""} {
+        lappend lines "gm_over_id in 1/V; g300 g030 g120 g210 in A/V^3 for the swept device; brackets in A/V^3 for the rescaled width"
+    } else {
+        lappend lines [format "gm_over_id in 1/V; g300 g030 g120 g210 in A/V^3 for the swept device; brackets in A/V^3 at the fixed width of %g um" $fixed_width]
+    }
     lappend lines ""
     set columns {
         overdrive_v vgs_v density_ua_per_um gm_over_id width_um id_ma
