@@ -17,8 +17,9 @@ xccb gn inp cap_cmim w=26u l=26u ; same as xcca
 * common-mode return at the inputs
 * The floating port leaves the even-order common-mode current of the pair no
 * path at 2f and f1 + f2 but the source inductors, and the voltage it builds
-* mixes back into IM3. These shunts give it about 40 ohm at 2 GHz and are
-* resonated with the source inductors for the differential signal.
+* mixes back into IM3. These shunts give it about 40 ohm at 2 GHz (56 ohm
+* with the 11 nH source inductors beside them), and the inductors resonate
+* them at 1 GHz for the differential and the common mode alike.
 xcsa inp vss cap_cmim w=36.5u l=36.5u ; 2 pF, bottom plate on vss
 xcsb inn vss cap_cmim w=36.5u l=36.5u ; same as xcsa
 
