@@ -4,6 +4,9 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function ac noise iip3 sweep current startup
 SIM := build/signoff
+PYTHON_EXE ?= python3
+export PYTHON_EXE
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all typical test unit signoff records coefficients trim operating-point noise-record sweep-record cpu clean \
 	cancellation prediction port-gap trim-report
@@ -17,7 +20,7 @@ typical:
 	done
 	@$(TCLSH) tools/table.tcl $(foreach bench,$(BENCHES),$(SIM)/daunt.sim.$(bench)/spec/table.md)
 
-test: unit signoff
+test: unit layout rules signoff
 
 unit:
 	$(TCLSH) tests/all.tcl
@@ -27,7 +30,17 @@ unit:
 rules: layout
 	$(TCLSH) tools/rules.tcl --gds build/gds/lna_core.gds --top lna_core
 
-signoff:
+# the drawn core from the kit's device generators
+# The old GDS is removed first, because Magic ends with status 0 even when the
+# script stops on an error.
+.PHONY: layout
+layout:
+	@mkdir -p build/gds
+	rm -f build/gds/lna_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl < /dev/null > build/gds/lna_core.magic.log 2>&1
+	$(PYTHON_EXE) layout/extblock.py build/gds/lna_core.gds
+
+signoff: layout
 	@echo "open items (signoff/pending):"; cat signoff/pending; echo
 	@for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -93,10 +106,12 @@ cancellation:
 	  $(TCLSH) tools/cancellation.tcl --without "xcsa xcsb" --inductor 40n --dir build/cancellation/without; } > build/cancellation.txt
 	mv build/cancellation.txt runs/cancellation/tt_without_shunts.txt
 
-# the prediction of equation (8) at the drawn width and the operating point's drain voltages
+# the prediction of equation (8) at the operating point's drain voltages, rescaled and at the drawn width
 prediction:
 	$(TCLSH) tools/coefficients.tcl --corner tt --temp 27 --a 0.83 --width 60 --vds1 0.34 --vds2 0.445 \
 	  --dir build/coefficients/drawn --out runs/coefficients/tt_drawn.txt
+	$(TCLSH) tools/coefficients.tcl --corner tt --temp 27 --a 0.83 --vds1 0.34 --vds2 0.445 \
+	  --sweep build/coefficients/drawn/sweep.dat --out runs/coefficients/tt_operating.txt
 
 # IIP3 of the whole IP with the port's centre floating (centre=0) and grounded (centre=1)
 port-gap:

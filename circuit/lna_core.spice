@@ -31,14 +31,4 @@ xrgb vb1 gn vss rppd w=1u l=20u ; same as xrga
 xrla vdd drp vss rppd w=4u l=5.5u ; 375 ohm, 7.5 times the source per side, leaving M2 headroom at 1.08 V
 xrlb vdd drn vss rppd w=4u l=5.5u ; same as xrla
 
-* wire load estimates
-xwire_gp gp vss cparasitic c=12f
-xwire_gn gn vss cparasitic c=12f
-xwire_inp inp vss cparasitic c=15f
-xwire_inn inn vss cparasitic c=15f
-xwire_d1a d1a vss cparasitic c=5f
-xwire_d1b d1b vss cparasitic c=5f
-xwire_drp drp vss cparasitic c=15f
-xwire_drn drn vss cparasitic c=15f
-
 .ends lna_core

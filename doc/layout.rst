@@ -1,0 +1,211 @@
+Layout of the input core
+========================
+
+The input core lna_core is drawn by ``layout/lna_core.tcl``, a Magic script
+that places the kit's device generators (sg13_lv_nmos, rppd and cap_cmim), a
+substrate ring from the kit's guard-ring routine, and straight wires. ``make
+layout`` runs it with the kit's magicrc and writes ``build/gds/lna_core.gds``.
+Magic writes rppd without EXTBlock, which the kit's PCell draws over the
+resistor's pSD and which Magic needs to read the resistor back, so
+``layout/extblock.py`` copies pSD to EXTBlock in every resistor cell of the
+GDS. The devices are those of ``circuit/lna_core.spice``, drawn as they stand.
+
+.. image:: layout.png
+
+The picture is made by ``$PYTHON_EXE layout/picture.py
+build/gds/lna_core.gds doc/layout.png``.
+
+Floorplan
+---------
+
+The cell is symmetric about its vertical centre line, with the inp side
+(xm1a, xm2a, xrga, xrla, gp, drp) on the left and the inn side on the right.
+Coordinates are given from the centre of the input-pair row. From the top
+down, the cell contains:
+
+- the vdd rail on Metal2 and the load resistors
+- the drp and drn buses
+- the cascode row
+- the d1a, d1b and vb2 buses
+- the input-pair row, with the inp and inn buses running over its diffusion
+- the gp and gn buses
+- the gate resistors in the middle, with a cross-coupling capacitor on each
+  side of them
+- the two common-mode shunt capacitors, whose bottom plates are joined on
+  vss by a Metal5 bridge between them
+
+Both transistor rows lie inside one ptap ring on vss. The buses are Metal3,
+the strips from the diffusion stripes and the gate take-offs are Metal2, the
+longer vertical links are Metal4, and the capacitor plates are Metal5
+(bottom) and TopMetal1 (top).
+
+Matching
+--------
+
+Each transistor of the pairs is 60 um wide in 16 fingers, drawn as four units
+of four 3.75 um fingers. Both rows read D A B B A A B B A D, where A is xm1a
+or xm2a, B is xm1b or xm2b, and D is a dummy unit with every terminal on vss,
+which LVS drops. Every device is mirror-symmetric about the centre line, so
+the two devices of a pair share one centroid. The cascode units lie exactly
+above the input-pair units, column for column. Each unit takes its gate out
+through the gap on its outer side, so the two halves of a row are wired
+alike. The bus pairs gp and gn, d1a and d1b, and drp and drn are of equal
+length.
+
+Each load resistor is two rppd of 2 um x 5.5 um in parallel, in a row D A B B
+A D with dummies on vss. In an ngspice operating point at the typical corner,
+the kit's model gives 372.9 ohm for the pair and 373.9 ohm for one 4 um x
+5.5 um resistor. LVS merges the halves into the schematic's device. The gate resistors are side by side with a dummy on each
+side.
+
+The cross-coupling capacitors are mirror images. Each top plate reaches its
+own gate bus through a TopMetal1 tab and a stacked via at x = -10 um (gp) or
++10 um (gn). Each bottom plate reaches the far input through a Metal5 tab at
+x = -21 um (inn) or +21 um (inp), because the inp and inn buses run the full
+width of the input-pair row under both halves. The two sides differ in two
+legs only, because the gp bus lies above the gn bus and the inp bus above the
+inn bus. The Metal4 leg to gp is 0.9 um longer than that to gn, and the
+Metal5 tab to inp is 1.9 um longer than that to inn.
+
+Ports
+-----
+
+Every port is labelled in the top cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place (um)
+   * - inp
+     - TopMetal1
+     - top of the left strap to the shunt capacitor, x = -37.2, y = 1.2 to 2.1
+   * - inn
+     - TopMetal1
+     - top of the right strap, x = 37.2, y = 1.2 to 2.1
+   * - vb1
+     - Metal3
+     - bottom edge, x = 0, y = -74.0 to -73.2
+   * - vss
+     - Metal5
+     - bridge between the shunt capacitors, bottom edge, x = -1.3 to 1.3
+   * - vb2
+     - Metal3
+     - left end of the vb2 bus, x = -17 to -16
+   * - drp
+     - Metal3
+     - left end of the drp bus, x = -17 to -16
+   * - drn
+     - Metal3
+     - right end of the drn bus, x = 16 to 17
+   * - vdd
+     - Metal2
+     - rail over the load resistors, y = 19.7 to 20.5
+
+Results
+-------
+
+``signoff run signoff/lna_core.toml -j 2`` gives SIGNOFF PASS. It finds no
+error in the kit's KLayout deck (antenna and density rules are not run on
+this cell), LVS matches circuit/lna_core.spice, and the gain row holds at the
+four corners with the extracted core, from 14.95 dB (slow_hot) to 15.52 dB
+(fast_cold). The planted fault ``signoff/faults/lna_core_crossed.patch``,
+which takes the bottom plate of xcca to inp, fails LVS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source
+   * - area
+     - 7371 um2 (78.0 um x 94.5 um)
+     - lna_core.area_um2
+   * - wiring capacitance, all nets
+     - 240 fF
+     - lna_core.wiring_fF
+   * - largest distance from N+ to a substrate tie (LU.b)
+     - 4.57 um
+     - ``make rules``
+
+The extracted netlist is written by ``signoff extract signoff/lna_core.toml
+lna_core``. The wiring capacitance of each net, summed over its entries in
+that netlist, is given below. Couplings between two nets count for both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total (fF)
+     - To vss (fF)
+   * - gp, gn
+     - 17.6, 17.6
+     - 6.4, 6.9
+   * - inp, inn
+     - 59.9, 58.8
+     - 23.7, 23.1
+   * - d1a, d1b
+     - 53.8, 54.5
+     - 2.9, 2.0
+   * - drp, drn
+     - 27.9, 28.2
+     - 2.5, 3.2
+   * - vb2
+     - 16.7
+     - 5.2
+   * - vb1
+     - 6.6
+     - 6.4
+
+Most of the capacitance of d1a and d1b is the coupling between neighbouring
+diffusion stripes inside the units (d1a to inp 21.3 fF, d1a to drp 19.6 fF),
+which the transistor model does not hold.
+
+At tt, the benches of the whole IP give the following with the core as
+schematic (``signoff sim signoff/daunt.toml BENCH --corner tt --samples 0
+--schematic``) and as extracted (the same command without ``--schematic``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+   * - gain at 1 GHz (dB)
+     - 15.46
+     - 15.26
+   * - S11, worst from 0.8 to 1.2 GHz (dB)
+     - -15.98
+     - -16.35
+   * - cross-coupling ratio A
+     - 0.836
+     - 0.817
+   * - noise figure at 1 GHz (dB)
+     - 3.56
+     - 3.61
+   * - IIP3 (dBm)
+     - 5.83
+     - 5.87
+
+Design failures
+---------------
+
+EXTBlock between the load resistors
+    The first row of load resistors was drawn at a pitch of 2.6 um, which
+    left 0.24 um between the EXTBlock shapes of neighbouring resistors, under
+    the 0.31 um of EXTB.b. The shapes lie in separate resistor cells and are
+    not merged. The pitch is now 2.7 um.
+
+drp shorted to drn
+    The drops from the load resistors to the drain buses were first drawn on
+    Metal2, where the drp drops crossed the Metal2 strips that take the drn
+    cascodes up to the drn bus. LVS reported the two ports shorted. The drops
+    now run on Metal4.
+
+inn cut from its port
+    The TopVia1 of both input straps was placed at the height of the inp bus,
+    so on the inn side it landed beside the stacked via from the bus, and the
+    inn port and xcsb were a net of their own. LVS reported a net of the
+    layout with xcca's bottom plate and half of xm1b. The TopVia1 is now
+    placed at the height of the strap's own bus.
