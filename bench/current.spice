@@ -3,7 +3,7 @@ DAUNT current: supply current after a supply ramp
 .include circuit/daunt_lna.spice
 
 xsupply vdd 0 supply_ramp ramp=1u
-xtrim trim2 trim1 trim0 0 trim_default
+xtrim trim2 trim1 trim0 0 trim_ramp ramp=1u
 xdut vdd 0 inp inn outp outn trim2 trim1 trim0 daunt_lna
 xinductorp inp 0 source_inductor
 xinductorn inn 0 source_inductor

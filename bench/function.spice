@@ -6,7 +6,7 @@ DAUNT function: a -30 dBm tone at 1 GHz after a supply ramp
 .param tone={sqrt(8*100*1e-3*pow(10, pin_dbm/10))}
 
 xsupply vdd 0 supply_ramp ramp=1u
-xtrim trim2 trim1 trim0 0 trim_default
+xtrim trim2 trim1 trim0 0 trim_ramp ramp=1u
 xdut vdd 0 inp inn outp outn trim2 trim1 trim0 daunt_lna
 xinductorp inp 0 source_inductor
 xinductorn inn 0 source_inductor

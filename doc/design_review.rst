@@ -109,3 +109,193 @@ carries, and the test or run that covers it. No requirement was eased.
      - Two-tone benches start from the operating point and record 60 ns after
        20 ns of settling. Circuit faults are aimed at the short benches.
      - ``runs/cpu/tt.txt`` records the CPU time of each bench at typical.
+
+Review of the first circuit
+---------------------------
+
+The first complete circuit was reviewed on its netlists, benches and records,
+with single benches run in a scratch copy, an independent two-tone bench and
+the crossings of the supply, temperature and passive ranges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - R13
+     - The trim did not reach the cancellation. Over the whole trim range
+       IIP3 moved by 0.4 dB with the floating port, and the two IM3 sides
+       differed by 2.8 dB at the drains.
+     - high
+     - The cancellation was found on the core alone with ideal bias and a
+       grounded or terminated common mode (vb1 = 0.585 to 0.590 V at
+       typical), and the prediction of the coefficient tool was rebuilt at
+       the drawn width and at the operating point's drain voltages
+       (``doc/cancellation.rst``). vb1, vb2 and vbf were made stiff at
+       f2 - f1 (``doc/bias_sources.rst``).
+     - ``make cancellation`` and ``make prediction`` (records under
+       ``runs/cancellation/`` and ``runs/coefficients/``), and ``make
+       trim-report`` with the largest IIP3 inside the code range
+       (``runs/trim_report/tt.txt``).
+   * - R14
+     - With the floating port, common-mode currents at 2f and f1 + f2 built
+       a common-mode voltage at the inputs that set IIP3. Grounding the
+       port's centre added 2.4 to 2.6 dB at the outputs.
+     - high
+     - A 2 pF cap_cmim from each input to vss inside the core, resonated by
+       11 nH source inductors. It costs 0.30 to 0.33 dB of noise figure. The
+       port stays as specified.
+     - ``make port-gap`` (``runs/port_gap/tt.txt``): the floating port now
+       reads 0.34 dB better than the grounded centre on the extracted core.
+       The change was reviewed once more (C1 to C14 below).
+   * - R15
+     - The buffer costs IIP3, 1.5 to 5 dB between the drains and the
+       outputs.
+     - high
+     - Not fixed yet. The buffer is reworked later. With the common-mode
+       return in place it sets the IIP3 of the whole IP (5.87 dBm at the
+       outputs against 14.30 dBm at the drains at typical).
+     - The iip3 bench prints ``iip3_drain_dbm`` beside ``iip3_dbm`` at every
+       corner. Test ``iip3-drain-*``.
+   * - R16
+     - xcasc_source and xfol_source were in triode at ss and 1.08 V, so vb2
+       and vbf followed the supply.
+     - medium
+     - See ``doc/bias_sources.rst``.
+     - ``runs/op/slow_hot.txt`` and ``runs/op/slow_cold.txt`` (``make
+       operating-point``), column vds - vdsat.
+   * - R17
+     - The bias gate keyed its window on process and temperature only, so at
+       a crossing where transistors and passives swap corners no bench
+       printed a figure.
+     - medium
+     - See ``doc/bias_sources.rst``.
+     - ``runs/crossings/`` (``make crossings``) and the swapped-passives
+       tests in ``tests/bias.test``.
+
+Review of the common-mode return
+--------------------------------
+
+The common-mode shunts of R14 change the core's architecture, so they were
+reviewed once more by a reviewer who was given only the specification and
+the change with its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Finding
+     - Severity
+     - Response
+     - Test or run
+   * - C1
+     - The IIP3 gain comes from a peak about 20 mV wide in vb1. Nothing
+       showed that the bias puts vb1 on it at other corners, trim codes or
+       under mismatch.
+     - high
+     - The trim covers the peak at typical with the default code at or next
+       to the best. The core-alone sweep was run at typical only.
+     - ``runs/trim_report/tt.txt``, the iip3 row at every corner and over
+       eight mismatch samples at typical on the extracted core (``make
+       test``). The core-alone sweep at the other corners was not run.
+   * - C2
+     - Noise figure rises by about 0.3 dB, leaving a small margin at
+       slow_hot once the core is extracted.
+     - high
+     - The shunts sit beside the input buses of the drawn core. The
+       extracted core reads 4.17 dB at slow_hot.
+     - The nf row at every corner on the extracted core (``make test``) and
+       at the crossings (``runs/crossings/``).
+   * - C3
+     - The shunts return to on-chip vss while the inductors and the port
+       return to board ground, so bond wires sit in the match and in the 2f
+       loop.
+     - high
+     - Not modelled. The specification's bench has no package or pad ring,
+       and none is drawn yet.
+     - Not run.
+   * - C4
+     - An IIP3 of 14 dBm at the drains puts IM3 about 88 dB under the tones,
+       near the simulator's floor.
+     - medium
+     - The two-tone benches check their floor against a one-tone run and
+       refuse a margin under 20 dB.
+     - ``floor_margin_db`` (27.7 dB at typical, ``runs/port_gap/tt.txt``)
+       and the im3_slope row (``make test``).
+   * - C5
+     - A shunt scan and the vb1 sweep disagreed at 2 pF and vb1 = 0.590 V.
+     - medium
+     - The scan was repeated with the present sweep script, and the runs
+       state the inductor, drain load and bias. From 9.6 to 12.5 nH the
+       drain IIP3 moves by under 0.5 dB. Unequal inductors were not run.
+     - ``runs/cancellation/shunt_scan.txt``.
+   * - C6
+     - The least common-mode real part (0.16 ohm) hides the conductance
+       behind the shunt susceptance, and an ac sweep cannot prove the
+       floating common mode stable.
+     - medium
+     - The supply-ramp benches (function, startup) run the whole IP in a
+       transient with the floating port and settle at every corner. A
+       common-mode kick and a pole-zero run were not made.
+     - The function and startup rows at every corner (``make test``).
+   * - C7
+     - The shunt was sized on drain IIP3, while the buffer limits the whole
+       IP.
+     - medium
+     - Agreed. 2 pF was kept against 3 pF for the noise margin. A scan on
+       the whole IP waits for the reworked buffer.
+     - ``doc/cancellation.rst``, attempt 1.
+   * - C8
+     - The match is now set by the MIM and the inductor, and the MIM's own
+       corners were not run against the MOS corners.
+     - low
+     - The crossings run the capacitor and resistor corners against the MOS
+       corners. Inductor tolerance was not run.
+     - ``runs/crossings/`` (S11 at each crossing).
+   * - C9
+     - Each input pad carries 2 pF of MIM, which sees what the pad's ESD
+       clamp lets through.
+     - medium
+     - Not built. The IP has no pad ring or ESD devices yet.
+     - Not run.
+   * - C10
+     - The shunts must be drawn mirrored with one shared vss point.
+     - medium
+     - Drawn mirrored, with their bottom plates joined on vss by a Metal5
+       bridge between them (``doc/layout.rst``).
+     - The lna_core configuration: DRC and LVS pass, with xcsa and xcsb in
+       the match.
+   * - C11
+     - Neither the expression of Section IV nor the planned model includes
+       the 2f common-mode termination.
+     - medium
+     - The bias is set from the simulated sweep, and the expression's
+       agreement is given in ``doc/cancellation.rst``. The model is not
+       built yet.
+     - ``runs/coefficients/tt_operating.txt`` against
+       ``runs/cancellation/tt.txt``. The model row stays pending.
+   * - C12
+     - A fixed-Q inductor model could move the sources' DC level with its
+       value.
+     - medium
+     - The fixture's inductor has a fixed 1 ohm DC resistance apart from its
+       Q, so the sources sit about 1 mV above ground for every value.
+     - ``bench/fixture.spice`` (source_inductor).
+   * - C13
+     - A balun with an inductive common mode at 2 GHz can cancel part of the
+       shunt.
+     - low
+     - Not run. The specification's port is floating.
+     - Not run.
+   * - C14
+     - The comment gave the shunt alone at 2 GHz, and every bench must take
+       the inductor from one place.
+     - low
+     - The comment now gives 56 ohm with the 11 nH beside it. Every bench
+       takes the inductor from ``source_inductor`` in the fixture.
+     - ``bench/fixture.spice``.

@@ -1,0 +1,184 @@
+IM3 cancellation of the input core
+==================================
+
+The input pair is biased where the third-order terms of its drain current
+cancel in the common-gate half circuit (Cheng et al., RF Circuit Linearity
+Optimization Using a General Weak Nonlinearity Model, Section IV). This note
+gives where that cancellation lies in sg13_lv, how far the expression of
+that section agrees with the simulation, and what the core needs at its
+inputs for the cancellation to show with the specified floating port.
+
+Core alone
+----------
+
+``make cancellation`` runs ``tools/cancellation.tcl``, a characterisation of
+lna_core alone at typical (tt, 1.2 V, 27 C). vb1, vb2 (0.960 V) and the supply
+are ideal sources, so they are stiff at f2 - f1 and at 2f, and each drain
+carries 80 fF for the buffer input. The tones are -30 dBm each at 1.00 and
+1.02 GHz from the fixture's port and 11 nH source inductors. IIP3 is taken at
+the drains, referred to the available port power, with the port's centre
+floating as specified and with it grounded.
+
+.. list-table:: IIP3 at the drains, worse side, ``runs/cancellation/tt.txt``
+   :header-rows: 1
+
+   * - vb1 (V)
+     - current per side (mA)
+     - floating port (dBm)
+     - grounded centre (dBm)
+   * - 0.550
+     - 0.712
+     - 4.04
+     - 4.61
+   * - 0.570
+     - 0.887
+     - 7.67
+     - 8.88
+   * - 0.580
+     - 0.985
+     - 10.42
+     - 13.06
+   * - 0.585
+     - 1.036
+     - 12.32
+     - 18.05
+   * - 0.590
+     - 1.089
+     - 14.08
+     - 14.42
+   * - 0.595
+     - 1.143
+     - 13.14
+     - 11.52
+   * - 0.610
+     - 1.317
+     - 7.48
+     - 7.00
+   * - 0.630
+     - 1.569
+     - 2.32
+     - 2.21
+
+The IM3 cancels at vb1 = 0.585 V with the centre grounded and at 0.590 V
+with it floating, at 1.04 to 1.09 mA per side. The peak is about 20 mV wide
+at 6 dB down. Near the peak the two IM3 products split (18.07 and 14.08 dBm
+at 0.590 V, floating), because each product crosses zero at its own bias.
+The split comes from the even-order terms, which reach each product through
+the common-mode and bias impedances at f2 - f1 and 2f.
+
+Prediction of Section IV
+------------------------
+
+``tools/coefficients.tcl`` fits the drain current of one input device and
+evaluates equation (8) with 1 + A in place of its 2. The sign change of the
+predicted product depends on the drain voltages and on how the width is
+taken, as the table shows.
+
+.. list-table:: Predicted sign change of IM3 at typical
+   :header-rows: 1
+
+   * - M1 and M2 vds (V)
+     - width
+     - vgs (V)
+     - current per side (mA)
+     - record (target)
+   * - 0.30 and 0.35
+     - rescaled to a matched input
+     - 0.595
+     - 1.02
+     - ``runs/coefficients/tt.txt`` (``make coefficients``)
+   * - 0.34 and 0.445 (operating point)
+     - rescaled to a matched input
+     - 0.618
+     - 1.12
+     - ``runs/coefficients/tt_operating.txt`` (``make prediction``)
+   * - 0.34 and 0.445 (operating point)
+     - 60 um, as drawn
+     - 0.636
+     - 1.74
+     - ``runs/coefficients/tt_drawn.txt`` (``make prediction``)
+
+Against the simulated peaks (vgs 0.584 V grounded and 0.589 V floating, the
+sources sitting 1 mV above ground), the expression lies 6 to 11 mV high with
+the nominal drain voltages and 29 to 34 mV high with those of the operating
+point. In current per side, the matched-width prediction at the operating
+point (1.12 mA) is within 3 % of the floating peak (1.09 mA). The fixed-width
+form is furthest off, because at 60 um and 0.636 V the input is no longer
+matched (gm1 (1 + A) Rs near 1.5), which the expression assumes.
+
+The expression keeps only the resistive drain current, sweeps M2 with its
+bulk at its source (so its body effect at 0.34 V is left out), and ignores the
+gate capacitances and the even-order memory. It locates the cancellation to
+within about 30 mV of vgs, which is the width of the peak, so the bias of the
+core is set from the simulated sweep and the trim covers the rest.
+
+Common-mode return at the inputs
+--------------------------------
+
+With the port's centre floating, the second-order common-mode currents of the
+pair at 2f and f1 + f2 have no path but the source inductors and the pair
+itself, whose common-mode transconductance is only (1 - A) gm. The voltage
+they build mixes back into IM3. Without a return (``runs/cancellation/
+tt_without_shunts.txt``, the shunts left out and the inductors at 40 nH) IIP3
+at the drains stays between 3.4 and 3.8 dBm from vb1 = 0.55 to 0.61 V, so the
+cancellation is hidden, while the grounded centre shows it (11.62 dBm at
+0.580 V).
+
+The core now holds a 2 pF cap_cmim from each input to vss (``xcsa``,
+``xcsb``), about 40 ohm at 2 GHz. The off-chip source inductors resonate
+them, and 11 nH gives the best S11 at typical (-16.2 dB). The floating port
+then shows the cancellation, at 14.08 dBm against 18.05 dBm for the grounded
+centre.
+
+Attempts
+--------
+
+The cancellation and the common-mode return were settled in three recorded
+attempts.
+
+Attempt 1, the shunt value. Each value was resonated with the input
+capacitance that 40 nH had resonated alone (0.63 pF), and IIP3 was taken at
+the drains with the floating port (``runs/cancellation/shunt_scan.txt``).
+
+.. list-table:: IIP3 at the drains at vb1 = 0.590 V, floating port
+   :header-rows: 1
+
+   * - shunt (pF)
+     - source inductor (nH)
+     - IIP3 (dBm)
+   * - 1
+     - 15.5
+     - 9.65
+   * - 2
+     - 9.6
+     - 14.53
+   * - 2
+     - 11
+     - 14.08
+   * - 2
+     - 12.5
+     - 14.50
+   * - 3
+     - 6.97
+     - 18.67
+   * - 4
+     - 5.47
+     - 18.69
+
+3 pF gains 4.6 dB at the drains, but the whole IP is limited by the
+follower buffer (5.92 dBm at the outputs against 14.49 dBm at the drains, in
+the iip3 bench at typical), so the outputs would gain little. A larger shunt
+needs a smaller inductor, whose loss resistance at Q = 10 is smaller and
+noisier, and narrows the match. 2 pF was kept. It costs 0.30 to 0.33 dB of
+noise figure at every corner (3.58, 4.13, 3.28 and 3.12 dB at tt, slow_hot,
+slow_cold and fast_cold against 3.28, 3.80, 2.99 and 2.86 dB before, noise
+bench), which leaves 0.37 dB to the limit at slow_hot. The inductor value
+moves the drain IIP3 by under 0.5 dB from 9.6 to 12.5 nH.
+
+Attempt 2, the inductor and the port gap on the whole IP. With 11 nH and the
+shunts, the iip3 bench at typical gives 5.92 dBm with the floating port and
+5.57 dBm with the centre grounded (``make port-gap``,
+``runs/port_gap/tt.txt``), so the floating port no longer costs IIP3. Before
+the change the grounded centre was about 2.5 dB better.
+
+Attempt 3, the trim and the bias nodes. See the trim report below.
