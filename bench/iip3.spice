@@ -38,8 +38,10 @@ print iref
 wrdata bias.dat iref
 
 save outp outn xdut.drp xdut.drn v.xsupply.vs#branch
-* two tones, 20 ns to settle, 60 ns recorded on a 1 ps grid
-tran 1p 80n 20n 1p
+* two tones, 40 ns to settle, 60 ns recorded on a 1 ps grid
+* The settling tail of the tones' start leaks into the product bins, and with
+* 20 ns it left the floor only 19.8 dB under the product at code 000.
+tran 1p 100n 40n 1p
 let vout = v(outp)-v(outn)
 let vdrain = v(xdut.drp)-v(xdut.drn)
 let isup = -i(v.xsupply.vs)
@@ -50,7 +52,7 @@ wrdata twotone.dat vout vdrain isup
 alterparam second=0
 reset
 save outp outn v.xsupply.vs#branch
-tran 1p 80n 20n 1p
+tran 1p 100n 40n 1p
 let vout = v(outp)-v(outn)
 let isup = -i(v.xsupply.vs)
 linearize vout isup
