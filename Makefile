@@ -134,5 +134,30 @@ trim-report:
 	  echo; cat build/trim_report/iip3.log build/trim_report/noise.log; } > build/trim_report.txt; \
 	  mv build/trim_report.txt runs/trim_report/tt.txt; exit $$status
 
+# each block's benches at the crossings of the ranges, outside CI
+# The two-tone runs take about 6 minutes each, so iip3 runs only where hot meets the low supply.
+CROSSINGS := fast_hot_low_bcs,fast_hot_low_wcs,slow_cold_high_bcs,slow_cold_low_bcs,fast_cold_low_wcs,slow_hot_high_wcs,typical_hot_low
+CROSSINGS_IIP3 := fast_hot_low_bcs,fast_hot_low_wcs,typical_hot_low
+CROSSED := signoff/crossings/daunt.toml
+.PHONY: crossings
+crossings:
+	@mkdir -p build/crossings runs/crossings
+	@status=0; \
+	$(SIGNOFF) sim $(CROSSED) ac noise current startup --corner $(CROSSINGS) --samples 0 -j 2 \
+	  --out build/crossings/blocks > build/crossings/blocks.log 2>&1 || status=1; \
+	$(SIGNOFF) sim $(CROSSED) iip3 --corner $(CROSSINGS_IIP3) --samples 0 -j 2 \
+	  --out build/crossings/iip3 > build/crossings/iip3.log 2>&1 || status=1; \
+	$(SIGNOFF) sim $(CROSSED) current --corner fast_hot_high --at vdd=1.32 --at temp=85 --samples 0 \
+	  --out build/crossings/current > build/crossings/current.log 2>&1 || status=1; \
+	{ echo "command: make crossings"; echo; \
+	  echo "figures at each crossing, iip3 at $(CROSSINGS_IIP3) only"; echo; \
+	  $(TCLSH) tools/corner_table.tcl --corners $(CROSSINGS) --skip iip3_stretch \
+	    build/crossings/blocks/spec/values.csv build/crossings/iip3/spec/values.csv || status=1; echo; \
+	  echo "rows over the crossings"; echo; \
+	  $(TCLSH) tools/table.tcl build/crossings/blocks/spec/table.md build/crossings/iip3/spec/table.md \
+	    build/crossings/current/spec/table.md || status=1; echo; \
+	  $(TCLSH) tools/reference_fit.tcl --dir build/crossings/reference 2>&1 || status=1; } > build/crossings/record.txt; \
+	mv build/crossings/record.txt runs/crossings/record.txt; exit $$status
+
 clean:
 	rm -rf build

@@ -4,7 +4,7 @@ DAUNT startup: bias start-up after supply ramps of 1 us and 100 us
 
 .param ramp=1u
 xsupply vdd 0 supply_ramp ramp={ramp}
-xtrim trim2 trim1 trim0 0 trim_default
+xtrim trim2 trim1 trim0 0 trim_ramp ramp={ramp}
 xdut vdd 0 inp inn outp outn trim2 trim1 trim0 daunt_lna
 xinductorp inp 0 source_inductor
 xinductorn inn 0 source_inductor

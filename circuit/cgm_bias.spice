@@ -1,4 +1,4 @@
-.subckt cgm_bias vdd vss trim2 trim1 trim0 vb1 icasc vbf nbias
+.subckt cgm_bias vdd vss trim2 trim1 trim0 vb1 icasc vbf nbias vb2
 
 * reference
 * The diode branch carries three times the reference, so the diode side gets three
@@ -9,23 +9,26 @@ xref_diode1 ndrain ngate vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; one finger 
 xref_diode2 ndrain ngate vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; same as xref_diode1
 xref_diode3 ndrain ngate vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; same as xref_diode1
 xref_wide wdrain ngate degen vss sg13_lv_nmos w=240u l=0.13u ng=64 ; 64 such fingers, 1/64 of the diode density
-xref_res degen vss vss rppd w=2u l=22.5u ; sets the pair density, retune here
-xref_dcasc ngate vcn ndrain vss sg13_lv_nmos w=60u l=1u ng=12 ; three times xref_wcasc, so both drains sit near 0.27 V
-xref_wcasc pgate vcn wdrain vss sg13_lv_nmos w=20u l=1u ng=4 ; four 5u fingers
-xref_mirror amid pgate vdd vdd sg13_lv_pmos w=216u l=1u ng=36 ; three times xref_pdiode
-xref_mcasc ngate cnsrc amid vdd sg13_lv_pmos w=108u l=0.5u ng=18 ; half the mirror width
-xref_pdiode bmid pgate vdd vdd sg13_lv_pmos w=72u l=1u ng=12 ; long for output resistance, 12 unit fingers
-xref_pcasc pgate cnsrc bmid vdd sg13_lv_pmos w=36u l=0.5u ng=6 ; half the xref_pdiode width
+xref_res degen vss vss rppd w=2u l=23.85u ; sets the pair density, retune here
+xref_dcasc ngate vcn ndrain vss sg13_lv_nmos w=60u l=1u ng=12 ; 12 fingers of 5u, the diode drains near 0.29 V
+xref_wcasc pgate vcn wdrain vss sg13_lv_nmos w=160u l=0.5u ng=32 ; low density, so xref_wide keeps 50 mV above vdsat
+xref_mirror amid pgate vdd vdd sg13_lv_pmos w=216u l=0.85u ng=36 ; three times xref_pdiode
+xref_mcasc ngate cnsrc amid vdd sg13_lv_pmos w=216u l=0.5u ng=36 ; as wide as the mirror, for room above ngate
+xref_pdiode bmid pgate vdd vdd sg13_lv_pmos w=72u l=0.85u ng=12 ; 12 unit fingers of 6u
+xref_pcasc pgate cnsrc bmid vdd sg13_lv_pmos w=72u l=0.5u ng=12 ; as wide as xref_pdiode
 
 * cascode gates
-* The pmos cascode gates sit at 0.24 V whatever the supply, so the cascoded mirror
-* devices share one vsd. xcn_pcasc must stay, because with an uncascoded
-* feed here the loop has a second operating point with pgate near 0.2 V.
-xcn_source cmid pgate vdd vdd sg13_lv_pmos w=12u l=1u ng=2 ; two unit fingers, 1/6 of the reference
-xcn_pcasc vcn cnsrc cmid vdd sg13_lv_pmos w=6u l=0.5u ng=1 ; same density as xref_mcasc
-xcn_diode vcn vcn cntop vss sg13_lv_nmos w=5u l=1u ng=1 ; one finger of xref_wcasc
-xcn_rtop cntop cnsrc vss rppd w=0.5u l=9u ; lifts the nmos cascode level 50 mV above the tap
-xcn_rbot cnsrc vss vss rppd w=0.5u l=45u ; 0.24 V tap for the pmos cascode gates
+* The pmos cascode gates sit near 0.32 V whatever the supply, so the cascoded mirror
+* devices share one vsd. The psum cascodes drive vb1 and psum, which sit higher, so
+* they take cntop, 15 mV above cnsrc. The mirror devices use l = 0.85u so that
+* every source keeps 50 mV above vdsat at 1.08 V and 85 C. xcn_pcasc must stay,
+* because with an uncascoded feed here the loop has a second operating point with
+* pgate near 0.2 V, even though its drain at vcn leaves it in triode at 1.08 V.
+xcn_source cmid pgate vdd vdd sg13_lv_pmos w=12u l=0.85u ng=2 ; two unit fingers, 1/6 of the reference
+xcn_pcasc vcn cnsrc cmid vdd sg13_lv_pmos w=24u l=0.5u ng=4 ; wide, so its triode drop leaves xcn_source saturated
+xcn_diode vcn vcn cntop vss sg13_lv_nmos w=6u l=1u ng=1 ; sets vcn, 0.21 V from degen to wdrain at 85 C
+xcn_rtop cntop cnsrc vss rppd w=0.5u l=2.6u ; cntop 15 mV above the tap
+xcn_rbot cnsrc vss vss rppd w=0.5u l=59.6u ; 0.32 V tap for the pmos cascode gates
 
 * start-up
 * Sense the trim diode rather than ngate, because ngate can charge up while the
@@ -37,7 +40,7 @@ xstart_sense sense tdiode vss vss sg13_lv_nmos w=4u l=2u ng=2 ; two trim units, 
 xstart_inject pgate sense vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; minimum length, sinks far more than the reference
 
 * trim legs
-xtrim_feed tgate pgate vdd vdd sg13_lv_pmos w=6u l=1u ng=1 ; one unit finger, 1/12 of the reference
+xtrim_feed tgate pgate vdd vdd sg13_lv_pmos w=6u l=0.85u ng=1 ; one unit finger, 1/12 of the reference
 xtrim_level tgate tgate tdiode vss sg13_lv_nmos w=5u l=0.5u ng=1 ; one finger of xtrim_cascode
 xtrim_diode tdiode tdiode tdsw vss sg13_lv_nmos w=8u l=2u ng=4 ; four units of 2u/2u
 xtrim_dsw tdsw vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ; one switch finger per unit
@@ -51,31 +54,42 @@ xtrim_leg2 lsum tdiode t2sw vss sg13_lv_nmos w=8u l=2u ng=4 ; 4 units
 xtrim_sw2 t2sw trim2 vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ; one switch finger per unit
 xtrim_cascode psum tgate lsum vss sg13_lv_nmos w=20u l=0.5u ng=4 ; holds the legs at the diode's vds
 xtrim_sum smid psum vdd vdd sg13_lv_pmos w=32u l=1u ng=4 ; 8u fingers like its outputs
-xtrim_scasc psum cnsrc smid vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; half the sum width
+xtrim_scasc psum cntop smid vdd sg13_lv_pmos w=32u l=0.5u ng=4 ; as wide as the sum
 
 * vb1 replica
-* The replica cascode takes its gate from icasc, which sits at vb2, so the
-* replica drain follows the pair's drain and the 2:16 ratio holds at any vds.
-* vb1 is therefore only right with casc_bias connected to icasc.
+* The replica cascode takes its gate from vb2, so the replica drain follows the
+* pair's drain and the 2:16 ratio holds at any vds. vb1 is therefore only right
+* with casc_bias running.
 xrep_source rmid psum vdd vdd sg13_lv_pmos w=192u l=1u ng=24 ; six times the leg sum
-xrep_pcasc vb1 cnsrc rmid vdd sg13_lv_pmos w=96u l=0.5u ng=12 ; half the source width
-xrep_cascode vb1 icasc rdrain vss sg13_lv_nmos w=7.5u l=0.13u ng=2 ; two fingers of the cascode pair
+xrep_pcasc vb1 cntop rmid vdd sg13_lv_pmos w=192u l=0.5u ng=24 ; as wide as the source, for room above vb1
+xrep_cascode vb1 vb2 rdrain vss sg13_lv_nmos w=7.5u l=0.13u ng=2 ; two fingers of the cascode pair
 xrep_diode1 rdrain vb1 vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; one finger of the input pair
 xrep_diode2 rdrain vb1 vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; same as xrep_diode1, a separate length draw
-xrep_cap vb1 vss cap_cmim w=42u l=42u ; 2.6 pF, bottom plate on vss
+xrep_cap1 vb1 vss cap_cmim w=72u l=72u ; 7.8 pF, under the kit cell's 8 pF limit, bottom plate on vss
+xrep_cap2 vb1 vss cap_cmim w=72u l=72u ; same as xrep_cap1, 380 ohm at f2 - f1 with the replica
 
 * cascode bias current
-xcasc_source icasc psum vdd vdd sg13_lv_pmos w=96u l=1u ng=12 ; three times the leg sum
+xcasc_source icasc psum vdd vdd sg13_lv_pmos w=96u l=1u ng=12 ; three times the leg sum, into casc_bias at 0.7 V
 
 * follower bias
-xfol_source vbf pgate vdd vdd sg13_lv_pmos w=36u l=1u ng=6 ; six unit fingers, half the reference
-xfol_diode vbf vbf fsrc vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ; half a follower finger at its density
-xfol_res fsrc vss vss rppd w=0.5u l=20.4u ; follower output at 0.35 V
-xfol_cap vbf vss cap_cmim w=36u l=36u ; 1.9 pF, bottom plate on vss
+* vbf sits within 0.15 V of the supply at 1.08 V, so it is driven as vb2 is. The
+* replica follower takes its current from below at about 0.7 V, and the part of
+* it that the replica does not take turns through xfol_turn and opens the pass.
+xfol_source ffeed pgate vdd vdd sg13_lv_pmos w=36u l=0.85u ng=6 ; six unit fingers, half the reference
+xfol_sense ffeed vbf fsrc vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ; half a follower finger at its density
+xfol_res fsrc vss vss rppd w=0.5u l=19.3u ; follower output at 0.35 V
+xfol_turn fturn fsrc ffeed ffeed sg13_lv_pmos w=4u l=0.5u ng=1 ; own well, holds the replica's vds near 0.37 V
+xfol_diode fturn fturn vss vss sg13_lv_nmos w=1u l=1u ng=1 ; carries the 1 uA surplus
+xfol_drive famp fturn vss vss sg13_lv_nmos w=1u l=1u ng=1 ; same as xfol_diode
+xfol_mirror famp famp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; a quarter of the pass
+xfol_pass vbf famp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 ; carries the load at 0.13 V of vsd
+xfol_load vbf vbf vss vss sg13_lv_nmos w=0.5u l=10u ng=1 ; about 4 uA, the loop's only pull-down
+xfol_cap1 vbf vss cap_cmim w=72u l=72u ; 7.8 pF, bottom plate on vss
+xfol_cap2 vbf vss cap_cmim w=72u l=72u ; same as xfol_cap1, 500 ohm together at f2 - f1
 
 * sink bias
-xsink_source nmid pgate vdd vdd sg13_lv_pmos w=48u l=1u ng=8 ; eight unit fingers, 1.0 mA in the sinks
-xsink_pcasc nbias cnsrc nmid vdd sg13_lv_pmos w=24u l=0.5u ng=4 ; half the source width
+xsink_source nmid pgate vdd vdd sg13_lv_pmos w=48u l=0.85u ng=8 ; eight unit fingers, 1.0 mA in the sinks
+xsink_pcasc nbias cnsrc nmid vdd sg13_lv_pmos w=48u l=0.5u ng=8 ; as wide as the source
 xsink_diode nbias nbias vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ; one sink finger
 xsink_cap nbias vss cap_cmim w=36u l=36u ; 1.9 pF, bottom plate on vss
 
@@ -87,7 +101,7 @@ xwire_wdrain wdrain vss cparasitic c=6f
 xwire_degen degen vss cparasitic c=4f
 xwire_vcn vcn vss cparasitic c=5f
 xwire_cnsrc cnsrc vss cparasitic c=8f
-xwire_cntop cntop vss cparasitic c=1f
+xwire_cntop cntop vss cparasitic c=6f
 xwire_amid amid vss cparasitic c=4f
 xwire_bmid bmid vss cparasitic c=2f
 xwire_cmid cmid vss cparasitic c=1f
@@ -107,6 +121,9 @@ xwire_smid smid vss cparasitic c=1f
 xwire_rmid rmid vss cparasitic c=3f
 xwire_rdrain rdrain vss cparasitic c=2f
 xwire_fsrc fsrc vss cparasitic c=2f
+xwire_ffeed ffeed vss cparasitic c=4f
+xwire_fturn fturn vss cparasitic c=1f
+xwire_famp famp vss cparasitic c=2f
 xwire_nmid nmid vss cparasitic c=1f
 
 .ends cgm_bias

@@ -181,4 +181,79 @@ shunts, the iip3 bench at typical gives 5.92 dBm with the floating port and
 ``runs/port_gap/tt.txt``), so the floating port no longer costs IIP3. Before
 the change the grounded centre was about 2.5 dB better.
 
-Attempt 3, the trim and the bias nodes. See the trim report below.
+Attempt 3, the trim and the bias nodes. vb1, vb2 and vbf were made stiff at
+f2 - f1 (``doc/bias_sources.rst``), and the whole IP was run at all eight
+trim codes (``make trim-report``, ``runs/trim_report/tt.txt``, extracted
+core, the other blocks as schematic). The noise figure is the small-signal
+.noise result of the noise bench.
+
+.. list-table:: Trim report at typical
+   :header-rows: 1
+
+   * - code
+     - vb1 (V)
+     - IIP3 at the port (dBm)
+     - IIP3 at the drains (dBm)
+     - NF (dB)
+   * - 000
+     - 0.5708
+     - 9.04
+     - 7.87
+     - 4.00
+   * - 001
+     - 0.5763
+     - 7.96
+     - 9.28
+     - 3.88
+   * - 010
+     - 0.5817
+     - 7.12
+     - 10.97
+     - 3.78
+   * - 011
+     - 0.5868
+     - 6.44
+     - 13.18
+     - 3.69
+   * - 100 (default)
+     - 0.5916
+     - 5.84
+     - 15.10
+     - 3.60
+   * - 101
+     - 0.5963
+     - 5.25
+     - 11.86
+     - 3.53
+   * - 110
+     - 0.6008
+     - 4.61
+     - 9.29
+     - 3.46
+   * - 111
+     - 0.6051
+     - 3.82
+     - 7.16
+     - 3.39
+
+The cancellation of the core now lies at the default code, where IIP3 at
+the drains peaks at 15.10 dBm, and the trim spans it from both sides. IIP3
+at the port moves by 5.2 dB over the range, against 0.4 dB before, but its
+largest value lies at code 000 and not inside the range. Below the core's
+own cancellation the core's IM3 takes the opposite sign to the follower's,
+and the two partly cancel at the outputs. A scratch run with the fixed trim
+leg cut from 13 to 9 units put that maximum near 11 to 12 units, 0.56 V of
+vb1 (10.43 dBm at 11 units, 9.19 dBm at 13 units, 7.11 dBm at 15 units,
+``signoff sim signoff/daunt.toml iip3 --corner tt --samples 0 --at
+trim_code=0,2,4,6`` in a copy of the tree). Centring the trim there would
+lower the input pair's current by a quarter and costs noise figure. At code
+000 the noise figure is 4.54 dB at slow_hot, over the limit of 4.5 dB, and
+4.42 dB at code 001 (``signoff sim signoff/daunt.toml noise --corner
+slow_hot,tt --samples 0 --at trim_code=0,1,2,4``). The default code therefore
+stays on the core's cancellation. The maximum of IIP3 at the port inside the
+code range is not reached, and it stands in ``signoff/pending`` with its best
+figure, until the follower is reworked (R15).
+
+The two-tone runs at code 000 first failed their floor check (19.8 dB, at
+least 20 dB needed) with 20 ns of settling. The benches now settle for 40 ns
+(``doc/design_failures.rst``).

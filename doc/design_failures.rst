@@ -86,3 +86,52 @@ notes on every operating-point bench. ``bench/nodeset.spice`` seeds the loop
 nodes near their solution, after which the operating point converges directly
 at tt, slow_hot and fast_cold. The first operating point at slow_cold still
 takes the fallback. The reference-current check judges every result.
+
+Bias sources in triode at the low supply
+----------------------------------------
+
+At slow_hot xcasc_source ran 73 mV and xfol_source 30 mV under vdsat,
+because vb2 and vbf sit within 0.15 V of a 1.08 V supply and no pmos source
+keeps its saturation there. The icasc ratio fell from 2.93 to 2.55, and vb2
+rose by 41 mV from 1.08 to 1.32 V at ss and 85 C. The pmos cascodes of vb1
+and ngate kept only 7 to 16 mV, and xref_wide ran 63 mV under vdsat.
+
+vb2 and vbf are now driven by pmos pass devices in triode, whose gates are set
+by loops around the sense stack and the replica follower, and the current
+sources feed those at 0.66 to 0.76 V. The cascode tap, the cascode widths and
+the length of the pgate mirrors were changed so that every source and its
+cascode keep 50 mV at slow_hot and slow_cold (``doc/bias_sources.rst``).
+
+Start-up window keyed on process and temperature
+------------------------------------------------
+
+The first window took the design value of the reference from the MOS corner
+and the temperature, fitted at the CI corners where ss always came with wcs
+passives and ff with bcs. The reference follows the rppd corner far more than
+the MOS corner, so at a crossing with ss transistors and bcs passives the
+reference read about 64 uA against a window of 44.5 to 54.4 uA and no bench printed
+a figure. The window now follows the rppd corner and the supply as well, from
+a fit to all 81 combinations of the four.
+
+Device names that read as errors
+--------------------------------
+
+``tools/ngspice.tcl`` fails a run on any log line that contains the word
+error, because ngspice often exits 0 after one. The operating-point tool
+echoes every device name, so a device first named xfol_error stopped ``make
+operating-point``. The error amplifiers of the bias loops are named
+xcasc_drive and xfol_drive.
+
+Two-tone floor at the lowest trim code
+--------------------------------------
+
+At code 000 the IM3 at the outputs falls to -101.8 dBV, and the one-tone
+floor run left its product bins only 19.8 dB under it, so the iip3 post script
+printed no figure. The floor there is the settling tail of the tones' start,
+whose envelope leaks into the bins 20 and 40 MHz from the tone. The iip3
+bench now settles for 40 ns instead of 20 ns before its 60 ns record, at a
+quarter more simulation time. On the first bias blocks that lowered the
+floor by 6.6 dB (26.3 dB of margin at code 000, ``signoff sim
+signoff/daunt.toml iip3 --corner tt --samples 0 --at trim_code=0,1`` in a
+copy of the tree). With the stiff bias nodes the margin is 40.6 dB at code
+000 and 48.6 dB at code 100 (``runs/trim_report/tt.txt``).

@@ -4,8 +4,10 @@ source [file join $common::tools bias.tcl]
 
 set folder [common::scratch bias]
 set env(SIGNOFF_PROCESS) tt
+set env(SIGNOFF_RES) typ
 set env(SIGNOFF_TEMP) 27
-set design [bias::design tt 27]
+set env(SIGNOFF_VDD) 1.2
+set design [bias::design tt typ 27 1.2]
 
 proc refused {result figure} {
     lassign $result status output messages
@@ -24,7 +26,7 @@ test bias-window-edges {the window is 10 % either side of the design value} -bod
 
 test bias-window-hot {the design value at 85 C follows the temperature exponent} -body {
     set expected [expr {$design * (358.15 / 300.15) ** $bias::exponent}]
-    common::close_to $expected [bias::design tt 85] 1e-15
+    common::close_to $expected [bias::design tt typ 85 1.2] 1e-15
 } -result 1
 
 test bias-inside {9 % low and 9 % high both pass} -body {
@@ -44,8 +46,12 @@ test bias-zero {a reference stuck at zero fails} -body {
 } -returnCodes error -match glob -result {*outside*}
 
 test bias-unknown-process {a process with no design value fails} -body {
-    bias::design nokit 27
+    bias::design nokit typ 27 1.2
 } -returnCodes error -match glob -result {*no reference design value*}
+
+test bias-unknown-res {an rppd corner with no factor fails} -body {
+    bias::design tt high 27 1.2
+} -returnCodes error -match glob -result {*no reference factor*}
 
 test bias-no-corner {a run without SIGNOFF_TEMP fails} -body {
     set saved $env(SIGNOFF_TEMP)
@@ -54,6 +60,62 @@ test bias-no-corner {a run without SIGNOFF_TEMP fails} -body {
     set env(SIGNOFF_TEMP) $saved
     list $code [string match *SIGNOFF_TEMP* $message]
 } -result {1 1}
+
+test bias-no-res {a run without SIGNOFF_RES fails} -body {
+    set saved $env(SIGNOFF_RES)
+    unset env(SIGNOFF_RES)
+    set code [catch {bias::window} message]
+    set env(SIGNOFF_RES) $saved
+    list $code [string match *SIGNOFF_RES* $message]
+} -result {1 1}
+
+test bias-supply {the design value follows the supply slope} -body {
+    set expected [expr {$design * exp($bias::slope * (1.32 - 1.2))}]
+    common::close_to $expected [bias::design tt typ 27 1.32] 1e-15
+} -result 1
+
+# crossings with the passives against the transistors
+# The currents are those of the operating point at each corner.
+proc at_corner {process res temp vdd script} {
+    set saved [list $::env(SIGNOFF_PROCESS) $::env(SIGNOFF_RES) $::env(SIGNOFF_TEMP) $::env(SIGNOFF_VDD)]
+    lassign [list $process $res $temp $vdd] ::env(SIGNOFF_PROCESS) ::env(SIGNOFF_RES) ::env(SIGNOFF_TEMP) ::env(SIGNOFF_VDD)
+    set code [catch {uplevel 1 $script} result]
+    lassign $saved ::env(SIGNOFF_PROCESS) ::env(SIGNOFF_RES) ::env(SIGNOFF_TEMP) ::env(SIGNOFF_VDD)
+    return [list $code $result]
+}
+
+test bias-fast-hot-high-resistance {ff, 85 C, 1.08 V with wcs rppd passes its 63.0 uA} -body {
+    at_corner ff wcs 85 1.08 {bias::verify 62.96e-6 crossing}
+} -result {0 62.96e-6}
+
+test bias-slow-cold-low-resistance {ss, -20 C, 1.08 V with bcs rppd passes its 63.4 uA} -body {
+    at_corner ss bcs -20 1.08 {bias::verify 63.39e-6 crossing}
+} -result {0 63.39e-6}
+
+test bias-crossing-stuck {a reference stuck at 1.7 uA at the swapped corner fails} -body {
+    lassign [at_corner ss bcs -20 1.08 {bias::verify 1.7e-6 stuck}] code message
+    list $code [string match *outside* $message]
+} -result {1 1}
+
+test bias-crossing-wrong-passives {the fast, hot current of bcs rppd, 81.3 uA, fails at the wcs corner} -body {
+    lassign [at_corner ff wcs 85 1.08 {bias::verify 81.26e-6 crossing}] code message
+    list $code [string match *outside* $message]
+} -result {1 1}
+
+test release-crossing {figures are printed at the fast, hot, high-resistance crossing} -body {
+    bias_file crossing.dat 62.96e-6
+    common::write [file join $folder ac.txt] {"gain_db = 15.1"}
+    lassign [at_corner ff wcs 85 1.08 {common::tool release.tcl --figures ac.txt --bias crossing.dat --dir $folder}] code result
+    lassign $result status output
+    list $code $status [common::figure $output gain_db]
+} -result {0 0 15.1}
+
+test release-crossing-stuck {no figure is printed when the reference is stuck at that crossing} -body {
+    bias_file stuck.dat 0.0
+    common::write [file join $folder ac.txt] {"gain_db = 15.1"}
+    lassign [at_corner ff wcs 85 1.08 {common::tool release.tcl --figures ac.txt --bias stuck.dat --dir $folder}] code result
+    list $code [refused $result gain_db]
+} -result {0 1}
 
 # release of figures
 test release-prints {figures are printed once the reference lies in its window} -body {
@@ -215,5 +277,5 @@ test startup-garbled {a garbled record fails} -body {
     refused [startup bad.dat slow.dat] startup_us
 } -result 1
 
-unset env(SIGNOFF_PROCESS) env(SIGNOFF_TEMP)
+unset env(SIGNOFF_PROCESS) env(SIGNOFF_RES) env(SIGNOFF_TEMP) env(SIGNOFF_VDD)
 common::finish

@@ -1,44 +1,56 @@
 namespace eval bias {
-    # reference current at 27 C for each process corner, A, and its
-    # temperature exponent, fitted to the operating point of cgm_bias at tt,
-    # slow_hot, slow_cold and fast_cold, and at ss and ff at 1.2 V and 27 C,
-    # within 1.3 %
-    variable design {tt 63.4e-6 ss 53.7e-6 ff 74.3e-6}
-    variable exponent 0.482
+    # reference current at 27 C and 1.2 V for each MOS corner with typical rppd,
+    # the factor of each rppd corner, the temperature exponent and the supply
+    # slope per volt, fitted by tools/reference_fit.tcl to the operating points
+    # of 81 corners (three each of MOS, rppd, temperature and supply) within 1.1 %
+    variable design {tt 63.91e-6 ss 60.75e-6 ff 64.64e-6}
+    variable resistor {typ 1.0 wcs 0.8843 bcs 1.1475}
+    variable exponent 0.5592
+    variable slope 0.0413
     variable tolerance 0.10
 }
 
 # the run's corner, from the environment that signoff sets
 proc bias::corner {} {
-    foreach name {SIGNOFF_PROCESS SIGNOFF_TEMP} {
+    foreach name {SIGNOFF_PROCESS SIGNOFF_RES SIGNOFF_TEMP SIGNOFF_VDD} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             error "$name is not set, so the reference window is unknown"
         }
     }
-    set process $::env(SIGNOFF_PROCESS)
-    set temp $::env(SIGNOFF_TEMP)
-    if {![string is double -strict $temp]} {
-        error "SIGNOFF_TEMP '$temp' is not a number"
+    foreach name {SIGNOFF_TEMP SIGNOFF_VDD} {
+        if {![string is double -strict $::env($name)]} {
+            error "$name '$::env($name)' is not a number"
+        }
     }
-    return [list $process $temp]
+    return [list $::env(SIGNOFF_PROCESS) $::env(SIGNOFF_RES) $::env(SIGNOFF_TEMP) $::env(SIGNOFF_VDD)]
 }
 
-proc bias::design {process temp} {
+proc bias::design {process res temp vdd} {
     variable design
+    variable resistor
     variable exponent
+    variable slope
     if {![dict exists $design $process]} {
         error "no reference design value for process '$process'"
     }
+    if {![dict exists $resistor $res]} {
+        error "no reference factor for rppd corner '$res'"
+    }
     set kelvin [expr {$temp + 273.15}]
-    return [expr {[dict get $design $process] * ($kelvin / 300.15) ** $exponent}]
+    return [expr {[dict get $design $process] * [dict get $resistor $res] \
+        * ($kelvin / 300.15) ** $exponent * exp($slope * ($vdd - 1.2))}]
 }
 
-proc bias::window {{process {}} {temp {}}} {
+# window at a corner given as process, res, temp and vdd, or else at the run's
+proc bias::window {args} {
     variable tolerance
-    if {$process eq ""} {
-        lassign [corner] process temp
+    if {[llength $args] == 0} {
+        set args [corner]
     }
-    set value [design $process $temp]
+    if {[llength $args] != 4} {
+        error "a corner is process, res, temp and vdd, not '$args'"
+    }
+    set value [design {*}$args]
     return [list [expr {(1.0 - $tolerance) * $value}] [expr {(1.0 + $tolerance) * $value}]]
 }
 

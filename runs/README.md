@@ -10,3 +10,4 @@ Each record is made by one make target from the project root, on the schematic, 
 | `noise/slow_hot.txt` | `make noise-record` | output noise contributions at slow_hot, as terms of the noise factor |
 | `sweep/tt.txt` | `make sweep-record` | the two-tone sweep from -35 to -25 dBm at typical, with its post-script figures |
 | `cpu/tt.txt` | `make cpu` | CPU time of each bench at typical, without mismatch samples |
+| `crossings/record.txt` | `make crossings` | ac, noise, current and startup at the seven crossings of `signoff/crossings/daunt.toml`, iip3 at the three where hot meets the low supply, the supply current at ff, 1.32 V and 85 C, and the reference current at 81 corners against the start-up window (`tools/reference_fit.tcl`) |
