@@ -21,20 +21,28 @@ option reltol=1e-4 method=gear
 
 * fast ramp
 save @n.xdut.xbias.xref_wide.nsg13_lv_nmos[ids] @n.xdut.xbias.xstart_pullup3.nsg13_lv_pmos[ids]
+save xdut.vb1 xdut.vb2 xdut.vbf
 tran 1n 4u 0 5n uic
 let iref = @n.xdut.xbias.xref_wide.nsg13_lv_nmos[ids]
 let branch = abs(@n.xdut.xbias.xstart_pullup3.nsg13_lv_pmos[ids])
-linearize iref branch
-wrdata startup_fast.dat iref branch
+let vb1 = v(xdut.vb1)
+let vb2 = v(xdut.vb2)
+let vbf = v(xdut.vbf)
+linearize iref branch vb1 vb2 vbf
+wrdata startup_fast.dat iref branch vb1 vb2 vbf
 
 * slow ramp
 alterparam ramp=100u
 reset
 save @n.xdut.xbias.xref_wide.nsg13_lv_nmos[ids] @n.xdut.xbias.xstart_pullup3.nsg13_lv_pmos[ids]
+save xdut.vb1 xdut.vb2 xdut.vbf
 tran 10n 103u 0 50n uic
 let iref = @n.xdut.xbias.xref_wide.nsg13_lv_nmos[ids]
 let branch = abs(@n.xdut.xbias.xstart_pullup3.nsg13_lv_pmos[ids])
-linearize iref branch
-wrdata startup_slow.dat iref branch
+let vb1 = v(xdut.vb1)
+let vb2 = v(xdut.vb2)
+let vbf = v(xdut.vbf)
+linearize iref branch vb1 vb2 vbf
+wrdata startup_slow.dat iref branch vb1 vb2 vbf
 .endc
 .end

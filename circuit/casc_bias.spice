@@ -15,7 +15,9 @@ xcasc_drive amp turn vss vss sg13_lv_nmos w=2u l=1u ng=2 ; twice xcasc_diode
 
 * pass
 xcasc_mirror amp amp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; a quarter of the pass
-xcasc_pass vb2 amp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 ; carries the load at 80 mV of vsd
+* The loop-gain testbench injects its signal in series with the pass gate here.
+vcasc_probe amp amp_gate dc 0
+xcasc_pass vb2 amp_gate vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 ; carries the load at 80 mV of vsd
 xcasc_load vb2 vb2 vss vss sg13_lv_nmos w=1.5u l=10u ng=1 ; about 12 uA, the loop's only pull-down
 
 * start-up

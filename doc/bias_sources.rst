@@ -5,8 +5,9 @@ cgm_bias and casc_bias give the core and the followers their bias: vb1 for
 the input pair's gates, vb2 for the cascodes, vbf for the follower gates and
 nbias for the sinks. This note covers how vb2 and vbf are driven within a
 few tenths of a volt of the lowest supply, the headroom of every bias current
-source, the impedance of the three bias nodes at f2 - f1, and the start-up
-window that every bench applies to the reference current.
+source, the impedance of the three bias nodes at f2 - f1, the stability of
+the two driven loops, and the start-up window that every bench applies to
+the reference current.
 
 Driven cascode and follower bias
 --------------------------------
@@ -235,6 +236,61 @@ default code stays where the cancellation sweep put it (``runs/trim/tt.txt``,
 typical rose from 5.49 to 5.53 mA. At ff, 1.32 V and 85 C with bcs passives
 it reads 7.35 mA against 7.21 mA before (``runs/crossings/``), under the
 7.5 mA limit that is judged at 1.2 V and 27 C.
+
+Loop stability
+--------------
+
+The loops bench (``bench/loops.spice``) measures the loop gain of the vb2
+and vbf loops in the whole IP from 1 kHz to 10 GHz, with the same fixture as
+the ac bench. Each loop is broken at the gate of its pass device by a
+zero-volt source in series with it (vcasc_probe in casc_bias, vfol_probe in
+cgm_bias), which is a wire in every other bench. The loop gain is found by
+Middlebrook's double injection, one ac run with a voltage in the probe and
+one with a current into the gate side, combined as T = (Tv Ti - 1) / (Tv +
+Ti + 2). The result does not depend on the ratio of the mirror's impedance
+to the gate's, which is not small near crossover. ``tools/loop_margin.tcl``
+finds the one frequency at which abs(T) falls through 1 and takes the phase
+margin there. A sweep with no crossing, or more than one, gives no figure.
+The row loop_margin requires at least 45 degrees for the smaller of the two
+margins at every corner.
+
+The table gives ``signoff sim signoff/daunt.toml loops --corner
+tt,slow_hot,slow_cold,fast_cold --samples 0``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vb2 crossover (MHz)
+     - vb2 margin (deg)
+     - vbf crossover (MHz)
+     - vbf margin (deg)
+   * - tt
+     - 15.1
+     - 67.9
+     - 2.00
+     - 91.4
+   * - slow_hot
+     - 5.27
+     - 94.6
+     - 1.27
+     - 93.2
+   * - slow_cold
+     - 10.1
+     - 81.5
+     - 1.58
+     - 93.6
+   * - fast_cold
+     - 21.7
+     - 65.7
+     - 2.94
+     - 90.9
+
+The vb2 loop is the faster of the two and has the least margin at
+fast_cold, where its crossover lies near f2 - f1. Its phase lag there is
+what lifts vb2's impedance above that of its capacitors alone at 20 MHz.
+The vbf loop has under half the low-frequency gain of the vb2 loop (25 dB
+against 32 dB at typical) and crosses over below 3 MHz.
 
 Start-up window
 ---------------

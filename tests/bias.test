@@ -195,11 +195,13 @@ test gain-missing-column {a file without vin fails} -body {
 } -result 1
 
 # start-up
-# iref is zero until entry, then at the design value, with an optional
-# excursion out of the window from leave to back.
-proc startup_file {name stop entry {leave {}} {back {}} {branch 0.1e-6}} {
-    set lines [list " time iref branch"]
+# iref and the bias nodes are zero until entry, then at their final values,
+# with an optional excursion of iref out of the window from leave to back and
+# an optional node held off its final value by offset until a given time.
+proc startup_file {name stop entry {leave {}} {back {}} {branch 0.1e-6} {late {}}} {
+    set lines [list " time iref branch vb1 vb2 vbf"]
     set step [expr {$stop / 2000.0}]
+    lassign $late late_node late_time late_offset
     for {set i 0} {$i <= 2000} {incr i} {
         set t [expr {$i * $step}]
         set current [expr {$t < $entry ? 0.0 : $::design}]
@@ -207,7 +209,15 @@ proc startup_file {name stop entry {leave {}} {back {}} {branch 0.1e-6}} {
             set current [expr {1.3 * $::design}]
         }
         set start_up [expr {$t < $entry ? 5e-6 : $branch}]
-        lappend lines [format " %.15e %.15e %.15e" $t $current $start_up]
+        set row [list $t $current $start_up]
+        foreach node {vb1 vb2 vbf} final {0.59 0.96 0.91} {
+            set voltage [expr {$t < $entry ? 0.0 : $final}]
+            if {$node eq $late_node && $t >= $entry && $t < $late_time} {
+                set voltage [expr {$final + $late_offset}]
+            }
+            lappend row $voltage
+        }
+        lappend lines " [join [lmap value $row {format %.15e $value}] { }]"
     }
     return [common::write [file join $::folder $name] $lines]
 }
@@ -275,6 +285,50 @@ test startup-garbled {a garbled record fails} -body {
     common::write [file join $folder bad.dat] [lreplace $lines 10 10 " 2e-8 x 0"]
     startup_file slow.dat 103e-6 100.1e-6
     refused [startup bad.dat slow.dat] startup_us
+} -result 1
+
+# bias nodes
+test startup-bias-entry {bias nodes that settle with iref read its entry time} -body {
+    startup_file fast.dat 4e-6 1.3e-6
+    startup_file slow.dat 103e-6 100.1e-6
+    lassign [startup fast.dat slow.dat] status output
+    list $status [common::close_to 0.3 [common::figure $output bias_settle_us] 0.005]
+} -result {0 1}
+
+test startup-bias-fast {vb2 30 mV high until 1.5 us reads 0.5 us after the fast ramp} -body {
+    startup_file fast.dat 4e-6 1.1e-6 {} {} 0.1e-6 {vb2 1.5e-6 0.03}
+    startup_file slow.dat 103e-6 100.1e-6
+    lassign [startup fast.dat slow.dat] status output
+    list $status [common::close_to 0.5 [common::figure $output bias_settle_us] 0.005] \
+        [common::close_to 0.1 [common::figure $output startup_fast_us] 0.005]
+} -result {0 1 1}
+
+test startup-bias-slow {vbf 12 mV low until 101.2 us reads 1.2 us after the slow ramp} -body {
+    startup_file fast.dat 4e-6 1.1e-6
+    startup_file slow.dat 103e-6 100.1e-6 {} {} 0.1e-6 {vbf 101.2e-6 -0.012}
+    lassign [startup fast.dat slow.dat] status output
+    list $status [common::close_to 1.2 [common::figure $output bias_settle_us] 0.06]
+} -result {0 1}
+
+test startup-bias-within {vb1 8 mV off is within 10 mV and not counted} -body {
+    startup_file fast.dat 4e-6 1.1e-6 {} {} 0.1e-6 {vb1 2.5e-6 0.008}
+    startup_file slow.dat 103e-6 100.1e-6
+    lassign [startup fast.dat slow.dat] status output
+    list $status [common::close_to 0.1 [common::figure $output bias_settle_us] 0.005]
+} -result {0 1}
+
+test startup-bias-during-ramp {nodes that settle before the end of the ramp read zero} -body {
+    startup_file fast.dat 4e-6 0.5e-6 {} {} 0.1e-6 {vb2 0.9e-6 0.05}
+    startup_file slow.dat 103e-6 90e-6
+    lassign [startup fast.dat slow.dat] status output
+    list $status [common::figure $output bias_settle_us]
+} -result {0 0.0000}
+
+test startup-bias-column {a record without vbf gives no figure} -body {
+    set path [startup_file fast.dat 4e-6 1.1e-6]
+    common::drop_column $path [file join $folder no_vbf.dat] 5
+    startup_file slow.dat 103e-6 100.1e-6
+    refused [startup no_vbf.dat slow.dat] startup_us
 } -result 1
 
 unset env(SIGNOFF_PROCESS) env(SIGNOFF_RES) env(SIGNOFF_TEMP) env(SIGNOFF_VDD)

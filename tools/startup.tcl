@@ -15,11 +15,11 @@ startup bench.
   --dir                     folder for relative file names (default $SIGNOFF_DIR)
 
 Each file comes from ngspice with wr_singlescale and wr_vecnames set, by
-"wrdata FILE iref branch": time (s), iref (reference current, A) and branch
-(current of the start-up branch, A). Once the reference runs, the start-up
-branch must carry under 1 % of it at the end of each record, or the start-up
-has not turned off and no figure is printed. The start-up
-time of a ramp runs from the end of the ramp to the last entry of iref into
+"wrdata FILE iref branch vb1 vb2 vbf": time (s), iref (reference current,
+A), branch (current of the start-up branch, A) and the three bias nodes (V).
+Once the reference runs, the start-up branch must carry under 1 % of it at
+the end of each record, or the start-up has not turned off and no figure is
+printed. The start-up time of a ramp runs from the end of the ramp to the last entry of iref into
 its window (tools/bias.tcl), and is zero when iref entered before the ramp
 ended and stayed. A record that ends outside the window, or that never
 leaves it, gives no figure.
@@ -27,11 +27,14 @@ leaves it, gives no figure.
   startup_us        the later of the two
   startup_fast_us   after the fast ramp
   startup_slow_us   after the slow ramp
-  branch_pct        start-up branch over the reference at the end, the larger of the two}
+  branch_pct        start-up branch over the reference at the end, the larger of the two
+  bias_settle_us    last time after the end of a ramp at which vb1, vb2 or vbf lies
+                    more than 10 mV from its own value at the end of the record,
+                    the later of the two ramps}
 
 proc settle {path ramp hold} {
     set label [file tail $path]
-    set values [wrdata::read $path {time iref branch}]
+    set values [wrdata::read $path {time iref branch vb1 vb2 vbf}]
     set times [dict get $values time]
     set currents [dict get $values iref]
     set branch [expr {abs([lindex [dict get $values branch] end])}]
@@ -59,7 +62,19 @@ proc settle {path ramp hold} {
     if {$share >= 1.0} {
         error [format "%s: the start-up branch still carries %.3g %% of the reference at the end" $label $share]
     }
-    return [list [expr {max(0.0, $entry - $ramp)}] $share]
+
+    # bias nodes against their final values
+    set latest $ramp
+    foreach node {vb1 vb2 vbf} {
+        set voltages [dict get $values $node]
+        set final [lindex $voltages end]
+        foreach time $times voltage $voltages {
+            if {$time > $latest && abs($voltage - $final) > 10e-3} {
+                set latest $time
+            }
+        }
+    }
+    return [list [expr {max(0.0, $entry - $ramp)}] $share [expr {$latest - $ramp}]]
 }
 
 cli::main startup {
@@ -69,11 +84,12 @@ cli::main startup {
     set folder [cli::folder $options]
     set hold [cli::number --hold [dict get $options --hold]]
     lassign [settle [wrdata::resolve [dict get $options --fast] $folder] \
-        [cli::number --fast-ramp [dict get $options --fast-ramp]] $hold] fast fast_share
+        [cli::number --fast-ramp [dict get $options --fast-ramp]] $hold] fast fast_share fast_bias
     lassign [settle [wrdata::resolve [dict get $options --slow] $folder] \
-        [cli::number --slow-ramp [dict get $options --slow-ramp]] $hold] slow slow_share
+        [cli::number --slow-ramp [dict get $options --slow-ramp]] $hold] slow slow_share slow_bias
     cli::figure startup_us [expr {1e6 * max($fast, $slow)}]
     cli::figure startup_fast_us [expr {1e6 * $fast}]
     cli::figure startup_slow_us [expr {1e6 * $slow}]
     cli::figure branch_pct [expr {max($fast_share, $slow_share)}]
+    cli::figure bias_settle_us [expr {1e6 * max($fast_bias, $slow_bias)}]
 }

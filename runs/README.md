@@ -1,6 +1,6 @@
 # Recorded runs
 
-Each record is made by one make target from the project root, on the schematic, and names that target on its first line. A record is rewritten whole by its target, failures included.
+Each record is made by one make target from the project root and names that target on its first line. Records of benches run through signoff use the extracted lna_core once `make layout` has built it, with the other blocks as schematic. The records of tools that build their own decks (coefficients, trim, operating point, cancellation) use the schematic. A record is rewritten whole by its target, failures included.
 
 | record | target | contents |
 |---|---|---|
@@ -11,3 +11,8 @@ Each record is made by one make target from the project root, on the schematic, 
 | `sweep/tt.txt` | `make sweep-record` | the two-tone sweep from -35 to -25 dBm at typical, with its post-script figures |
 | `cpu/tt.txt` | `make cpu` | CPU time of each bench at typical, without mismatch samples |
 | `crossings/record.txt` | `make crossings` | ac, noise, current and startup at the seven crossings of `signoff/crossings/daunt.toml`, iip3 at the three where hot meets the low supply, the supply current at ff, 1.32 V and 85 C, and the reference current at 81 corners against the start-up window (`tools/reference_fit.tcl`) |
+| `cancellation/tt.txt`, `cancellation/tt_without_shunts.txt` | `make cancellation` | two-tone IIP3 at the drains of lna_core alone against vb1, with ideal bias, floating and grounded port centre, with the common-mode shunts and without them |
+| `cancellation/shunt_scan.txt` | the commands on its first lines | drain IIP3 near the cancellation for shunts of 1 to 4 pF and source inductors of 5.5 to 15.5 nH |
+| `coefficients/tt_operating.txt`, `coefficients/tt_drawn.txt` | `make prediction` | the prediction of `coefficients/tt.txt` at the operating point's drain voltages, with the width rescaled and at the drawn 60 um |
+| `port_gap/tt.txt` | `make port-gap` | IIP3 of the whole IP with the port's centre floating and grounded, and the gap |
+| `trim_report/tt.txt` | `make trim-report` | IIP3 at the port and at the drains and the small-signal noise figure at all eight trim codes; the target fails while the largest IIP3 at the port lies at an end of the range |
