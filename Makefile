@@ -2,14 +2,14 @@ SIGNOFF ?= signoff
 TCLSH ?= tclsh
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function ac noise iip3 sweep current startup
+BENCHES := function ac noise iip3 sweep current startup loops
 SIM := build/signoff
 PYTHON_EXE ?= python3
 export PYTHON_EXE
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all typical test unit signoff records coefficients trim operating-point noise-record sweep-record cpu clean \
-	cancellation prediction port-gap trim-report
+	cancellation prediction port-gap trim-report parasitics
 
 all: typical
 
@@ -121,6 +121,16 @@ port-gap:
 	  $(TCLSH) tools/at_table.tcl --param centre --figures "iip3:iip3_dbm iip3:iip3_drain_dbm" --gap iip3:iip3_dbm build/port_gap/iip3.log 2>&1 \
 	  || status=1; } > build/port_gap.txt; mv build/port_gap.txt runs/port_gap/tt.txt; exit $$status
 
+# wiring capacitance and resistance of the drawn core's main nets
+parasitics: layout
+	@mkdir -p build/parasitics runs/parasitics
+	$(SIGNOFF) extract signoff/lna_core.toml lna_core --out build/parasitics/run --to build/parasitics > build/parasitics/extract.log 2>&1
+	{ echo "command: make parasitics"; \
+	  echo "netlist of signoff extract signoff/lna_core.toml lna_core (parasitics = rc)"; \
+	  $(TCLSH) tools/parasitics.tcl --netlist build/parasitics/lna_core.spice --nets inp,inn,gp,gn,d1a,d1b,drp,drn,vb2,vb1 \
+	    --paths inp:port:channel,inn:port:channel,gp:cap_cmim:gate,gn:cap_cmim:gate; } > build/parasitics.txt
+	mv build/parasitics.txt runs/parasitics/lna_core.txt
+
 # IIP3 and small-signal noise figure at every trim code at typical
 trim-report:
 	@mkdir -p build/trim_report runs/trim_report
@@ -143,7 +153,7 @@ CROSSED := signoff/crossings/daunt.toml
 crossings:
 	@mkdir -p build/crossings runs/crossings
 	@status=0; \
-	$(SIGNOFF) sim $(CROSSED) ac noise current startup --corner $(CROSSINGS) --samples 0 -j 2 \
+	$(SIGNOFF) sim $(CROSSED) ac noise current startup loops --corner $(CROSSINGS) --samples 0 -j 2 \
 	  --out build/crossings/blocks > build/crossings/blocks.log 2>&1 || status=1; \
 	$(SIGNOFF) sim $(CROSSED) iip3 --corner $(CROSSINGS_IIP3) --samples 0 -j 2 \
 	  --out build/crossings/iip3 > build/crossings/iip3.log 2>&1 || status=1; \

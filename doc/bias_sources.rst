@@ -80,7 +80,8 @@ vdsat (0.134 V before), and M2 keeps 0.104 V (0.143 V before), so the
 two-tone test at 1.08 V and 85 C loses some IIP3 to M2. The table gives
 ``signoff sim signoff/daunt.toml iip3 --corner CORNER --samples 0`` (and
 the crossings configuration for fast_hot_low_bcs) on the first circuit and on
-this one, against the limit of -5 dBm.
+this one, against the limit of -5 dBm, both with the core extracted with
+capacitance only. The figures with wire resistance are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -291,6 +292,28 @@ fast_cold, where its crossover lies near f2 - f1. Its phase lag there is
 what lifts vb2's impedance above that of its capacitors alone at 20 MHz.
 The vbf loop has under half the low-frequency gain of the vb2 loop (25 dB
 against 32 dB at typical) and crosses over below 3 MHz.
+
+Settling of the bias nodes
+--------------------------
+
+The startup row judges the reference current alone, while vb1, vb2 and vbf
+each carry 15.6 pF and are pulled down by 4 to 12 uA. The startup bench
+therefore also records the three nodes, and ``tools/startup.tcl`` gives
+bias_settle_us, the last time after the end of either ramp at which one of
+them lies more than 10 mV from its value at the end of the record. The
+project's row bias_settle holds it to the 1 us of the start-up requirement.
+
+.. list-table:: bias_settle_us, ``signoff sim signoff/daunt.toml startup --corner C``
+   :header-rows: 1
+
+   * - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - 0.053
+     - 0.333
+     - 0.297
+     - 0.015
 
 Start-up window
 ---------------

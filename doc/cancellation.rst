@@ -167,7 +167,8 @@ the drains with the floating port (``runs/cancellation/shunt_scan.txt``).
 
 3 pF gains 4.6 dB at the drains, but the whole IP is limited by the
 follower buffer (5.92 dBm at the outputs against 14.49 dBm at the drains, in
-the iip3 bench at typical), so the outputs would gain little. A larger shunt
+the iip3 bench at typical on the circuit of that attempt), so the outputs
+would gain little. A larger shunt
 needs a smaller inductor, whose loss resistance at Q = 10 is smaller and
 noisier, and narrows the match. 2 pF was kept. It costs 0.30 to 0.33 dB of
 noise figure at every corner (3.58, 4.13, 3.28 and 3.12 dB at tt, slow_hot,
@@ -176,16 +177,20 @@ bench), which leaves 0.37 dB to the limit at slow_hot. The inductor value
 moves the drain IIP3 by under 0.5 dB from 9.6 to 12.5 nH.
 
 Attempt 2, the inductor and the port gap on the whole IP. With 11 nH and the
-shunts, the iip3 bench at typical gives 5.92 dBm with the floating port and
-5.57 dBm with the centre grounded (``make port-gap``,
-``runs/port_gap/tt.txt``), so the floating port no longer costs IIP3. Before
-the change the grounded centre was about 2.5 dB better.
+shunts, the iip3 bench at typical gave 5.92 dBm with the floating port and
+5.57 dBm with the centre grounded (``make port-gap`` on the circuit of that
+attempt), so the floating port no longer costs IIP3. Before the change the
+grounded centre was about 2.5 dB better. On the final circuit, with the
+stiff bias nodes of attempt 3, 40 ns of settling and the core extracted
+with wire resistance, ``make port-gap`` (``runs/port_gap/tt.txt``) gives
+5.49 dBm floating and 5.19 dBm grounded, a gap of 0.29 dB in favour of the
+floating port, with 12.97 and 11.48 dBm at the drains.
 
 Attempt 3, the trim and the bias nodes. vb1, vb2 and vbf were made stiff at
 f2 - f1 (``doc/bias_sources.rst``), and the whole IP was run at all eight
-trim codes (``make trim-report``, ``runs/trim_report/tt.txt``, extracted
-core, the other blocks as schematic). The noise figure is the small-signal
-.noise result of the noise bench.
+trim codes (``make trim-report``, ``runs/trim_report/tt.txt``, the core
+extracted with wire resistance, the other blocks as schematic). The noise
+figure is the small-signal .noise result of the noise bench.
 
 .. list-table:: Trim report at typical
    :header-rows: 1
@@ -197,62 +202,72 @@ core, the other blocks as schematic). The noise figure is the small-signal
      - NF (dB)
    * - 000
      - 0.5708
-     - 9.04
-     - 7.87
-     - 4.00
+     - 8.29
+     - 8.77
+     - 4.19
    * - 001
      - 0.5763
-     - 7.96
-     - 9.28
-     - 3.88
+     - 7.35
+     - 10.42
+     - 4.08
    * - 010
      - 0.5817
-     - 7.12
-     - 10.97
-     - 3.78
+     - 6.62
+     - 12.43
+     - 3.98
    * - 011
      - 0.5868
-     - 6.44
-     - 13.18
-     - 3.69
+     - 6.03
+     - 14.47
+     - 3.89
    * - 100 (default)
      - 0.5916
-     - 5.84
-     - 15.10
-     - 3.60
+     - 5.49
+     - 12.97
+     - 3.81
    * - 101
      - 0.5963
-     - 5.25
-     - 11.86
-     - 3.53
+     - 4.94
+     - 10.50
+     - 3.74
    * - 110
      - 0.6008
-     - 4.61
-     - 9.29
-     - 3.46
+     - 4.33
+     - 8.47
+     - 3.67
    * - 111
      - 0.6051
-     - 3.82
-     - 7.16
-     - 3.39
+     - 3.57
+     - 6.59
+     - 3.61
 
-The cancellation of the core now lies at the default code, where IIP3 at
-the drains peaks at 15.10 dBm, and the trim spans it from both sides. IIP3
-at the port moves by 5.2 dB over the range, against 0.4 dB before, but its
-largest value lies at code 000 and not inside the range. Below the core's
-own cancellation the core's IM3 takes the opposite sign to the follower's,
-and the two partly cancel at the outputs. A scratch run with the fixed trim
-leg cut from 13 to 9 units put that maximum near 11 to 12 units, 0.56 V of
-vb1 (10.43 dBm at 11 units, 9.19 dBm at 13 units, 7.11 dBm at 15 units,
+The cancellation of the core lies inside the range, where IIP3 at the
+drains peaks at code 011 (14.47 dBm), next to the default code 100
+(12.97 dBm), and the trim spans it from both sides. With the core extracted
+with capacitance only, before the layout's wire resistance was extracted
+and lowered (``doc/layout.rst``), the peak lay at code 100 itself
+(15.10 dBm), so the series resistance of the inputs moves the cancellation
+by about 5 mV of vb1. The default stays at 100: code 011 would cost 0.08 dB
+of noise figure at typical, and slow_hot keeps only 0.16 dB to its limit
+at code 100.
+
+IIP3 at the port moves by 4.7 dB over the range, against 0.4 dB before
+this work, but its largest value lies at code 000 and not inside the range.
+Below the core's own cancellation the core's IM3 takes the opposite sign to
+the follower's, and the two partly cancel at the outputs. A scratch run on
+the core extracted with capacitance only, with the fixed trim leg cut from
+13 to 9 units, put that maximum near 11 to 12 units, 0.56 V of vb1
+(10.43 dBm at 11 units, 9.19 dBm at 13 units, 7.11 dBm at 15 units,
 ``signoff sim signoff/daunt.toml iip3 --corner tt --samples 0 --at
 trim_code=0,2,4,6`` in a copy of the tree). Centring the trim there would
 lower the input pair's current by a quarter and costs noise figure. At code
-000 the noise figure is 4.54 dB at slow_hot, over the limit of 4.5 dB, and
-4.42 dB at code 001 (``signoff sim signoff/daunt.toml noise --corner
-slow_hot,tt --samples 0 --at trim_code=0,1,2,4``). The default code therefore
-stays on the core's cancellation. The maximum of IIP3 at the port inside the
-code range is not reached, and it stands in ``signoff/pending`` with its best
-figure, until the follower is reworked (R15).
+000 the noise figure was 4.54 dB at slow_hot on that core, over the limit of
+4.5 dB, and 4.42 dB at code 001 (``signoff sim signoff/daunt.toml noise
+--corner slow_hot,tt --samples 0 --at trim_code=0,1,2,4``); with wire
+resistance it is higher still. The default code therefore stays at the
+core's cancellation. The maximum of IIP3 at the port inside the code range
+is not reached, and it stands in ``signoff/pending`` with its best figure,
+until the follower is reworked (R15).
 
 The two-tone runs at code 000 first failed their floor check (19.8 dB, at
 least 20 dB needed) with 20 ns of settling. The benches now settle for 40 ns

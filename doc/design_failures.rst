@@ -133,5 +133,6 @@ bench now settles for 40 ns instead of 20 ns before its 60 ns record, at a
 quarter more simulation time. On the first bias blocks that lowered the
 floor by 6.6 dB (26.3 dB of margin at code 000, ``signoff sim
 signoff/daunt.toml iip3 --corner tt --samples 0 --at trim_code=0,1`` in a
-copy of the tree). With the stiff bias nodes the margin is 40.6 dB at code
-000 and 48.6 dB at code 100 (``runs/trim_report/tt.txt``).
+copy of the tree). With the stiff bias nodes and the core extracted with wire
+resistance the margin is 42.7 dB at code 000 and 49.8 dB at code 100
+(``runs/trim_report/tt.txt``).

@@ -154,15 +154,17 @@ the crossings of the supply, temperature and passive ranges.
        11 nH source inductors. It costs 0.30 to 0.33 dB of noise figure. The
        port stays as specified.
      - ``make port-gap`` (``runs/port_gap/tt.txt``): the floating port now
-       reads 0.34 dB better than the grounded centre on the extracted core.
+       reads 0.29 dB better than the grounded centre on the core extracted
+       with wire resistance (5.49 against 5.19 dBm).
        The change was reviewed once more (C1 to C14 below).
    * - R15
      - The buffer costs IIP3, 1.5 to 5 dB between the drains and the
        outputs.
      - high
      - Not fixed yet. The buffer is reworked later. With the common-mode
-       return in place it sets the IIP3 of the whole IP (5.87 dBm at the
-       outputs against 14.30 dBm at the drains at typical).
+       return in place it sets the IIP3 of the whole IP (5.49 dBm at the
+       outputs against 12.97 dBm at the drains at typical,
+       ``runs/port_gap/tt.txt``).
      - The iip3 bench prints ``iip3_drain_dbm`` beside ``iip3_dbm`` at every
        corner. Test ``iip3-drain-*``.
    * - R16
@@ -237,7 +239,7 @@ the change with its figures.
      - medium
      - The two-tone benches check their floor against a one-tone run and
        refuse a margin under 20 dB.
-     - ``floor_margin_db`` (27.7 dB at typical, ``runs/port_gap/tt.txt``)
+     - ``floor_margin_db`` (49.8 dB at typical, ``runs/port_gap/tt.txt``)
        and the im3_slope row (``make test``).
    * - C5
      - A shunt scan and the vb1 sweep disagreed at 2 pF and vb1 = 0.590 V.
@@ -382,8 +384,8 @@ and hand calculation.
        crossings.
      - medium
      - Every row is met at the seven crossings, where every bench prints
-       its figures. The margins vdd - vb2 and vdd - vbf at the crossings were
-       not tabulated.
+       its figures, the loop margin included. The margins vdd - vb2 and
+       vdd - vbf at the crossings were not tabulated.
      - ``runs/crossings/record.txt``.
    * - B6
      - No row of the specification gets better, while the MIM area grows
@@ -397,7 +399,9 @@ and hand calculation.
      - The noise figure was not rerun after the change.
      - low
      - The nf row was run at every corner on this circuit.
-     - NF_RUN
+     - ``signoff run signoff/daunt.toml -j 6``: 3.81, 4.34, 3.52 and
+       3.36 dB at tt, slow_hot, slow_cold and fast_cold, with the core
+       extracted with wire resistance.
    * - B8
      - The note and two comments claimed more than the circuit does.
      - low

@@ -37,7 +37,10 @@ down, the cell contains:
 Both transistor rows lie inside one ptap ring on vss. The buses are Metal3,
 the strips from the diffusion stripes and the gate take-offs are Metal2, the
 longer vertical links are Metal4, and the capacitor plates are Metal5
-(bottom) and TopMetal1 (top).
+(bottom) and TopMetal1 (top). The buses that carry signal current into the
+pair, inp, inn, gp and gn, are doubled on Metal4, and each input bus leaves
+the row through a lead-in 3.95 um wide on Metal3 to TopMetal1 to the strap
+that carries its port (see Wire resistance below).
 
 Matching
 --------
@@ -59,13 +62,16 @@ the kit's model gives 372.9 ohm for the pair and 373.9 ohm for one 4 um x
 side.
 
 The cross-coupling capacitors are mirror images. Each top plate reaches its
-own gate bus through a TopMetal1 tab and a stacked via at x = -10 um (gp) or
-+10 um (gn). Each bottom plate reaches the far input through a Metal5 tab at
+own gate bus through a TopMetal1 tab and a 2 um stack with a full via array
+on each level at x = -10 um (gp) or +10 um (gn). Each bottom plate reaches the far input through a Metal5 tab at
 x = -21 um (inn) or +21 um (inp), because the inp and inn buses run the full
 width of the input-pair row under both halves. The two sides differ in two
 legs only, because the gp bus lies above the gn bus and the inp bus above the
 inn bus. The Metal4 leg to gp is 0.9 um longer than that to gn, and the
-Metal5 tab to inp is 1.9 um longer than that to inn.
+Metal5 tab to inp is 1.9 um longer than that to inn. Because gp's leg
+crosses the gn bus, gn's Metal4 strap starts at x = -8.7 um instead of
+-12.4 um, and inp's tab leaves a gap in the Metal5 of inn's lead-in. The
+extracted resistances below show what the two differences cost.
 
 Ports
 -----
@@ -106,12 +112,17 @@ Every port is labelled in the top cell.
 Results
 -------
 
-``signoff run signoff/lna_core.toml -j 2`` gives SIGNOFF PASS. It finds no
-error in the kit's KLayout deck (antenna and density rules are not run on
-this cell), LVS matches circuit/lna_core.spice, and the gain row holds at the
-four corners with the extracted core, from 14.95 dB (slow_hot) to 15.52 dB
-(fast_cold). The planted fault ``signoff/faults/lna_core_crossed.patch``,
-which takes the bottom plate of xcca to inp, fails LVS.
+``signoff run signoff/lna_core.toml -j 2 -v`` gives SIGNOFF PASS. It finds
+no error in the kit's KLayout deck (antenna and density rules are not run on
+this cell), LVS matches circuit/lna_core.spice (12 devices, 8 ports), and the
+gain row holds at the four corners with the extracted core, from 14.84 dB
+(slow_cold) to 15.23 dB (fast_cold). The planted fault
+``signoff/faults/lna_core_crossed.patch``, which takes the bottom plate of
+xcca to inp, fails LVS.
+
+The core is extracted with ``parasitics = "rc"`` in both configurations, so
+every bench sees the wire resistance as well as the wire capacitance. The
+extraction gives 263.3 fF and 692 resistors of wiring.
 
 .. list-table::
    :header-rows: 1
@@ -123,15 +134,17 @@ which takes the bottom plate of xcca to inp, fails LVS.
      - 7371 um2 (78.0 um x 94.5 um)
      - lna_core.area_um2
    * - wiring capacitance, all nets
-     - 240 fF
+     - 263.3 fF
      - lna_core.wiring_fF
    * - largest distance from N+ to a substrate tie (LU.b)
      - 4.57 um
      - ``make rules``
 
-The extracted netlist is written by ``signoff extract signoff/lna_core.toml
-lna_core``. The wiring capacitance of each net, summed over its entries in
-that netlist, is given below. Couplings between two nets count for both.
+The wiring capacitance and resistance of the main nets are recorded by
+``make parasitics`` (``runs/parasitics/lna_core.txt``), which runs
+``tools/parasitics.tcl`` on the netlist of ``signoff extract
+signoff/lna_core.toml lna_core``. A capacitor between two nets counts for
+both.
 
 .. list-table::
    :header-rows: 1
@@ -140,56 +153,133 @@ that netlist, is given below. Couplings between two nets count for both.
      - Total (fF)
      - To vss (fF)
    * - gp, gn
-     - 17.6, 17.6
-     - 6.4, 6.9
+     - 21.7, 21.7
+     - 6.8, 7.1
    * - inp, inn
-     - 59.9, 58.8
-     - 23.7, 23.1
+     - 73.7, 71.6
+     - 29.9, 27.5
    * - d1a, d1b
-     - 53.8, 54.5
+     - 54.3, 54.7
      - 2.9, 2.0
    * - drp, drn
      - 27.9, 28.2
      - 2.5, 3.2
    * - vb2
-     - 16.7
+     - 16.9
      - 5.2
    * - vb1
      - 6.6
      - 6.4
 
 Most of the capacitance of d1a and d1b is the coupling between neighbouring
-diffusion stripes inside the units (d1a to inp 21.3 fF, d1a to drp 19.6 fF),
-which the transistor model does not hold.
+diffusion stripes inside the units, which the transistor model does not
+hold. The input nets gained 14 fF with their wider lead-ins.
 
-At tt, the benches of the whole IP give the following with the core as
+Wire resistance
+---------------
+
+The resistance of a path is that which the whole current meets when it
+divides equally among the devices: 1 A enters the net's resistor network at
+its start and leaves through the terminals, and the mean terminal voltage
+is the resistance (``tools/parasitics.tcl``). The first layout's figures
+come from the same tool on that layout's netlist, which is not kept. The input path runs from the
+port label to every drain and source of the input pair on that net, the
+gate path from the cross-coupling capacitor's top plate to the gates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - First layout (ohm)
+     - As drawn (ohm)
+   * - inp port to the pair
+     - 8.00
+     - 1.23
+   * - inn port to the pair
+     - 8.08
+     - 1.29
+   * - gp from its capacitor to the gates
+     - 15.96
+     - 9.60
+   * - gn from its capacitor to the gates
+     - 15.87
+     - 9.48
+
+The input pair's input resistance is about 50 ohm a side, so a few ohms in
+series with the sources matter twice: they take voltage from the source and
+from the cross-coupled gate drive. Of the 1.2 ohm left, about 0.5 ohm lies
+in the contacts, vias and Metal2 strips of the diffusion stripes, about
+6 ohm for each stripe. Of the gate path's 9.6 ohm, about 6 ohm lies between
+the gate bus and the 16 fingers, about 90 ohm to each finger through its
+unit's one take-off, Metal1 bar and poly contacts; widening the take-off's
+Metal2 from 0.2 to 0.28 um did not change the gain.
+
+At typical the benches of the whole IP give the following: with the core as
 schematic (``signoff sim signoff/daunt.toml BENCH --corner tt --samples 0
---schematic``) and as extracted (the same command without ``--schematic``).
+--schematic``), extracted with capacitance only (the default of signoff) and
+with resistance on the first layout, which had neither the lead-ins nor the
+Metal4 straps, and as drawn (``signoff run signoff/daunt.toml -j 6``). The
+first layout's RC column comes from ``signoff run signoff/lna_core.toml``. The noise figure at
+slow_hot is given as well, because its margin is the smallest.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Schematic
-     - Extracted
+     - First layout, C
+     - First layout, RC
+     - As drawn, RC
    * - gain at 1 GHz (dB)
-     - 15.46
-     - 15.26
+     - 15.48
+     - 15.28
+     - 13.54
+     - 15.11
    * - S11, worst from 0.8 to 1.2 GHz (dB)
-     - -15.98
-     - -16.35
+     - -15.96
+     - -16.32
+     - -16.38
+     - -16.68
    * - cross-coupling ratio A
      - 0.836
      - 0.817
+     - 0.702
+     - 0.800
    * - noise figure at 1 GHz (dB)
-     - 3.56
-     - 3.61
+     - 3.55
+     - 3.60
+     - not run
+     - 3.81
+   * - noise figure at slow_hot (dB)
+     - not run
+     - 4.11
+     - not run
+     - 4.34
    * - IIP3 (dBm)
-     - 5.83
-     - 5.87
+     - 5.77
+     - 5.82
+     - not run
+     - 5.49
+   * - IIP3 at the drains (dBm)
+     - 16.10
+     - 15.15
+     - not run
+     - 12.97
 
 Design failures
 ---------------
+
+Wire resistance in series with the inputs
+    The first layout was signed off with capacitance only, and gave 15.28 dB
+    of gain at typical. Extracted with resistance it gave 13.54 dB, and the
+    cross-coupling ratio fell from 0.82 to 0.70, because 8 ohm lay between
+    each port and its sources. Most of it was the single TopVia1 and the
+    1 um stack from the port's strap down to the Metal3 bus (9 ohm a cut on
+    Via3 and Via4). The strap now meets a 7.65 um pad with full arrays, the
+    input buses are doubled on Metal4 and lead out 3.95 um wide on Metal3 to
+    TopMetal1, and the gate links and gate buses were widened in the same
+    way. The gain is 15.11 dB with resistance, and both configurations now
+    extract it.
 
 EXTBlock between the load resistors
     The first row of load resistors was drawn at a pitch of 2.6 um, which

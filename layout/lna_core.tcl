@@ -149,6 +149,36 @@ dict for {name span} $bus {
     rect m3 $left $bottom $right $top
 }
 
+# The input buses carry the signal current of the pair, about 50 ohm a side,
+# so each is doubled on Metal4 over its whole length, and its lead-in from
+# the pad to the row is widened to 3.95 um on both levels, away from the
+# other input.
+foreach name {inp inn} {
+    lassign [dict get $bus $name] bottom top left right
+    rect m4 $left $bottom $right $top
+    rect via3 $left $bottom $right $top
+}
+# The gate buses are doubled on Metal4 as well. gn's strap stops short of
+# gp's link at x = -10, which crosses it.
+foreach {name left right} {gp -12.40 12.40 gn -8.70 12.40} {
+    lassign [dict get $bus $name] bottom top
+    rect m4 $left $bottom $right $top
+    rect via3 $left $bottom $right $top
+}
+foreach {x1 y1 x2 y2} {-38.20 0.35 -16.30 4.30 16.30 -4.20 38.20 -0.25} {
+    rect m3 $x1 $y1 $x2 $y2
+    rect m4 $x1 $y1 $x2 $y2
+    rect via3 $x1 $y1 $x2 $y2
+    rect m6 $x1 $y1 $x2 $y2
+}
+# Metal5 and TopVia1 join TopMetal1 to the lead-ins. On the inn side they
+# leave a gap for the Metal5 link of inp's coupling capacitor at x = 20 to 22.
+foreach {x1 y1 x2 y2} {-38.20 0.35 -16.30 4.30 16.30 -4.20 19.40 -0.25 22.60 -4.20 38.20 -0.25} {
+    rect m5 $x1 $y1 $x2 $y2
+    rect via4 $x1 $y1 $x2 $y2
+    rect via5 [expr {$x1 + 0.50}] [expr {$y1 + 0.50}] [expr {$x2 - 0.50}] [expr {$y2 - 0.50}]
+}
+
 # loads, two 2u x 5.5u halves in parallel per side: D A B B A D
 set centres [resistor_row 16.50 2 5.5 2.7 6]
 # Metal4 down to the drain buses, clear of the cascodes' Metal2 strips
@@ -186,14 +216,18 @@ foreach x [list [lindex $centres 0] [lindex $centres end]] side {-1 1} {
 
 # cross-coupling capacitors, top plate on the gate, bottom plate on the far input
 cap_pair 26 19.60 -20.60
+# The gate link is 2 um wide with a full array on every level, because its
+# resistance is in series with each gate and its noise adds to the input's.
 foreach side {-1 1} gate {gp gn} {
     set x [expr {$side * 10.0}]
     lassign [dict get $bus $gate] bottom top
     rect m6 [expr {$x - 1.0}] -7.80 [expr {$x + 1.0}] -4.20
-    top_via $x -5.0
-    rect m4 [expr {$x - 0.45}] -5.45 [expr {$x + 0.45}] $top
-    rect via4 [expr {$x - 0.45}] -5.45 [expr {$x + 0.45}] -4.55
-    rect via3 [expr {$x - 0.45}] $bottom [expr {$x + 0.45}] $top
+    # Metal5 stays 0.6 um clear of the capacitor's bottom plate at y = -7.0
+    rect m5 [expr {$x - 1.0}] -6.40 [expr {$x + 1.0}] -4.20
+    rect via5 [expr {$x - 0.5}] -6.06 [expr {$x + 0.5}] -4.60
+    rect m4 [expr {$x - 1.0}] -6.40 [expr {$x + 1.0}] $top
+    rect via4 [expr {$x - 1.0}] -6.40 [expr {$x + 1.0}] -4.20
+    rect via3 [expr {$x - 1.0}] $bottom [expr {$x + 1.0}] $top
 }
 foreach side {-1 1} input {inn inp} {
     lassign [dict get $bus $input] bottom top
@@ -210,10 +244,18 @@ foreach side {-1 1} input {inp inn} {
     lassign [dict get $bus $input] bottom top
     set x1 [expr {$side * 36.2}]
     set x2 [expr {$side * 38.2}]
-    set middle [expr {$side * 37.2}]
     rect m6 [expr {min($x1, $x2)}] -36.00 [expr {max($x1, $x2)}] 2.10
-    stack 3 4 [expr {$middle - 0.50}] $bottom [expr {$middle + 0.50}] $top
-    top_via $middle [expr {($bottom + $top) / 2.0}]
+    # The input current enters here. Via3 and Via4 are 9 ohm a cut and
+    # TopVia1 2.2 ohm, so the bus end is widened into a 2 x 7.65 um pad
+    # under the strip with a full array on each level (a 1 um stack with one
+    # TopVia1 put 7.2 ohm in series with each input).
+    set left [expr {min($x1, $x2)}]
+    set right [expr {max($x1, $x2)}]
+    foreach layer {m3 m4 m5} {
+        rect $layer $left -6.00 $right $top
+    }
+    stack 3 4 $left -6.00 $right $top
+    rect via5 [expr {$left + 0.50}] -5.50 [expr {$right - 0.50}] [expr {$top - 0.50}]
 }
 
 # ports

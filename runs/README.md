@@ -10,9 +10,10 @@ Each record is made by one make target from the project root and names that targ
 | `noise/slow_hot.txt` | `make noise-record` | output noise contributions at slow_hot, as terms of the noise factor |
 | `sweep/tt.txt` | `make sweep-record` | the two-tone sweep from -35 to -25 dBm at typical, with its post-script figures |
 | `cpu/tt.txt` | `make cpu` | CPU time of each bench at typical, without mismatch samples |
-| `crossings/record.txt` | `make crossings` | ac, noise, current and startup at the seven crossings of `signoff/crossings/daunt.toml`, iip3 at the three where hot meets the low supply, the supply current at ff, 1.32 V and 85 C, and the reference current at 81 corners against the start-up window (`tools/reference_fit.tcl`) |
+| `crossings/record.txt` | `make crossings` | ac, noise, current, startup and loops at the seven crossings of `signoff/crossings/daunt.toml`, iip3 at the three where hot meets the low supply, the supply current at ff, 1.32 V and 85 C, and the reference current at 81 corners against the start-up window (`tools/reference_fit.tcl`) |
 | `cancellation/tt.txt`, `cancellation/tt_without_shunts.txt` | `make cancellation` | two-tone IIP3 at the drains of lna_core alone against vb1, with ideal bias, floating and grounded port centre, with the common-mode shunts and without them |
 | `cancellation/shunt_scan.txt` | the commands on its first lines | drain IIP3 near the cancellation for shunts of 1 to 4 pF and source inductors of 5.5 to 15.5 nH |
 | `coefficients/tt_operating.txt`, `coefficients/tt_drawn.txt` | `make prediction` | the prediction of `coefficients/tt.txt` at the operating point's drain voltages, with the width rescaled and at the drawn 60 um |
 | `port_gap/tt.txt` | `make port-gap` | IIP3 of the whole IP with the port's centre floating and grounded, and the gap |
 | `trim_report/tt.txt` | `make trim-report` | IIP3 at the port and at the drains and the small-signal noise figure at all eight trim codes; the target fails while the largest IIP3 at the port lies at an end of the range |
+| `parasitics/lna_core.txt` | `make parasitics` | wiring capacitance of the core's main nets and the resistance from each input port to its sources and from each coupling capacitor to its gates, from the core extracted with resistance |
