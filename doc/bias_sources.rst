@@ -235,8 +235,9 @@ The trim keeps vb1 within 0.5 mV of the first circuit at every code, so the
 default code stays where the cancellation sweep put it (``runs/trim/tt.txt``,
 ``make trim``: 0.5916 V at code 100 against 0.5911 V). The supply current at
 typical rose from 5.49 to 5.53 mA. At ff, 1.32 V and 85 C with bcs passives
-it reads 7.35 mA against 7.21 mA before (``runs/crossings/``), under the
-7.5 mA limit that is judged at 1.2 V and 27 C.
+it read 7.35 mA against 7.21 mA before, both with the core extracted with
+capacitance only, under the 7.5 mA limit that is judged at 1.2 V and 27 C.
+With wire resistance it reads 7.29 mA (``runs/crossings/record.txt``).
 
 Loop stability
 --------------

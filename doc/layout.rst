@@ -39,7 +39,7 @@ the strips from the diffusion stripes and the gate take-offs are Metal2, the
 longer vertical links are Metal4, and the capacitor plates are Metal5
 (bottom) and TopMetal1 (top). The buses that carry signal current into the
 pair, inp, inn, gp and gn, are doubled on Metal4, and each input bus leaves
-the row through a lead-in 3.95 um wide on Metal3 to TopMetal1 to the strap
+the row through a feed 3.95 um wide on Metal3 to TopMetal1 to the strap
 that carries its port (see Wire resistance below).
 
 Matching
@@ -70,7 +70,7 @@ legs only, because the gp bus lies above the gn bus and the inp bus above the
 inn bus. The Metal4 leg to gp is 0.9 um longer than that to gn, and the
 Metal5 tab to inp is 1.9 um longer than that to inn. Because gp's leg
 crosses the gn bus, gn's Metal4 strap starts at x = -8.7 um instead of
--12.4 um, and inp's tab leaves a gap in the Metal5 of inn's lead-in. The
+-12.4 um, and inp's tab leaves a gap in the Metal5 of inn's feed. The
 extracted resistances below show what the two differences cost.
 
 Ports
@@ -173,7 +173,7 @@ both.
 
 Most of the capacitance of d1a and d1b is the coupling between neighbouring
 diffusion stripes inside the units, which the transistor model does not
-hold. The input nets gained 14 fF with their wider lead-ins.
+hold. The input nets gained 14 fF with their wider feeds.
 
 Wire resistance
 ---------------
@@ -217,7 +217,7 @@ Metal2 from 0.2 to 0.28 um did not change the gain.
 At typical the benches of the whole IP give the following: with the core as
 schematic (``signoff sim signoff/daunt.toml BENCH --corner tt --samples 0
 --schematic``), extracted with capacitance only (the default of signoff) and
-with resistance on the first layout, which had neither the lead-ins nor the
+with resistance on the first layout, which had neither the feeds nor the
 Metal4 straps, and as drawn (``signoff run signoff/daunt.toml -j 6``). The
 first layout's RC column comes from ``signoff run signoff/lna_core.toml``. The noise figure at
 slow_hot is given as well, because its margin is the smallest.
@@ -276,7 +276,7 @@ Wire resistance in series with the inputs
     each port and its sources. Most of it was the single TopVia1 and the
     1 um stack from the port's strap down to the Metal3 bus (9 ohm a cut on
     Via3 and Via4). The strap now meets a 7.65 um pad with full arrays, the
-    input buses are doubled on Metal4 and lead out 3.95 um wide on Metal3 to
+    input buses are doubled on Metal4 and run out 3.95 um wide on Metal3 to
     TopMetal1, and the gate links and gate buses were widened in the same
     way. The gain is 15.11 dB with resistance, and both configurations now
     extract it.

@@ -150,7 +150,7 @@ dict for {name span} $bus {
 }
 
 # The input buses carry the signal current of the pair, about 50 ohm a side,
-# so each is doubled on Metal4 over its whole length, and its lead-in from
+# so each is doubled on Metal4 over its whole length, and its feed from
 # the pad to the row is widened to 3.95 um on both levels, away from the
 # other input.
 foreach name {inp inn} {
@@ -171,7 +171,7 @@ foreach {x1 y1 x2 y2} {-38.20 0.35 -16.30 4.30 16.30 -4.20 38.20 -0.25} {
     rect via3 $x1 $y1 $x2 $y2
     rect m6 $x1 $y1 $x2 $y2
 }
-# Metal5 and TopVia1 join TopMetal1 to the lead-ins. On the inn side they
+# Metal5 and TopVia1 join TopMetal1 to the feeds. On the inn side they
 # leave a gap for the Metal5 link of inp's coupling capacitor at x = 20 to 22.
 foreach {x1 y1 x2 y2} {-38.20 0.35 -16.30 4.30 16.30 -4.20 19.40 -0.25 22.60 -4.20 38.20 -0.25} {
     rect m5 $x1 $y1 $x2 $y2

@@ -37,7 +37,7 @@ Every figure below comes from one run of `signoff run signoff/daunt.toml -j 6` a
 | phase margin of the vb2 and vbf loops (project row) | at least 45 deg | 67.9 | 93.2 | 81.5 | 65.7 | met |
 | model IIP3 against the transistors | at most 2 dB | | | | | not built |
 
-The verdict of that run is SIGNOFF OPEN, because the model row stands in `signoff/pending`; the planted start-up fault (`signoff/faults/startup.patch`) was caught. The common-mode real part of the input impedance is small but positive, because the shunt capacitors make the common-mode input mostly reactive. The IIP3 at the drains, which the iip3 bench prints beside the port figure, is 12.97, 2.92, 17.11 and 13.43 dBm at the four corners: the follower buffer sets the IIP3 of the whole IP at typical, and at slow_hot the core sits away from its cancellation. The cross-coupling ratio A is 0.80 at typical and 0.78 to 0.82 over the corners. The noise figure at slow_hot keeps 0.16 dB to its limit. With its wire resistance the drawn core reads 0.23 dB more noise figure there than the first layout extracted with capacitance only, and 0.37 dB less gain at typical than the schematic (`doc/layout.rst`). At the seven crossings of the supply, temperature and passive ranges every row is met (`make crossings`, `runs/crossings/record.txt`), the least IIP3 being -1.59 dBm at ff, 1.08 V, 85 C with bcs passives, and the supply current at ff, 1.32 V and 85 C 7.35 mA.
+The verdict of that run is SIGNOFF OPEN, because the model row stands in `signoff/pending`; the planted start-up fault (`signoff/faults/startup.patch`) was caught. The common-mode real part of the input impedance is small but positive, because the shunt capacitors make the common-mode input mostly reactive. The IIP3 at the drains, which the iip3 bench prints beside the port figure, is 12.97, 2.92, 17.11 and 13.43 dBm at the four corners: the follower buffer sets the IIP3 of the whole IP at typical, and at slow_hot the core sits away from its cancellation. The cross-coupling ratio A is 0.80 at typical and 0.78 to 0.82 over the corners. The noise figure at slow_hot keeps 0.16 dB to its limit. With its wire resistance the drawn core reads 0.23 dB more noise figure there than the first layout extracted with capacitance only, and 0.37 dB less gain at typical than the schematic (`doc/layout.rst`). At the seven crossings of the supply, temperature and passive ranges every row is met (`make crossings`, `runs/crossings/record.txt`), the least IIP3 being -1.91 dBm at ff, 1.08 V, 85 C with bcs passives, the largest noise figure 4.32 dB at ss, 1.32 V, 85 C with wcs passives, the least loop margin 65.7 degrees, and the supply current at ff, 1.32 V and 85 C 7.29 mA.
 
 ### Drawn core
 
