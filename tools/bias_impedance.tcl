@@ -37,12 +37,7 @@ proc write_deck {path settings} {
         lappend lines ".include [file join $circuit $block.spice]"
     }
     lappend lines ".include [file join $::root bench nodeset.spice]" \
-        "xsupply vdd 0 supply_fixed" \
-        "vtrim2 trim2 0 dc $vdd" "vtrim1 trim1 0 dc 0" "vtrim0 trim0 0 dc 0" \
-        "xdut vdd 0 inp inn outp outn trim2 trim1 trim0 daunt_lna" \
-        "xinductorp inp 0 source_inductor" "xinductorn inn 0 source_inductor" \
-        "xport inp inn sp sn port" "vsource sp sn dc 0" \
-        "xloadp outp 0 mixer_load" "xloadn outn 0 mixer_load"
+        {*}[ngspice::whole_ip $vdd 0 0]
     foreach node $::nodes {
         lappend lines "idrive_$node 0 xdut.$node dc 0 ac 0"
     }

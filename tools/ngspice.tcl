@@ -37,3 +37,15 @@ proc ngspice::run {folder deck} {
     }
     return $text
 }
+
+# the whole IP in the benches' fixture, as the bench decks place it: the
+# constant supply, the trim pins held at the given levels, the source
+# inductors, the port with its source shorted, and the mixer loads
+proc ngspice::whole_ip {trim2 trim1 trim0} {
+    return [list "xsupply vdd 0 supply_fixed" \
+        "vtrim2 trim2 0 dc $trim2" "vtrim1 trim1 0 dc $trim1" "vtrim0 trim0 0 dc $trim0" \
+        "xdut vdd 0 inp inn outp outn trim2 trim1 trim0 daunt_lna" \
+        "xinductorp inp 0 source_inductor" "xinductorn inn 0 source_inductor" \
+        "xport inp inn sp sn port" "vsource sp sn dc 0" \
+        "xloadp outp 0 mixer_load" "xloadn outn 0 mixer_load"]
+}

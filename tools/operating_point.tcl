@@ -64,14 +64,7 @@ proc write_deck {path settings code} {
     }
     lappend lines ".include [file join $::root circuit daunt_lna.spice]" \
         ".include [file join $::root bench nodeset.spice]" \
-        "xsupply vdd 0 supply_fixed" \
-        "vtrim2 trim2 0 dc [expr {$bit2 * $vdd}]" \
-        "vtrim1 trim1 0 dc [expr {$bit1 * $vdd}]" \
-        "vtrim0 trim0 0 dc [expr {$bit0 * $vdd}]" \
-        "xdut vdd 0 inp inn outp outn trim2 trim1 trim0 daunt_lna" \
-        "xinductorp inp 0 source_inductor" "xinductorn inn 0 source_inductor" \
-        "xport inp inn sp sn port" "vsource sp sn dc 0" \
-        "xloadp outp 0 mixer_load" "xloadn outn 0 mixer_load" \
+        {*}[ngspice::whole_ip [expr {$bit2 * $vdd}] [expr {$bit1 * $vdd}] [expr {$bit0 * $vdd}]] \
         ".control" "set num_threads=1" "option reltol=1e-4" "op"
     foreach {name expression} {
         iref {@n.xdut.xbias.xref_wide.nsg13_lv_nmos[ids]} vb1 {v(xdut.vb1)} vb2 {v(xdut.vb2)} vbf {v(xdut.vbf)}
