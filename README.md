@@ -68,7 +68,7 @@ The core's cancellation lies inside the range, at code 011 next to the default c
 
 ## Setup and test
 
-The EDA tools and the PDK come with the machine image (ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`). The Debian packages are installed, and the whole check is run, by:
+The EDA tools and the PDK come with the machine image (ngspice 45 with OSDI, Magic 8.3, Python with the klayout module at `$PYTHON_EXE`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`); `.ci/run` stops with a message when one is missing. The Debian packages are installed, and the whole check is run, by:
 
 ```
 apt-get install -y make tcl
