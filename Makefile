@@ -146,8 +146,8 @@ trim-report:
 
 # each block's benches at the crossings of the ranges, outside CI
 # The two-tone runs take about 6 minutes each, so iip3 runs only where hot meets the low supply.
-CROSSINGS := fast_hot_low_bcs,fast_hot_low_wcs,slow_cold_high_bcs,slow_cold_low_bcs,fast_cold_low_wcs,slow_hot_high_wcs,typical_hot_low
-CROSSINGS_IIP3 := fast_hot_low_bcs,fast_hot_low_wcs,typical_hot_low
+CROSSINGS := fast_hot,fast_hot_low_wcs,slow_cold_high_bcs,slow_cold_low_bcs,fast_cold_low_wcs,slow_hot_high_wcs,typical_hot_low
+CROSSINGS_IIP3 := fast_hot,fast_hot_low_wcs,typical_hot_low
 CROSSED := signoff/crossings/daunt.toml
 .PHONY: crossings
 crossings:
