@@ -13,12 +13,13 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 all: typical
 
-# every bench at one corner, then one table
-typical:
-	@for bench in $(BENCHES); do \
-	  $(SIGNOFF) sim signoff/daunt.toml $$bench --corner $(CORNER) --samples 0 || exit 1; \
-	done
-	@$(TCLSH) tools/table.tcl $(foreach bench,$(BENCHES),$(SIM)/daunt.sim.$(bench)/spec/table.md)
+# every bench at one corner, side by side, then one table
+# Each bench prints its line as it ends, so the longest (the sweep) sets the time.
+JOBS ?= $(words $(BENCHES))
+typical: layout
+	@echo "benches at $(CORNER), $(JOBS) at a time, one thread each: $(BENCHES)"
+	$(SIGNOFF) sim signoff/daunt.toml $(BENCHES) --corner $(CORNER) --samples 0 -j $(JOBS) --out build/typical
+	@$(TCLSH) tools/table.tcl build/typical/spec/table.md
 
 test: unit layout rules signoff
 

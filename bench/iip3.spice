@@ -9,7 +9,7 @@ DAUNT iip3: two tones of -30 dBm at 1.00 and 1.02 GHz
 .param second=1
 
 xsupply vdd 0 supply_fixed
-.param trim_code=4
+.param trim_code=0
 xtrim trim2 trim1 trim0 0 trim_default start={vdd} code={trim_code}
 xdut vdd 0 inp inn outp outn trim2 trim1 trim0 daunt_lna
 xinductorp inp 0 source_inductor
@@ -37,7 +37,12 @@ let iref = @n.xdut.xbias.xref_wide.nsg13_lv_nmos[ids]
 print iref
 wrdata bias.dat iref
 
-save outp outn xdut.drp xdut.drn v.xsupply.vs#branch
+* M2's vdsat from its replica xcasc_top, one finger at the pair's density and
+* gate voltage, because the extracted core's devices carry no schematic names
+let vdsat_cascode = @n.xdut.xcasc.xcasc_top.nsg13_lv_nmos[vdss]
+set vdsat_cascode = "$&vdsat_cascode"
+
+save outp outn xdut.drp xdut.drn xdut.xcore.d1a xdut.xcore.d1b v.xsupply.vs#branch
 * two tones, 40 ns to settle, 60 ns recorded on a 1 ps grid
 * The settling tail of the tones' start leaks into the product bins, and with
 * 20 ns it left the floor only 19.8 dB under the product at code 000.
@@ -45,8 +50,10 @@ tran 1p 100n 40n 1p
 let vout = v(outp)-v(outn)
 let vdrain = v(xdut.drp)-v(xdut.drn)
 let isup = -i(v.xsupply.vs)
-linearize vout vdrain isup
-wrdata twotone.dat vout vdrain isup
+let m2a = v(xdut.drp) - v(xdut.xcore.d1a) - $vdsat_cascode
+let m2b = v(xdut.drn) - v(xdut.xcore.d1b) - $vdsat_cascode
+linearize vout vdrain isup m2a m2b
+wrdata twotone.dat vout vdrain isup m2a m2b
 
 * floor check, same settings with one tone
 alterparam second=0

@@ -4,7 +4,7 @@ DAUNT noise: noise figure at 1 GHz against a 290 K source
 .include bench/nodeset.spice
 
 xsupply vdd 0 supply_fixed
-.param trim_code=4
+.param trim_code=0
 xtrim trim2 trim1 trim0 0 trim_default start={vdd} code={trim_code}
 xdut vdd 0 inp inn outp outn trim2 trim1 trim0 daunt_lna
 xinductorp inp 0 source_inductor

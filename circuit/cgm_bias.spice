@@ -39,6 +39,16 @@ xstart_pullup3 sense vss pull2 vdd sg13_lv_pmos w=0.15u l=10u ng=1 ; three in se
 xstart_sense sense tdiode vss vss sg13_lv_nmos w=4u l=2u ng=2 ; two trim units, sinks half the trim diode current
 xstart_inject pgate sense vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; minimum length, sinks far more than the reference
 
+* trim pins
+* The pins carry a signed offset from the default code, so the top bit is
+* inverted here and pins at 000 or left open give the legs code 100. Each pin
+* has a weak pull-down that a 1 kohm driver overrides with about 1 mV.
+xpin_pull2 trim2 vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1 ; about 1.4 uA at a high pin, 0.3 Mohm to vss at a low one
+xpin_pull1 trim1 vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1 ; same as xpin_pull2
+xpin_pull0 trim0 vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1 ; same as xpin_pull2
+xpin_invp select2 trim2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; drives only the four switch gates of leg 2
+xpin_invn select2 trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; half the pmos width, threshold near mid-supply
+
 * trim legs
 xtrim_feed tgate pgate vdd vdd sg13_lv_pmos w=6u l=0.85u ng=1 ; one unit finger, 1/12 of the reference
 xtrim_level tgate tgate tdiode vss sg13_lv_nmos w=5u l=0.5u ng=1 ; one finger of xtrim_cascode
@@ -51,7 +61,7 @@ xtrim_sw0 t0sw trim0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; one switch finger 
 xtrim_leg1 lsum tdiode t1sw vss sg13_lv_nmos w=4u l=2u ng=2 ; 2 units
 xtrim_sw1 t1sw trim1 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ; one switch finger per unit
 xtrim_leg2 lsum tdiode t2sw vss sg13_lv_nmos w=8u l=2u ng=4 ; 4 units
-xtrim_sw2 t2sw trim2 vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ; one switch finger per unit
+xtrim_sw2 t2sw select2 vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ; one switch finger per unit
 xtrim_cascode psum tgate lsum vss sg13_lv_nmos w=20u l=0.5u ng=4 ; holds the legs at the diode's vds
 xtrim_sum smid psum vdd vdd sg13_lv_pmos w=32u l=1u ng=4 ; 8u fingers like its outputs
 xtrim_scasc psum cntop smid vdd sg13_lv_pmos w=32u l=0.5u ng=4 ; as wide as the sum
@@ -117,6 +127,7 @@ xwire_tfsw tfsw vss cparasitic c=1f
 xwire_t0sw t0sw vss cparasitic c=1f
 xwire_t1sw t1sw vss cparasitic c=1f
 xwire_t2sw t2sw vss cparasitic c=1f
+xwire_select2 select2 vss cparasitic c=2f
 xwire_lsum lsum vss cparasitic c=3f
 xwire_psum psum vss cparasitic c=5f
 xwire_smid smid vss cparasitic c=1f

@@ -288,4 +288,46 @@ test iip3-drain-absent {without --drain no drain figure is printed} -body {
     list $status [string match *iip3_drain_dbm* $output]
 } -result {0 0}
 
+# headroom groups
+# Two columns with troughs of 0.12 V and 0.07 V at different times, and a
+# third group that holds one of them alone.
+proc headroom_file {} {
+    set folder [common::scratch iip3-margins]
+    set outputs [common::cubic $::a1 $::a3 $::x 1.00e9 1.02e9]
+    set channel [open [file join $folder twotone.dat] w]
+    puts $channel " time                   vout                   isup                   m2a                    m2b"
+    for {set i 0} {$i <= 6000} {incr i} {
+        set t [expr {20e-9 + $i * 10e-12}]
+        set m2a [expr {0.2 - 0.08 * cos(2.0 * $common::pi * 1.00e9 * $t)}]
+        set m2b [expr {0.2 - 0.13 * cos(2.0 * $common::pi * 1.02e9 * $t + 0.4)}]
+        puts $channel [format " %.15e  %.15e  %.15e  %.15e  %.15e" $t [apply $outputs $t] 1.4e-3 $m2a $m2b]
+    }
+    close $channel
+    file copy [file join $::folder floor.dat] [file join $folder floor.dat]
+    return $folder
+}
+
+test iip3-margins-least {each group prints the least value of its columns} -body {
+    set margins [headroom_file]
+    lassign [iip3 --dir $margins --margins "cascode_margin_v:m2a,m2b side_a_v:m2a"] status output
+    list $status [common::close_to 0.07 [common::figure $output cascode_margin_v] 1e-4] \
+        [common::close_to 0.12 [common::figure $output side_a_v] 1e-4] \
+        [common::close_to $exact [common::figure $output iip3_dbm] 0.001]
+} -result {0 1 1 1}
+
+test iip3-margins-order {the columns of a group in either order give the same trough} -body {
+    set margins [headroom_file]
+    lassign [iip3 --dir $margins --margins "cascode_margin_v:m2b,m2a"] status output
+    list $status [common::close_to 0.07 [common::figure $output cascode_margin_v] 1e-4]
+} -result {0 1}
+
+test iip3-margins-missing-column {a margin column that the file lacks fails} -body {
+    refused [iip3 --dir $folder --margins "cascode_margin_v:m2a,m2b"]
+} -result 1
+
+test iip3-margins-garbled {a group without columns fails} -body {
+    set margins [headroom_file]
+    refused [iip3 --dir $margins --margins "cascode_margin_v"]
+} -result 1
+
 common::finish

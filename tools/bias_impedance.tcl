@@ -37,7 +37,7 @@ proc write_deck {path settings} {
         lappend lines ".include [file join $circuit $block.spice]"
     }
     lappend lines ".include [file join $::root bench nodeset.spice]" \
-        {*}[ngspice::whole_ip $vdd 0 0]
+        {*}[ngspice::whole_ip 0 0 0]
     foreach node $::nodes {
         lappend lines "idrive_$node 0 xdut.$node dc 0 ac 0"
     }

@@ -5,7 +5,7 @@ source [file join $tools twotone.tcl]
 source [file join $tools bias.tcl]
 
 set usage {usage: tclsh tools/iip3.tcl --f1 HZ --f2 HZ --pin DBM [--data FILE] [--floor FILE] [--span S]
-       [--bias FILE] [--drain COLUMN] [--dir FOLDER]
+       [--bias FILE] [--drain COLUMN] [--margins GROUPS] [--dir FOLDER]
 
 Two-tone IIP3 from a transient, run as the post script of the iip3 bench.
 
@@ -19,6 +19,10 @@ Two-tone IIP3 from a transient, run as the post script of the iip3 bench.
                before any figure is printed (see tools/bias.tcl)
   --drain      a further column of the two-tone file, measured the same way
                and printed as iip3_drain_dbm (the core's drains)
+  --margins    headroom groups of the two-tone file, each NAME:COLUMN,COLUMN...,
+               separated by spaces; every column holds vds - vdsat of one
+               device in V, and NAME is printed as the least value of its
+               columns over the whole record (the two-tone trough)
   --dir        folder for relative file names (default $SIGNOFF_DIR)
 
 Both files come from ngspice with wr_singlescale and wr_vecnames set, after
@@ -45,6 +49,7 @@ Figures printed (amplitudes are peak values, dBV):
   floor_margin_db  reported product over the larger product bin of the floor run
   idd_drift_pct    change of the mean of isup from the first to the last 10 ns
   iref_ua          reference current, with --bias
+  NAME             least headroom of each --margins group, V
 
 The script exits non-zero and prints no figure when a file is missing, empty
 or garbled, when the samples are not uniform, when idd_drift_pct exceeds
@@ -53,7 +58,7 @@ or garbled, when the samples are not uniform, when idd_drift_pct exceeds
 cli::main iip3 {
     set options [cli::parse $argv {
         --f1 {} --f2 {} --pin {} --data twotone.dat --floor floor.dat --dir {}
-        --span {} --bias {} --drain {}
+        --span {} --bias {} --drain {} --margins {}
     } {--f1 --f2 --pin} $usage]
     set first [cli::number --f1 [dict get $options --f1]]
     set second [cli::number --f2 [dict get $options --f2]]
@@ -71,6 +76,10 @@ cli::main iip3 {
     set columns [list vout isup]
     if {$drain ne ""} {
         lappend columns $drain
+    }
+    set groups [twotone::margin_groups [dict get $options --margins]]
+    dict for {name members} $groups {
+        lappend columns {*}$members
     }
     set record [twotone::load [wrdata::resolve [dict get $options --data] $folder] $columns]
     set data [twotone::head $record $span]
@@ -91,6 +100,9 @@ cli::main iip3 {
     }
     cli::figure floor_margin_db $margin
     cli::figure idd_drift_pct $drift
+    dict for {name members} $groups {
+        cli::figure $name [twotone::least $record $members]
+    }
     if {[info exists reference]} {
         cli::figure iref_ua [expr {1e6 * $reference}]
     }

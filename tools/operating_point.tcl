@@ -19,7 +19,7 @@ schematic in the bench fixture with the constant supply.
   --cap typ|wcs|bcs    MIM corner (default typ)
   --vdd V              supply (default 1.2)
   --temp C             temperature (default 27)
-  --code N             trim code 0 to 7 for devices (default 4, that is 100)
+  --code N             trim code 0 to 7 for devices (default 0, the untrimmed state)
   --dir FOLDER         run folder (default build/op)
 
 The kit is found through $PDK_ROOT. A failed run, a missing device or a
@@ -147,7 +147,7 @@ proc device_tables {devices} {
 cli::main operating_point {
     set mode [lindex $argv 0]
     set options [cli::parse [lrange $argv 1 end] {
-        --process tt --res typ --cap typ --vdd 1.2 --temp 27 --code 4 --dir build/op
+        --process tt --res typ --cap typ --vdd 1.2 --temp 27 --code 0 --dir build/op
     } {} $usage]
     if {$mode ni {devices trim}} {
         puts stderr $usage

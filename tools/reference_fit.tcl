@@ -7,7 +7,7 @@ source [file join $tools bias.tcl]
 
 set usage {usage: tclsh tools/reference_fit.tcl [--dir FOLDER] [--limit PCT]
 
-Reference current of the whole IP at its operating point, trim code 100, at
+Reference current of the whole IP at its operating point, default trim code 000, at
 every combination of MOS corner (tt ss ff), rppd corner (typ wcs bcs),
 temperature (-20 27 85 C) and supply (1.08 1.2 1.32 V), with the model of the
 start-up window fitted to it:
@@ -40,7 +40,7 @@ proc write_deck {path process res temp vdd} {
         lappend lines ".include [file join $::root circuit $block.spice]"
     }
     lappend lines ".include [file join $::root bench nodeset.spice]" \
-        {*}[ngspice::whole_ip $vdd 0 0] \
+        {*}[ngspice::whole_ip 0 0 0] \
         ".control" "set num_threads=1" "option reltol=1e-4" "op" \
         {let iref = @n.xdut.xbias.xref_wide.nsg13_lv_nmos[ids]} \
         {echo "reference $&iref"} "quit" ".endc" ".end"
@@ -116,7 +116,7 @@ cli::main reference_fit {
         }
     }
 
-    puts "reference current at the operating point, trim code 100, against the model in tools/bias.tcl"
+    puts "reference current at the operating point, default trim code 000, against the model in tools/bias.tcl"
     puts [format "%-7s %-4s %6s %6s %9s %9s %8s" process res temp_c vdd_v iref_ua model_ua error_pct]
     foreach point $points {
         lassign $point process res temp vdd value

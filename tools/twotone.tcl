@@ -261,3 +261,33 @@ proc twotone::floor_margin {floor reference first second im3_dbv} {
     }
     return $margin
 }
+
+# headroom groups, NAME:COLUMN,COLUMN ...
+proc twotone::margin_groups {text} {
+    set groups [dict create]
+    foreach group $text {
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*):([A-Za-z0-9_.,]+)$} $group -> name list]} {
+            error "margin group '$group' is not NAME:COLUMN,COLUMN"
+        }
+        set members [split $list ,]
+        if {"" in $members} {
+            error "margin group '$group' has an empty column name"
+        }
+        if {[dict exists $groups $name]} {
+            error "margin group $name is given twice"
+        }
+        dict set groups $name $members
+    }
+    return $groups
+}
+
+# least value of some columns over the whole record
+proc twotone::least {data columns} {
+    set least Inf
+    foreach column $columns {
+        foreach value [dict get $data values $column] {
+            set least [expr {min($least, $value)}]
+        }
+    }
+    return $least
+}
