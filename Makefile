@@ -9,7 +9,7 @@ export PYTHON_EXE
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all typical test unit signoff records coefficients trim operating-point noise-record sweep-record cpu clean \
-	cancellation prediction port-gap trim-report parasitics
+	cancellation prediction port-gap trim-report parasitics open-pins
 
 all: typical
 
@@ -132,15 +132,25 @@ parasitics: layout
 	    --paths inp:port:channel,inn:port:channel,gp:cap_cmim:gate,gn:cap_cmim:gate; } > build/parasitics.txt
 	mv build/parasitics.txt runs/parasitics/lna_core.txt
 
+# noise and start-up at slow_hot with the trim pins driven to 000 and left open
+.PHONY: open-pins
+open-pins: layout
+	@mkdir -p build/open_pins runs/open_pins
+	$(SIGNOFF) sim signoff/daunt.toml noise startup --corner slow_hot --samples 0 --at pins_open=0,1 -j 4 \
+	  --out build/open_pins/run > build/open_pins/run.log 2>&1; status=$$?; \
+	  { echo "command: make open-pins"; echo "commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- circuit bench || echo ' with changes')"; \
+	  echo "pins_open=1 leaves the pins to the pull-downs, pins_open=0 drives them to 000 through 1 kohm"; echo; \
+	  cat build/open_pins/run.log; } > build/open_pins/record.txt; mv build/open_pins/record.txt runs/open_pins/slow_hot.txt; exit $$status
+
 # IIP3 and small-signal noise figure at every trim code at typical
 trim-report:
 	@mkdir -p build/trim_report runs/trim_report
-	$(SIGNOFF) sim signoff/daunt.toml iip3 --corner tt --samples 0 --at trim_code=0,1,2,3,4,5,6,7 --out build/trim_report/iip3 > build/trim_report/iip3.log 2>&1; \
+	$(SIGNOFF) sim signoff/daunt.toml iip3 --corner tt --samples 0 --at trim_code=4,5,6,7,0,1,2,3 --out build/trim_report/iip3 > build/trim_report/iip3.log 2>&1; \
 	  status=$$?; \
-	  $(SIGNOFF) sim signoff/daunt.toml noise --corner tt --samples 0 --at trim_code=0,1,2,3,4,5,6,7 --out build/trim_report/noise > build/trim_report/noise.log 2>&1 \
+	  $(SIGNOFF) sim signoff/daunt.toml noise --corner tt --samples 0 --at trim_code=4,5,6,7,0,1,2,3 --out build/trim_report/noise > build/trim_report/noise.log 2>&1 \
 	  || status=1; { echo "command: make trim-report"; \
 	  echo "noise figure from the small-signal .noise analysis of the noise bench"; \
-	  $(TCLSH) tools/at_table.tcl --param trim_code --figures "iip3:iip3_dbm iip3:iip3_drain_dbm noise:nf_db" \
+	  $(TCLSH) tools/at_table.tcl --param trim_code --order "4 5 6 7 0 1 2 3" --figures "iip3:iip3_dbm iip3:iip3_drain_dbm noise:nf_db" \
 	    --peak iip3:iip3_dbm build/trim_report/iip3.log build/trim_report/noise.log 2>&1 || status=1; \
 	  echo; cat build/trim_report/iip3.log build/trim_report/noise.log; } > build/trim_report.txt; \
 	  mv build/trim_report.txt runs/trim_report/tt.txt; exit $$status
@@ -172,3 +182,52 @@ crossings:
 
 clean:
 	rm -rf build
+
+# noise figure at slow_hot with the kit's RF form of M1 and M2
+# The RF form holds a gate resistance of its own, so it runs on the schematic
+# core. The core and the configuration are copied under build/ with rfmode=1
+# added, so no product file changes for this record.
+RFMODE := build/nf_rfmode
+.PHONY: nf-rfmode
+nf-rfmode:
+	@mkdir -p $(RFMODE)/circuit runs/nf_rfmode
+	cp circuit/*.spice $(RFMODE)/circuit/
+	sed -i -E 's/^(xm[12][ab] .* sg13_lv_nmos) /\1 rfmode=1 /' $(RFMODE)/circuit/lna_core.spice
+	test `grep -c 'sg13_lv_nmos rfmode=1 ' $(RFMODE)/circuit/lna_core.spice` -eq 4
+	sed 's#^schematic = "circuit/{cell}.spice"#schematic = "$(RFMODE)/circuit/{cell}.spice"#' signoff/daunt.toml > $(RFMODE)/daunt.toml
+	grep -q '^schematic = "$(RFMODE)/circuit/' $(RFMODE)/daunt.toml
+	@status=0; \
+	$(SIGNOFF) sim $(RFMODE)/daunt.toml noise --corner slow_hot --samples 0 --schematic \
+	  --out $(RFMODE)/rfmode1 > $(RFMODE)/rfmode1.log 2>&1; \
+	$(SIGNOFF) sim signoff/daunt.toml noise --corner slow_hot --samples 0 --schematic \
+	  --out $(RFMODE)/rfmode0 > $(RFMODE)/rfmode0.log 2>&1; \
+	$(SIGNOFF) sim signoff/daunt.toml noise --corner slow_hot --samples 0 \
+	  --out $(RFMODE)/extracted > $(RFMODE)/extracted.log 2>&1; \
+	{ echo "command: make nf-rfmode"; \
+	  echo "noise figure at 1 GHz, slow_hot (signoff sim ... noise --corner slow_hot --samples 0)"; \
+	  echo; echo "rfmode=1 on xm1a, xm1b, xm2a and xm2b"; cat $(RFMODE)/rfmode1.log; \
+	  echo; echo "rfmode=0, as in circuit/lna_core.spice"; cat $(RFMODE)/rfmode0.log; \
+	  echo; echo "rfmode=0, core extracted from build/gds/lna_core.gds with its wiring (the sign-off figure)"; \
+	  cat $(RFMODE)/extracted.log; } > $(RFMODE)/slow_hot.txt; \
+	for run in rfmode1 rfmode0 extracted; do \
+	  grep -q '^noise slow_hot: nf_db=[0-9]' $(RFMODE)/$$run.log && grep -q '^row nf, ' $(RFMODE)/$$run.log || status=1; \
+	done; \
+	mv $(RFMODE)/slow_hot.txt runs/nf_rfmode/slow_hot.txt; exit $$status
+
+# the Verilog-A model of the RF path, fitted and checked at every corner
+MODEL_CORNERS := tt,slow_hot,slow_cold,fast_cold,fast_hot
+.PHONY: model model-record
+model:
+	@mkdir -p build/model
+	openvaf model/daunt_lna.va -o build/model/daunt_lna.osdi
+
+model-record: model
+	@mkdir -p build/model runs/model
+	@status=0; \
+	$(SIGNOFF) sim signoff/daunt.toml model --corner $(MODEL_CORNERS) --samples 0 -j 2 \
+	  --out build/model/record > build/model/record.log 2>&1 || status=1; \
+	{ echo "command: make model-record"; echo; \
+	  echo "parameters and figures of the model bench at each corner"; echo; \
+	  $(TCLSH) tools/model_record.tcl --corners $(MODEL_CORNERS) --runs build/model/record 2>&1 || status=1; echo; \
+	  cat build/model/record.log; } > build/model/record.txt; \
+	mv build/model/record.txt runs/model/record.txt; exit $$status

@@ -47,6 +47,9 @@ set gain_value = "$&gain_at"
 set s11_value = "$&s11_worst"
 set zdiff_value = "$&zdiff_min"
 set coupling_value = "$&coupling_at"
+let gain_curve = real(gain)
+let s11_curve = real(s11db)
+wrdata curves.dat gain_curve s11_curve
 
 * common mode
 alter vdiffp acmag=0

@@ -31,23 +31,24 @@ rs src rail 1
 
 * trim pins at a code (default 000), behind 1 kohm with 1 ns edges
 * start={vdd} holds the pins still for benches that start from the operating point
-.subckt trim_default trim2 trim1 trim0 vss start=0 code=0
+* open=1 leaves the pins to the IP's pull-downs (1 Tohm stands for the open)
+.subckt trim_default trim2 trim1 trim0 vss start=0 code=0 open=0
 .param bit2={floor(code/4)} bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
 v2 s2 vss dc {vdd*bit2} pwl(0 {start*bit2} 1n {vdd*bit2})
 v1 s1 vss dc {vdd*bit1} pwl(0 {start*bit1} 1n {vdd*bit1})
 v0 s0 vss dc {vdd*bit0} pwl(0 {start*bit0} 1n {vdd*bit0})
-r2 s2 trim2 1k
-r1 s1 trim1 1k
-r0 s0 trim0 1k
+r2 s2 trim2 {open > 0 ? 1t : 1k}
+r1 s1 trim1 {open > 0 ? 1t : 1k}
+r0 s0 trim0 {open > 0 ? 1t : 1k}
 .ends trim_default
 
 * trim pins that rise with the supply ramp, as a pad ring driving them from the rail would
-.subckt trim_ramp trim2 trim1 trim0 vss ramp=1u code=0
+.subckt trim_ramp trim2 trim1 trim0 vss ramp=1u code=0 open=0
 .param bit2={floor(code/4)} bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
 v2 s2 vss dc 0 pwl(0 0 {ramp} {vdd*bit2})
 v1 s1 vss dc 0 pwl(0 0 {ramp} {vdd*bit1})
 v0 s0 vss dc 0 pwl(0 0 {ramp} {vdd*bit0})
-r2 s2 trim2 1k
-r1 s1 trim1 1k
-r0 s0 trim0 1k
+r2 s2 trim2 {open > 0 ? 1t : 1k}
+r1 s1 trim1 {open > 0 ? 1t : 1k}
+r0 s0 trim0 {open > 0 ? 1t : 1k}
 .ends trim_ramp

@@ -43,10 +43,12 @@ let vdsat_cascode = @n.xdut.xcasc.xcasc_top.nsg13_lv_nmos[vdss]
 set vdsat_cascode = "$&vdsat_cascode"
 
 save outp outn xdut.drp xdut.drn xdut.xcore.d1a xdut.xcore.d1b v.xsupply.vs#branch
-* two tones, 40 ns to settle, 60 ns recorded on a 1 ps grid
+* two tones, 40 ns to settle, 60 ns recorded on a 5 ps grid
 * The settling tail of the tones' start leaks into the product bins, and with
-* 20 ns it left the floor only 19.8 dB under the product at code 000.
-tran 1p 100n 40n 1p
+* 20 ns it left the floor only 19.8 dB under the product at code 000. Steps of
+* 2, 5 and 10 ps read IIP3 within 0.015 dB of each other at typical, and 5 ps
+* costs a fifth of the CPU of 1 ps.
+tran 5p 100n 40n 5p
 let vout = v(outp)-v(outn)
 let vdrain = v(xdut.drp)-v(xdut.drn)
 let isup = -i(v.xsupply.vs)
@@ -59,7 +61,7 @@ wrdata twotone.dat vout vdrain isup m2a m2b
 alterparam second=0
 reset
 save outp outn v.xsupply.vs#branch
-tran 1p 100n 40n 1p
+tran 5p 100n 40n 5p
 let vout = v(outp)-v(outn)
 let isup = -i(v.xsupply.vs)
 linearize vout isup

@@ -4,8 +4,8 @@ DAUNT noise: noise figure at 1 GHz against a 290 K source
 .include bench/nodeset.spice
 
 xsupply vdd 0 supply_fixed
-.param trim_code=0
-xtrim trim2 trim1 trim0 0 trim_default start={vdd} code={trim_code}
+.param trim_code=0 pins_open=0
+xtrim trim2 trim1 trim0 0 trim_default start={vdd} code={trim_code} open={pins_open}
 xdut vdd 0 inp inn outp outn trim2 trim1 trim0 daunt_lna
 xinductorp inp 0 source_inductor
 xinductorn inn 0 source_inductor
@@ -30,7 +30,8 @@ let offset = 16.85 - circuit_temp
 alter @r.xport.rp[dtemp] = offset
 alter @r.xport.rn[dtemp] = offset
 
-noise v(outp,outn) vsource lin 1 1e9 1e9 1
+* 0.5 to 1.5 GHz in 50 MHz steps for the datasheet's curve, 1 GHz among them
+noise v(outp,outn) vsource lin 21 0.5e9 1.5e9 1
 setplot noise1
 let total = onoise_spectrum
 let source_p = onoise_r.xport.rp

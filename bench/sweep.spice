@@ -33,7 +33,7 @@ foreach level -35 -30 -25
   alterparam pin_dbm=$level
   reset
   save outp outn v.xsupply.vs#branch
-  tran 1p 80n 20n 1p
+  tran 5p 80n 20n 5p
   let vout = v(outp)-v(outn)
   let isup = -i(v.xsupply.vs)
   linearize vout isup
@@ -45,7 +45,7 @@ alterparam pin_dbm=-35
 alterparam second=0
 reset
 save outp outn v.xsupply.vs#branch
-tran 1p 80n 20n 1p
+tran 5p 80n 20n 5p
 let vout = v(outp)-v(outn)
 let isup = -i(v.xsupply.vs)
 linearize vout isup

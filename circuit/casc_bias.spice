@@ -6,7 +6,7 @@
 * The stack takes icasc from below at about 0.7 V, and whatever part of icasc
 * the stack does not take turns through xcasc_turn and opens the pass.
 xcasc_top icasc vb2 mid vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; one cascode finger at the pair's density
-xcasc_bottom mid vb2 vss vss sg13_lv_nmos w=0.49u l=0.13u ng=1 ; narrow so its drop at vgs = vb2 is vdsat1 + 0.15 V
+xcasc_bottom mid vb2 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ; drop at vgs = vb2 of vdsat1 + 60 mV, leaving the rest of the headroom to M2
 
 * error path
 xcasc_turn turn mid icasc icasc sg13_lv_pmos w=8u l=0.5u ng=1 ; own well, holds the top device's vds at its vsg of about 0.37 V

@@ -60,4 +60,20 @@ test at-table-missing-log {a missing log fails} -body {
     expr {$status != 0}
 } -result 1
 
+test at-table-order {values in a given order, and the ends judged in that order} -body {
+    lassign [table --param trim_code --figures iip3:iip3_dbm --order "1 2 0" --peak iip3:iip3_dbm trim_iip3.log] status output messages
+    list [expr {$status != 0}] [string match *end* $messages] \
+        [regexp {trim_code +iip3:iip3_dbm\n1 [^\n]*\n2 [^\n]*\n0 } $output]
+} -result {1 1 1}
+
+test at-table-order-inside {a peak inside the given order passes} -body {
+    lassign [table --param trim_code --figures iip3:iip3_dbm --order "2 1 0" --peak iip3:iip3_dbm trim_iip3.log] status output
+    list $status [string match "*largest iip3:iip3_dbm = 5.200 at trim_code = 1*" $output]
+} -result {0 1}
+
+test at-table-order-incomplete {an order that misses a value fails} -body {
+    lassign [table --param trim_code --figures iip3:iip3_dbm --order "1 0" trim_iip3.log] status output messages
+    list [expr {$status != 0}] [string match *order* $messages]
+} -result {1 1}
+
 common::finish

@@ -1,12 +1,14 @@
 set tools [file dirname [file normalize [info script]]]
 source [file join $tools cli.tcl]
 
-set usage {usage: tclsh tools/at_table.tcl --param NAME --figures LIST [--peak FIGURE] [--gap FIGURE] LOG ...
+set usage {usage: tclsh tools/at_table.tcl --param NAME --figures LIST [--order VALUES] [--peak FIGURE] [--gap FIGURE] LOG ...
 
 Reads the printed results of `signoff sim ... --at NAME=VALUES` runs, one
 log file a bench, and prints one row for each value of NAME with the listed
 figures (each BENCH:FIGURE, for example iip3:iip3_dbm noise:nf_db).
 
+  --order VALUES  the values of NAME in the order of the table and of its
+                  ends (default: ascending), each exactly once
   --peak FIGURE   also print where FIGURE is largest, and fail when that is
                   the first or the last value of NAME
   --gap FIGURE    also print FIGURE at the last value less FIGURE at the first
@@ -52,7 +54,7 @@ proc at_table::main {arguments usage} {
         puts $usage
         return
     }
-    set options {--param {} --figures {} --peak {} --gap {}}
+    set options {--param {} --figures {} --order {} --peak {} --gap {}}
     set logs {}
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments name]
@@ -86,6 +88,14 @@ proc at_table::main {arguments usage} {
     # table
     set results [read_logs $logs $param]
     set values [lsort -real [dict keys $results]]
+    set order [dict get $options --order]
+    if {$order ne ""} {
+        set order [cli::numbers --order $order]
+        if {[lsort -real $order] ne [lmap value $values {expr {double($value)}}]} {
+            error "--order [join $order { }] does not hold each value of $param exactly once ([join $values { }])"
+        }
+        set values $order
+    }
     puts [join [concat [list [format %-10s $param]] [lmap figure $figures {format %22s $figure}]] " "]
     foreach value $values {
         set row [list [format %-10g $value]]
