@@ -142,6 +142,47 @@ open-pins: layout
 	  echo "pins_open=1 leaves the pins to the pull-downs, pins_open=0 drives them to 000 through 1 kohm"; echo; \
 	  cat build/open_pins/run.log; } > build/open_pins/record.txt; mv build/open_pins/record.txt runs/open_pins/slow_hot.txt; exit $$status
 
+# gain, S11 and noise figure against frequency at tt and slow_hot
+.PHONY: curves-record
+curves-record: layout
+	@mkdir -p build/curves runs/curves
+	$(SIGNOFF) sim signoff/daunt.toml ac noise --corner tt,slow_hot --samples 0 -j 4 --out build/curves/run > build/curves/run.log 2>&1
+	@for corner in tt slow_hot; do \
+	  { echo "# command: make curves-record, commit $$(git rev-parse --short HEAD)"; echo "# frequency gain_db s11_db"; \
+	    awk 'NR > 1 && $$1 >= 0.2e9 && $$1 <= 3e9 { print $$1, $$2, $$3 }' build/curves/run/spec/ac/$$corner/curves.dat; } \
+	    > runs/curves/ac_$$corner.txt || exit 1; \
+	  $(TCLSH) tools/nf.tcl --dir build/curves/run/spec/noise/$$corner --curve nf_curve.txt > /dev/null || exit 1; \
+	  { echo "# command: make curves-record, commit $$(git rev-parse --short HEAD)"; echo "# frequency nf_db (.noise)"; \
+	    tail -n +2 build/curves/run/spec/noise/$$corner/nf_curve.txt; } > runs/curves/nf_$$corner.txt; \
+	done
+
+# IIP3 at the port and at the drains at every corner of the lock
+.PHONY: corners-record
+corners-record: layout
+	@mkdir -p build/corners runs/corners
+	$(SIGNOFF) sim signoff/daunt.toml iip3 --corner tt,slow_hot,slow_cold,fast_cold,fast_hot --samples 0 -j 5 \
+	  --out build/corners/run > build/corners/run.log 2>&1; status=$$?; \
+	  { echo "command: make corners-record"; echo "commit: $$(git rev-parse --short HEAD)"; echo; cat build/corners/run.log; } \
+	  > runs/corners/iip3.txt; exit $$status
+
+# the datasheet's curves from the records, with Debian's gnuplot-nox
+.PHONY: plots
+plots:
+	@command -v gnuplot > /dev/null || { apt-get update -qq && apt-get install -y -qq --no-install-recommends gnuplot-nox > /dev/null; }
+	@mkdir -p build/plots doc/plots
+	awk '/^[0-7] +[-0-9.]+ +[-0-9.]+ +[-0-9.]+$$/ { code = $$1; print (code < 4 ? code : code - 8), $$2, $$3, $$4 }' \
+	  runs/trim_report/tt.txt | sort -n > build/plots/trim.dat
+	awk -F' = ' '/^iip3_m[0-9]+_dbm/ { level = substr($$1, 7, 2); iip3[level] = $$2 } \
+	  /^im3_m[0-9]+_dbv/ { level = substr($$1, 6, 2); im3[level] = $$2 } \
+	  END { for (level in im3) print -level, im3[level] + 2 * (iip3[level] + level), im3[level] }' \
+	  runs/sweep/tt.txt | sort -n > build/plots/sweep.dat
+	awk '/^iip3 [a-z_]+: / { corner = $$2; sub(":", "", corner); \
+	  match($$0, /iip3_dbm=[-0-9.]+/); port = substr($$0, RSTART + 9, RLENGTH - 9); \
+	  match($$0, /iip3_drain_dbm=[-0-9.]+/); drain = substr($$0, RSTART + 15, RLENGTH - 15); \
+	  gsub("_", "\\\\_", corner); print corner, port, drain }' runs/corners/iip3.txt > build/plots/corners.dat
+	@for file in trim sweep corners; do [ -s build/plots/$$file.dat ] || { echo "plots: no data in build/plots/$$file.dat" >&2; exit 1; }; done
+	gnuplot -e "out='doc/plots'; data='build/plots'" tools/plots.gp
+
 # IIP3 and small-signal noise figure at every trim code at typical
 trim-report:
 	@mkdir -p build/trim_report runs/trim_report

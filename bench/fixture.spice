@@ -4,10 +4,12 @@ rp inp sp 50
 rn sn inn 50
 .ends port
 
-* off-chip source inductor, Q = 10 at 1 GHz, 1 ohm DC
+* off-chip source inductor, Q = 10 at 1 GHz with all of its loss, 1 ohm of it DC
+* rq carries the rest, (wL)^2 / (wL/10 - 1), which gives Q = 9.99 with rdc
 .subckt source_inductor in vss l=11n
+.param reactance={2*3.14159265358979*1e9*l}
 ls in mid {l}
-rq in mid {10*2*3.14159265358979*1e9*l}
+rq in mid {reactance*reactance/(reactance/10 - 1)}
 rdc mid vss 1
 .ends source_inductor
 

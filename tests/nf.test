@@ -108,4 +108,21 @@ test nf-zero-source {a zero source density fails} -body {
     refused [common::tool nf.tcl --dir $folder --data zero.dat]
 } -result 1
 
+test nf-curve {every row is written with its own noise figure} -body {
+    noise_file curve.dat {frequency total source_p source_n} {{0.9e9 3e-9 1e-9 1e-9} {1e9 2e-9 1e-9 0.5e-9}}
+    lassign [common::tool nf.tcl --dir $folder --data curve.dat --curve curve.txt] status output
+    set lines [common::lines [file join $folder curve.txt]]
+    lassign [lindex $lines 1] first first_nf
+    lassign [lindex $lines 2] second second_nf
+    list $status [lindex $lines 0] [common::close_to 0.9e9 $first 1] \
+        [common::close_to [expr {10.0 * log10(9.0 / 2.0)}] $first_nf 1e-4] \
+        [common::close_to [expr {10.0 * log10(4.0 / 1.25)}] $second_nf 1e-4] \
+        [common::close_to [expr {10.0 * log10(4.0 / 1.25)}] [common::figure $output nf_db] 1e-4]
+} -result {0 {frequency nf_db} 1 1 1 1}
+
+test nf-curve-bad-row {a zero density at any row fails the curve} -body {
+    noise_file curve_bad.dat {frequency total source_p source_n} {{0.9e9 3e-9 0 1e-9} {1e9 2e-9 1e-9 0.5e-9}}
+    refused [common::tool nf.tcl --dir $folder --data curve_bad.dat --curve curve_bad.txt]
+} -result 1
+
 common::finish

@@ -3,7 +3,7 @@ source [file join $tools cli.tcl]
 source [file join $tools wrdata.tcl]
 source [file join $tools bias.tcl]
 
-set usage {usage: tclsh tools/nf.tcl [--freq HZ] [--data FILE] [--bias FILE] [--dir FOLDER]
+set usage {usage: tclsh tools/nf.tcl [--freq HZ] [--data FILE] [--bias FILE] [--curve FILE] [--dir FOLDER]
 
 Noise figure from a .noise run, run as the post script of the noise bench.
 
@@ -11,6 +11,8 @@ Noise figure from a .noise run, run as the post script of the noise bench.
            must lie within 1 ppm of it
   --data   noise densities (default noise.dat)
   --bias   reference current of the run, checked against its window
+  --curve  also write the noise figure at every row of the file to FILE,
+           one line "frequency nf_db" a row
   --dir    folder for a relative file name (default $SIGNOFF_DIR)
 
 The file comes from ngspice with wr_singlescale and wr_vecnames set, by
@@ -24,8 +26,22 @@ the deck holds at 290 K).
 The script exits non-zero and prints no figure when the file is missing,
 empty or garbled, or when no row lies at the frequency.}
 
+proc figure_at {label values row} {
+    foreach name {total source_p source_n} {
+        set $name [lindex [dict get $values $name] $row]
+        if {[set $name] <= 0.0} {
+            error "$label: $name is [set $name] at [lindex [dict get $values frequency] $row] Hz, not a noise density"
+        }
+    }
+    set source [expr {$source_p ** 2 + $source_n ** 2}]
+    if {$total ** 2 < (1.0 - 1e-9) * $source} {
+        error "$label: total noise lies under the noise of the port resistors alone"
+    }
+    return [expr {10.0 * log10($total ** 2 / $source)}]
+}
+
 cli::main nf {
-    set options [cli::parse $argv {--freq 1e9 --data noise.dat --bias {} --dir {}} {} $usage]
+    set options [cli::parse $argv {--freq 1e9 --data noise.dat --bias {} --curve {} --dir {}} {} $usage]
     set frequency [cli::number --freq [dict get $options --freq]]
     if {$frequency <= 0.0} {
         error "frequency $frequency is not positive"
@@ -54,15 +70,16 @@ cli::main nf {
             [lindex [dict get $values frequency] $row]]
     }
 
-    foreach name {total source_p source_n} {
-        set $name [lindex [dict get $values $name] $row]
-        if {[set $name] <= 0.0} {
-            error "$label: $name is [set $name] at [lindex [dict get $values frequency] $row] Hz, not a noise density"
+    set curve [dict get $options --curve]
+    if {$curve ne ""} {
+        set lines [list "frequency nf_db"]
+        set count [llength [dict get $values frequency]]
+        for {set index 0} {$index < $count} {incr index} {
+            lappend lines [format "%.9g %.4f" [lindex [dict get $values frequency] $index] [figure_at $label $values $index]]
         }
+        set channel [open [wrdata::resolve $curve $folder] w]
+        puts $channel [join $lines \n]
+        close $channel
     }
-    set source [expr {$source_p ** 2 + $source_n ** 2}]
-    if {$total ** 2 < (1.0 - 1e-9) * $source} {
-        error "$label: total noise lies under the noise of the port resistors alone"
-    }
-    cli::figure nf_db [expr {10.0 * log10($total ** 2 / $source)}]
+    cli::figure nf_db [figure_at $label $values $row]
 }
