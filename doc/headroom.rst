@@ -85,3 +85,20 @@ because vdsat in moderate inversion falls only slowly with the inversion
 coefficient. What is left is a bias law whose pair current rises less with
 temperature than constant gm, which would move gain, match and the
 cancellation together.
+
+Trim centre after the change
+----------------------------
+
+With M1 60 mV above vdsat, the drains' IIP3 at typical falls monotonically
+across the trim range, from 8.39 dBm at pin code 100 (offset -4, the lowest
+vb1) to 6.34 dBm at 011 (offset +3), 7.40 dBm at the default 000
+(``signoff sim signoff/daunt.toml iip3 --corner tt --at trim_code=...``,
+5 ps step). Fewer fixed trim units move the whole range down: with 9 fixed
+units in place of 13 the default reads 8.40 dBm at the drains, with 7 units
+7.82 dBm and with 5 units 5.77 dBm, so the drains' peak lies near offset -4.
+The noise figure at slow_hot forbids that centre. It rises by about 0.1 dB a
+code as vb1 falls: 4.28 dB at the default, 4.36 and 4.46 dB one and two codes
+lower, and 4.69 dB at offset -4 (``signoff sim signoff/daunt.toml noise
+--corner slow_hot --at trim_code=...``). The range was therefore left where
+it is, with the drains' peak at its lower end, and the row trim_drain_peak
+stands in ``signoff/pending``.

@@ -52,8 +52,12 @@ which LVS drops. Every device is mirror-symmetric about the centre line, so
 the two devices of a pair share one centroid. The cascode units lie exactly
 above the input-pair units, column for column. Each unit takes its gate out
 through the gap on its outer side, so the two halves of a row are wired
-alike. The bus pairs gp and gn, d1a and d1b, and drp and drn are of equal
-length.
+alike. In the input-pair row the Metal1 bar of each unit is also widened
+down to 0.45 um and joined through five Via1 cuts to a Metal2 strip, which
+drops 0.6 um wide to the unit's gate bus and meets it through five Via2
+cuts. The cascode row keeps the gap take-off alone, because its strips to
+d1a and d1b run down under the bars. The bus pairs gp and gn, d1a and d1b,
+and drp and drn are of equal length.
 
 Each load resistor is two rppd of 2 um x 5.5 um in parallel, in a row D A B B
 A D with dummies on vss. In an ngspice operating point at the typical corner,
@@ -115,14 +119,14 @@ Results
 ``signoff run signoff/lna_core.toml -j 2 -v`` gives SIGNOFF PASS. It finds
 no error in the kit's KLayout deck (antenna and density rules are not run on
 this cell), LVS matches circuit/lna_core.spice (12 devices, 8 ports), and the
-gain row holds at the four corners with the extracted core, from 14.84 dB
-(slow_cold) to 15.23 dB (fast_cold). The planted fault
+gain row holds at the five corners with the extracted core, from 14.69 dB
+(slow_cold) to 15.07 dB (fast_cold). The planted fault
 ``signoff/faults/lna_core_crossed.patch``, which takes the bottom plate of
 xcca to inp, fails LVS.
 
 The core is extracted with ``parasitics = "rc"`` in both configurations, so
 every bench sees the wire resistance as well as the wire capacitance. The
-extraction gives 263.3 fF and 692 resistors of wiring.
+extraction gives 269.5 fF and 720 resistors of wiring.
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +138,7 @@ extraction gives 263.3 fF and 692 resistors of wiring.
      - 7371 um2 (78.0 um x 94.5 um)
      - lna_core.area_um2
    * - wiring capacitance, all nets
-     - 263.3 fF
+     - 269.5 fF
      - lna_core.wiring_fF
    * - largest distance from N+ to a substrate tie (LU.b)
      - 4.57 um
@@ -153,14 +157,14 @@ both.
      - Total (fF)
      - To vss (fF)
    * - gp, gn
-     - 21.7, 21.7
-     - 6.8, 7.1
+     - 25.3, 25.7
+     - 8.3, 9.0
    * - inp, inn
-     - 73.7, 71.6
-     - 29.9, 27.5
+     - 74.1, 72.4
+     - 29.8, 27.3
    * - d1a, d1b
-     - 54.3, 54.7
-     - 2.9, 2.0
+     - 54.5, 55.0
+     - 2.9, 1.9
    * - drp, drn
      - 27.9, 28.2
      - 2.5, 3.2
@@ -173,7 +177,8 @@ both.
 
 Most of the capacitance of d1a and d1b is the coupling between neighbouring
 diffusion stripes inside the units, which the transistor model does not
-hold. The input nets gained 14 fF with their wider feeds.
+hold. The input nets gained 14 fF with their wider feeds, and the gate nets
+3.6 and 4.0 fF with the widened take-off of the input pair.
 
 Wire resistance
 ---------------
@@ -191,36 +196,53 @@ gate path from the cross-coupling capacitor's top plate to the gates.
 
    * - Path
      - First layout (ohm)
+     - Gap take-off (ohm)
      - As drawn (ohm)
    * - inp port to the pair
      - 8.00
      - 1.23
+     - 1.23
    * - inn port to the pair
      - 8.08
+     - 1.29
      - 1.29
    * - gp from its capacitor to the gates
      - 15.96
      - 9.60
+     - 5.47
    * - gn from its capacitor to the gates
      - 15.87
      - 9.48
+     - 5.30
 
 The input pair's input resistance is about 50 ohm a side, so a few ohms in
 series with the sources matter twice: they take voltage from the source and
 from the cross-coupled gate drive. Of the 1.2 ohm left, about 0.5 ohm lies
 in the contacts, vias and Metal2 strips of the diffusion stripes, about
-6 ohm for each stripe. Of the gate path's 9.6 ohm, about 6 ohm lies between
-the gate bus and the 16 fingers, about 90 ohm to each finger through its
-unit's one take-off, Metal1 bar and poly contacts; widening the take-off's
-Metal2 from 0.2 to 0.28 um did not change the gain.
+6 ohm for each stripe. With the gap take-off alone, about 6 ohm of the gate
+path's 9.6 ohm lay between the gate bus and the 16 fingers, about 90 ohm to
+each finger through its unit's one Via1 and one Via2 cut, Metal1 bar and
+poly contact. Widening the take-off's Metal2 from 0.2 to 0.28 um did not
+change the gain. The five Via1 and five Via2 cuts under each unit of the
+input pair take the path to 5.5 ohm, of which about 1 ohm is the poly
+contacts (15 ohm a cut, one a finger). The cascodes' vb2 path is 4.9 ohm
+from its port (``tools/parasitics.tcl`` with the path vb2:port:gate). The poly of the fingers is not extracted, and the gate
+resistance that the noise figure holds is set out in Gate resistance of the
+input pair. A Metal2 drop of the unit's full width gave 0.03 ohm less than
+the 0.6 um drop but about 1 fF more on each gate net, 0.002 dB more noise
+figure and 0.005 dB less gain in paired runs of the noise and ac benches.
 
 At typical the benches of the whole IP give the following: with the core as
 schematic (``signoff sim signoff/daunt.toml BENCH --corner tt --samples 0
 --schematic``), extracted with capacitance only (the default of signoff) and
 with resistance on the first layout, which had neither the feeds nor the
-Metal4 straps, and as drawn (``signoff run signoff/daunt.toml -j 6``). The
-first layout's RC column comes from ``signoff run signoff/lna_core.toml``. The noise figure at
-slow_hot is given as well, because its margin is the smallest.
+Metal4 straps, and with the gap take-off alone (``signoff run
+signoff/daunt.toml -j 6``). The first layout's RC column comes from
+``signoff run signoff/lna_core.toml``. The noise figure at slow_hot is given
+as well, because its margin is the smallest. These runs predate the widened
+take-off and the present benches; the take-off's own before and after
+figures, paired on the same benches, are in Gate resistance of the input
+pair, section Results.
 
 .. list-table::
    :header-rows: 1
@@ -229,7 +251,7 @@ slow_hot is given as well, because its margin is the smallest.
      - Schematic
      - First layout, C
      - First layout, RC
-     - As drawn, RC
+     - Gap take-off, RC
    * - gain at 1 GHz (dB)
      - 15.48
      - 15.28

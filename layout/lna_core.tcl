@@ -56,8 +56,11 @@ proc tap {name x y1 y2 {half 0.1}} {
 # Each unit has Metal2 strips on its outer (3) and inner (2) diffusion
 # stripes, 0.51 um apart, and a Metal1 gate bar at the bottom. The gate is
 # taken out through the gap beside the unit, on the side away from the row's
-# centre, so that the two halves of the row are wired alike.
-proc pair_row {y outer inner gate} {
+# centre, so that the two halves of the row are wired alike. With plate set,
+# the gate also drops from the whole bar to its bus on Metal2 through five
+# Via1 and five Via2 cuts. Only the input pair takes it, because the cascodes'
+# strips to d1a and d1b run down under their bars.
+proc pair_row {y outer inner gate {plate 0}} {
     set unit [device sg13_lv_nmos w 3.75 l 0.13 nf 4 guard 0 conn_gates 1 topc 0 botc 1 viagate 0]
     foreach {index side} {0 D 1 A 2 B 3 B 4 A 5 A 6 B 7 B 8 A 9 D} {
         set x [expr {($index - 4.5) * $::pitch}]
@@ -74,6 +77,8 @@ proc pair_row {y outer inner gate} {
         foreach offset {-0.51 0.51} {
             tap [lindex $inner $which] [expr {$x + $offset}] [expr {$y - 1.75}] [expr {$y + 1.94}]
         }
+
+        # take-off through the gap
         set gap [expr {$index < 5 ? $x - 1.53 : $x + 1.53}]
         set bar [expr {$index < 5 ? $x - 1.00 : $x + 1.00}]
         rect m1 [expr {min($gap, $bar)}] [expr {$y - 2.08}] [expr {max($gap, $bar)}] [expr {$y - 1.92}]
@@ -81,6 +86,22 @@ proc pair_row {y outer inner gate} {
         rect m2 [expr {$gap - 0.15}] [expr {$y - 2.15}] [expr {$gap + 0.15}] [expr {$y - 1.85}]
         rect via1 [expr {$gap - 0.10}] [expr {$y - 2.10}] [expr {$gap + 0.10}] [expr {$y - 1.90}]
         tap [lindex $gate $which] $gap [expr {$y - 2.15}] [expr {$y - 1.85}] 0.15
+        if {!$plate} {
+            continue
+        }
+
+        # bar widened down to 0.22 um from the ring
+        # The drop from bar to bus is 0.6 um wide, because a plate of full
+        # width added gate capacitance and lost gain.
+        lassign [dict get $::bus [lindex $gate $which]] bottom top
+        set inside [expr {$index < 5 ? $x + 1.02 : $x - 1.02}]
+        set outside [expr {$index < 5 ? $gap - 0.15 : $gap + 0.15}]
+        rect m1 [expr {$x - 1.02}] [expr {$y - 2.45}] [expr {$x + 1.02}] [expr {$y - 1.92}]
+        rect m2 [expr {min($inside, $outside)}] [expr {$y - 2.45}] [expr {max($inside, $outside)}] [expr {$y - 2.00}]
+        rect m2 [expr {$x - 0.30}] $top [expr {$x + 0.30}] [expr {$y - 2.45}]
+        rect m2 [expr {$x - 1.02}] $bottom [expr {$x + 1.02}] $top
+        rect via1 [expr {$x - 0.97}] [expr {$y - 2.40}] [expr {$x + 0.97}] [expr {$y - 2.05}]
+        rect via2 [expr {$x - 0.97}] $bottom [expr {$x + 0.97}] $top
     }
 }
 
@@ -133,7 +154,7 @@ load lna_core -silent
 box values 0 0 0 0
 
 # input pair and cascodes
-pair_row 0.00 {inp inn} {d1a d1b} {gp gn}
+pair_row 0.00 {inp inn} {d1a d1b} {gp gn} 1
 pair_row 7.90 {d1a d1b} {drp drn} {vb2 vb2}
 
 # substrate ring around both rows, joined to the dummies
