@@ -29,9 +29,12 @@ carries, and the test or run that covers it. No requirement was eased.
      - IM3 at -30 dBm is about 15 uV, under the default transient error, and
        uneven wrdata samples spoil a plain DFT.
      - high
-     - Two-tone benches run a fixed 1 ps step with ``vntol=1n`` and
-       ``abstol=1p``, linearize onto a 1 ps grid, and repeat the run with one
-       tone as a floor check that must lie 20 dB under the reported product.
+     - Two-tone benches run a fixed step with ``vntol=1n`` and
+       ``abstol=1p``, linearize onto a grid of that step, and repeat the run
+       with one tone as a floor check that must lie 20 dB under the reported
+       product. The step was 1 ps at first and is now 5 ps, because 2, 5 and
+       10 ps read IIP3 within 0.015 dB of each other at typical with the floor
+       48 to 50 dB under the product.
      - Floor check in ``tools/iip3.tcl`` and ``tools/im3_slope.tcl`` at every
        corner, tests ``iip3-floor-*``, the ``im3_slope`` row.
    * - R3
