@@ -272,3 +272,15 @@ model-record: model
 	  $(TCLSH) tools/model_record.tcl --corners $(MODEL_CORNERS) --runs build/model/record 2>&1 || status=1; echo; \
 	  cat build/model/record.log; } > build/model/record.txt; \
 	mv build/model/record.txt runs/model/record.txt; exit $$status
+
+# device area of the whole IP from the block netlists, the drawn core beside it
+AREA_NETLISTS := circuit/lna_core.spice circuit/cgm_bias.spice circuit/casc_bias.spice circuit/sf_buffer.spice
+.PHONY: area
+area:
+	@mkdir -p build/area runs/area
+	{ echo "command: make area"; \
+	  echo "commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- circuit doc/layout.rst || echo ' with changes')"; \
+	  echo "device area in um2: MOS gate w x l, cap_cmim plate w x l, rppd body w x l; cparasitic wire loads not counted"; \
+	  echo "drawn_lna_core is the bounding box of the drawn core (Layout of the input core, Results), not summed"; echo; \
+	  $(TCLSH) tools/area.tcl --drawn doc/layout.rst $(AREA_NETLISTS); } > build/area/record.txt; status=$$?; \
+	  cat build/area/record.txt; mv build/area/record.txt runs/area/record.txt; exit $$status

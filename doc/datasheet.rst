@@ -1,0 +1,641 @@
+DAUNT datasheet
+===============
+
+DAUNT is a differential low-noise amplifier IP for a receiver front end near
+1 GHz, on IHP SG13G2 with sg13_lv MOS at 1.2 V. Its input stage is a
+common-gate pair whose gates are cross-coupled to the opposite inputs through
+cap_cmim capacitors, so each device sees (1 + A) times its input swing as vgs,
+with A near 0.8. The input pair and its cascodes are biased in moderate
+inversion, where the positive third-order transconductance term G300
+cancels the output-conductance and cross-modulation terms (Cheng et al., RF
+Circuit Linearity Optimization Using a General Weak Nonlinearity Model,
+Section IV). A constant-gm reference at the input pair's current density sets
+that bias, and three trim pins move vb1 across the cancellation. rppd loads,
+a driven cascode bias and AC-coupled source followers complete the amplifier,
+which drives an estimated mixer input on each output.
+
+.. code-block:: text
+
+    vdd ──────┬────────────────┬──────────────────┬──────────────────┐
+        ┌─────┴─────┐    ┌─────┴─────┐      ┌─────┴─────┐      ┌─────┴─────┐
+        │ cgm_bias  │icasc│ casc_bias │ vb2  │ lna_core  │ drp  │ sf_buffer │──► outp
+    trim│ start-up  ├────►│ pass loop ├─────►│ M1 M2 Cc  ├─────►│ Cac, M3   │──► outn
+    ───►│ trim legs │     └───────────┘      │ RL Rg Csh │ drn  │ M4 sinks  │
+        │ vbf loop  ├── vb1 ──────────────────►          ├─────►│           │
+        │           ├── vbf, nbias ───────────┼──────────┼─────►│           │
+        └─────┬─────┘                         └──┬────┬──┘      └─────┬─────┘
+    vss ──────┴──────────────────────────────────┼────┼───────────────┘
+                                  port ──── inp ─┘    └─ inn ──── port
+                                  (Ls from each input to vss, outside the core)
+
+.. list-table:: Blocks
+   :header-rows: 1
+
+   * - block
+     - contents
+   * - lna_core
+     - input pair M1 (60 um / 0.13 um, 16 fingers) and cascodes M2 of the
+       same size, 1 pF cross-coupling capacitors Cc, 2 pF common-mode shunts
+       Csh from each input to vss, 5.2 kohm gate resistors Rg from vb1,
+       375 ohm rppd loads RL
+   * - cgm_bias
+     - constant-gm reference with start-up, the trim legs, the vb1 replica,
+       the cascode bias current icasc, the driven follower bias vbf and the
+       sink bias nbias
+   * - casc_bias
+     - sense stack and pmos pass loop that drive vb2
+   * - sf_buffer
+     - 1 pF coupling into nmos followers M3, current sinks M4 from nbias
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - type
+     - function
+   * - vdd
+     - supply
+     - 1.2 V nominal, 1.08 to 1.32 V
+   * - vss
+     - supply
+     - ground
+   * - inp, inn
+     - RF input
+     - sources of the input pair, DC near 0 V. The external source inductors
+       return the pair's bias current (about 1.1 mA a side at typical) to vss.
+   * - outp, outn
+     - RF output
+     - follower outputs, DC near 0.35 V, each loaded by the mixer input
+   * - trim2, trim1, trim0
+     - static CMOS input
+     - vb1 trim, a signed offset from the default code. Each pin has a weak
+       pull-down, so open pins give the default.
+
+There is no power-down pin and no logic.
+
+Trim
+----
+
+The pins carry a signed offset in two's complement from the default code.
+Inside cgm_bias the top bit is inverted (xpin_invp, xpin_invn), so pin code
+000 sets the legs to internal code 100, and in general the internal code is
+the pin code XOR 100. Each pin has a pull-down (xpin_pull2, xpin_pull1,
+xpin_pull0) that draws about 1.4 uA at a high pin and holds a low pin at
+about 0.3 Mohm to vss, so open pins read 000. A driver of 1 kohm overrides
+it with about 1 mV.
+
+In the table, vb1 and the supply current come from ``make trim``
+(``runs/trim/tt.txt``, tt, 1.2 V, 27 C, schematic operating point), which is
+in pin codes and was committed at 6efe613 with the present circuit. IIP3 and
+the noise figure come from ``make trim-report`` (``runs/trim_report/tt.txt``, tt,
+extracted core). That record was committed at 8641e1a, before the top bit
+was inverted and before the cascode bias change described in Cascode
+headroom, section Attempts. Its trim_code column is therefore the internal
+code, and its figures are those of the earlier circuit. For the present
+circuit's IIP3 and noise figure per code, see the sign-off run.
+
+.. list-table:: Trim codes at typical
+   :header-rows: 1
+
+   * - pin code
+     - offset
+     - internal code
+     - vb1 (V)
+     - supply current, operating point (mA)
+     - IIP3 at the port, earlier circuit (dBm)
+     - IIP3 at the drains, earlier circuit (dBm)
+     - NF, earlier circuit (dB)
+   * - 100
+     - -4
+     - 000
+     - 0.5775
+     - 4.977
+     - 8.29
+     - 8.77
+     - 4.19
+   * - 101
+     - -3
+     - 001
+     - 0.5832
+     - 5.115
+     - 7.35
+     - 10.42
+     - 4.08
+   * - 110
+     - -2
+     - 010
+     - 0.5887
+     - 5.252
+     - 6.62
+     - 12.43
+     - 3.98
+   * - 111
+     - -1
+     - 011
+     - 0.5939
+     - 5.388
+     - 6.03
+     - 14.47
+     - 3.89
+   * - 000 (default)
+     - 0
+     - 100
+     - 0.5989
+     - 5.524
+     - 5.49
+     - 12.97
+     - 3.81
+   * - 001
+     - +1
+     - 101
+     - 0.6037
+     - 5.659
+     - 4.94
+     - 10.50
+     - 3.73
+   * - 010
+     - +2
+     - 110
+     - 0.6083
+     - 5.793
+     - 4.33
+     - 8.47
+     - 3.67
+   * - 011
+     - +3
+     - 111
+     - 0.6128
+     - 5.927
+     - 3.57
+     - 6.59
+     - 3.61
+
+The noise figure in this table, as everywhere in this document, is the
+small-signal result of ngspice's .noise analysis at 1 GHz. ngspice has no
+periodic noise analysis, so the mixing of device noise by the large signal
+is not included.
+
+On the present circuit the drains' IIP3 at typical falls monotonically from
+the lowest vb1 to the highest: 8.39 dBm at pin code 100, 7.40 dBm at the
+default 000 and 6.34 dBm at 011 (Cascode headroom, section Trim centre after
+the change, ``signoff sim signoff/daunt.toml iip3 --corner tt --at
+trim_code=...``). The noise figure at slow_hot rises by about 0.1 dB a code
+as vb1 falls, which keeps the default where it is (see Open items).
+
+Untrimmed state
+~~~~~~~~~~~~~~~
+
+Every specification row is judged at the default code, with the pins driven
+to 000 through 1 kohm. ``make open-pins`` (``runs/open_pins/slow_hot.txt``)
+runs the noise and startup benches at slow_hot with the pins driven to 000
+and with them left open. Both states read the same: noise figure 4.366 dB,
+start-up 0 us and bias settling 0.333 us after the end of the ramp. Its
+commit line reads 59da109 with changes in the circuit or bench files, and it
+was made before the source inductors' loss was set to Q = 10 in all (they
+then held 1 ohm of DC resistance on top of Q = 10), so its noise figure reads
+higher than that of the present fixture.
+
+Application circuit
+-------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - source inductor
+     - 11 nH from each input to vss, Q = 10 at 1 GHz with all of its loss,
+       1 ohm of it DC
+   * - source
+     - 100 ohm differential port, centre floating
+   * - load
+     - 1 kohm in parallel with 150 fF from each output to vss (mixer input
+       estimate)
+   * - supply
+     - 1.08 to 1.32 V
+   * - temperature
+     - -20 to 85 C
+   * - trim pins
+     - static levels of vss or vdd, or open
+
+The source inductors resonate the input capacitance and the on-chip 2 pF
+shunts near 1 GHz for the differential and the common mode. The shunts give
+the inputs' common mode a return at 2f and f1 + f2, which the floating port
+does not. Without it the cancellation does not show at the drains (IM3
+cancellation of the input core, section Common-mode return at the inputs).
+
+Results
+-------
+
+The rows below are the specification's, the project's own rows
+(bias_settle, loop_margin, cascode_margin) and the model's agreement. The
+corners are those of the sign-off configuration:
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - corner
+     - MOS
+     - supply (V)
+     - temperature (C)
+     - rppd and cap_cmim
+   * - tt
+     - tt
+     - 1.2
+     - 27
+     - typical
+   * - slow_hot
+     - ss
+     - 1.08
+     - 85
+     - wcs
+   * - slow_cold
+     - ss
+     - 1.08
+     - -20
+     - wcs
+   * - fast_cold
+     - ff
+     - 1.32
+     - -20
+     - bcs
+   * - fast_hot
+     - ff
+     - 1.08
+     - 85
+     - bcs
+
+Every figure is taken at the default trim code with lna_core extracted with
+wire resistance and capacitance from its layout and cgm_bias, casc_bias and
+sf_buffer as schematic (``signoff run signoff/daunt.toml``). The supply
+current is taken at 1.2 V and 27 C at each process corner. The table quotes
+only records made on the present circuit and fixture. The records under
+``runs/`` that predate them (crossings, sweep, noise contributions, port gap)
+are not quoted.
+
+.. list-table:: Results at typical and at the worst corner
+   :header-rows: 1
+
+   * - row
+     - limit
+     - typical
+     - worst (corner)
+     - status
+   * - gain at 1 GHz, pins to outputs (ac)
+     - at least 11 dB
+     - see the sign-off run
+     - see the sign-off run
+     - see the sign-off run
+   * - gain of a tone after a supply ramp (function)
+     - at least 11 dB
+     - see the sign-off run
+     - see the sign-off run
+     - see the sign-off run
+   * - S11, worst from 0.8 to 1.2 GHz
+     - at most -8 dB
+     - see the sign-off run
+     - see the sign-off run
+     - see the sign-off run
+   * - real part of the input impedance, differential and common mode,
+       10 MHz to 10 GHz
+     - at least 0 ohm
+     - see the sign-off run
+     - see the sign-off run
+     - see the sign-off run
+   * - noise figure at 1 GHz (.noise)
+     - at most 4.5 dB
+     - see the sign-off run
+     - 4.28 dB (slow_hot, the only corner recorded), ``make nf-rfmode``,
+       ``runs/nf_rfmode/slow_hot.txt``
+     - see the sign-off run
+   * - IIP3, -30 dBm tones at 1.00 and 1.02 GHz, at every corner
+     - at least -5 dBm
+     - see the sign-off run
+     - see the sign-off run
+     - see the sign-off run
+   * - IIP3 over 8 mismatch samples at tt
+     - at least -5 dBm
+     - see the sign-off run
+     - see the sign-off run
+     - see the sign-off run
+   * - IIP3 at typical (stretch)
+     - at least +2 dBm
+     - see the sign-off run
+     - not applicable
+     - see the sign-off run
+   * - IM3 slope, -35 to -25 dBm (``make sweep-record``)
+     - 2.7 to 3.3
+     - see the sign-off run
+     - not applicable
+     - see the sign-off run
+   * - supply current, 1.2 V and 27 C
+     - at most 7.5 mA
+     - see the sign-off run
+     - see the sign-off run
+     - see the sign-off run
+   * - start-up after 1 us and 100 us ramps
+     - at most 1 us
+     - see the sign-off run
+     - see the sign-off run
+     - see the sign-off run
+   * - model IIP3 against the transistors (``make model-record``,
+       ``runs/model/record.txt``)
+     - at most 2 dB
+     - 1.11 dB
+     - 2.40 dB (fast_hot)
+     - missed at fast_hot, pending
+   * - bias_settle: vb1, vb2 and vbf within 10 mV after the ramps
+     - at most 1 us
+     - see the sign-off run
+     - see the sign-off run
+     - see the sign-off run
+   * - loop_margin: phase margin of the vb2 and vbf loops
+     - at least 45 deg
+     - see the sign-off run
+     - see the sign-off run
+     - see the sign-off run
+   * - cascode_margin: M2 vds - vdsat at the two-tone trough
+     - at least 0.05 V
+     - see the sign-off run
+     - see the sign-off run
+     - unmet, pending
+
+The noise figure of 4.28 dB at slow_hot is the extracted core with
+``rfmode=0``. The same record gives 4.03 dB for the schematic core and
+4.60 dB for the schematic core with the kit's RF form (``rfmode=1``) on M1
+and M2, which bounds
+the gate resistance that the extraction leaves out (Gate resistance of the
+input pair, section Results).
+
+Curves
+------
+
+The curves are drawn by ``make plots`` (``tools/plots.gp``) from the records
+named in each caption.
+
+.. figure:: plots/gain_s11.png
+
+   Gain and S11 at tt and slow_hot, default code (``make curves-record``,
+   ``runs/curves/ac_tt.txt`` and ``runs/curves/ac_slow_hot.txt``).
+
+.. figure:: plots/nf.png
+
+   Noise figure from .noise at tt and slow_hot, default code
+   (``make curves-record``, ``runs/curves/nf_tt.txt`` and
+   ``runs/curves/nf_slow_hot.txt``).
+
+.. figure:: plots/trim.png
+
+   IIP3 at the port and at the drains and the noise figure against the trim
+   offset at tt (``make trim-report``, ``runs/trim_report/tt.txt``).
+
+.. figure:: plots/sweep.png
+
+   Two-tone sweep at tt, tone and IM3 against input power per tone
+   (``make sweep-record``, ``runs/sweep/tt.txt``).
+
+.. figure:: plots/iip3_corners.png
+
+   IIP3 at the port at every corner, default code (``make corners-record``,
+   ``runs/corners/iip3.txt``).
+
+Changes from the 90 nm design
+-----------------------------
+
+The common-gate LNA of Cheng et al., RF Circuit Linearity Optimization Using
+a General Weak Nonlinearity Model, Section IV and Table II, is a 90 nm design
+at 1.2 V. DAUNT keeps its topology and its bias principle and changes what
+the process and the specification require.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - 90 nm design (Table II, moderate inversion)
+     - DAUNT, tt
+   * - channel length
+     - 0.1 um
+     - 0.13 um, the least of sg13_lv
+   * - overdrive of the input pair
+     - 48 mV
+     - about 0.15 V, predicted sign change of IM3 at vgs 0.595 V
+   * - width of M1 and M2
+     - 56 um
+     - 60 um
+   * - current per side
+     - 1 mA
+     - about 1.1 mA
+   * - supply
+     - 1.2 V
+     - 1.2 V, and 1.08 to 1.32 V
+   * - IIP3, gain, noise figure
+     - 10 dBm, 18 dB, 2.32 dB
+     - see the sign-off run
+
+Minimum length
+~~~~~~~~~~~~~~
+
+sg13_lv has a minimum length of 0.13 um against the reference's 0.1 um. M1
+and M2 use it, because the cross-coupled pair needs gm (1 + A) of 20 mS a
+side for the input match, and a longer device would need more width and
+input capacitance for it.
+
+Overdrive
+~~~~~~~~~
+
+The overdrive that cancels best is a property of the device, so it was taken
+from sg13_lv_nmos itself. ``make coefficients`` (``runs/coefficients/tt.txt``)
+fits G300, G030, G120 and G210 of one input device from ngspice DC sweeps and
+evaluates equation (8) of Section IV with 1 + A in place of its 2, because
+the reference assumes full cross-coupling. The predicted IM3 changes sign at
+0.154 V of overdrive (vgs 0.595 V, 18.8 uA/um, 1.02 mA a side at a matched
+width), and G300 stays positive up to 0.207 V. Overdrive here is vgs less the
+PSP operating-point threshold, so it is not read against the reference's
+48 mV on the same footing. The core alone cancels at vb1 = 0.590 V with the
+floating port (``make cancellation``, ``runs/cancellation/tt.txt``), 5 mV
+under the prediction, at 1.09 mA a side (section Core alone). The expression locates the peak to
+about 30 mV of vgs, the width of the peak, so the bias is set from the
+simulated sweep and the trim covers the rest (IM3 cancellation of the input
+core, section Prediction of Section IV).
+
+Headroom at 1.2 V
+~~~~~~~~~~~~~~~~~
+
+The reference runs at 1.2 V. DAUNT must also hold at 1.08 V, where the load
+drop, M2 and M1 share what the supply leaves. The constant-gm bias holds
+gm RL, so the pair current and the load drop rise with temperature, and at
+fast_hot (ff, 1.08 V, 85 C) the drains sit only 0.147 V above both
+saturation voltages. The cascode bias was changed to give M2 the margin
+that M1 did not use (M1 now 60 mV above vdsat). Two items stay open because
+of this budget (Cascode headroom):
+
+- cascode_margin, M2's margin at the two-tone trough, best 0.012 V at
+  fast_hot against 0.05 V
+- the trim centre, because with M1 at its new drain voltage the drains'
+  IIP3 peaks at the lowest code, and moving the range there takes the noise
+  figure at slow_hot over its limit
+
+Verilog-A model
+---------------
+
+The Verilog-A model describes DAUNT from its input pins to its outputs as a
+differential input admittance, a voltage gain with a cubic term and an output
+resistance, and compiles with OpenVAF (Verilog-A model of the RF path). Its
+parameters are fitted at each corner from the transistors of the four
+blocks, with lna_core extracted. The agreement row compares the model's
+two-tone IIP3 with that of the transistors in the same bench at each corner.
+The figures come from ``make model-record`` (``runs/model/record.txt``),
+whose record names no commit.
+
+.. list-table:: Model agreement, default code, ``runs/model/record.txt``
+   :header-rows: 1
+
+   * - corner
+     - model IIP3 (dBm)
+     - transistors' IIP3 (dBm)
+     - model - transistors (dB)
+     - gain, model and transistors (dB)
+   * - tt
+     - 2.89
+     - 3.99
+     - -1.11
+     - 14.96
+   * - slow_hot
+     - 0.69
+     - 2.03
+     - -1.34
+     - 14.82
+   * - slow_cold
+     - 1.46
+     - 1.99
+     - -0.53
+     - 14.69
+   * - fast_cold
+     - 3.78
+     - 5.10
+     - -1.32
+     - 15.07
+   * - fast_hot
+     - -0.97
+     - 1.43
+     - -2.40
+     - 14.71
+
+The model reads a lower IIP3 than the transistors at every corner, because
+one real cubic coefficient fitted to the compression of a single tone gives
+a stronger cubic term than the two-tone products at -30 dBm show. At
+fast_hot the difference is 2.40 dB, over the 2 dB limit, so the row
+model_agreement is missed in this record. The gains agree within 0.001 dB.
+
+Area
+----
+
+Area is reported and has no limit. ``make area`` (``tools/area.tcl``,
+``runs/area/record.txt``) sums the device area of the four block netlists:
+gate area of the MOS devices, plate area of cap_cmim and body area of rppd,
+each w times l. The wire-load estimates count nothing. The six 7.8 pF bias
+decoupling capacitors (72 um x 72 um each, two on each of vb1, vb2 and vbf)
+are listed apart and included in the total.
+
+.. list-table:: Device area (um2), ``make area`` at commit 6efe613
+   :header-rows: 1
+
+   * - block
+     - MOS gates
+     - cap_cmim
+     - decoupling cap_cmim
+     - rppd
+     - total
+   * - lna_core
+     - 31.2
+     - 4016.5
+     - 0
+     - 84.0
+     - 4131.7
+   * - cgm_bias
+     - 1269.3
+     - 1296.0
+     - 20736.0
+     - 88.5
+     - 23389.8
+   * - casc_bias
+     - 29.6
+     - 0
+     - 10368.0
+     - 0
+     - 10397.6
+   * - sf_buffer
+     - 126.0
+     - 1352.0
+     - 0
+     - 20.0
+     - 1498.0
+   * - whole IP
+     - 1456.1
+     - 6664.5
+     - 31104.0
+     - 192.5
+     - 39417.1
+
+Only lna_core is drawn. Its bounding box is 78.0 um x 94.5 um, 7371 um2
+(Layout of the input core, section Results), and it is given beside the
+device area, never summed with it. The decoupling capacitors make up 79 % of
+the device area.
+
+Open items
+----------
+
+The sign-off tool's pending list (``signoff/pending``) holds these items,
+and ``make signoff`` prints it before every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - state
+     - best figure
+     - reason
+   * - daunt:spec:model_agreement
+     - not built in the list
+     - 2.40 dB at fast_hot, 0.53 to 1.34 dB at the other corners
+       (``runs/model/record.txt``)
+     - the list still holds the row as having no bench. The record misses
+       the 2 dB limit at fast_hot, because the single cubic term is fitted
+       to one-tone compression.
+   * - verilog_a_model
+     - not built in the list
+     - model and record present (Verilog-A model of the RF path)
+     - the OpenVAF model of gain, input resistance and a cubic term, with
+       parameters from the corner simulations
+   * - fault_circuit_model
+     - not built
+     - none
+     - the planted circuit fault that must move a figure of the model
+   * - trim_port_peak
+     - unmet after three recorded attempts
+     - 8.29 dBm at internal code 000 (pin code 100 now), 5.49 dBm at the
+       default, ``runs/trim_report/tt.txt`` (earlier circuit)
+     - below the core's cancellation the followers' IM3 cancels the core's,
+       so IIP3 at the port is largest at an end of the range. Centring the
+       trim there costs noise figure (4.54 dB at slow_hot with the core
+       extracted with capacitance only), so it waits for the buffer rework.
+   * - trim_drain_peak
+     - unmet
+     - 8.39 dBm at pin code 100 against 7.40 dBm at the default 000
+     - the drains' IIP3 peaks at the lowest code, and centring the range
+       there takes the noise figure at slow_hot to 4.69 dB, over 4.5 dB
+   * - daunt:spec:cascode_margin
+     - unmet after three recorded attempts
+     - 0.012 V at fast_hot (xcasc_bottom 0.8 um)
+     - at ff, 1.08 V and 85 C the drains sit 0.147 V above both saturation
+       voltages, less than the two-tone swing of about 90 mV plus 50 mV of
+       margin. Shorter loads reach it but take the noise figure at slow_hot
+       over 4.5 dB.
+   * - datasheet
+     - this document
+     - none
+     - complete once every figure marked "see the sign-off run" is filled
+       from the sign-off run
