@@ -12,12 +12,13 @@ Core alone
 ----------
 
 ``make cancellation`` runs ``tools/cancellation.tcl``, a characterisation of
-lna_core alone at typical (tt, 1.2 V, 27 C). vb1, vb2 (0.960 V) and the supply
-are ideal sources, so they are stiff at f2 - f1 and at 2f, and each drain
-carries 80 fF for the buffer input. The tones are -30 dBm each at 1.00 and
-1.02 GHz from the fixture's port and 11 nH source inductors. IIP3 is taken at
-the drains, referred to the available port power, with the port's centre
-floating as specified and with it grounded.
+lna_core alone at typical (tt, 1.2 V, 27 C). vb1, vb2 (0.855 V, its value in
+the whole IP since M1's spare headroom went to M2, ``doc/headroom.rst``) and
+the supply are ideal sources, so they are stiff at f2 - f1 and at 2f, and each
+drain carries 80 fF for the buffer input. The tones are -30 dBm each at 1.00
+and 1.02 GHz from the fixture's port and 11 nH source inductors at Q = 10.
+IIP3 is taken at the drains, referred to the available port power, with the
+port's centre floating as specified and with it grounded.
 
 .. list-table:: IIP3 at the drains, worse side, ``runs/cancellation/tt.txt``
    :header-rows: 1
@@ -27,44 +28,43 @@ floating as specified and with it grounded.
      - floating port (dBm)
      - grounded centre (dBm)
    * - 0.550
-     - 0.712
-     - 4.04
-     - 4.61
+     - 0.658
+     - 3.97
+     - 4.65
    * - 0.570
-     - 0.887
-     - 7.67
-     - 8.88
+     - 0.823
+     - 8.06
+     - 10.04
    * - 0.580
-     - 0.985
-     - 10.42
-     - 13.06
+     - 0.915
+     - 10.16
+     - 12.88
    * - 0.585
-     - 1.036
-     - 12.32
-     - 18.05
+     - 0.963
+     - 10.25
+     - 11.40
    * - 0.590
-     - 1.089
-     - 14.08
-     - 14.42
-   * - 0.595
-     - 1.143
-     - 13.14
-     - 11.52
+     - 1.012
+     - 9.57
+     - 9.82
    * - 0.610
-     - 1.317
-     - 7.48
-     - 7.00
+     - 1.224
+     - 6.36
+     - 6.15
    * - 0.630
-     - 1.569
-     - 2.32
-     - 2.21
+     - 1.456
+     - 4.06
+     - 3.96
 
-The IM3 cancels at vb1 = 0.585 V with the centre grounded and at 0.590 V
-with it floating, at 1.04 to 1.09 mA per side. The peak is about 20 mV wide
-at 6 dB down. Near the peak the two IM3 products split (18.07 and 14.08 dBm
-at 0.590 V, floating), because each product crosses zero at its own bias.
-The split comes from the even-order terms, which reach each product through
-the common-mode and bias impedances at f2 - f1 and 2f.
+The IM3 cancels at vb1 = 0.580 V with the centre grounded and at 0.585 V
+with it floating, at 0.92 to 0.96 mA per side. With M1 60 mV above vdsat the
+peak is lower and wider than it was with vb2 at 0.960 V (14.08 dBm floating
+at 1.09 mA), because M1's output-conductance terms grow near saturation
+(Section III of the same paper). Near the peak the two IM3 products split,
+because each product crosses zero at its own bias. The split comes from the
+even-order terms, which reach each product through the common-mode and bias
+impedances at f2 - f1 and 2f. The figures below this section that name
+vb2 = 0.960 V belong to the circuit before the cascode change.
 
 Prediction of Section IV
 ------------------------
