@@ -411,3 +411,70 @@ and hand calculation.
      - The kick's comment now says that it lifts vb2 to within a threshold
        of icasc, and the note gives the stack's condition as it is.
      - ``circuit/casc_bias.spice``, ``doc/bias_sources.rst``.
+
+Review of the drawn core
+------------------------
+
+The drawn and extracted core was reviewed on its netlists, benches and
+records, with one independent two-tone bench and a few application cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - R18
+     - The cascode M2 runs out of headroom at hot corners with a low supply
+       (0.104 V above vdsat at slow_hot, in triode at ff, 1.08 V, 85 C),
+       while M1 keeps about 0.15 V that its drain hardly uses.
+     - high
+     - xcasc_bottom is 0.8 um wide, so d1a sits 60 mV above M1's vdsat at
+       every corner and the rest goes to M2. At fast_hot the drains sit only
+       0.147 V above both saturation voltages, so M2 keeps 12 mV at the
+       two-tone trough, not 50 mV. Shorter loads would reach it but take the
+       noise figure at slow_hot over its limit, and a wider M2 gains 3 mV.
+       The row stays in ``signoff/pending`` with that figure. The least IIP3
+       over the corners rose from -1.91 to 1.45 dBm (fast_hot).
+     - ``cascode_margin_v`` printed by the iip3 bench and the project row
+       cascode_margin at every corner, tests ``iip3-margins-*``,
+       ``doc/headroom.rst``.
+   * - R19
+     - The noise figure depends on the gate-resistance model by more than
+       its margin (rfmode=1 adds about 40 ohm a device).
+     - medium
+     - ``doc/gate_resistance.rst`` states what the sign-off figure holds
+       (the model's 1.67 ohm rint, the extracted wiring, not the finger poly,
+       about 0.04 dB). The input pair's gate take-off now drops to its bus on
+       Metal2 with five cuts, 9.60 to 5.47 ohm, 0.03 dB of noise figure. The
+       coil at Q = 10 (R22) gave another 0.09 dB.
+     - ``make nf-rfmode``, ``runs/nf_rfmode/slow_hot.txt``: 4.60 dB with
+       rfmode=1 on the schematic core, 4.03 dB with rfmode=0, 4.28 dB on the
+       extracted core.
+   * - R20
+     - CI does not run the corner where IIP3 binds (ff, 1.08 V, 85 C, bcs).
+     - medium
+     - The lock holds the fifth corner fast_hot and every row runs there.
+       The crossings configuration uses it in place of its own copy.
+     - Every row at fast_hot in ``signoff run signoff/daunt.toml``.
+   * - R21
+     - The trim pins have no untrimmed state, and pins at 000 give the
+       lowest vb1.
+     - medium
+     - The pins carry a signed offset: xpin_invp and xpin_invn invert the top
+       bit inside cgm_bias, so 000 gives the legs' code 100, and a weak
+       pull-down (xpin_pull2, 1, 0) holds an open pin at 0. The fixture
+       drives 000 by default.
+     - ``make open-pins``, ``runs/open_pins/slow_hot.txt``: the same noise
+       figure and start-up with the pins driven to 000 and left open.
+   * - R22
+     - Records and the fixture drift from the circuit, and the coil's Q is
+       8.7, not 10.
+     - low
+     - The coil's parallel loss is (wL)^2 / (wL/10 - 1), so Q is 9.99 at
+       1 GHz with its 1 ohm DC resistance. Each record rerun here names the
+       commit it ran on.
+     - ``bench/fixture.spice``, the records under ``runs/``.

@@ -1,0 +1,220 @@
+Verilog-A model of the RF path
+==============================
+
+``model/daunt_lna.va`` describes DAUNT from its input pins to its outputs as a
+differential input admittance, a voltage gain with a cubic term and an output
+resistance. It is continuous-time only and compiles with OpenVAF
+(``make model`` writes ``build/model/daunt_lna.osdi``). Every parameter is set
+on the instance, so one netlist can hold the model fitted at several corners.
+
+Equations
+---------
+
+With the differential pin voltage ``vin = V(inp) - V(inn)``, the model is:
+
+.. code-block:: text
+
+   I(inp, inn)   = vin / rin + cin * d(vin)/dt
+   vcore         = gain * (vin - polarity * 4/3 * vin^3 / vip3^2)
+   I(outp, outn) = (V(outp, outn) - vcore) / rout
+
+For two equal tones of amplitude ``vin`` at the pins, the products at
+2f1 - f2 and 2f2 - f1 reach the tones' level when ``vin`` equals ``vip3``, so
+``vip3`` is the input intercept as a differential peak voltage at the pins.
+The common mode of the inputs and outputs is left to the circuit around the
+model (the source inductors and the mixer loads of the fixture).
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - parameter
+     - unit
+     - meaning
+   * - ``gain``
+     - V/V
+     - gain from the pins to ``vcore``, unloaded
+   * - ``rin``, ``cin``
+     - ohm, F
+     - differential input resistance and capacitance at the pins
+   * - ``rout``
+     - ohm
+     - differential output resistance
+   * - ``vip3``
+     - V
+     - input intercept, differential peak voltage at the pins
+   * - ``polarity``
+     - 1 or -1
+     - 1 for a compressing cubic term, -1 for an expanding one
+
+Fitting
+-------
+
+The model bench (``signoff sim signoff/daunt.toml model``) runs
+``tools/model.tcl`` once at each corner. It simulates the transistors of the
+four blocks (the extracted lna_core, and cgm_bias, casc_bias and sf_buffer as
+configured in ``signoff/daunt.toml``) in the fixture of the other benches:
+the supply of the corner, the trim pins at the fixture's default code,
+the 11 nH source inductors, the 100 ohm port with its centre floating, and
+the estimated mixer load on each output. The fit is ``tools/model_fit.tcl``.
+
+.. list-table:: Runs and fitted parameters
+   :header-rows: 1
+
+   * - deck
+     - analysis
+     - parameters
+   * - ``bench/model_ac.spice``
+     - ac at 1 GHz
+     - ``rin`` and ``cin`` from the admittance at the pins, ``rout`` from the
+       real part of the output impedance with the source quiet, and ``gain``
+       from the loaded gain H as ``|H| |Zload + rout| / |Zload|``
+   * - ``bench/model_onetone.spice``
+     - one tone at 1 GHz, -30, -25 and -20 dBm available power
+     - ``vip3`` and ``polarity`` from the gain against level
+   * - ``bench/model_twotone.spice``
+     - two tones, -30 dBm each at 1.00 and 1.02 GHz
+     - none: the transistors' IIP3 that the model is judged against
+   * - ``bench/model_va.spice``
+     - ac at 1 GHz and the same two tones
+     - none: the model's gain and IIP3
+
+The gain of a cubic ``a1 x + a3 x^3`` at the fundamental is
+``a1 + 3/4 a3 x^2``. The one-tone runs give the complex gain from the pins to
+the outputs at each measured pin amplitude ``x``, and a polynomial
+``g0 + g2 x^2 + g4 x^4`` is fitted to it through the three levels. The ratio
+``c = g2/g0`` is ``3/4 a3/a1``, so ``vip3 = 1 / sqrt(|c|)``, and ``polarity``
+is 1 when the real part of ``c`` is negative. The term in ``x^4`` takes up the
+fifth order, which already bends the gain at -20 dBm at the fast corners: a
+straight line in ``x^2`` put the intercept at fast_hot 0.84 dB lower and the
+agreement there at 2.40 dB. The fit takes the gain ratio between levels of
+one transient setting, so the linear settling and integration errors of the
+transient cancel. The phase of ``c`` is printed as ``cubic_phase_deg``.
+
+Each one-tone level settles for 20 ns and is recorded for 10 ns on a 5 ps
+grid. In a trial at typical, 40 ns of settling moved the fitted intercept by 1 %, and the
+1 ps grid of the iip3 bench moved the gain at -20 dBm by 7e-6. The two-tone
+runs keep the iip3 bench's 40 ns of settling and 60 ns record with its 50 ns
+spectrum window, and are measured with the same code (``tools/twotone.tcl``).
+They use a 5 ps grid in place of 1 ps: at typical this moved the transistors'
+IIP3 by 0.003 dB, with the one-tone floor 49.6 dB under the products, and it
+costs a fifth of the CPU. The model's two-tone run has its floor run in the
+bench, and the transistors' floor is checked by the iip3 bench at each corner.
+A failed compile or simulation, a missing or garbled record, a reference
+current outside its window or a supply drift over 0.1 % stops the bench with
+no figure.
+
+Agreement
+---------
+
+Row model_agreement bounds ``model.iip3_error_db``, the size of the model's
+IIP3 minus the transistors', to 2 dB at every corner. Row model_gain holds the
+model's gain at 1 GHz to the specification's 11 dB. The figures below come from
+``make model-record`` (``runs/model/record.txt``), with lna_core extracted with
+wire resistance and the trim pins at the fixture's default code.
+
+.. list-table:: Model against the transistors, ``make model-record``
+   :header-rows: 1
+
+   * - corner
+     - model gain (dB)
+     - rin (ohm)
+     - cin (pF)
+     - rout (ohm)
+     - ``gain`` (V/V)
+     - vip3 (V)
+     - model IIP3 (dBm)
+     - transistors' IIP3 (dBm)
+     - model minus transistors (dB)
+   * - tt
+     - 14.96
+     - 94.6
+     - 1.191
+     - 121.1
+     - 5.946
+     - 0.616
+     - 3.33
+     - 3.99
+     - -0.66
+   * - slow_hot
+     - 14.82
+     - 104.2
+     - 1.290
+     - 129.3
+     - 5.873
+     - 0.523
+     - 1.51
+     - 2.03
+     - -0.52
+   * - slow_cold
+     - 14.69
+     - 105.8
+     - 1.283
+     - 137.3
+     - 5.808
+     - 0.583
+     - 2.39
+     - 1.99
+     - 0.40
+   * - fast_cold
+     - 15.07
+     - 85.6
+     - 1.094
+     - 111.7
+     - 5.995
+     - 0.605
+     - 3.61
+     - 5.10
+     - -1.49
+   * - fast_hot
+     - 14.71
+     - 87.9
+     - 1.106
+     - 105.6
+     - 5.730
+     - 0.399
+     - -0.14
+     - 1.43
+     - -1.57
+
+The gain column is the model's own, from its ac run, and lies within 0.001 dB
+of the transistors' at every corner. The fitted cubic is compressing
+(``polarity`` 1) at every corner, with its phase within 19 degrees of a pure
+compression.
+
+The model reads a lower IIP3 than the transistors at four corners, by up to
+1.57 dB at fast_hot, and 0.40 dB more at slow_cold. At the fast corners the
+compression of one tone gives a stronger cubic term than the two-tone
+products at -30 dBm show, and the model has a single real cubic coefficient
+to hold both.
+
+The bench costs about 196 CPU-seconds a corner (user plus system,
+one thread for each ngspice run), of which the transistors' one-tone runs
+take about 95 s and their two-tone run about 80 s. With the 1 ps grid of the
+iip3 bench, the transistors' two-tone run alone took 351 s and the one-tone
+runs 620 s at typical.
+
+Planted fault
+-------------
+
+``signoff/faults/model_coupling.patch`` makes the follower buffer's coupling
+capacitors 2.6 um square in place of 26 um. The model bench, run on a patched
+copy of the project at slow_hot, gave a model gain of -1.11 dB against the
+11 dB of row model_gain. The model still follows the transistors' gain
+(-1.11 dB), so the fault is caught by the gain row. The other corners were
+not run with the fault.
+
+Limits of the model
+-------------------
+
+The model holds at 1 GHz and at small signal. It leaves out:
+
+- the frequency response: gain and input admittance are fitted at 1 GHz only,
+  and the model's gain is flat apart from its output resistance and load
+- the output reactance, the reverse isolation and the input's own
+  nonlinearity (``rin`` and ``cin`` are linear)
+- the even-order terms and the common-mode paths, so any IM3 that arises from
+  second-order mixing through the bias network or the common-mode shunts
+- the phase of the cubic term, and the fifth and higher orders that compress
+  the gain above about -20 dBm
+- noise, the supply current, start-up and the trim pins: the parameters are
+  those of the fixture's default trim code

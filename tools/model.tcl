@@ -1,0 +1,141 @@
+set tools [file dirname [file normalize [info script]]]
+source [file join $tools model_fit.tcl]
+source [file join $tools ngspice.tcl]
+source [file join $tools bias.tcl]
+
+set usage {usage: tclsh tools/model.tcl [--dir FOLDER]
+
+The command of the model bench. It fits the Verilog-A model of the RF path
+(model/daunt_lna.va) to the transistors at the run's corner, then runs the
+model and the transistors through the two-tone test of the iip3 bench.
+
+  --dir  run folder (default $SIGNOFF_DIR); the decks include the files
+         named by SIGNOFF_HEADER and SIGNOFF_NETLIST
+
+Figures printed:
+
+  gain_db              model's gain from the pins to the outputs at 1 GHz (ac)
+  gain_transistor_db   the same from the transistors
+  rin_ohm, cin_pf      model's differential input resistance and capacitance
+  rout_ohm             model's differential output resistance
+  gain_unloaded        model's gain parameter, behind rout
+  vip3_v               model's input intercept, differential peak volts
+  polarity             1 for a compressing cubic, -1 for an expanding one
+  cubic_phase_deg      phase of the fitted cubic against a compressing one
+  iip3_model_dbm       two-tone IIP3 of the model
+  iip3_transistor_dbm  two-tone IIP3 of the transistors
+  iip3_error_db        size of their difference
+  iip3_offset_db       model minus transistors
+  floor_margin_db      model's product over its one-tone floor
+  idd_drift_pct        supply drift over the transistors' two-tone record
+  iref_ua              reference current of the transistors
+
+The script exits non-zero and prints no figure when a compile or a
+simulation fails, or when any record is missing or garbled.}
+
+set frequency 1.00e9
+set second_tone 1.02e9
+set pin_dbm -30
+set span 50e-9
+set levels {onetone_30.dat onetone_25.dat onetone_20.dat}
+
+# The fifth order already bends the gain at -20 dBm at the fast corners, so
+# a term in x^4 is fitted beside the cubic one.
+set degree 2
+
+# run deck from a committed one
+# The title line stays first; the kit's header, the cells and the fixture
+# follow it as absolute paths, because ngspice runs in the run folder.
+proc deck {folder name lines} {
+    set source [file join $::root bench $name.spice]
+    set channel [open $source r]
+    set body [split [read -nonewline $channel] \n]
+    close $channel
+    set text [concat [lrange $body 0 0] $lines [lrange $body 1 end]]
+    set channel [open [file join $folder $name.cir] w]
+    puts $channel [join $text \n]
+    close $channel
+    return $name.cir
+}
+
+proc transistors {} {
+    set lines {}
+    foreach path [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) \
+            [file join $::root bench fixture.spice] [file join $::root circuit daunt_lna.spice] \
+            [file join $::root bench nodeset.spice]] {
+        if {![file isfile $path]} {
+            error "[file tail $path] is missing ($path)"
+        }
+        lappend lines ".include $path"
+    }
+    return $lines
+}
+
+cli::main model {
+    set options [cli::parse $argv {--dir {}} {} $usage]
+    set folder [file normalize [cli::folder $options]]
+    set root [file dirname $tools]
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "$name is not set"
+        }
+    }
+
+    # model
+    if {[catch {exec openvaf [file join $root model daunt_lna.va] -o [file join $folder daunt_lna.osdi] 2>@1} message]} {
+        error "openvaf failed: $message"
+    }
+
+    # transistors: small signal, compression, two tones
+    set header [transistors]
+    ngspice::run $folder [deck $folder model_ac $header]
+    set reference [bias::check [file join $folder bias.dat]]
+    ngspice::run $folder [deck $folder model_onetone $header]
+    ngspice::run $folder [deck $folder model_twotone $header]
+
+    set parameters [modelfit::parameters [file join $folder model_ac.txt] \
+        [lmap name $levels {file join $folder $name}] $frequency $degree]
+    set record [twotone::load [file join $folder twotone.dat] {vout isup}]
+    set transistor [twotone::measure [twotone::head $record $span] $frequency $second_tone $pin_dbm]
+    set drift [twotone::drift $record [expr {$second_tone - $frequency}]]
+
+    # the model in the same fixture
+    set values {}
+    foreach {name key} {model_gain gain model_rin rin model_cin cin model_rout rout model_vip3 vip3 model_polarity polarity} {
+        lappend values [format ".param %s=%.10g" $name [dict get $parameters $key]]
+    }
+    lappend values ".include [file join $root bench fixture.spice]"
+    ngspice::run $folder [deck $folder model_va $values]
+    set model_ac [modelfit::figures [file join $folder model_va.txt]]
+    if {![dict exists $model_ac gain_db]} {
+        error "model_va.txt lacks gain_db"
+    }
+    set data [twotone::head [twotone::load [file join $folder twotone_model.dat] {vout}] $span]
+    set floor [twotone::head [twotone::load [file join $folder floor_model.dat] {vout}] $span]
+    set model [twotone::measure $data $frequency $second_tone $pin_dbm]
+    set margin [twotone::floor_margin $floor $data $frequency $second_tone [dict get $model im3_dbv]]
+
+    set offset [expr {[dict get $model iip3_dbm] - [dict get $transistor iip3_dbm]}]
+    set figures [list \
+        gain_db [format %.4f [dict get $model_ac gain_db]] \
+        gain_transistor_db [format %.4f [dict get $parameters gain_db]] \
+        gain_unloaded [format %.6g [dict get $parameters gain]] \
+        rin_ohm [format %.4f [dict get $parameters rin]] \
+        cin_pf [format %.6g [expr {1e12 * [dict get $parameters cin]}]] \
+        rout_ohm [format %.4f [dict get $parameters rout]] \
+        vip3_v [format %.6g [dict get $parameters vip3]] \
+        polarity [dict get $parameters polarity] \
+        cubic_phase_deg [format %.2f [dict get $parameters phase_deg]] \
+        iip3_model_dbm [format %.4f [dict get $model iip3_dbm]] \
+        iip3_transistor_dbm [format %.4f [dict get $transistor iip3_dbm]] \
+        iip3_error_db [format %.4f [expr {abs($offset)}]] \
+        iip3_offset_db [format %.4f $offset] \
+        floor_margin_db [format %.4f $margin] \
+        idd_drift_pct [format %.4f $drift] \
+        iref_ua [format %.4f [expr {1e6 * $reference}]]]
+    set lines [lmap {name value} $figures {string cat "$name = $value"}]
+    set channel [open [file join $folder model.txt] w]
+    puts $channel [join $lines \n]
+    close $channel
+    puts [join $lines \n]
+}
