@@ -82,19 +82,19 @@ xrep_cap2 vb1 vss cap_cmim w=72u l=72u ; same as xrep_cap1, 380 ohm at f2 - f1 w
 xcasc_source icasc psum vdd vdd sg13_lv_pmos w=96u l=1u ng=12 ; three times the leg sum, into casc_bias at 0.7 V
 
 * follower bias
-* vbf sits within 0.15 V of the supply at 1.08 V, so it is driven as vb2 is. The
+* vbf sits within 0.1 V of the supply at 1.08 V, so it is driven as vb2 is. The
 * replica follower takes its current from below at about 0.7 V, and the part of
 * it that the replica does not take turns through xfol_turn and opens the pass.
 xfol_source ffeed pgate vdd vdd sg13_lv_pmos w=36u l=0.85u ng=6 ; six unit fingers, half the reference
-xfol_sense ffeed vbf fsrc vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ; half a follower finger at its density
-xfol_res fsrc vss vss rppd w=0.5u l=19.3u ; follower output at 0.35 V
+xfol_sense ffeed vbf fsrc vss sg13_lv_nmos w=5u l=0.13u ng=1 ; one follower finger at its density
+xfol_res fsrc vss vss rppd w=0.5u l=24.5u ; follower output at 0.42 V
 xfol_turn fturn fsrc ffeed ffeed sg13_lv_pmos w=4u l=0.5u ng=1 ; own well, holds the replica's vds near 0.37 V
 xfol_diode fturn fturn vss vss sg13_lv_nmos w=1u l=1u ng=1 ; carries the 1 uA surplus
 xfol_drive famp fturn vss vss sg13_lv_nmos w=1u l=1u ng=1 ; same as xfol_diode
-xfol_mirror famp famp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; a quarter of the pass
+xfol_mirror famp famp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; an eighth of the pass
 * The loop-gain testbench injects its signal in series with the pass gate here.
 vfol_probe famp famp_gate dc 0
-xfol_pass vbf famp_gate vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 ; carries the load at 0.13 V of vsd
+xfol_pass vbf famp_gate vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8 ; carries the load at 0.09 V of vsd
 xfol_load vbf vbf vss vss sg13_lv_nmos w=0.5u l=10u ng=1 ; about 4 uA, the loop's only pull-down
 xfol_cap1 vbf vss cap_cmim w=72u l=72u ; 7.8 pF, bottom plate on vss
 xfol_cap2 vbf vss cap_cmim w=72u l=72u ; same as xfol_cap1, 500 ohm together at f2 - f1

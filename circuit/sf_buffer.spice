@@ -1,7 +1,7 @@
 .subckt sf_buffer vdd vss drp drn vbf nbias outp outn
 
 * coupling
-xcap gfp drp cap_cmim w=26u l=26u ; 1 pF against about 60 fF of bootstrapped follower gate, bottom plate on the drain
+xcap gfp drp cap_cmim w=26u l=26u ; 1 pF against about 120 fF of bootstrapped follower gate, bottom plate on the drain
 xcan gfn drn cap_cmim w=26u l=26u ; same as xcap
 
 * gate bias
@@ -9,8 +9,8 @@ xrbp vbf gfp vss rppd w=0.5u l=20u ; 10 kohm, 16 MHz corner with the coupling ca
 xrbn vbf gfn vss rppd w=0.5u l=20u ; same as xrbp
 
 * followers
-xmfp vdd gfp outp vss sg13_lv_nmos w=100u l=0.13u ng=20 ; 1.4 mA, gm near 20 mS against the 1 kohm load
-xmfn vdd gfn outn vss sg13_lv_nmos w=100u l=0.13u ng=20 ; same as xmfp
+xmfp vdd gfp outp vss sg13_lv_nmos w=200u l=0.13u ng=40 ; 1.5 mA at low vgs, which lifts the output and gives the sink its headroom
+xmfn vdd gfn outn vss sg13_lv_nmos w=200u l=0.13u ng=40 ; same as xmfp
 
 * sinks
 xmsp outp nbias vss vss sg13_lv_nmos w=100u l=0.5u ng=25 ; 25 copies of the nbias diode, 1.0 mA, long for output resistance
