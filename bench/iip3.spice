@@ -43,6 +43,10 @@ let vdsat_cascode = @n.xdut.xcasc.xcasc_top.nsg13_lv_nmos[vdss]
 set vdsat_cascode = "$&vdsat_cascode"
 
 save outp outn xdut.drp xdut.drn xdut.xcore.d1a xdut.xcore.d1b v.xsupply.vs#branch
+save @n.xdut.xbuf.xmfp.nsg13_lv_nmos[vds] @n.xdut.xbuf.xmfp.nsg13_lv_nmos[vdss]
+save @n.xdut.xbuf.xmfn.nsg13_lv_nmos[vds] @n.xdut.xbuf.xmfn.nsg13_lv_nmos[vdss]
+save @n.xdut.xbuf.xmsp.nsg13_lv_nmos[vds] @n.xdut.xbuf.xmsp.nsg13_lv_nmos[vdss]
+save @n.xdut.xbuf.xmsn.nsg13_lv_nmos[vds] @n.xdut.xbuf.xmsn.nsg13_lv_nmos[vdss]
 * two tones, 40 ns to settle, 60 ns recorded on a 5 ps grid
 * The settling tail of the tones' start leaks into the product bins, and with
 * 20 ns it left the floor only 19.8 dB under the product at code 000. Steps of
@@ -54,8 +58,12 @@ let vdrain = v(xdut.drp)-v(xdut.drn)
 let isup = -i(v.xsupply.vs)
 let m2a = v(xdut.drp) - v(xdut.xcore.d1a) - $vdsat_cascode
 let m2b = v(xdut.drn) - v(xdut.xcore.d1b) - $vdsat_cascode
-linearize vout vdrain isup m2a m2b
-wrdata twotone.dat vout vdrain isup m2a m2b
+let mfp = @n.xdut.xbuf.xmfp.nsg13_lv_nmos[vds] - @n.xdut.xbuf.xmfp.nsg13_lv_nmos[vdss]
+let mfn = @n.xdut.xbuf.xmfn.nsg13_lv_nmos[vds] - @n.xdut.xbuf.xmfn.nsg13_lv_nmos[vdss]
+let msp = @n.xdut.xbuf.xmsp.nsg13_lv_nmos[vds] - @n.xdut.xbuf.xmsp.nsg13_lv_nmos[vdss]
+let msn = @n.xdut.xbuf.xmsn.nsg13_lv_nmos[vds] - @n.xdut.xbuf.xmsn.nsg13_lv_nmos[vdss]
+linearize vout vdrain isup m2a m2b mfp mfn msp msn
+wrdata twotone.dat vout vdrain isup m2a m2b mfp mfn msp msn
 
 * floor check, same settings with one tone
 alterparam second=0

@@ -87,6 +87,8 @@ make test
 | GNU make | every target |
 | Magic 8.3 with the kit's magicrc | draws lna_core from `layout/lna_core.tcl` |
 | Python with the klayout module (`$PYTHON_EXE`) | EXTBlock in the GDS, the layout picture and the project's rule script |
+| OpenVAF | compiles `model/daunt_lna.va` for the model bench (into its run folder, and into `build/model/` by `make model`) |
+| gnuplot (Debian's gnuplot-nox) | the datasheet's curves, `make plots`, which installs it when it is missing |
 | signoff | the project's sign-off: `signoff run signoff/daunt.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending` |
 
 ## Layout of the repository
@@ -94,10 +96,11 @@ make test
 | folder | contents |
 |---|---|
 | `circuit/` | one hand-written subcircuit a block: lna_core, cgm_bias, casc_bias, sf_buffer, and the top cell daunt_lna |
-| `bench/` | the fixture and one ngspice deck a bench: function, ac, noise, iip3, sweep, current, startup, loops |
+| `model/` | the Verilog-A model of the RF path |
+| `bench/` | the fixture and one ngspice deck a bench: function, ac, noise, iip3, sweep, current, startup, loops, and the model bench's decks |
 | `layout/` | the Magic script of lna_core, the EXTBlock step, the layout picture and the rule script |
 | `tools/` | Tcl measurement code run as post scripts, the coefficient extraction and the record tables |
 | `tests/` | tcltest unit tests, with project-written inputs in `tests/cases/` |
 | `signoff/` | the configurations (daunt, lna_core, the crossings), the copy of the locked rows, the planted faults and the pending list |
 | `runs/` | recorded runs, each with the command that made it |
-| `doc/` | the design review, the design failures, the operating point, the bias sources, the cancellation and the layout |
+| `doc/` | the datasheet and its curves, the design review, the design failures, the operating point, the bias sources, the cancellation, the cascode headroom, the buffer, the gate resistance, the model and the layout |
