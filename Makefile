@@ -164,7 +164,7 @@ corners-record: layout
 	@mkdir -p build/corners runs/corners
 	$(SIGNOFF) sim signoff/daunt.toml iip3 --corner tt,slow_hot,slow_cold,fast_cold,fast_hot --samples 0 -j 5 \
 	  --out build/corners/run > build/corners/run.log 2>&1; status=$$?; \
-	  { echo "command: make corners-record"; echo; cat build/corners/run.log; } \
+	  { echo "command: make corners-record"; echo "commit: $(COMMIT)"; echo; cat build/corners/run.log; } \
 	  > runs/corners/iip3.txt; exit $$status
 
 # the datasheet's curves from the records, with Debian's gnuplot-nox

@@ -37,6 +37,9 @@ let total = onoise_spectrum
 let source_p = onoise_r.xport.rp
 let source_n = onoise_r.xport.rn
 wrdata noise.dat total source_p source_n
+
+* contributions at 1 GHz alone, one value a device
+noise v(outp,outn) vsource lin 1 1e9 1e9 1
 print all > contributions.txt
 .endc
 .end
