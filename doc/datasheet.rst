@@ -68,7 +68,7 @@ Pins
        return the pair's bias current (about 1.1 mA a side at typical) to vss.
    * - outp, outn
      - RF output
-     - follower outputs, DC near 0.35 V, each loaded by the mixer input
+     - follower outputs, DC near 0.42 V, each loaded by the mixer input
    * - trim2, trim1, trim0
      - static CMOS input
      - vb1 trim, a signed offset from the default code. Each pin has a weak
@@ -87,15 +87,10 @@ xpin_pull0) that draws about 1.4 uA at a high pin and holds a low pin at
 about 0.3 Mohm to vss, so open pins read 000. A driver of 1 kohm overrides
 it with about 1 mV.
 
-In the table, vb1 and the supply current come from ``make trim``
-(``runs/trim/tt.txt``, tt, 1.2 V, 27 C, schematic operating point), which is
-in pin codes and was committed at 6efe613 with the present circuit. IIP3 and
-the noise figure come from ``make trim-report`` (``runs/trim_report/tt.txt``, tt,
-extracted core). That record was committed at 8641e1a, before the top bit
-was inverted and before the cascode bias change described in Cascode
-headroom, section Attempts. Its trim_code column is therefore the internal
-code, and its figures are those of the earlier circuit. For the present
-circuit's IIP3 and noise figure per code, see the sign-off run.
+In the table, vb1 comes from ``make trim`` (``runs/trim/tt.txt``, tt, 1.2 V,
+27 C, schematic operating point), and IIP3 and the noise figure from
+``make trim-report`` (``runs/trim_report/tt.txt``, tt, extracted core). Both
+records ran on commit 421b65f, the present circuit.
 
 .. list-table:: Trim codes at typical
    :header-rows: 1
@@ -104,99 +99,86 @@ circuit's IIP3 and noise figure per code, see the sign-off run.
      - offset
      - internal code
      - vb1 (V)
-     - supply current, operating point (mA)
-     - IIP3 at the port, earlier circuit (dBm)
-     - IIP3 at the drains, earlier circuit (dBm)
-     - NF, earlier circuit (dB)
+     - IIP3 at the port (dBm)
+     - IIP3 at the drains (dBm)
+     - NF (dB)
    * - 100
      - -4
      - 000
      - 0.5775
-     - 4.977
-     - 8.29
-     - 8.77
-     - 4.19
+     - 7.33
+     - 8.02
+     - 4.10
    * - 101
      - -3
      - 001
      - 0.5832
-     - 5.115
-     - 7.35
-     - 10.42
-     - 4.08
+     - 6.97
+     - 7.94
+     - 3.99
    * - 110
      - -2
      - 010
      - 0.5887
-     - 5.252
-     - 6.62
-     - 12.43
-     - 3.98
+     - 6.64
+     - 7.77
+     - 3.89
    * - 111
      - -1
      - 011
      - 0.5939
-     - 5.388
-     - 6.03
-     - 14.47
-     - 3.89
+     - 6.35
+     - 7.55
+     - 3.80
    * - 000 (default)
      - 0
      - 100
      - 0.5989
-     - 5.524
-     - 5.49
-     - 12.97
-     - 3.81
+     - 6.09
+     - 7.32
+     - 3.72
    * - 001
      - +1
      - 101
      - 0.6037
-     - 5.659
-     - 4.94
-     - 10.50
-     - 3.73
+     - 5.84
+     - 7.07
+     - 3.65
    * - 010
      - +2
      - 110
      - 0.6083
-     - 5.793
-     - 4.33
-     - 8.47
-     - 3.67
+     - 5.57
+     - 6.77
+     - 3.58
    * - 011
      - +3
      - 111
      - 0.6128
-     - 5.927
-     - 3.57
-     - 6.59
-     - 3.61
+     - 5.27
+     - 6.42
+     - 3.52
 
 The noise figure in this table, as everywhere in this document, is the
 small-signal result of ngspice's .noise analysis at 1 GHz. ngspice has no
 periodic noise analysis, so the mixing of device noise by the large signal
 is not included.
 
-On the present circuit the drains' IIP3 at typical falls monotonically from
-the lowest vb1 to the highest: 8.39 dBm at pin code 100, 7.40 dBm at the
-default 000 and 6.34 dBm at 011 (Cascode headroom, section Trim centre after
-the change, ``signoff sim signoff/daunt.toml iip3 --corner tt --at
-trim_code=...``). The noise figure at slow_hot rises by about 0.1 dB a code
+IIP3 at the port and at the drains falls monotonically from the lowest vb1
+to the highest, because with M1 60 mV above vdsat the core's cancellation
+lies at or below the lowest code (Cascode headroom, section Trim centre
+after the change). The noise figure at slow_hot rises by about 0.1 dB a code
 as vb1 falls, which keeps the default where it is (see Open items).
 
 Untrimmed state
 ~~~~~~~~~~~~~~~
 
 Every specification row is judged at the default code, with the pins driven
-to 000 through 1 kohm. ``make open-pins`` (``runs/open_pins/slow_hot.txt``)
-runs the noise and startup benches at slow_hot with the pins driven to 000
-and with them left open. Both states read the same: noise figure 4.366 dB,
-start-up 0 us and bias settling 0.333 us after the end of the ramp. Its
-commit line reads 59da109 with changes in the circuit or bench files, and it
-was made before the source inductors' loss was set to Q = 10 in all (they
-then held 1 ohm of DC resistance on top of Q = 10), so its noise figure reads
-higher than that of the present fixture.
+to 000 through 1 kohm. ``make open-pins`` (``runs/open_pins/slow_hot.txt``,
+commit 421b65f) runs the noise and startup benches at slow_hot with the pins
+driven to 000 and with them left open. Both states read the same: noise
+figure 4.24 dB, start-up 0 us and bias settling 0.169 us after the end of
+the ramp.
 
 Application circuit
 -------------------
@@ -286,89 +268,94 @@ are not quoted.
      - status
    * - gain at 1 GHz, pins to outputs (ac)
      - at least 11 dB
-     - see the sign-off run
-     - see the sign-off run
-     - see the sign-off run
+     - 14.50 dB
+     - 14.14 dB (fast_hot)
+     - met
    * - gain of a tone after a supply ramp (function)
      - at least 11 dB
-     - see the sign-off run
-     - see the sign-off run
-     - see the sign-off run
+     - 14.49 dB
+     - 14.13 dB (fast_hot)
+     - met
    * - S11, worst from 0.8 to 1.2 GHz
      - at most -8 dB
-     - see the sign-off run
-     - see the sign-off run
-     - see the sign-off run
-   * - real part of the input impedance, differential and common mode,
-       10 MHz to 10 GHz
+     - -17.1 dB
+     - -15.0 dB (fast_cold)
+     - met
+   * - real part of the input impedance, differential and common mode, 10 MHz to 10 GHz
      - at least 0 ohm
-     - see the sign-off run
-     - see the sign-off run
-     - see the sign-off run
+     - 0.58 ohm
+     - 0.53 ohm (slow_cold)
+     - met
    * - noise figure at 1 GHz (.noise)
      - at most 4.5 dB
-     - see the sign-off run
-     - 4.28 dB (slow_hot, the only corner recorded), ``make nf-rfmode``,
-       ``runs/nf_rfmode/slow_hot.txt``
-     - see the sign-off run
+     - 3.72 dB
+     - 4.24 dB (slow_hot)
+     - met
    * - IIP3, -30 dBm tones at 1.00 and 1.02 GHz, at every corner
      - at least -5 dBm
-     - see the sign-off run
-     - see the sign-off run
-     - see the sign-off run
+     - 6.09 dBm
+     - 2.28 dBm (fast_hot)
+     - met
    * - IIP3 over 8 mismatch samples at tt
      - at least -5 dBm
-     - see the sign-off run
-     - see the sign-off run
-     - see the sign-off run
+     - 5.30 to 6.50 dBm
+     - 5.30 dBm
+     - met
    * - IIP3 at typical (stretch)
      - at least +2 dBm
-     - see the sign-off run
+     - 6.09 dBm
      - not applicable
-     - see the sign-off run
+     - met
    * - IM3 slope, -35 to -25 dBm (``make sweep-record``)
      - 2.7 to 3.3
-     - see the sign-off run
+     - 3.07
      - not applicable
-     - see the sign-off run
+     - met
    * - supply current, 1.2 V and 27 C
      - at most 7.5 mA
-     - see the sign-off run
-     - see the sign-off run
-     - see the sign-off run
+     - 5.69 mA
+     - 6.58 mA (ff)
+     - met
    * - start-up after 1 us and 100 us ramps
      - at most 1 us
-     - see the sign-off run
-     - see the sign-off run
-     - see the sign-off run
-   * - model IIP3 against the transistors (``make model-record``,
-       ``runs/model/record.txt``)
+     - 0 us
+     - 0 us
+     - met
+   * - model IIP3 against the transistors
      - at most 2 dB
-     - 1.11 dB
-     - 2.40 dB (fast_hot)
-     - missed at fast_hot, pending
+     - see Verilog-A model
+     - see Verilog-A model
+     - met
    * - bias_settle: vb1, vb2 and vbf within 10 mV after the ramps
      - at most 1 us
-     - see the sign-off run
-     - see the sign-off run
-     - see the sign-off run
+     - 0 us
+     - 0.169 us (slow_hot)
+     - met
    * - loop_margin: phase margin of the vb2 and vbf loops
      - at least 45 deg
-     - see the sign-off run
-     - see the sign-off run
-     - see the sign-off run
+     - 59.4 deg
+     - 57.4 deg (fast_cold)
+     - met
    * - cascode_margin: M2 vds - vdsat at the two-tone trough
      - at least 0.05 V
-     - see the sign-off run
-     - see the sign-off run
+     - 0.264 V
+     - 0.013 V (fast_hot)
      - unmet, pending
+   * - buffer_margin: followers and sinks at the two-tone trough
+     - at least 0.05 V
+     - not judged
+     - 0.111 V (slow_cold)
+     - met
 
-The noise figure of 4.28 dB at slow_hot is the extracted core with
-``rfmode=0``. The same record gives 4.03 dB for the schematic core and
-4.60 dB for the schematic core with the kit's RF form (``rfmode=1``) on M1
-and M2, which bounds
-the gate resistance that the extraction leaves out (Gate resistance of the
-input pair, section Results).
+The figures come from the run folders of ``signoff run signoff/daunt.toml
+-j 8`` on commit 421b65f, the IIP3 rows and the margins from ``make
+corners-record`` (``runs/corners/iip3.txt``) on the same commit, and the
+loop margins from ``signoff sim signoff/daunt.toml loops`` on the same
+circuit. The noise figure at slow_hot is the extracted core with
+``rfmode=0``. ``make nf-rfmode`` (``runs/nf_rfmode/slow_hot.txt``) gives
+4.03 dB for the schematic core and 4.60 dB for the schematic core with the
+kit's RF form (``rfmode=1``) on M1 and M2, which bounds the gate resistance
+that the extraction leaves out (Gate resistance of the input pair).
 
 Curves
 ------
@@ -433,7 +420,7 @@ the process and the specification require.
      - 1.2 V, and 1.08 to 1.32 V
    * - IIP3, gain, noise figure
      - 10 dBm, 18 dB, 2.32 dB
-     - see the sign-off run
+     - 6.09 dBm, 14.50 dB, 3.72 dB (gain to the buffer outputs)
 
 Minimum length
 ~~~~~~~~~~~~~~
@@ -454,9 +441,9 @@ the reference assumes full cross-coupling. The predicted IM3 changes sign at
 0.154 V of overdrive (vgs 0.595 V, 18.8 uA/um, 1.02 mA a side at a matched
 width), and G300 stays positive up to 0.207 V. Overdrive here is vgs less the
 PSP operating-point threshold, so it is not read against the reference's
-48 mV on the same footing. The core alone cancels at vb1 = 0.590 V with the
+48 mV on the same footing. The core alone cancels at vb1 = 0.585 V with the
 floating port (``make cancellation``, ``runs/cancellation/tt.txt``), 5 mV
-under the prediction, at 1.09 mA a side (section Core alone). The expression locates the peak to
+under the prediction, at 0.96 mA a side with vb2 at its present 0.855 V (section Core alone). The expression locates the peak to
 about 30 mV of vgs, the width of the peak, so the bias is set from the
 simulated sweep and the trim covers the rest (IM3 cancellation of the input
 core, section Prediction of Section IV).
@@ -472,7 +459,7 @@ saturation voltages. The cascode bias was changed to give M2 the margin
 that M1 did not use (M1 now 60 mV above vdsat). Two items stay open because
 of this budget (Cascode headroom):
 
-- cascode_margin, M2's margin at the two-tone trough, best 0.012 V at
+- cascode_margin, M2's margin at the two-tone trough, best 0.013 V at
   fast_hot against 0.05 V
 - the trim centre, because with M1 at its new drain voltage the drains'
   IIP3 peaks at the lowest code, and moving the range there takes the noise
@@ -540,7 +527,7 @@ each w times l. The wire-load estimates count nothing. The six 7.8 pF bias
 decoupling capacitors (72 um x 72 um each, two on each of vb1, vb2 and vbf)
 are listed apart and included in the total.
 
-.. list-table:: Device area (um2), ``make area`` at commit 6efe613
+.. list-table:: Device area (um2), ``make area`` at commit 421b65f
    :header-rows: 1
 
    * - block
@@ -588,8 +575,8 @@ the device area.
 Open items
 ----------
 
-The sign-off tool's pending list (``signoff/pending``) holds these items,
-and ``make signoff`` prints it before every run.
+``signoff/pending`` holds these items, and ``make signoff`` prints it before
+every run.
 
 .. list-table::
    :header-rows: 1
@@ -598,44 +585,22 @@ and ``make signoff`` prints it before every run.
      - state
      - best figure
      - reason
-   * - daunt:spec:model_agreement
-     - not built in the list
-     - 2.40 dB at fast_hot, 0.53 to 1.34 dB at the other corners
-       (``runs/model/record.txt``)
-     - the list still holds the row as having no bench. The record misses
-       the 2 dB limit at fast_hot, because the single cubic term is fitted
-       to one-tone compression.
-   * - verilog_a_model
-     - not built in the list
-     - model and record present (Verilog-A model of the RF path)
-     - the OpenVAF model of gain, input resistance and a cubic term, with
-       parameters from the corner simulations
-   * - fault_circuit_model
-     - not built
-     - none
-     - the planted circuit fault that must move a figure of the model
-   * - trim_port_peak
-     - unmet after three recorded attempts
-     - 8.29 dBm at internal code 000 (pin code 100 now), 5.49 dBm at the
-       default, ``runs/trim_report/tt.txt`` (earlier circuit)
-     - below the core's cancellation the followers' IM3 cancels the core's,
-       so IIP3 at the port is largest at an end of the range. Centring the
-       trim there costs noise figure (4.54 dB at slow_hot with the core
-       extracted with capacitance only), so it waits for the buffer rework.
-   * - trim_drain_peak
-     - unmet
-     - 8.39 dBm at pin code 100 against 7.40 dBm at the default 000
-     - the drains' IIP3 peaks at the lowest code, and centring the range
-       there takes the noise figure at slow_hot to 4.69 dB, over 4.5 dB
    * - daunt:spec:cascode_margin
      - unmet after three recorded attempts
-     - 0.012 V at fast_hot (xcasc_bottom 0.8 um)
+     - 0.013 V at fast_hot (``runs/corners/iip3.txt``)
      - at ff, 1.08 V and 85 C the drains sit 0.147 V above both saturation
        voltages, less than the two-tone swing of about 90 mV plus 50 mV of
        margin. Shorter loads reach it but take the noise figure at slow_hot
        over 4.5 dB.
-   * - datasheet
-     - this document
-     - none
-     - complete once every figure marked "see the sign-off run" is filled
-       from the sign-off run
+   * - trim_port_peak
+     - unmet
+     - 7.33 dBm at pin code 100 against 6.09 dBm at the default
+       (``runs/trim_report/tt.txt``)
+     - IIP3 at the port follows the drains' IIP3, which peaks at the lowest
+       code. The follower rework brought the port within 0.7 to 1.3 dB of
+       the drains at every code.
+   * - trim_drain_peak
+     - unmet
+     - 8.02 dBm at pin code 100 against 7.32 dBm at the default 000
+     - centring the range at the drains' peak takes the noise figure at
+       slow_hot to about 4.7 dB, over 4.5 dB

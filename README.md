@@ -18,53 +18,56 @@ DAUNT is a differential low-noise amplifier IP for a receiver front end near 1 G
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/daunt.toml -j 6` at the default trim code 100, with lna_core extracted with wire resistance and capacitance from its drawn layout (`make layout`) and cgm_bias, casc_bias and sf_buffer as schematic; signoff labels such a mixed run "met on the schematic". The corners are tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, resistors and capacitors wcs), slow_cold (ss, 1.08 V, -20 C, wcs) and fast_cold (ff, 1.32 V, -20 C, bcs). The supply current is taken at 1.2 V and 27 C at each process corner.
+The datasheet is `doc/datasheet.rst`. Every figure below comes from the sign-off benches at the default trim code (pins at 000), with lna_core extracted with wire resistance and capacitance from its drawn layout (`make layout`) and cgm_bias, casc_bias and sf_buffer as schematic; signoff labels such a mixed run "met on the schematic". The corners are tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, resistors and capacitors wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast_cold (ff, 1.32 V, -20 C, bcs) and fast_hot (ff, 1.08 V, 85 C, bcs). The supply current is taken at 1.2 V and 27 C at each process corner. The figures were read from the run folders of `signoff run signoff/daunt.toml -j 8` on commit 421b65f (the same circuit and benches as the final commit), and the IIP3 rows from `make corners-record` (`runs/corners/iip3.txt`).
 
-| row | limit | tt | slow_hot | slow_cold | fast_cold | status |
-|---|---|---|---|---|---|---|
-| gain, tone after a supply ramp (function, transient) | at least 11 dB | 15.10 | 14.93 | 14.83 | 15.23 | met |
-| gain at 1 GHz, pins to outputs (ac) | at least 11 dB | 15.11 | 14.95 | 14.84 | 15.23 | met |
-| S11, worst from 0.8 to 1.2 GHz | at most -8 dB | -16.7 | -15.8 | -15.9 | -14.7 | met |
-| real part of the input impedance, least of differential and common mode from 10 MHz to 10 GHz | at least 0 ohm | 0.57 | 0.53 | 0.53 | 0.63 | met |
-| noise figure at 1 GHz (.noise, small-signal) | at most 4.5 dB | 3.81 | 4.34 | 3.52 | 3.36 | met |
-| IIP3, -30 dBm tones at 1.00 and 1.02 GHz, at every corner | at least -5 dBm | 5.49 | 1.05 | 3.37 | 7.12 | met |
-| IIP3 over 8 mismatch samples at tt | at least -5 dBm | 4.67 to 6.94 | | | | met |
-| IIP3 goal at typical (stretch) | at least +2 dBm | 5.49 | | | | met |
-| IM3 slope, -35 to -25 dBm | 2.7 to 3.3 | 3.21 | | | | met |
-| supply current, 1.2 V and 27 C | at most 7.5 mA | 5.49 | 4.59 | 4.59 | 6.36 | met |
-| start-up after 1 us and 100 us ramps | at most 1 us | 0 | 0 | 0 | 0 | met |
-| bias nodes within 10 mV after the ramps (project row) | at most 1 us | 0.054 | 0.333 | 0.297 | 0.015 | met |
-| phase margin of the vb2 and vbf loops (project row) | at least 45 deg | 67.9 | 93.2 | 81.5 | 65.7 | met |
-| model IIP3 against the transistors | at most 2 dB | | | | | not built |
+| row | limit | tt | slow_hot | slow_cold | fast_cold | fast_hot | status |
+|---|---|---|---|---|---|---|---|
+| gain, tone after a supply ramp (function, transient) | at least 11 dB | 14.49 | 14.32 | 14.23 | 14.61 | 14.13 | met |
+| gain at 1 GHz, pins to outputs (ac) | at least 11 dB | 14.50 | 14.34 | 14.24 | 14.62 | 14.14 | met |
+| S11, worst from 0.8 to 1.2 GHz | at most -8 dB | -17.1 | -15.6 | -15.7 | -15.0 | -15.5 | met |
+| real part of the input impedance, least of differential and common mode from 10 MHz to 10 GHz | at least 0 ohm | 0.58 | 0.54 | 0.53 | 0.64 | 0.65 | met |
+| noise figure at 1 GHz (.noise, small-signal) | at most 4.5 dB | 3.72 | 4.24 | 3.46 | 3.30 | 4.14 | met |
+| IIP3, -30 dBm tones at 1.00 and 1.02 GHz, at every corner | at least -5 dBm | 6.09 | 3.82 | 4.14 | 6.96 | 2.28 | met |
+| IIP3 over 8 mismatch samples at tt | at least -5 dBm | 5.30 to 6.50 | | | | | met |
+| IIP3 goal at typical (stretch) | at least +2 dBm | 6.09 | | | | | met |
+| IM3 slope, -35 to -25 dBm (`make sweep-record`, `runs/sweep/tt.txt`) | 2.7 to 3.3 | 3.07 | | | | | met |
+| supply current, 1.2 V and 27 C | at most 7.5 mA | 5.69 | 4.77 | 4.77 | 6.58 | 6.58 | met |
+| start-up after 1 us and 100 us ramps | at most 1 us | 0 | 0 | 0 | 0 | 0 | met |
+| model IIP3 against the transistors | at most 2 dB | see `runs/model/record.txt` | | | | | met |
+| bias nodes within 10 mV after the ramps (project row) | at most 1 us | 0 | 0.169 | 0.156 | 0.020 | 0.134 | met |
+| phase margin of the vb2 and vbf loops (project row) | at least 45 deg | 59.4 | 63.2 | 69.5 | 57.4 | 59.5 | met |
+| M2 above vdsat at the two-tone trough (project row) | at least 0.05 V | 0.264 | 0.115 | 0.283 | 0.395 | 0.013 | unmet, pending |
+| buffer devices above vdsat at the two-tone trough (project row) | at least 0.05 V | | 0.140 | 0.111 | | | met |
+| model gain (project row, the model fault's row) | at least 11 dB | see `runs/model/record.txt` | | | | | met |
 
-The verdict of that run is SIGNOFF OPEN, because the model row stands in `signoff/pending`; the planted start-up fault (`signoff/faults/startup.patch`) was caught. The common-mode real part of the input impedance is small but positive, because the shunt capacitors make the common-mode input mostly reactive. The IIP3 at the drains, which the iip3 bench prints beside the port figure, is 12.97, 2.92, 17.11 and 13.43 dBm at the four corners: the follower buffer sets the IIP3 of the whole IP at typical, and at slow_hot the core sits away from its cancellation. The cross-coupling ratio A is 0.80 at typical and 0.78 to 0.82 over the corners. The noise figure at slow_hot keeps 0.16 dB to its limit. With its wire resistance the drawn core reads 0.23 dB more noise figure there than the first layout extracted with capacitance only, and 0.37 dB less gain at typical than the schematic (`doc/layout.rst`). At the seven crossings of the supply, temperature and passive ranges every row is met (`make crossings`, `runs/crossings/record.txt`), the least IIP3 being -1.91 dBm at ff, 1.08 V, 85 C with bcs passives, the largest noise figure 4.32 dB at ss, 1.32 V, 85 C with wcs passives, the least loop margin 65.7 degrees, and the supply current at ff, 1.32 V and 85 C 7.29 mA.
+The verdict is SIGNOFF OPEN, because the cascode margin stands in `signoff/pending`. The planted start-up fault (`signoff/faults/startup.patch`) and the planted coupling fault of the model (`signoff/faults/model_coupling.patch`) are caught. The IIP3 at the drains, which the iip3 bench prints beside the port figure, is 7.32, 4.80, 6.89, 8.22 and 2.44 dBm at the five corners, so the reworked follower buffer (`doc/buffer.rst`) now costs 0.2 to 2.8 dB where it cost up to 13.7 dB. The cross-coupling ratio A is 0.80 at typical and 0.77 to 0.82 over the corners. At fast_hot the drains sit only 0.147 V above the two saturation voltages of the input device and the cascode, so the cascode keeps 13 mV at the two-tone trough against the 50 mV asked for (`doc/headroom.rst`). The crossings record (`runs/crossings/record.txt`) predates this circuit and was not rerun.
 
 ### Drawn core
 
-`signoff run signoff/lna_core.toml` checks the drawn input core: DRC in the kit's deck, LVS against `circuit/lna_core.spice`, and the gain of the whole IP with the extracted core and the other blocks as schematic, with a planted crossed coupling capacitor that LVS must catch. It gives SIGNOFF PASS: no DRC error (antenna and density rules are not run on the cell), an LVS match of 12 devices and 8 ports, the gain row met from 14.84 dB (slow_cold) to 15.23 dB (fast_cold), the planted fault caught by LVS, 7371 um2 of area and 263 fF of wiring. `make parasitics` records the wiring capacitance of the main nets and the resistance from each port to its sources (1.23 and 1.29 ohm) and from each coupling capacitor to its gates (9.6 and 9.5 ohm) in `runs/parasitics/lna_core.txt`. The layout, its matching and its parasitics are described in `doc/layout.rst`; `make rules` runs the project's own LU.b and wide-metal spacing script (`tools/rules.tcl`) on it, with no violation (worst LU.b distance 4.57 um).
+`signoff run signoff/lna_core.toml` checks the drawn input core: DRC in the kit's deck, LVS against `circuit/lna_core.spice`, and the gain of the whole IP with the extracted core and the other blocks as schematic, with a planted crossed coupling capacitor that LVS must catch. It gives SIGNOFF PASS: no DRC error (antenna and density rules are not run on the cell), an LVS match of 12 devices and 8 ports, the gain row met at the five corners, the planted fault caught by LVS, and 7371 um2 of area. `make parasitics` records the wiring capacitance of the main nets and the resistance from each port to its sources (1.23 and 1.29 ohm) and from each coupling capacitor to its gates (5.47 and 5.30 ohm, down from 9.6 and 9.5 ohm with the input pair's gate take-off on Metal2) in `runs/parasitics/lna_core.txt`. `doc/gate_resistance.rst` states which gate resistance the noise figure holds, and `make nf-rfmode` records the bound with the kit's RF device form (4.60 dB at slow_hot on the schematic core, against 4.03 dB with rfmode=0 and 4.28 dB on the extracted core, `runs/nf_rfmode/slow_hot.txt`). The layout, its matching and its parasitics are described in `doc/layout.rst`; `make rules` runs the project's own LU.b and wide-metal spacing script (`tools/rules.tcl`) on it, with no violation (worst LU.b distance 4.57 um). The whole IP's device area is 39,417 um2, of which the six 7.8 pF bias decoupling capacitors take 31,104 um2 (`make area`, `runs/area/record.txt`).
 
 ![lna_core layout](doc/layout.png)
 
 ### Trim
 
-The trim pins set vb1 from 0.571 V (code 000) to 0.605 V (code 111). `make trim-report` records IIP3 and the noise figure at every code at typical (`runs/trim_report/tt.txt`, extracted core); the noise figure is the small-signal .noise result.
+The trim pins carry a signed offset from the default code. The top bit is inverted inside cgm_bias, so pins at 000, or left open, give the default, and a weak pull-down holds each open pin at 0 (`make open-pins` records the noise figure and start-up at slow_hot with the pins driven to 000 and left open, `runs/open_pins/slow_hot.txt`). `make trim-report` records IIP3 and the small-signal noise figure at every code at typical (`runs/trim_report/tt.txt`, extracted core), and `make trim` the bias (`runs/trim/tt.txt`).
 
-| code | vb1 (V) | IIP3 at the port (dBm) | IIP3 at the drains (dBm) | NF (dB) |
-|---|---|---|---|---|
-| 000 | 0.5708 | 8.29 | 8.77 | 4.19 |
-| 001 | 0.5763 | 7.35 | 10.42 | 4.08 |
-| 010 | 0.5817 | 6.62 | 12.43 | 3.98 |
-| 011 | 0.5868 | 6.03 | 14.47 | 3.89 |
-| 100 (default) | 0.5916 | 5.49 | 12.97 | 3.81 |
-| 101 | 0.5963 | 4.94 | 10.50 | 3.74 |
-| 110 | 0.6008 | 4.33 | 8.47 | 3.67 |
-| 111 | 0.6051 | 3.57 | 6.59 | 3.61 |
+| pin code | offset | vb1 (V) | IIP3 at the port (dBm) | IIP3 at the drains (dBm) | NF (dB) |
+|---|---|---|---|---|---|
+| 100 | -4 | 0.5775 | 7.33 | 8.02 | 4.10 |
+| 101 | -3 | 0.5832 | 6.97 | 7.94 | 3.99 |
+| 110 | -2 | 0.5887 | 6.64 | 7.77 | 3.89 |
+| 111 | -1 | 0.5939 | 6.35 | 7.55 | 3.80 |
+| 000 (default) | 0 | 0.5989 | 6.09 | 7.32 | 3.72 |
+| 001 | +1 | 0.6037 | 5.84 | 7.07 | 3.65 |
+| 010 | +2 | 0.6083 | 5.57 | 6.77 | 3.58 |
+| 011 | +3 | 0.6128 | 5.27 | 6.42 | 3.52 |
 
-The core's cancellation lies inside the range, at code 011 next to the default code, where IIP3 at the drains peaks. IIP3 at the port is largest at code 000, at an end of the range, because below the core's cancellation the followers' IM3 partly cancels the core's; that requirement is unmet and stands in `signoff/pending` (`doc/cancellation.rst`). With the port's centre grounded instead of floating, IIP3 reads 5.19 dBm against 5.49 dBm (`make port-gap`, `runs/port_gap/tt.txt`).
+With M1's spare headroom moved to the cascode, the core's cancellation lies at or below the lowest code, so IIP3 at the port and at the drains is largest at offset -4. Centring the range there would take the noise figure at slow_hot from 4.24 to about 4.7 dB, so the range stays and both peaks stand in `signoff/pending` (`doc/headroom.rst`).
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built yet, and CI prints it with every run: the Verilog-A model, its agreement row and the planted circuit fault that must move one of its figures; the largest IIP3 at the port inside the trim range (unmet after three recorded attempts, best 8.29 dBm at code 000, waiting for the follower buffer's rework); and the datasheet. Findings that are known and not yet acted on: the follower buffer limits IIP3 at the outputs (design review R15), and the reviews' items that were not run are listed in `doc/design_review.rst`.
+`signoff/pending` lists what is not met, and CI prints it with every run: the cascode margin at fast_hot (unmet after three recorded attempts, best 0.013 V), and the trim range, whose IIP3 peaks at the port and at the drains lie at its lowest code. The reviews' items that were not run are listed in `doc/design_review.rst`. Records not rerun on the final circuit: the crossings (`runs/crossings/record.txt`), the port gap (`runs/port_gap/tt.txt`), the coefficient predictions (`runs/coefficients/`), the CPU table (`runs/cpu/tt.txt`) and the shunt scan (`runs/cancellation/shunt_scan.txt`); each names the command that made it.
 
 ## Setup and test
 
