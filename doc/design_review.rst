@@ -478,3 +478,18 @@ records, with one independent two-tone bench and a few application cases.
        1 GHz with its 1 ohm DC resistance. Each record rerun here names the
        commit it ran on.
      - ``bench/fixture.spice``, the records under ``runs/``.
+
+The follower buffer was reworked for R15 within its architecture: the
+followers are twice as wide at the same current density of the vbf replica,
+which lifts the outputs from 0.35 to 0.42 V and gives the nmos sinks the
+headroom whose lack caused most of the distortion (``doc/buffer.rst``). No
+block changed its architecture, so no separate review of an architecture
+change was run. IIP3 at the outputs now lies 0.2 to 2.8 dB under IIP3 at the
+drains (1.23 dB at tt and 0.16 dB at fast_hot, the worst corner), the noise
+figure fell by 0.02 to 0.03 dB at every corner, and the sinks keep 0.111 V at
+the two-tone trough at slow_cold (``make corners-record``,
+``runs/corners/iip3.txt``; row buffer_margin).
+
+Not checked in this review or since: the crossings on the final circuit,
+start-up under mismatch, blockers and P1dB, ESD and package, supply
+rejection, antenna and density rules on the drawn core.

@@ -54,7 +54,8 @@ and at fast_hot (ff, 1.08 V, 85 C, bcs) the pair carries 1.43 mA against
 
 At fast_hot the whole budget is 0.147 V, so M2 can't keep 50 mV above vdsat
 under a swing near 90 mV while M1 stays saturated. The row cascode_margin
-stays in ``signoff/pending`` with its best figure, 0.012 V at fast_hot.
+stays in ``signoff/pending`` with its best figure, 0.013 V at fast_hot on
+the final circuit (``make corners-record``, ``runs/corners/iip3.txt``).
 
 Attempts
 --------
