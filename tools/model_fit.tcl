@@ -11,32 +11,7 @@ namespace eval modelfit {
 
 # "name = number" lines, every name once
 proc modelfit::figures {path} {
-    set label [file tail $path]
-    if {![file isfile $path]} {
-        error "$label: no such file ($path)"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set figures [dict create]
-    set number 0
-    foreach line $lines {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {![regexp {^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            error "$label: line $number is not 'name = number': $line"
-        }
-        if {[dict exists $figures $name]} {
-            error "$label: $name is given twice"
-        }
-        if {[catch {cli::number $name $value} parsed]} {
-            error "$label: line $number: $parsed"
-        }
-        dict set figures $name $parsed
-    }
-    return $figures
+    return [cli::figures_file $path]
 }
 
 # complex amplitude at one frequency

@@ -23,28 +23,7 @@ cli::main release {
 
     set path [wrdata::resolve [dict get $options --figures] $folder]
     set label [file tail $path]
-    if {![file isfile $path]} {
-        error "$label: no such file ($path)"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set figures {}
-    set number 0
-    foreach line $lines {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {![regexp {^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            error "$label: line $number is not 'name = number': $line"
-        }
-        if {[dict exists $figures $name]} {
-            error "$label: $name is given twice"
-        }
-        dict set figures $name [cli::number $name $value]
-    }
+    set figures [cli::figures_file $path]
     if {[dict size $figures] == 0} {
         error "$label: no figure in the file"
     }
