@@ -78,7 +78,7 @@ apt-get install -y make tcl
 make test
 ```
 
-`.ci/run` does both. `make test` runs the Tcl unit tests (`tests/all.tcl`, closing with `N passed, N failed`), builds the layout, runs the rule script on it and runs `signoff run` on each configuration in `signoff/`. `make` alone runs every bench once at typical and prints one table.
+`.ci/run` does both. `make test` runs the Tcl unit tests (`tests/all.tcl`, closing with `N passed, N failed`), builds the layout, runs the rule script on it and runs `signoff run` on each configuration in `signoff/`. `make` alone builds the layout and runs the eight benches once at typical side by side, one ngspice thread each, printing each bench's line as it ends and one table at the end, so it takes about as long as its longest bench, the sweep. `make plots` draws the datasheet's curves from the records under `runs/` and installs Debian's gnuplot-nox when gnuplot is missing; the records come from the targets `trim-report`, `sweep-record`, `curves-record` and `corners-record`.
 
 ## Tools
 
