@@ -474,48 +474,58 @@ resistance, and compiles with OpenVAF (Verilog-A model of the RF path). Its
 parameters are fitted at each corner from the transistors of the four
 blocks, with lna_core extracted. The agreement row compares the model's
 two-tone IIP3 with that of the transistors in the same bench at each corner.
-The figures come from ``make model-record`` (``runs/model/record.txt``),
-whose record names no commit.
+The figures come from the model bench of the clean-clone CI run
+(``signoff run signoff/daunt.toml`` inside ``.ci/run``) on the final
+circuit. ``runs/model/record.txt`` (``make model-record``) holds the
+parameters of the circuit before the follower rework.
 
-.. list-table:: Model agreement, default code, ``runs/model/record.txt``
+.. list-table:: Model agreement, default code
    :header-rows: 1
 
    * - corner
      - model IIP3 (dBm)
      - transistors' IIP3 (dBm)
      - model - transistors (dB)
-     - gain, model and transistors (dB)
+     - gain (dB)
+     - rin (ohm)
    * - tt
-     - 2.89
-     - 3.99
-     - -1.11
-     - 14.96
+     - 4.12
+     - 6.09
+     - -1.97
+     - 14.50
+     - 94.4
    * - slow_hot
-     - 0.69
-     - 2.03
+     - 2.48
+     - 3.82
      - -1.34
-     - 14.82
+     - 14.34
+     - 104.0
    * - slow_cold
-     - 1.46
-     - 1.99
-     - -0.53
-     - 14.69
+     - 3.52
+     - 4.14
+     - -0.62
+     - 14.24
+     - 105.7
    * - fast_cold
-     - 3.78
-     - 5.10
-     - -1.32
-     - 15.07
-   * - fast_hot
-     - -0.97
-     - 1.43
+     - 4.57
+     - 6.96
      - -2.40
-     - 14.71
+     - 14.62
+     - 85.5
+   * - fast_hot
+     - 0.34
+     - 2.28
+     - -1.94
+     - 14.14
+     - 87.8
 
 The model reads a lower IIP3 than the transistors at every corner, because
-one real cubic coefficient fitted to the compression of a single tone gives
-a stronger cubic term than the two-tone products at -30 dBm show. At
-fast_hot the difference is 2.40 dB, over the 2 dB limit, so the row
-model_agreement is missed in this record. The gains agree within 0.001 dB.
+one real cubic coefficient fitted to the compression of a single tone at
+-30 to -20 dBm gives a stronger cubic term than the two-tone products at
+-30 dBm show. At fast_cold the difference is 2.40 dB, over the 2 dB limit,
+so the row model_agreement stands in ``signoff/pending``. Before the
+follower rework the same bench read 0.40 to 1.57 dB. The gains agree within
+0.001 dB.
 
 Area
 ----
@@ -599,6 +609,11 @@ every run.
      - IIP3 at the port follows the drains' IIP3, which peaks at the lowest
        code. The follower rework brought the port within 0.7 to 1.3 dB of
        the drains at every code.
+   * - daunt:spec:model_agreement
+     - unmet since the follower rework
+     - 2.40 dB at fast_cold, 0.62 to 1.97 dB at the other corners
+     - the single real cubic fitted to one-tone compression no longer
+       carries the two-tone products of the reworked buffer
    * - trim_drain_peak
      - unmet
      - 8.02 dBm at pin code 100 against 7.32 dBm at the default 000

@@ -33,14 +33,14 @@ The datasheet is `doc/datasheet.rst`. Every figure below comes from the sign-off
 | IM3 slope, -35 to -25 dBm (`make sweep-record`, `runs/sweep/tt.txt`) | 2.7 to 3.3 | 3.07 | | | | | met |
 | supply current, 1.2 V and 27 C | at most 7.5 mA | 5.69 | 4.77 | 4.77 | 6.58 | 6.58 | met |
 | start-up after 1 us and 100 us ramps | at most 1 us | 0 | 0 | 0 | 0 | 0 | met |
-| model IIP3 against the transistors | at most 2 dB | see `runs/model/record.txt` | | | | | met |
+| model IIP3 against the transistors (model bench) | at most 2 dB | 1.97 | 1.34 | 0.62 | 2.40 | 1.94 | unmet, pending |
 | bias nodes within 10 mV after the ramps (project row) | at most 1 us | 0 | 0.169 | 0.156 | 0.020 | 0.134 | met |
 | phase margin of the vb2 and vbf loops (project row) | at least 45 deg | 59.4 | 63.2 | 69.5 | 57.4 | 59.5 | met |
 | M2 above vdsat at the two-tone trough (project row) | at least 0.05 V | 0.264 | 0.115 | 0.283 | 0.395 | 0.013 | unmet, pending |
 | buffer devices above vdsat at the two-tone trough (project row) | at least 0.05 V | | 0.140 | 0.111 | | | met |
-| model gain (project row, the model fault's row) | at least 11 dB | see `runs/model/record.txt` | | | | | met |
+| model gain (project row, the model fault's row) | at least 11 dB | 14.50 | 14.34 | 14.24 | 14.62 | 14.14 | met |
 
-The verdict is SIGNOFF OPEN, because the cascode margin stands in `signoff/pending`. The planted start-up fault (`signoff/faults/startup.patch`) and the planted coupling fault of the model (`signoff/faults/model_coupling.patch`) are caught. The IIP3 at the drains, which the iip3 bench prints beside the port figure, is 7.32, 4.80, 6.89, 8.22 and 2.44 dBm at the five corners, so the reworked follower buffer (`doc/buffer.rst`) now costs 0.2 to 2.8 dB where it cost up to 13.7 dB. The cross-coupling ratio A is 0.80 at typical and 0.77 to 0.82 over the corners. At fast_hot the drains sit only 0.147 V above the two saturation voltages of the input device and the cascode, so the cascode keeps 13 mV at the two-tone trough against the 50 mV asked for (`doc/headroom.rst`). The crossings record (`runs/crossings/record.txt`) predates this circuit and was not rerun.
+The verdict is SIGNOFF OPEN, because the cascode margin and the model's agreement stand in `signoff/pending`. The model figures come from the model bench of the clean-clone CI run. The planted start-up fault (`signoff/faults/startup.patch`) and the planted coupling fault of the model (`signoff/faults/model_coupling.patch`) are caught. The IIP3 at the drains, which the iip3 bench prints beside the port figure, is 7.32, 4.80, 6.89, 8.22 and 2.44 dBm at the five corners, so the reworked follower buffer (`doc/buffer.rst`) now costs 0.2 to 2.8 dB where it cost up to 13.7 dB. The cross-coupling ratio A is 0.80 at typical and 0.77 to 0.82 over the corners. At fast_hot the drains sit only 0.147 V above the two saturation voltages of the input device and the cascode, so the cascode keeps 13 mV at the two-tone trough against the 50 mV asked for (`doc/headroom.rst`). The crossings record (`runs/crossings/record.txt`) predates this circuit and was not rerun.
 
 ### Drawn core
 
@@ -67,7 +67,7 @@ With M1's spare headroom moved to the cascode, the core's cancellation lies at o
 
 ## Open items
 
-`signoff/pending` lists what is not met, and CI prints it with every run: the cascode margin at fast_hot (unmet after three recorded attempts, best 0.013 V), and the trim range, whose IIP3 peaks at the port and at the drains lie at its lowest code. The reviews' items that were not run are listed in `doc/design_review.rst`. Records not rerun on the final circuit: the crossings (`runs/crossings/record.txt`), the port gap (`runs/port_gap/tt.txt`), the coefficient predictions (`runs/coefficients/`), the CPU table (`runs/cpu/tt.txt`) and the shunt scan (`runs/cancellation/shunt_scan.txt`); each names the command that made it.
+`signoff/pending` lists what is not met, and CI prints it with every run: the cascode margin at fast_hot (unmet after three recorded attempts, best 0.013 V), the model's IIP3 agreement (2.40 dB at fast_cold since the follower rework, 0.62 to 1.97 dB elsewhere), and the trim range, whose IIP3 peaks at the port and at the drains lie at its lowest code. The reviews' items that were not run are listed in `doc/design_review.rst`. Records not rerun on the final circuit: the crossings (`runs/crossings/record.txt`), the port gap (`runs/port_gap/tt.txt`), the coefficient predictions (`runs/coefficients/`), the CPU table (`runs/cpu/tt.txt`), the model record (`runs/model/record.txt`, made before the follower rework) and the shunt scan (`runs/cancellation/shunt_scan.txt`); each names the command that made it.
 
 ## Setup and test
 
