@@ -16,12 +16,19 @@ COMMIT = $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)$(shell 
 all: typical
 
 # every bench at one corner, side by side, then one table
-# Each bench prints its line as it ends, so the longest (the sweep) sets the time.
+# Each bench is its own signoff sim, so its line shows as soon as it ends and
+# the longest (the sweep) sets the time.
 JOBS ?= $(words $(BENCHES))
 typical: layout
 	@echo "benches at $(CORNER), $(JOBS) at a time, one thread each: $(BENCHES)"
-	$(SIGNOFF) sim signoff/daunt.toml $(BENCHES) --corner $(CORNER) --samples 0 -j $(JOBS) --out build/typical
-	@$(TCLSH) tools/table.tcl build/typical/spec/table.md
+	@$(MAKE) --no-print-directory -j $(JOBS) $(addprefix typical-,$(BENCHES))
+	@$(TCLSH) tools/table.tcl $(foreach bench,$(BENCHES),build/typical/$(bench)/spec/table.md)
+
+typical-%:
+	@start=$$(date +%s); mkdir -p build; \
+	  $(SIGNOFF) sim signoff/daunt.toml $* --corner $(CORNER) --samples 0 --out build/typical/$* > build/typical-$*.log 2>&1; \
+	  status=$$?; grep "^$* " build/typical-$*.log || cat build/typical-$*.log; \
+	  echo "$* done in $$(( $$(date +%s) - start )) s"; exit $$status
 
 test: unit layout rules signoff
 
