@@ -26,29 +26,32 @@ option reltol=1e-4 vntol=1n abstol=1p method=gear
 * 20 ns to settle, then ten cycles on a 5 ps grid
 * The settling error is linear in the level and cancels in the gain ratio, and
 * 40 ns moved the fitted intercept by only 1 % at typical.
-save inp inn outp outn
+save sp sn inp inn outp outn
 tran 5p 30n 20n 5p
+let vsrc = v(sp)-v(sn)
 let vpin = v(inp)-v(inn)
 let vout = v(outp)-v(outn)
-linearize vpin vout
-wrdata onetone_30.dat vpin vout
+linearize vsrc vpin vout
+wrdata onetone_30.dat vsrc vpin vout
 
 alterparam pin_dbm=-25
 reset
-save inp inn outp outn
+save sp sn inp inn outp outn
 tran 5p 30n 20n 5p
+let vsrc = v(sp)-v(sn)
 let vpin = v(inp)-v(inn)
 let vout = v(outp)-v(outn)
-linearize vpin vout
-wrdata onetone_25.dat vpin vout
+linearize vsrc vpin vout
+wrdata onetone_25.dat vsrc vpin vout
 
 alterparam pin_dbm=-20
 reset
-save inp inn outp outn
+save sp sn inp inn outp outn
 tran 5p 30n 20n 5p
+let vsrc = v(sp)-v(sn)
 let vpin = v(inp)-v(inn)
 let vout = v(outp)-v(outn)
-linearize vpin vout
-wrdata onetone_20.dat vpin vout
+linearize vsrc vpin vout
+wrdata onetone_20.dat vsrc vpin vout
 .endc
 .end

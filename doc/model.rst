@@ -70,7 +70,8 @@ the estimated mixer load on each output. The fit is ``tools/model_fit.tcl``.
        from the loaded gain H as ``|H| |Zload + rout| / |Zload|``
    * - ``bench/model_onetone.spice``
      - one tone at 1 GHz, -30, -25 and -20 dBm available power
-     - ``vip3`` and ``polarity`` from the gain against level
+     - ``vip3`` and ``polarity`` from the gain against level, referred to
+       the generator
    * - ``bench/model_twotone.spice``
      - two tones, -30 dBm each at 1.00 and 1.02 GHz
      - none: the transistors' IIP3 that the model is judged against
@@ -79,16 +80,23 @@ the estimated mixer load on each output. The fit is ``tools/model_fit.tcl``.
      - none: the model's gain and IIP3
 
 The gain of a cubic ``a1 x + a3 x^3`` at the fundamental is
-``a1 + 3/4 a3 x^2``. The one-tone runs give the complex gain from the pins to
-the outputs at each measured pin amplitude ``x``, and a polynomial
-``g0 + g2 x^2 + g4 x^4`` is fitted to it through the three levels. The ratio
-``c = g2/g0`` is ``3/4 a3/a1``, so ``vip3 = 1 / sqrt(|c|)``, and ``polarity``
-is 1 when the real part of ``c`` is negative. The term in ``x^4`` takes up the
-fifth order, which already bends the gain at -20 dBm at the fast corners: a
-straight line in ``x^2`` put the intercept at fast_hot 0.84 dB lower and the
-agreement there at 2.40 dB. The fit takes the gain ratio between levels of
-one transient setting, so the linear settling and integration errors of the
-transient cancel. The phase of ``c`` is printed as ``cubic_phase_deg``.
+``a1 + 3/4 a3 x^2``. The input of the common-gate pair is itself nonlinear
+(its impedance is near 1/gm), while the model's ``rin`` and ``cin`` are
+linear, so the cubic term is referred to the generator. Each one-tone run
+records the source voltage ``s`` of the port, the pin voltage and the
+output. The pins' small-signal transfer ``h`` is fitted through the levels
+as ``h0 + h2 s^2 + h4 s^4``, and each level's pin amplitude is taken as
+``x = h0 s``, the pin voltage of a linear input. A polynomial
+``g0 + g2 x^2 + g4 x^4`` is fitted to the complex gain from ``x`` to the
+outputs through the three levels. The ratio ``c = g2/g0`` is ``3/4 a3/a1``
+of the whole path from the port, so ``vip3 = 1 / sqrt(|c|)``, and
+``polarity`` is 1 when the real part of ``c`` is negative. The term in
+``x^4`` takes up the fifth order, which already bends the gain at -20 dBm at
+the fast corners. The fit takes ratios between levels of one transient
+setting, so the linear settling and integration errors of the transient
+cancel. The phase of ``c`` is printed as ``cubic_phase_deg``. The intercept
+holds for the source impedance of the fixture (the 100 ohm port and the
+11 nH source inductors), in which it was fitted.
 
 Each one-tone level settles for 20 ns and is recorded for 10 ns on a 5 ps
 grid. In a trial at typical, 40 ns of settling moved the fitted intercept by 1 %, and the
@@ -210,8 +218,9 @@ The model holds at 1 GHz and at small signal. It leaves out:
 
 - the frequency response: gain and input admittance are fitted at 1 GHz only,
   and the model's gain is flat apart from its output resistance and load
-- the output reactance, the reverse isolation and the input's own
-  nonlinearity (``rin`` and ``cin`` are linear)
+- the output reactance and the reverse isolation
+- the input's own nonlinearity as a separate term (``rin`` and ``cin`` are
+  linear, and the cubic term carries it for the fixture's source impedance)
 - the even-order terms and the common-mode paths, so any IM3 that arises from
   second-order mixing through the bias network or the common-mode shunts
 - the phase of the cubic term, and the fifth and higher orders that compress

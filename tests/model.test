@@ -1,15 +1,17 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# one-tone records through y = a1 x + a3 x^3
-proc onetone {path amplitude a1 a3 {cycles 10}} {
+# one-tone records through y = a1 x + a3 x^3, the pins at x = h s + b3 s^3
+# of the source voltage s
+proc onetone {path amplitude a1 a3 {cycles 10} {h 0.5} {b3 0.0}} {
     set step 10e-12
     set count [expr {int(round($cycles * 1e-9 / $step)) + 1}]
     set channel [open $path w]
-    puts $channel " time                   vpin                   vout"
+    puts $channel " time                   vsrc                   vpin                   vout"
     for {set i 0} {$i < $count} {incr i} {
         set t [expr {40e-9 + $i * $step}]
-        set x [expr {$amplitude * cos(2.0 * $common::pi * 1e9 * $t + 0.4)}]
-        puts $channel [format " %.15e  %.15e  %.15e" $t $x [expr {$a1 * $x + $a3 * $x ** 3}]]
+        set s [expr {$amplitude / $h * cos(2.0 * $common::pi * 1e9 * $t + 0.4)}]
+        set x [expr {$h * $s + $b3 * $s ** 3}]
+        puts $channel [format " %.15e  %.15e  %.15e  %.15e" $t $s $x [expr {$a1 * $x + $a3 * $x ** 3}]]
     }
     close $channel
     return $path
@@ -82,6 +84,19 @@ test model-cubic-doubled {a cubic twice as strong moves the intercept by 1/sqrt(
     common::close_to [expr {$intercept / sqrt(2.0)}] [common::figure $output vip3_v] 1e-6
 } -result 1
 
+test model-cubic-input {a linear core behind a compressing input takes the input's cubic term} -body {
+    # x = h s + b3 s^3 and y = a1 x, so referred to x = h s the intercept is
+    # sqrt(4/3 h^3 / |b3|)
+    set input [common::scratch model-input]
+    set b3 [expr {-4.0 / 3.0 * 0.5 ** 3 / 0.4 ** 2}]
+    foreach amplitude $levels name {low middle high} {
+        onetone [file join $input $name.dat] $amplitude $a1 0.0 10 0.5 $b3
+    }
+    ac_figures [file join $input ac.txt] $nominal
+    lassign [fit $input --ac ac.txt --tones "low.dat middle.dat high.dat"] status output
+    list $status [common::close_to 0.4 [common::figure $output vip3_v] 1e-6] [common::figure $output polarity]
+} -result {0 1 1}
+
 test model-swapped-levels {the levels in any order give the same fit} -body {
     lassign [fit $folder --ac ac.txt --tones "low.dat middle.dat high.dat"] status forward
     lassign [fit $folder --ac ac.txt --tones "high.dat low.dat middle.dat"] status backward
@@ -135,13 +150,18 @@ test model-truncated-tone {a record cut in the middle of a row fails} -body {
 
 test model-garbled-tone {a non-numeric field in a record fails} -body {
     common::replace_line [file join $folder high.dat] [file join $folder garbled.dat] 300 \
-        " 4.299e-09  nan  1.0e-01"
+        " 4.299e-09  1.0e-01  nan  1.0e-01"
     refused [fit $folder --ac ac.txt --tones "low.dat garbled.dat"]
 } -result 1
 
 test model-no-vpin {a record without the pin column fails} -body {
-    common::drop_column [file join $folder high.dat] [file join $folder nopin.dat] 1
+    common::drop_column [file join $folder high.dat] [file join $folder nopin.dat] 2
     refused [fit $folder --ac ac.txt --tones "low.dat nopin.dat"]
+} -result 1
+
+test model-no-vsrc {a record without the source column fails} -body {
+    common::drop_column [file join $folder high.dat] [file join $folder nosource.dat] 1
+    refused [fit $folder --ac ac.txt --tones "low.dat nosource.dat"]
 } -result 1
 
 test model-broken-cycles {a record of no whole number of cycles fails} -body {

@@ -39,18 +39,49 @@ proc modelfit::phasor {data column frequency} {
     return [list [expr {2.0 * $real / $last}] [expr {2.0 * $imaginary / $last}]]
 }
 
-# one level of the one-tone run: pin amplitude and complex gain
+# one level of the one-tone run: tone phasors at the source, the pins and the outputs
 proc modelfit::level {path frequency} {
-    set data [twotone::load $path {vpin vout}]
-    lassign [phasor $data vpin $frequency] pin_re pin_im
-    lassign [phasor $data vout $frequency] out_re out_im
-    set size [expr {$pin_re ** 2 + $pin_im ** 2}]
-    if {$size == 0.0} {
-        error "[file tail $path]: no tone at the pins"
+    set data [twotone::load $path {vsrc vpin vout}]
+    set level [dict create label [dict get $data label]]
+    foreach column {vsrc vpin vout} {
+        dict set level $column [phasor $data $column $frequency]
     }
-    return [dict create amplitude [expr {sqrt($size)}] \
-        gain_re [expr {($out_re * $pin_re + $out_im * $pin_im) / $size}] \
-        gain_im [expr {($out_im * $pin_re - $out_re * $pin_im) / $size}]]
+    return $level
+}
+
+proc modelfit::Ratio {numerator denominator} {
+    lassign $numerator a b
+    lassign $denominator c d
+    set size [expr {$c ** 2 + $d ** 2}]
+    return [list [expr {($a * $c + $b * $d) / $size}] [expr {($b * $c - $a * $d) / $size}]]
+}
+
+# gain against level, referred to the generator
+# The pair's input impedance is itself nonlinear, while the model's input is
+# linear, so each level's pin voltage is taken as the source voltage times
+# the pins' small-signal transfer, fitted through the levels as the gain
+# is. The cubic term then carries the whole path from the port, as the
+# two-tone test sees it.
+proc modelfit::referred {levels {degree 1}} {
+    set points {}
+    foreach level $levels {
+        lassign [dict get $level vsrc] re im
+        if {$re == 0.0 && $im == 0.0} {
+            error "[dict get $level label]: no tone at the source"
+        }
+        lappend points [list [expr {hypot($re, $im)}] {*}[Ratio [dict get $level vpin] [dict get $level vsrc]]]
+    }
+    lassign [lindex [Series $points $degree] 0] h_re h_im
+    if {$h_re == 0.0 && $h_im == 0.0} {
+        error "no tone at the pins"
+    }
+    return [lmap level $levels {
+        lassign [dict get $level vsrc] s_re s_im
+        set pin [list [expr {$h_re * $s_re - $h_im * $s_im}] [expr {$h_re * $s_im + $h_im * $s_re}]]
+        lassign [Ratio [dict get $level vout] $pin] gain_re gain_im
+        dict create amplitude [expr {hypot([lindex $pin 0], [lindex $pin 1])}] \
+            gain_re $gain_re gain_im $gain_im
+    }]
 }
 
 # least squares by the normal equations, rows of {regressors... value}
@@ -100,45 +131,53 @@ proc modelfit::Solve {rows} {
     return $result
 }
 
+# complex polynomial in amplitude^2 through {amplitude re im} points
+# The points are sorted first, so their order does not move the result.
+proc modelfit::Series {points degree} {
+    set points [lsort -real -index 0 $points]
+    set distinct [lsort -unique -real [lmap point $points {lindex $point 0}]]
+    if {[llength $distinct] < $degree + 1} {
+        error "[llength $distinct] distinct levels, a fit of degree $degree in x^2 needs [expr {$degree + 1}]"
+    }
+    set scale [expr {[lindex $distinct end] ** 2}]
+    set parts {}
+    foreach column {1 2} {
+        set rows {}
+        foreach point $points {
+            set s [expr {[lindex $point 0] ** 2 / $scale}]
+            set row {}
+            for {set power 0} {$power <= $degree} {incr power} {
+                lappend row [expr {$s ** $power}]
+            }
+            lappend row [lindex $point $column]
+            lappend rows $row
+        }
+        lappend parts [Solve $rows]
+    }
+    set coefficients {}
+    for {set power 0} {$power <= $degree} {incr power} {
+        set factor [expr {$scale ** $power}]
+        lappend coefficients [list [expr {[lindex $parts 0 $power] / $factor}] [expr {[lindex $parts 1 $power] / $factor}]]
+    }
+    return $coefficients
+}
+
 # cubic term from gain against level
 # The gain of a cubic a1 x + a3 x^3 at the fundamental is a1 + 3/4 a3 x^2,
 # so a polynomial in x^2 is fitted to the complex gain and the intercept
-# amplitude is 1 / sqrt(|3/4 a3 / a1|). Levels are sorted first, so their
-# order does not move the result.
+# amplitude is 1 / sqrt(|3/4 a3 / a1|).
 proc modelfit::cubic {levels {degree 1}} {
     variable least_change
     if {$degree < 1} {
         error "degree $degree: the fit needs at least the x^2 term"
     }
-    set levels [lsort -real -index 1 [lmap level $levels {
-        list $level [dict get $level amplitude]
-    }]]
-    set levels [lmap item $levels {lindex $item 0}]
-    set distinct [lsort -unique -real [lmap level $levels {dict get $level amplitude}]]
-    if {[llength $distinct] < $degree + 1} {
-        error "[llength $distinct] distinct levels, a fit of degree $degree in x^2 needs [expr {$degree + 1}]"
-    }
-    set scale [expr {[lindex $distinct end] ** 2}]
-
-    set coefficients {}
-    foreach part {gain_re gain_im} {
-        set rows {}
-        foreach level $levels {
-            set s [expr {[dict get $level amplitude] ** 2 / $scale}]
-            set row {}
-            for {set power 0} {$power <= $degree} {incr power} {
-                lappend row [expr {$s ** $power}]
-            }
-            lappend row [dict get $level $part]
-            lappend rows $row
-        }
-        lappend coefficients [Solve $rows]
-    }
-    lassign $coefficients real imaginary
-    set g0_re [lindex $real 0]
-    set g0_im [lindex $imaginary 0]
-    set g2_re [expr {[lindex $real 1] / $scale}]
-    set g2_im [expr {[lindex $imaginary 1] / $scale}]
+    set points [lmap level $levels {
+        list [dict get $level amplitude] [dict get $level gain_re] [dict get $level gain_im]
+    }]
+    set coefficients [Series $points $degree]
+    lassign [lindex $coefficients 0] g0_re g0_im
+    lassign [lindex $coefficients 1] g2_re g2_im
+    set scale [expr {[lindex [lsort -real [lmap point $points {lindex $point 0}]] end] ** 2}]
     set size [expr {$g0_re ** 2 + $g0_im ** 2}]
     if {$size == 0.0} {
         error "the fitted small-signal gain is zero"
@@ -192,7 +231,7 @@ proc modelfit::small_signal {figures frequency} {
 
 proc modelfit::parameters {ac tones frequency {degree 1}} {
     set small [small_signal [figures $ac] $frequency]
-    set cubic [cubic [lmap path $tones {level $path $frequency}] $degree]
+    set cubic [cubic [referred [lmap path $tones {level $path $frequency}] $degree] $degree]
     return [dict merge $small [dict create vip3 [dict get $cubic vip3] \
         polarity [dict get $cubic polarity] phase_deg [dict get $cubic phase_deg] \
         gain_tone [dict get $cubic gain]]]
@@ -220,7 +259,8 @@ transistors, as the model bench does.
             pins), zin_re, zin_im (at the pins), zload_re, zload_im and
             zout_re, zout_im (differential), at --freq
   --tones   one-tone records at two or more levels, each a wrdata file with
-            columns time, vpin and vout over a whole number of cycles
+            columns time, vsrc (source voltage), vpin and vout over a
+            whole number of cycles
   --freq    tone and ac frequency (default 1e9)
   --degree  terms in x^2 fitted to the gain after the constant (default 1)
   --dir     folder for relative file names (default $SIGNOFF_DIR)
