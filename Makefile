@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 COMMIT = $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)$(shell git diff --quiet HEAD -- circuit bench layout model signoff 2>/dev/null || echo " with changes")
 
 .PHONY: all typical test unit signoff records coefficients trim operating-point noise-record sweep-record cpu clean \
-	cancellation prediction port-gap trim-report parasitics open-pins
+	cancellation shunt-scan prediction port-gap trim-report parasitics open-pins
 
 all: typical
 
@@ -60,7 +60,10 @@ signoff: layout
 records: coefficients trim operating-point noise-record sweep-record cpu
 
 coefficients:
-	$(TCLSH) tools/coefficients.tcl --corner tt --temp 27 --a 0.83 --out runs/coefficients/tt.txt
+	@mkdir -p build runs/coefficients
+	{ echo "command: make coefficients"; echo "commit: $(COMMIT)"; \
+	  $(TCLSH) tools/coefficients.tcl --corner tt --temp 27 --a 0.83 2>&1; } > build/coefficients.txt; status=$$?; \
+	  mv build/coefficients.txt runs/coefficients/tt.txt; exit $$status
 
 trim:
 	@mkdir -p build runs/trim
@@ -110,18 +113,66 @@ cpu:
 cancellation:
 	@mkdir -p build runs/cancellation
 	{ echo "command: make cancellation"; echo "commit: $(COMMIT)"; \
-	  $(TCLSH) tools/cancellation.tcl --dir build/cancellation/with; } > build/cancellation.txt
-	mv build/cancellation.txt runs/cancellation/tt.txt
+	  $(TCLSH) tools/cancellation.tcl --jobs 3 --dir build/cancellation/with 2>&1; } > build/cancellation.txt; status=$$?; \
+	  mv build/cancellation.txt runs/cancellation/tt.txt; \
 	{ echo "command: make cancellation (xcsa and xcsb left out, source inductors at 40 nH)"; echo "commit: $(COMMIT)"; \
-	  $(TCLSH) tools/cancellation.tcl --without "xcsa xcsb" --inductor 40n --dir build/cancellation/without; } > build/cancellation.txt
-	mv build/cancellation.txt runs/cancellation/tt_without_shunts.txt
+	  $(TCLSH) tools/cancellation.tcl --without "xcsa xcsb" --inductor 40n --jobs 3 --dir build/cancellation/without 2>&1; } \
+	  > build/cancellation.txt || status=1; \
+	  mv build/cancellation.txt runs/cancellation/tt_without_shunts.txt; exit $$status
+
+# drain IIP3 near the cancellation against the common-mode shunt
+# Each shunt runs on its own copy of tools, circuit and bench, so the core
+# keeps its drawn 2 pF. The inductor of each point resonates the shunt and the
+# input's 0.63 pF at 1 GHz.
+SHUNT_SCAN := build/shunt_scan
+SHUNT_POINTS := 1p:26:15.5n 2p:36.5:9.6n 2p:36.5:11n 2p:36.5:12.5n 3p:44.7:6.97n 4p:51.6:5.47n
+SHUNT_VB1 := 0.570 0.575 0.580 0.585 0.590 0.595 0.600
+.PHONY: shunt-scan
+shunt-scan:
+	@rm -rf $(SHUNT_SCAN); mkdir -p $(SHUNT_SCAN) runs/cancellation
+	@status=0; \
+	for point in $(SHUNT_POINTS); do \
+	  shunt=$${point%%:*}; rest=$${point#*:}; side=$${rest%%:*}; inductor=$${rest#*:}; copy=$(SHUNT_SCAN)/$$shunt; \
+	  if [ ! -d $$copy ]; then \
+	    mkdir -p $$copy && cp -r tools circuit bench $$copy/ && \
+	    sed -i -E "s/^(xcs[ab] .* cap_cmim) w=[0-9.]+u l=[0-9.]+u/\1 w=$${side}u l=$${side}u/" $$copy/circuit/lna_core.spice; \
+	  fi; \
+	  if [ "$$(grep -cE "^xcs[ab] .* cap_cmim w=$${side}u l=$${side}u " $$copy/circuit/lna_core.spice)" != 2 ]; then \
+	    echo "shunt-scan: xcsa and xcsb not at $$side um in $$copy/circuit/lna_core.spice" > $$copy/$$inductor.txt; status=1; continue; \
+	  fi; \
+	  echo "shunt $$shunt, $$side um, $$inductor"; \
+	  $(TCLSH) $$copy/tools/cancellation.tcl --vb1 "$(SHUNT_VB1)" --port floating --inductor $$inductor --jobs 2 \
+	    --dir $$copy/run_$$inductor > $$copy/$$inductor.txt 2>&1 || status=1; \
+	done; \
+	{ echo "command: make shunt-scan"; echo "commit: $(COMMIT)"; \
+	  echo "each shunt on a copy of tools, circuit and bench under $(SHUNT_SCAN)/SHUNT with xcsa and xcsb at w = l = SIDE, then"; \
+	  echo "  tclsh $(SHUNT_SCAN)/SHUNT/tools/cancellation.tcl --vb1 \"$(SHUNT_VB1)\" --port floating --inductor L --jobs 2"; \
+	  echo "L resonates the shunt with the input capacitance that 40 nH resonated without it (0.63 pF). 11n is the fixture's value."; \
+	  echo; echo "shunt  side_um   l_nh  iip3 at the drains, floating port, at vb1 = `echo $(SHUNT_VB1) | sed 's# # / #g'` V (dBm)"; \
+	  for point in $(SHUNT_POINTS); do \
+	    shunt=$${point%%:*}; rest=$${point#*:}; side=$${rest%%:*}; inductor=$${rest#*:}; \
+	    awk -v shunt=$$shunt -v side=$$side -v inductor=$$inductor -v count=$(words $(SHUNT_VB1)) \
+	      '/^ *0\.[0-9]+ +[0-9.]+ +-?[0-9.]+ / { figures = figures (rows ? " / " : "") $$3; rows++ } \
+	      END { sub("n$$", "", inductor); printf "%-6s %7s %6s  %s\n", shunt, side, inductor, rows == count ? figures : "failed" }' \
+	      $(SHUNT_SCAN)/$$shunt/$$inductor.txt; \
+	  done; \
+	  for point in $(SHUNT_POINTS); do \
+	    shunt=$${point%%:*}; rest=$${point#*:}; side=$${rest%%:*}; inductor=$${rest#*:}; \
+	    echo; echo "shunt $$shunt, w = l = $$side um, inductor $$inductor"; cat $(SHUNT_SCAN)/$$shunt/$$inductor.txt; \
+	  done; } > $(SHUNT_SCAN)/shunt_scan.txt; \
+	mv $(SHUNT_SCAN)/shunt_scan.txt runs/cancellation/shunt_scan.txt; exit $$status
 
 # the prediction of equation (8) at the operating point's drain voltages, rescaled and at the drawn width
 prediction:
-	$(TCLSH) tools/coefficients.tcl --corner tt --temp 27 --a 0.83 --width 60 --vds1 0.34 --vds2 0.445 \
-	  --dir build/coefficients/drawn --out runs/coefficients/tt_drawn.txt
-	$(TCLSH) tools/coefficients.tcl --corner tt --temp 27 --a 0.83 --vds1 0.34 --vds2 0.445 \
-	  --sweep build/coefficients/drawn/sweep.dat --out runs/coefficients/tt_operating.txt
+	@mkdir -p build runs/coefficients
+	{ echo "command: make prediction"; echo "commit: $(COMMIT)"; \
+	  $(TCLSH) tools/coefficients.tcl --corner tt --temp 27 --a 0.83 --width 60 --vds1 0.25 --vds2 0.53 \
+	    --dir build/coefficients/drawn 2>&1; } > build/tt_drawn.txt; status=$$?; \
+	{ echo "command: make prediction"; echo "commit: $(COMMIT)"; \
+	  $(TCLSH) tools/coefficients.tcl --corner tt --temp 27 --a 0.83 --vds1 0.25 --vds2 0.53 \
+	    --sweep build/coefficients/drawn/sweep.dat 2>&1; } > build/tt_operating.txt || status=1; \
+	mv build/tt_drawn.txt runs/coefficients/tt_drawn.txt; mv build/tt_operating.txt runs/coefficients/tt_operating.txt; \
+	exit $$status
 
 # IIP3 of the whole IP with the port's centre floating (centre=0) and grounded (centre=1)
 port-gap:

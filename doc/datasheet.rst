@@ -254,9 +254,7 @@ Every figure is taken at the default trim code with lna_core extracted with
 wire resistance and capacitance from its layout and cgm_bias, casc_bias and
 sf_buffer as schematic (``signoff run signoff/daunt.toml``). The supply
 current is taken at 1.2 V and 27 C at each process corner. The table quotes
-only records made on the present circuit and fixture. The records under
-``runs/`` that predate them (crossings, sweep, noise contributions, port gap)
-are not quoted.
+only records made on the present circuit and fixture.
 
 .. list-table:: Results at typical and at the worst corner
    :header-rows: 1
@@ -323,8 +321,8 @@ are not quoted.
      - met
    * - model IIP3 against the transistors
      - at most 2 dB
-     - see Verilog-A model
-     - see Verilog-A model
+     - 0.79 dB
+     - 1.31 dB (fast_cold)
      - met
    * - bias_settle: vb1, vb2 and vbf within 10 mV after the ramps
      - at most 1 us
@@ -353,7 +351,7 @@ corners-record`` (``runs/corners/iip3.txt``) on the same commit, and the
 loop margins from ``signoff sim signoff/daunt.toml loops`` on the same
 circuit. The noise figure at slow_hot is the extracted core with
 ``rfmode=0``. ``make nf-rfmode`` (``runs/nf_rfmode/slow_hot.txt``) gives
-4.03 dB for the schematic core and 4.60 dB for the schematic core with the
+3.99 dB for the schematic core and 4.57 dB for the schematic core with the
 kit's RF form (``rfmode=1``) on M1 and M2, which bounds the gate resistance
 that the extraction leaves out (Gate resistance of the input pair).
 
@@ -441,12 +439,16 @@ the reference assumes full cross-coupling. The predicted IM3 changes sign at
 0.154 V of overdrive (vgs 0.595 V, 18.8 uA/um, 1.02 mA a side at a matched
 width), and G300 stays positive up to 0.207 V. Overdrive here is vgs less the
 PSP operating-point threshold, so it is not read against the reference's
-48 mV on the same footing. The core alone cancels at vb1 = 0.585 V with the
-floating port (``make cancellation``, ``runs/cancellation/tt.txt``), 5 mV
-under the prediction, at 0.96 mA a side with vb2 at its present 0.855 V (section Core alone). The expression locates the peak to
-about 30 mV of vgs, the width of the peak, so the bias is set from the
-simulated sweep and the trim covers the rest (IM3 cancellation of the input
-core, section Prediction of Section IV).
+48 mV on the same footing. The core alone cancels at vb1 = 0.585 V (vgs
+0.584 V) with the floating port and vb2 at 0.855 V, at 0.96 mA a side
+(``make cancellation``, ``runs/cancellation/tt.txt``). That is 11 mV of vgs
+under the prediction at the nominal drain voltages above, and 2.5 mV under
+the prediction at the operating point's drain voltages (``make
+prediction``, ``runs/coefficients/tt_operating.txt``: vgs 0.587 V,
+0.98 mA). The expression locates the peak only as well as the drain
+voltages are known, so the bias is set from the simulated sweep and the trim
+covers the rest (IM3 cancellation of the input core, section Prediction of
+Section IV).
 
 Headroom at 1.2 V
 ~~~~~~~~~~~~~~~~~
@@ -472,12 +474,12 @@ The Verilog-A model describes DAUNT from its input pins to its outputs as a
 differential input admittance, a voltage gain with a cubic term and an output
 resistance, and compiles with OpenVAF (Verilog-A model of the RF path). Its
 parameters are fitted at each corner from the transistors of the four
-blocks, with lna_core extracted. The agreement row compares the model's
-two-tone IIP3 with that of the transistors in the same bench at each corner.
-The figures come from the model bench of the clean-clone CI run
-(``signoff run signoff/daunt.toml`` inside ``.ci/run``) on the final
-circuit. ``runs/model/record.txt`` (``make model-record``) holds the
-parameters of the circuit before the follower rework.
+blocks, with lna_core extracted. The cubic term is fitted from one-tone
+compression referred to the generator, so it also carries the input pair's
+own nonlinearity for the fixture's source impedance. The agreement row
+compares the model's two-tone IIP3 with that of the transistors in the same
+bench at each corner. The figures come from ``make model-record``
+(``runs/model/record.txt``) on commit a9908cb, the final circuit.
 
 .. list-table:: Model agreement, default code
    :header-rows: 1
@@ -489,43 +491,40 @@ parameters of the circuit before the follower rework.
      - gain (dB)
      - rin (ohm)
    * - tt
-     - 4.12
+     - 5.30
      - 6.09
-     - -1.97
+     - -0.79
      - 14.50
      - 94.4
    * - slow_hot
-     - 2.48
+     - 4.27
      - 3.82
-     - -1.34
+     - 0.45
      - 14.34
      - 104.0
    * - slow_cold
-     - 3.52
+     - 4.60
      - 4.14
-     - -0.62
+     - 0.47
      - 14.24
      - 105.7
    * - fast_cold
-     - 4.57
+     - 5.65
      - 6.96
-     - -2.40
+     - -1.31
      - 14.62
      - 85.5
    * - fast_hot
-     - 0.34
+     - 2.91
      - 2.28
-     - -1.94
+     - 0.63
      - 14.14
      - 87.8
 
-The model reads a lower IIP3 than the transistors at every corner, because
-one real cubic coefficient fitted to the compression of a single tone at
--30 to -20 dBm gives a stronger cubic term than the two-tone products at
--30 dBm show. At fast_cold the difference is 2.40 dB, over the 2 dB limit,
-so the row model_agreement stands in ``signoff/pending``. Before the
-follower rework the same bench read 0.40 to 1.57 dB. The gains agree within
-0.001 dB.
+The model meets the 2 dB of row model_agreement at every corner, with
+1.31 dB at fast_cold the largest difference. The gains agree within
+0.001 dB. The fit form and its two attempts on the final circuit are in
+Verilog-A model of the RF path, section Fit attempts on the final circuit.
 
 Area
 ----
@@ -609,13 +608,14 @@ every run.
      - IIP3 at the port follows the drains' IIP3, which peaks at the lowest
        code. The follower rework brought the port within 0.7 to 1.3 dB of
        the drains at every code.
-   * - daunt:spec:model_agreement
-     - unmet since the follower rework
-     - 2.40 dB at fast_cold, 0.62 to 1.97 dB at the other corners
-     - the single real cubic fitted to one-tone compression no longer
-       carries the two-tone products of the reworked buffer
    * - trim_drain_peak
-     - unmet
+     - unmet after three recorded attempts
      - 8.02 dBm at pin code 100 against 7.32 dBm at the default 000
      - centring the range at the drains' peak takes the noise figure at
        slow_hot to about 4.7 dB, over 4.5 dB
+   * - current_ff_hot_high
+     - unmet at a crossing, listed
+     - 7.54 mA at ff, 1.32 V, 85 C, bcs (``runs/crossings/record.txt``)
+     - the specification holds the supply current at 1.2 V and 27 C, where
+       the worst corner reads 6.58 mA. At the highest supply and
+       temperature the constant-gm reference and the followers draw more

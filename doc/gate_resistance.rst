@@ -98,7 +98,7 @@ Results
 -------
 
 ``make nf-rfmode`` records the noise figure at slow_hot in
-``runs/nf_rfmode/slow_hot.txt``. It copies ``circuit/`` and
+``runs/nf_rfmode/slow_hot.txt``, last run on commit a9908cb. It copies ``circuit/`` and
 ``signoff/daunt.toml`` under ``build/nf_rfmode/``, adds ``rfmode=1`` to
 xm1a, xm1b, xm2a and xm2b in the copy, and runs the noise bench with
 ``--schematic`` on the copy and on the project's configuration, and once on
@@ -110,14 +110,15 @@ the extracted core.
    * - Core
      - NF at slow_hot (dB)
    * - schematic, rfmode=1 on M1 and M2
-     - 4.60
+     - 4.57
    * - schematic, rfmode=0
-     - 4.03
+     - 3.99
    * - extracted, rfmode=0 (sign-off)
-     - 4.28
+     - 4.24
 
-The limit is 4.5 dB. The rfmode=1 bound lies 0.10 dB over it, and the
-sign-off figure 0.22 dB under it.
+The limit is 4.5 dB. The rfmode=1 bound lies 0.07 dB over it, and the
+sign-off figure 0.26 dB under it. The RF form adds 0.58 dB to the schematic
+core, and the extracted wiring 0.25 dB.
 
 The take-off of the input pair's gates was widened (Layout of the input
 core, section Wire resistance). The gate path from each coupling capacitor fell from 9.60
@@ -147,3 +148,8 @@ configuration that points at its GDS, both on the same benches.
    * - S11, worst from 0.8 to 1.2 GHz, tt (dB)
      - -16.95
      - -17.04
+
+These paired runs were made before the follower buffer was reworked, so the
+gain and noise figures of both columns are not those of the final circuit
+(4.24 dB at slow_hot on the extracted core, in the table above). Only the
+difference between the columns belongs to the take-off.

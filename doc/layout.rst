@@ -145,10 +145,10 @@ extraction gives 269.5 fF and 720 resistors of wiring.
      - ``make rules``
 
 The wiring capacitance and resistance of the main nets are recorded by
-``make parasitics`` (``runs/parasitics/lna_core.txt``), which runs
-``tools/parasitics.tcl`` on the netlist of ``signoff extract
-signoff/lna_core.toml lna_core``. A capacitor between two nets counts for
-both.
+``make parasitics`` (``runs/parasitics/lna_core.txt``, last run on commit
+a9908cb, the final layout), which runs ``tools/parasitics.tcl`` on the
+netlist of ``signoff extract signoff/lna_core.toml lna_core``. A capacitor
+between two nets counts for both.
 
 .. list-table::
    :header-rows: 1
@@ -186,10 +186,12 @@ Wire resistance
 The resistance of a path is that which the whole current meets when it
 divides equally among the devices: 1 A enters the net's resistor network at
 its start and leaves through the terminals, and the mean terminal voltage
-is the resistance (``tools/parasitics.tcl``). The first layout's figures
-come from the same tool on that layout's netlist, which is not kept. The input path runs from the
-port label to every drain and source of the input pair on that net, the
-gate path from the cross-coupling capacitor's top plate to the gates.
+is the resistance (``tools/parasitics.tcl``). The As drawn column is
+``runs/parasitics/lna_core.txt``. The first layout's figures and those of
+the gap take-off come from the same tool on those layouts' netlists, which
+are not kept. The input path runs from the port label to every drain and
+source of the input pair on that net, the gate path from the
+cross-coupling capacitor's top plate to the gates.
 
 .. list-table::
    :header-rows: 1

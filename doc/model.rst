@@ -134,72 +134,106 @@ wire resistance and the trim pins at the fixture's default code.
      - transistors' IIP3 (dBm)
      - model minus transistors (dB)
    * - tt
-     - 14.96
-     - 94.6
-     - 1.191
-     - 121.1
-     - 5.946
-     - 0.616
-     - 3.33
-     - 3.99
-     - -0.66
+     - 14.50
+     - 94.4
+     - 1.194
+     - 99.7
+     - 5.581
+     - 0.773
+     - 5.30
+     - 6.09
+     - -0.79
    * - slow_hot
-     - 14.82
-     - 104.2
-     - 1.290
-     - 129.3
-     - 5.873
-     - 0.523
-     - 1.51
-     - 2.03
-     - -0.52
+     - 14.34
+     - 104.0
+     - 1.294
+     - 106.1
+     - 5.493
+     - 0.718
+     - 4.27
+     - 3.82
+     - 0.45
    * - slow_cold
-     - 14.69
-     - 105.8
-     - 1.283
-     - 137.3
-     - 5.808
-     - 0.583
-     - 2.39
-     - 1.99
-     - 0.40
+     - 14.24
+     - 105.7
+     - 1.286
+     - 114.2
+     - 5.455
+     - 0.752
+     - 4.60
+     - 4.14
+     - 0.47
    * - fast_cold
-     - 15.07
-     - 85.6
-     - 1.094
-     - 111.7
-     - 5.995
-     - 0.605
-     - 3.61
-     - 5.10
-     - -1.49
+     - 14.62
+     - 85.5
+     - 1.097
+     - 93.2
+     - 5.637
+     - 0.765
+     - 5.65
+     - 6.96
+     - -1.31
    * - fast_hot
-     - 14.71
-     - 87.9
-     - 1.106
-     - 105.6
-     - 5.730
-     - 0.399
-     - -0.14
-     - 1.43
-     - -1.57
+     - 14.14
+     - 87.8
+     - 1.112
+     - 87.4
+     - 5.322
+     - 0.566
+     - 2.91
+     - 2.28
+     - 0.63
 
 The gain column is the model's own, from its ac run, and lies within 0.001 dB
 of the transistors' at every corner. The fitted cubic is compressing
-(``polarity`` 1) at every corner, with its phase within 19 degrees of a pure
-compression.
+(``polarity`` 1) at every corner, with its phase between 8 and 52 degrees
+from a pure compression.
 
-The model reads a lower IIP3 than the transistors at four corners, by up to
-1.57 dB at fast_hot, and 0.40 dB more at slow_cold. At the fast corners the
-compression of one tone gives a stronger cubic term than the two-tone
-products at -30 dBm show, and the model has a single real cubic coefficient
-to hold both.
+The model reads IIP3 within 1.31 dB of the transistors at every corner,
+lower at tt and fast_cold and higher at the other three. The run was made
+on commit a9908cb, whose circuit is the final one.
 
 The bench costs about 196 CPU-seconds a corner (user plus system,
 one thread for each ngspice run), of which the transistors' one-tone runs
 take about 95 s and their two-tone run about 80 s. With the 1 ps grid of the
 iip3 bench, the transistors' two-tone run alone took 351 s and the one-tone
 runs 620 s at typical.
+
+Fit attempts on the final circuit
+---------------------------------
+
+The follower rework changed the agreement, so the fit was tried again on
+the final circuit. Both attempts use the same runs and the same model.
+
+1. Gain from the measured pins, the form used before the follower rework:
+   the cubic term from the gain between the pins and the outputs at the
+   measured pin amplitude of each level. The model bench (``signoff sim
+   signoff/daunt.toml model --corner tt`` and ``--corner fast_cold`` on
+   commit 04c5511, and the model bench of the clean-clone CI run on
+   23c402e, the same circuit) read the model 1.97, 1.34, 0.62, 2.40 and
+   1.94 dB under the transistors at tt, slow_hot, slow_cold, fast_cold and
+   fast_hot, over the limit at fast_cold. The one-tone records show the
+   cause at typical. From -30 to -20 dBm the pin voltage rises by 0.12 %
+   against the source voltage, while the gain from the pins to the outputs
+   falls by 0.35 % and the gain from the source by only 0.22 %. The input's
+   own expansion cancels part of the core's compression in the two-tone
+   test, which is referred to the port, and the model's linear input leaves
+   it out.
+
+2. Gain referred to the generator, as described under Fitting. On the same
+   circuit (``signoff sim signoff/daunt.toml model --corner
+   tt,slow_hot,slow_cold,fast_cold,fast_hot -j 3``, then ``make
+   model-record`` on commit a9908cb) the model reads 0.79 dB under, 0.45
+   and 0.47 dB over, 1.31 dB under and 0.63 dB over the transistors at the
+   five corners, within the 2 dB of row model_agreement. This is the fit
+   kept.
+
+The 1.31 dB left at fast_cold comes with a cubic phase of 52 degrees, so
+the compression of one tone there is largely a phase change. The model's
+cubic is real and holds only the size of that term. One-tone compression
+and two-tone products at 20 MHz spacing also part wherever second-order
+products meet different impedances at 20 MHz and at DC, which a memoryless
+cubic can't hold. That share was not separated further.
 
 Planted fault
 -------------

@@ -4,13 +4,13 @@ tt.txt holds the third-order drain-current coefficients of one sg13_lv_nmos at t
 
 ## Command
 
-The table was made from the project root with the kit at /opt/pdk:
+The table is made from the project root by `make coefficients`, which runs
 
 ```
-PDK_ROOT=/opt/pdk tclsh tools/coefficients.tcl --corner tt --temp 27 --a 0.83 --out runs/coefficients/tt.txt
+tclsh tools/coefficients.tcl --corner tt --temp 27 --a 0.83
 ```
 
-The script writes its deck, log and sweep to build/coefficients/tt, which is not kept. The sweep has 7371 DC points, vgs from 0.35 to 0.80 V and vds from 0.15 to 0.55 V in 5 mV steps, with source and bulk at 0. At each vgs a polynomial of total order 5 in vgs and vds is fitted over 20 mV either side of the bias point, and its Taylor coefficients are the G terms. `tclsh tools/coefficients.tcl --help` lists the other options.
+and writes its output below a `command:` line and a `commit:` line. `make prediction` writes tt_drawn.txt and tt_operating.txt the same way. The script writes its deck, log and sweep to build/coefficients/tt, which is not kept. The sweep has 7371 DC points, vgs from 0.35 to 0.80 V and vds from 0.15 to 0.55 V in 5 mV steps, with source and bulk at 0. At each vgs a polynomial of total order 5 in vgs and vds is fitted over 20 mV either side of the bias point, and its Taylor coefficients are the G terms. `tclsh tools/coefficients.tcl --help` lists the other options.
 
 ## Columns
 
@@ -29,7 +29,7 @@ The script writes its deck, log and sweep to build/coefficients/tt, which is not
 
 ## Conditions
 
-The width is rescaled at each row so that the input stays matched, and M2 has the same width and current as M1 at its own vds of 0.35 V. The prediction assumes a matched input, keeps only the resistive nonlinearity of the drain current, and leaves out the follower. M2 is swept with its bulk at its source, so its body effect (vsb near 0.3 V in the core) is not included. The output tone is VIN Rload / (2 Rs) for a half-circuit source amplitude VIN of each tone, and the available power of each tone from the 100 ohm differential port is VIN^2 / (4 Rs). A = 0.83 is the cross-coupling ratio that the ac bench reports at typical (coupling_a).
+The width is rescaled at each row so that the input stays matched, and M2 has the same width and current as M1 at its own vds of 0.35 V. The prediction assumes a matched input, keeps only the resistive nonlinearity of the drain current, and leaves out the follower. M2 is swept with its bulk at its source, so its body effect (vsb near 0.25 V in the core) is not included. The output tone is VIN Rload / (2 Rs) for a half-circuit source amplitude VIN of each tone, and the available power of each tone from the 100 ohm differential port is VIN^2 / (4 Rs). A = 0.83 is the cross-coupling ratio that the ac bench reports at typical with the schematic core (coupling_a 0.835 from `signoff sim signoff/daunt.toml ac --corner tt --samples 0 --schematic`).
 
 In a third-order model the intercept is unbounded where the predicted product changes sign, so the peak is given as that point. The real peak is finite and is set by higher-order terms, the capacitive nonlinearity and the follower.
 
@@ -37,7 +37,7 @@ Equation (8) as printed weights the M2 bracket with gds of M2. A small-signal an
 
 ## Results at typical
 
-The input pair of lna_core (w = 60 um) runs at vgs = 0.590 V and 1.10 mA per side at typical, 5 mV under the predicted sign change.
+The input pair of lna_core (w = 60 um) runs at vgs = 0.598 V and 1.10 mA per side at typical at the default trim code (Operating point, section lna_core), 3 mV above the predicted sign change.
 
 | point | overdrive (V) | vgs (V) | density (uA/um) | current per side (mA) | width (um) |
 |---|---|---|---|---|---|
