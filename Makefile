@@ -101,13 +101,19 @@ sweep-record:
 	  mv build/sweep.txt runs/sweep/tt.txt; exit $$status
 
 cpu:
-	@mkdir -p build runs/cpu
-	@{ echo "command: make cpu"; echo "commit: $(COMMIT)"; echo "bench seconds (user + system, one run at tt without mismatch samples)"; \
-	  for bench in $(BENCHES); do \
-	    /bin/bash -c "TIMEFORMAT='$$bench %U %S'; time $(SIGNOFF) sim signoff/daunt.toml $$bench --corner tt --samples 0 > /dev/null 2>&1" 2>&1 \
-	      | awk '{ printf "%-9s %8.1f\n", $$1, $$2 + $$3 }'; \
-	  done; } > build/cpu.txt
-	mv build/cpu.txt runs/cpu/tt.txt
+	@mkdir -p build/cpu runs/cpu
+	@status=0; \
+	{ echo "command: make cpu"; echo "commit: $(COMMIT)"; echo "bench seconds (user + system, one run at tt without mismatch samples)"; \
+	  for bench in $(BENCHES) model; do \
+	    /bin/bash -c "TIMEFORMAT='%U %S'; time $(SIGNOFF) sim signoff/daunt.toml $$bench --corner tt --samples 0 \
+	      --out build/cpu/$$bench > build/cpu/$$bench.log 2>&1" > build/cpu/$$bench.time 2>&1; result=$$?; \
+	    if [ $$result -eq 0 ]; then \
+	      awk -v bench=$$bench '{ printf "%-9s %8.1f\n", bench, $$1 + $$2 }' build/cpu/$$bench.time; \
+	    else \
+	      printf "%-9s   failed (build/cpu/%s.log)\n" $$bench $$bench; status=1; \
+	    fi; \
+	  done; } > build/cpu.txt; \
+	mv build/cpu.txt runs/cpu/tt.txt; exit $$status
 
 # IM3 cancellation of the core alone against vb1, with the common-mode shunts and without
 cancellation:
