@@ -85,6 +85,9 @@ operating-point:
 	{ echo "command: make operating-point"; echo "commit: $(COMMIT)"; \
 	  $(TCLSH) tools/operating_point.tcl devices --process ff --res bcs --cap bcs --vdd 1.32 --temp -20 --dir build/op/fast_cold; } > build/fast_cold.txt
 	mv build/fast_cold.txt runs/op/fast_cold.txt
+	{ echo "command: make operating-point"; echo "commit: $(COMMIT)"; \
+	  $(TCLSH) tools/operating_point.tcl devices --process ff --res bcs --cap bcs --vdd 1.08 --temp 85 --dir build/op/fast_hot; } > build/fast_hot.txt
+	mv build/fast_hot.txt runs/op/fast_hot.txt
 
 noise-record:
 	@mkdir -p build runs/noise

@@ -86,10 +86,10 @@ xcasc_source icasc psum vdd vdd sg13_lv_pmos w=96u l=1u ng=12 ; three times the 
 * replica follower takes its current from below at about 0.7 V, and the part of
 * it that the replica does not take turns through xfol_turn and opens the pass.
 xfol_source ffeed pgate vdd vdd sg13_lv_pmos w=36u l=0.85u ng=6 ; six unit fingers, half the reference
-xfol_sense ffeed vbf fsrc vss sg13_lv_nmos w=5u l=0.13u ng=1 ; one follower finger at its density
-xfol_res fsrc vss vss rppd w=0.5u l=24.5u ; follower output at 0.42 V
-xfol_turn fturn fsrc ffeed ffeed sg13_lv_pmos w=4u l=0.5u ng=1 ; own well, holds the replica's vds near 0.37 V
-xfol_diode fturn fturn vss vss sg13_lv_nmos w=1u l=1u ng=1 ; carries the 1 uA surplus
+xfol_sense ffeed vbf fsrc vss sg13_lv_nmos w=5u l=0.13u ng=1 ; one follower finger, 13 % under its density at typical
+xfol_res fsrc vss vss rppd w=0.5u l=24.5u ; outputs near 0.42 V at typical, 10 to 34 mV above this node
+xfol_turn fturn fsrc ffeed ffeed sg13_lv_pmos w=4u l=0.5u ng=1 ; own well, holds the replica's vds near 0.34 V
+xfol_diode fturn fturn vss vss sg13_lv_nmos w=1u l=1u ng=1 ; carries the surplus, about 0.6 uA at typical
 xfol_drive famp fturn vss vss sg13_lv_nmos w=1u l=1u ng=1 ; same as xfol_diode
 xfol_mirror famp famp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; an eighth of the pass
 * The loop-gain testbench injects its signal in series with the pass gate here.

@@ -386,9 +386,13 @@ and hand calculation.
      - The pass and cascode margins are shown only at 85 C, and not at the
        crossings.
      - medium
-     - Every row is met at the seven crossings, where every bench prints
-       its figures, the loop margin included. The margins vdd - vb2 and
-       vdd - vbf at the crossings were not tabulated.
+     - At the seven crossings every specification row is met and every
+       bench prints its figures, the loop margin included. Two project
+       figures miss there: cascode_margin at fast_hot (0.013 V, pending),
+       and the supply current at ff, 1.32 V, 85 C (7.54 mA against the
+       7.5 mA that the specification holds at 1.2 V and 27 C, listed in
+       ``signoff/pending``). The margins vdd - vb2 and vdd - vbf at the
+       crossings were not tabulated.
      - ``runs/crossings/record.txt``.
    * - B6
      - No row of the specification gets better, while the MIM area grows
@@ -451,9 +455,9 @@ records, with one independent two-tone bench and a few application cases.
        about 0.04 dB). The input pair's gate take-off now drops to its bus on
        Metal2 with five cuts, 9.60 to 5.47 ohm, 0.03 dB of noise figure. The
        coil at Q = 10 (R22) gave another 0.09 dB.
-     - ``make nf-rfmode``, ``runs/nf_rfmode/slow_hot.txt``: 4.60 dB with
-       rfmode=1 on the schematic core, 4.03 dB with rfmode=0, 4.28 dB on the
-       extracted core.
+     - ``make nf-rfmode``, ``runs/nf_rfmode/slow_hot.txt`` on commit
+       a9908cb: 4.57 dB with rfmode=1 on the schematic core, 3.99 dB with
+       rfmode=0, 4.24 dB on the extracted core.
    * - R20
      - CI does not run the corner where IIP3 binds (ff, 1.08 V, 85 C, bcs).
      - medium
@@ -490,6 +494,7 @@ figure fell by 0.02 to 0.03 dB at every corner, and the sinks keep 0.111 V at
 the two-tone trough at slow_cold (``make corners-record``,
 ``runs/corners/iip3.txt``; row buffer_margin).
 
-Not checked in this review or since: the crossings on the final circuit,
-start-up under mismatch, blockers and P1dB, ESD and package, supply
+The crossings were rerun on the final circuit (``make crossings``,
+``runs/crossings/record.txt``, commit 04c5511). Not checked in this review
+or since: start-up under mismatch, blockers and P1dB, ESD and package, supply
 rejection, antenna and density rules on the drawn core.

@@ -6,7 +6,7 @@ Each record is made by one make target from the project root. It names that targ
 |---|---|---|
 | `coefficients/tt.txt` | `make coefficients` | G300, G030, G120 and G210 of the input pair device against overdrive, with the IM3 prediction of the common-gate half circuit (see `coefficients/README.md`) |
 | `trim/tt.txt` | `make trim` | reference current, vb1, vb2, M1's vds, the follower output and the supply current at all eight trim codes, typical |
-| `op/slow_hot.txt`, `op/slow_cold.txt`, `op/fast_cold.txt` | `make operating-point` | the operating point of every MOS device at the other CI corners; typical is `doc/operating_point.rst` |
+| `op/slow_hot.txt`, `op/slow_cold.txt`, `op/fast_cold.txt`, `op/fast_hot.txt` | `make operating-point` | the operating point of every MOS device at the other CI corners; typical is `doc/operating_point.rst` |
 | `noise/slow_hot.txt` | `make noise-record` | output noise contributions at slow_hot, as terms of the noise factor, with the core extracted, so its devices and wiring carry the extracted netlist's names |
 | `sweep/tt.txt` | `make sweep-record` | the two-tone sweep from -35 to -25 dBm at typical, with its post-script figures |
 | `cpu/tt.txt` | `make cpu` | CPU time of each bench at typical, without mismatch samples |
