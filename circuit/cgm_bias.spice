@@ -87,7 +87,7 @@ xcasc_source icasc psum vdd vdd sg13_lv_pmos w=96u l=1u ng=12 ; three times the 
 * it that the replica does not take turns through xfol_turn and opens the pass.
 xfol_source ffeed pgate vdd vdd sg13_lv_pmos w=36u l=0.85u ng=6 ; six unit fingers, half the reference
 xfol_sense ffeed vbf fsrc vss sg13_lv_nmos w=5u l=0.13u ng=1 ; one follower finger, 13 % under its density at typical
-xfol_res fsrc vss vss rppd w=0.5u l=24.5u ; outputs near 0.42 V at typical, 10 to 34 mV above this node
+xfol_res fsrc vss vss rppd w=0.5u l=24.5u ; outputs near 0.42 V at typical, 9 to 25 mV above this node
 xfol_turn fturn fsrc ffeed ffeed sg13_lv_pmos w=4u l=0.5u ng=1 ; own well, holds the replica's vds near 0.34 V
 xfol_diode fturn fturn vss vss sg13_lv_nmos w=1u l=1u ng=1 ; carries the surplus, about 0.6 uA at typical
 xfol_drive famp fturn vss vss sg13_lv_nmos w=1u l=1u ng=1 ; same as xfol_diode

@@ -21,21 +21,25 @@ Bias
 ----
 
 cgm_bias drives vbf with a pmos pass and a loop around a replica follower.
-The replica xfol_sense is one follower finger at the followers' current
-density, and it carries half the reference into xfol_res, so the outputs sit
-at the replica's source voltage and follow the reference over process and
+The replica xfol_sense is one follower finger, and it carries half the
+reference into xfol_res. At typical that is 31.7 uA against 36.6 uA in a
+follower finger, and the outputs sit 9 to 25 mV above the replica's
+source over the corners. Both follow the reference over process and
 temperature. The sinks copy nbias, a diode fed from the reference by a
 cascoded pmos mirror.
 
-==========  =======  ============  ========  ===============
-corner      vdd (V)  outputs (V)   vbf (V)   sink vds (V)
-==========  =======  ============  ========  ===============
-tt          1.2      0.42          0.941     0.42
-slow_hot    1.08     0.43          0.981     0.43
-==========  =======  ============  ========  ===============
+==========  =======  ============  ========  =====================
+corner      vdd (V)  outputs (V)   vbf (V)   sink vds - vdsat (V)
+==========  =======  ============  ========  =====================
+tt          1.2      0.419         0.941     0.230
+slow_hot    1.08     0.431         0.981     0.216
+slow_cold   1.08     0.340         0.922     0.187
+fast_cold   1.32     0.412         0.905     0.241
+fast_hot    1.08     0.490         0.958     0.253
+==========  =======  ============  ========  =====================
 
-These are operating points of the whole IP with the extracted core, taken in
-a scratch deck under ``build/buffer/scratch``. At slow_hot the pass keeps
+These are the operating points of ``make operating-point`` (schematic core,
+``doc/operating_point.rst`` and ``runs/op/``). At slow_hot the pass keeps
 0.09 V across it, which is why xfol_pass is twice as wide as before.
 
 Linearity

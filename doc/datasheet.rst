@@ -76,6 +76,53 @@ Pins
 
 There is no power-down pin and no logic.
 
+Outputs
+~~~~~~~
+
+Each output is an nmos source follower, AC-coupled from its drain through
+1 pF, with an nmos sink to vss. The DC level follows the vbf replica, so it
+moves with the reference current and the rppd corner. The load must give a
+DC path to vss as the specified 1 kohm does: the followers push 0.34 to
+0.49 mA into it, about a third of their current, and an AC-coupled load
+would move the followers' bias and every figure below.
+
+.. list-table:: Output levels and impedance
+   :header-rows: 1
+
+   * - corner
+     - DC level (V)
+     - sink vds - vdsat (V)
+     - differential output resistance (ohm)
+   * - tt
+     - 0.419
+     - 0.230
+     - 99.7
+   * - slow_hot
+     - 0.431
+     - 0.216
+     - 106.1
+   * - slow_cold
+     - 0.340
+     - 0.187
+     - 114.2
+   * - fast_cold
+     - 0.412
+     - 0.241
+     - 93.2
+   * - fast_hot
+     - 0.490
+     - 0.253
+     - 87.4
+
+The DC levels and sink margins come from ``make operating-point``
+(``doc/operating_point.rst`` and ``runs/op/``), the output resistance from
+the model bench's ac run (``make model-record``, ``runs/model/record.txt``),
+the real part of the differential output impedance at 1 GHz with the input
+quiet. The side-to-side DC offset was not run in the project's benches. The
+review of the follower rework ran the buffer alone over 20 mismatch seeds
+at typical in a scratch deck that is not kept, and read a sigma of 1.9 mV
+between the outputs and 9.4 mV on their common level.
+
 Trim
 ----
 

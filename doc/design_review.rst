@@ -486,13 +486,123 @@ records, with one independent two-tone bench and a few application cases.
 The follower buffer was reworked for R15 within its architecture: the
 followers are twice as wide at the same current density of the vbf replica,
 which lifts the outputs from 0.35 to 0.42 V and gives the nmos sinks the
-headroom whose lack caused most of the distortion (``doc/buffer.rst``). No
-block changed its architecture, so no separate review of an architecture
-change was run. IIP3 at the outputs now lies 0.2 to 2.8 dB under IIP3 at the
-drains (1.23 dB at tt and 0.16 dB at fast_hot, the worst corner), the noise
-figure fell by 0.02 to 0.03 dB at every corner, and the sinks keep 0.111 V at
-the two-tone trough at slow_cold (``make corners-record``,
-``runs/corners/iip3.txt``; row buffer_margin).
+headroom whose lack caused most of the distortion (``doc/buffer.rst``). IIP3
+at the outputs now lies 0.2 to 2.8 dB under IIP3 at the drains (1.23 dB at
+tt and 0.16 dB at fast_hot, the worst corner), the noise figure fell by 0.02
+to 0.03 dB at every corner, and the sinks keep 0.111 V at the two-tone
+trough at slow_cold (``make corners-record``, ``runs/corners/iip3.txt``; row
+buffer_margin).
+
+Review of the follower rework
+-----------------------------
+
+The change was reviewed once after it was built, with only the
+specification, the circuit diff of sf_buffer and cgm_bias and the buffer's
+document to hand. The review ran its own scratch decks of the buffer alone
+(ideal drain drive, the kit's corner and mismatch libraries), which are not
+kept. It found nothing blocking.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Finding
+     - Severity
+     - Action
+     - Test or run
+   * - F1
+     - The buffer's own IM3 is worst at slow_cold (-81.6 dBc at 50 mV a
+       tone on each drain, against -85.5 dBc at tt in the review's deck),
+       and the rework's attempts did not run the whole IP there.
+     - should fix
+     - The iip3 bench runs at every corner and prints the drains' IIP3. At
+       slow_cold the outputs lie 2.75 dB under the drains (4.14 against
+       6.89 dBm) and at fast_cold 1.26 dB, so the buffer still costs most
+       at slow_cold, which is not the worst corner of IIP3. The model's
+       agreement was shown again at every corner (1.31 dB at most).
+     - ``runs/corners/iip3.txt``, ``runs/model/record.txt``, and the sweep
+       at slow_cold, ``signoff sim signoff/daunt.toml sweep --corner
+       slow_cold`` (SWEEP_SLOW_COLD).
+   * - F2
+     - The output level falls at cold (0.340 V at slow_cold) and sits above
+       the replica's source, whose density is 13 % under the followers'
+       (9 to 25 mV over the corners in ``make operating-point``). The output common level moves by 72 mV/V with the
+       supply, and its mismatch sigma is 9.4 mV in the review's deck.
+     - should fix (document)
+     - The datasheet gives the output level and the sinks' margin at every
+       corner. The comments of xfol_sense and xfol_res state the offset.
+     - ``make operating-point`` (``runs/op/``, fast_hot added), datasheet
+       section Outputs.
+   * - F3
+     - The 1 pF coupling divider loses 0.41 dB more than before, because
+       the wider follower's gate is larger. Each drain sees 109 fF in
+       place of 64 fF.
+     - note
+     - Kept. The gain row keeps at least 3.1 dB of margin at every corner.
+     - ac bench at the five corners (14.14 to 14.62 dB).
+   * - F4
+     - xfol_pass keeps only 50 to 60 mV of vsd with slow or skewed MOS and
+       low rppd (res bcs) at 85 C and 1.08 V, where the vbf loop's DC gain
+       falls to 9.8 dB, though it still regulates.
+     - note
+     - Not changed. The lock's corners pair ss with wcs passives, and those
+       skewed pairings were not run in the project's benches.
+     - The review's scratch operating point and loop-gain decks only.
+   * - F5
+     - The coupling corner (13.5 MHz) lies near the two-tone spacing
+       (20 MHz), so the difference-frequency product reaches the follower
+       gates, and IM3 at a narrower spacing will differ.
+     - note
+     - Not run. The Verilog-A model's cubic is memoryless and can't follow
+       the spacing (Verilog-A model of the RF path, Limits of the model).
+     - A two-tone at 2 MHz spacing at typical, not run.
+   * - F6
+     - The coupling capacitor's lower plate is not modelled, and the
+       buffer is not drawn, so its placement on the drain is unchecked.
+     - note
+     - Left for the buffer's layout, which is not drawn.
+     - None.
+   * - F7
+     - The output interface is not stated: common-mode range, the DC path
+       that the load must give, output impedance, load range, offset and
+       power-down.
+     - should fix (document)
+     - The datasheet's section Outputs gives the level and output
+       resistance at each corner and the load's DC path. The offset was not
+       run in the project's benches (1.9 mV sigma in the review's deck).
+       There is no power-down.
+     - ``runs/op/``, ``runs/model/record.txt``.
+   * - F8
+     - Comments of the follower bias quoted the earlier circuit (1 uA
+       surplus, replica vds 0.37 V, the replica at the followers' density).
+     - note
+     - Comments of xfol_sense, xfol_res, xfol_turn and xfol_diode now give
+       the operating point's values.
+     - ``doc/operating_point.rst``.
+   * - F9
+     - The rework adds 0.10 mA a follower at typical, and the buffer's
+       added area is not given.
+     - note
+     - The supply current row is judged at 1.2 V and 27 C at each process
+       (6.58 mA at ff). At ff, 1.32 V and 85 C the crossings read 7.54 mA,
+       listed in ``signoff/pending``. The device area of sf_buffer is
+       counted by ``make area``.
+     - ``runs/crossings/record.txt``, ``runs/area/record.txt``.
+   * - F10
+     - The rework's trough and operating-point tables came from scratch
+       decks.
+     - note
+     - The iip3 bench prints buffer_margin_v, held by row buffer_margin at
+       the slow corners, and the operating point is recorded at every
+       corner.
+     - ``runs/corners/iip3.txt``, ``runs/op/``.
+
+Checked by the review with no finding: the vbf loop's phase margin (about
+90 degrees at seven corners), start-up of vbf for 10 ns to 1 us ramps, body
+effect (follower and replica at the same vsb), the sinks' DC headroom, the
+signal current against the sink current (10 to 16 % at -30 dBm), one-tone
+compression of the buffer alone and the gate bias resistors' noise.
 
 The crossings were rerun on the final circuit (``make crossings``,
 ``runs/crossings/record.txt``, commit 04c5511). Not checked in this review
