@@ -89,21 +89,21 @@ operating-point:
 	  $(TCLSH) tools/operating_point.tcl devices --process ff --res bcs --cap bcs --vdd 1.08 --temp 85 --dir build/op/fast_hot; } > build/fast_hot.txt
 	mv build/fast_hot.txt runs/op/fast_hot.txt
 
-noise-record:
+noise-record: layout
 	@mkdir -p build runs/noise
 	$(SIGNOFF) sim signoff/daunt.toml noise --corner slow_hot --samples 0
 	{ echo "command: make noise-record"; echo "commit: $(COMMIT)"; \
 	  $(TCLSH) tools/noise_table.tcl $(SIM)/daunt.sim.noise/spec/noise/slow_hot; } > build/noise.txt
 	mv build/noise.txt runs/noise/slow_hot.txt
 
-sweep-record:
+sweep-record: layout
 	@mkdir -p build runs/sweep
 	{ echo "command: make sweep-record"; echo "commit: $(COMMIT)"; \
 	  $(SIGNOFF) sim signoff/daunt.toml sweep --corner tt --samples 0 2>&1; \
 	  cat $(SIM)/daunt.sim.sweep/spec/sweep/tt/post.log; } > build/sweep.txt; status=$$?; \
 	  mv build/sweep.txt runs/sweep/tt.txt; exit $$status
 
-cpu:
+cpu: layout
 	@mkdir -p build/cpu runs/cpu
 	@status=0; \
 	{ echo "command: make cpu"; echo "commit: $(COMMIT)"; echo "bench seconds (user + system, one run at tt without mismatch samples)"; \
@@ -184,7 +184,7 @@ prediction:
 	exit $$status
 
 # IIP3 of the whole IP with the port's centre floating (centre=0) and grounded (centre=1)
-port-gap:
+port-gap: layout
 	@mkdir -p build/port_gap runs/port_gap
 	$(SIGNOFF) sim signoff/daunt.toml iip3 --corner tt --samples 0 --at centre=0,1 --out build/port_gap/run > build/port_gap/iip3.log 2>&1; \
 	  status=$$?; { echo "command: make port-gap"; echo "commit: $(COMMIT)"; cat build/port_gap/iip3.log; echo; \
@@ -253,7 +253,7 @@ plots:
 	gnuplot -e "out='doc/plots'; data='build/plots'" tools/plots.gp
 
 # IIP3 and small-signal noise figure at every trim code at typical
-trim-report:
+trim-report: layout
 	@mkdir -p build/trim_report runs/trim_report
 	$(SIGNOFF) sim signoff/daunt.toml iip3 --corner tt --samples 0 --at trim_code=4,5,6,7,0,1,2,3 --out build/trim_report/iip3 > build/trim_report/iip3.log 2>&1; \
 	  status=$$?; \
@@ -299,7 +299,7 @@ clean:
 # added, so no product file changes for this record.
 RFMODE := build/nf_rfmode
 .PHONY: nf-rfmode
-nf-rfmode:
+nf-rfmode: layout
 	@mkdir -p $(RFMODE)/circuit runs/nf_rfmode
 	cp circuit/*.spice $(RFMODE)/circuit/
 	sed -i -E 's/^(xm[12][ab] .* sg13_lv_nmos) /\1 rfmode=1 /' $(RFMODE)/circuit/lna_core.spice
@@ -331,7 +331,7 @@ model:
 	@mkdir -p build/model
 	openvaf model/daunt_lna.va -o build/model/daunt_lna.osdi
 
-model-record: model
+model-record: model layout
 	@mkdir -p build/model runs/model
 	@rm -rf build/model/record
 	@status=0; \

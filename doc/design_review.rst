@@ -523,7 +523,9 @@ kept. It found nothing blocking.
        agreement was shown again at every corner (1.31 dB at most).
      - ``runs/corners/iip3.txt``, ``runs/model/record.txt``, and the sweep
        at slow_cold, ``signoff sim signoff/daunt.toml sweep --corner
-       slow_cold`` (SWEEP_SLOW_COLD).
+       slow_cold --samples 0`` on commit 1eea5c9 (IM3 slope 3.09 dB/dB,
+       IIP3 4.23, 4.14 and 3.78 dBm at -35, -30 and -25 dBm a tone; not
+       committed as a record).
    * - F2
      - The output level falls at cold (0.340 V at slow_cold) and sits above
        the replica's source, whose density is 13 % under the followers'

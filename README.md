@@ -18,7 +18,7 @@ DAUNT is a differential low-noise amplifier IP for a receiver front end near 1 G
 
 ## Results
 
-The datasheet is `doc/datasheet.rst`. Every figure below comes from the sign-off benches at the default trim code (pins at 000), with lna_core extracted with wire resistance and capacitance from its drawn layout (`make layout`) and cgm_bias, casc_bias and sf_buffer as schematic; signoff labels such a mixed run "met on the schematic". The corners are tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, resistors and capacitors wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast_cold (ff, 1.32 V, -20 C, bcs) and fast_hot (ff, 1.08 V, 85 C, bcs). The supply current is taken at 1.2 V and 27 C at each process corner. The figures were read from the run folders of `signoff run signoff/daunt.toml -j 8` on commit 421b65f (the same circuit and benches as the final commit), and the IIP3 rows from `make corners-record` (`runs/corners/iip3.txt`).
+The datasheet is `doc/datasheet.rst`. Every figure below comes from the sign-off benches at the default trim code (pins at 000), with lna_core extracted with wire resistance and capacitance from its drawn layout (`make layout`) and cgm_bias, casc_bias and sf_buffer as schematic; signoff labels such a mixed run "met on the schematic". The corners are tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, resistors and capacitors wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast_cold (ff, 1.32 V, -20 C, bcs) and fast_hot (ff, 1.08 V, 85 C, bcs). The supply current is taken at 1.2 V and 27 C at each process corner. The figures were read from the run folders of `signoff run signoff/daunt.toml -j 8` on commit 421b65f (the same circuit as the final commit; the model bench changed after it), the model row from `make model-record`, and the IIP3 rows from `make corners-record` (`runs/corners/iip3.txt`).
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | fast_hot | status |
 |---|---|---|---|---|---|---|---|
@@ -33,18 +33,18 @@ The datasheet is `doc/datasheet.rst`. Every figure below comes from the sign-off
 | IM3 slope, -35 to -25 dBm (`make sweep-record`, `runs/sweep/tt.txt`) | 2.7 to 3.3 | 3.07 | | | | | met |
 | supply current, 1.2 V and 27 C | at most 7.5 mA | 5.69 | 4.77 | 4.77 | 6.58 | 6.58 | met |
 | start-up after 1 us and 100 us ramps | at most 1 us | 0 | 0 | 0 | 0 | 0 | met |
-| model IIP3 against the transistors (model bench) | at most 2 dB | 1.97 | 1.34 | 0.62 | 2.40 | 1.94 | unmet, pending |
+| model IIP3 against the transistors (model bench, `make model-record`, `runs/model/record.txt`) | at most 2 dB | 0.79 | 0.45 | 0.47 | 1.31 | 0.63 | met |
 | bias nodes within 10 mV after the ramps (project row) | at most 1 us | 0 | 0.169 | 0.156 | 0.020 | 0.134 | met |
 | phase margin of the vb2 and vbf loops (project row) | at least 45 deg | 59.4 | 63.2 | 69.5 | 57.4 | 59.5 | met |
 | M2 above vdsat at the two-tone trough (project row) | at least 0.05 V | 0.264 | 0.115 | 0.283 | 0.395 | 0.013 | unmet, pending |
 | buffer devices above vdsat at the two-tone trough (project row) | at least 0.05 V | | 0.140 | 0.111 | | | met |
 | model gain (project row, the model fault's row) | at least 11 dB | 14.50 | 14.34 | 14.24 | 14.62 | 14.14 | met |
 
-The verdict is SIGNOFF OPEN, because the cascode margin and the model's agreement stand in `signoff/pending`. The model figures come from the model bench of the clean-clone CI run. The planted start-up fault (`signoff/faults/startup.patch`) and the planted coupling fault of the model (`signoff/faults/model_coupling.patch`) are caught. The IIP3 at the drains, which the iip3 bench prints beside the port figure, is 7.32, 4.80, 6.89, 8.22 and 2.44 dBm at the five corners, so the reworked follower buffer (`doc/buffer.rst`) now costs 0.2 to 2.8 dB where it cost up to 13.7 dB. The cross-coupling ratio A is 0.80 at typical and 0.77 to 0.82 over the corners. At fast_hot the drains sit only 0.147 V above the two saturation voltages of the input device and the cascode, so the cascode keeps 13 mV at the two-tone trough against the 50 mV asked for (`doc/headroom.rst`). The crossings record (`runs/crossings/record.txt`) predates this circuit and was not rerun.
+The verdict is SIGNOFF OPEN, because the cascode margin stands in `signoff/pending`, unmet after three recorded attempts. The model's figures come from `make model-record` on commit a9908cb, which fits the cubic term referred to the generator (`doc/model.rst`); the first fit, referred to the pins, missed by up to 2.40 dB at fast_cold. The planted start-up fault (`signoff/faults/startup.patch`) and the planted coupling fault of the model (`signoff/faults/model_coupling.patch`) are caught. The IIP3 at the drains, which the iip3 bench prints beside the port figure, is 7.32, 4.80, 6.89, 8.22 and 2.44 dBm at the five corners, so the reworked follower buffer (`doc/buffer.rst`) now costs 0.2 to 2.8 dB where it cost up to 13.7 dB. The cross-coupling ratio A is 0.80 at typical and 0.77 to 0.82 over the corners. At fast_hot the drains sit only 0.147 V above the two saturation voltages of the input device and the cascode, so the cascode keeps 13 mV at the two-tone trough against the 50 mV asked for (`doc/headroom.rst`). `make crossings` (`runs/crossings/record.txt`, commit 04c5511, the same circuit) meets every row of the specification at every crossing except the supply current at ff, 1.32 V and 85 C, 7.54 mA, which the specification holds at 1.2 V and 27 C; it is listed in `signoff/pending`.
 
 ### Drawn core
 
-`signoff run signoff/lna_core.toml` checks the drawn input core: DRC in the kit's deck, LVS against `circuit/lna_core.spice`, and the gain of the whole IP with the extracted core and the other blocks as schematic, with a planted crossed coupling capacitor that LVS must catch. It gives SIGNOFF PASS: no DRC error (antenna and density rules are not run on the cell), an LVS match of 12 devices and 8 ports, the gain row met at the five corners, the planted fault caught by LVS, and 7371 um2 of area. `make parasitics` records the wiring capacitance of the main nets and the resistance from each port to its sources (1.23 and 1.29 ohm) and from each coupling capacitor to its gates (5.47 and 5.30 ohm, down from 9.6 and 9.5 ohm with the input pair's gate take-off on Metal2) in `runs/parasitics/lna_core.txt`. `doc/gate_resistance.rst` states which gate resistance the noise figure holds, and `make nf-rfmode` records the bound with the kit's RF device form (4.60 dB at slow_hot on the schematic core, against 4.03 dB with rfmode=0 and 4.28 dB on the extracted core, `runs/nf_rfmode/slow_hot.txt`). The layout, its matching and its parasitics are described in `doc/layout.rst`; `make rules` runs the project's own LU.b and wide-metal spacing script (`tools/rules.tcl`) on it, with no violation (worst LU.b distance 4.57 um). The whole IP's device area is 39,417 um2, of which the six 7.8 pF bias decoupling capacitors take 31,104 um2 (`make area`, `runs/area/record.txt`).
+`signoff run signoff/lna_core.toml` checks the drawn input core: DRC in the kit's deck, LVS against `circuit/lna_core.spice`, and the gain of the whole IP with the extracted core and the other blocks as schematic, with a planted crossed coupling capacitor that LVS must catch. It gives SIGNOFF PASS: no DRC error (antenna and density rules are not run on the cell), an LVS match of 12 devices and 8 ports, the gain row met at the five corners, the planted fault caught by LVS, and 7371 um2 of area. `make parasitics` records the wiring capacitance of the main nets and the resistance from each port to its sources (1.23 and 1.29 ohm) and from each coupling capacitor to its gates (5.47 and 5.30 ohm, down from 9.6 and 9.5 ohm with the input pair's gate take-off on Metal2) in `runs/parasitics/lna_core.txt`. `doc/gate_resistance.rst` states which gate resistance the noise figure holds, and `make nf-rfmode` records the bound with the kit's RF device form (4.57 dB at slow_hot on the schematic core, against 3.99 dB with rfmode=0 and 4.24 dB on the extracted core, `runs/nf_rfmode/slow_hot.txt`). The layout, its matching and its parasitics are described in `doc/layout.rst`; `make rules` runs the project's own LU.b and wide-metal spacing script (`tools/rules.tcl`) on it, with no violation (worst LU.b distance 4.57 um). The whole IP's device area is 39,417 um2, of which the six 7.8 pF bias decoupling capacitors take 31,104 um2 (`make area`, `runs/area/record.txt`).
 
 ![lna_core layout](doc/layout.png)
 
@@ -67,7 +67,7 @@ With M1's spare headroom moved to the cascode, the core's cancellation lies at o
 
 ## Open items
 
-`signoff/pending` lists what is not met, and CI prints it with every run: the cascode margin at fast_hot (unmet after three recorded attempts, best 0.013 V), the model's IIP3 agreement (2.40 dB at fast_cold since the follower rework, 0.62 to 1.97 dB elsewhere), and the trim range, whose IIP3 peaks at the port and at the drains lie at its lowest code. The reviews' items that were not run are listed in `doc/design_review.rst`. Records not rerun on the final circuit: the crossings (`runs/crossings/record.txt`), the port gap (`runs/port_gap/tt.txt`), the coefficient predictions (`runs/coefficients/`), the CPU table (`runs/cpu/tt.txt`), the model record (`runs/model/record.txt`, made before the follower rework) and the shunt scan (`runs/cancellation/shunt_scan.txt`); each names the command that made it.
+`signoff/pending` lists what is not met, and CI prints it with every run: the cascode margin at fast_hot (unmet after three recorded attempts, best 0.013 V), the trim range, whose IIP3 peaks at the drains (unmet after three recorded attempts) and at the port lie at its lowest code, and the supply current at the crossing ff, 1.32 V, 85 C (7.54 mA). The reviews' items that were not run are listed in `doc/design_review.rst`. Every record under `runs/` names the command and the commit that made it.
 
 ## Setup and test
 
