@@ -271,7 +271,7 @@ CROSSINGS := fast_hot,fast_hot_low_wcs,slow_cold_high_bcs,slow_cold_low_bcs,fast
 CROSSINGS_IIP3 := fast_hot,fast_hot_low_wcs,typical_hot_low
 CROSSED := signoff/crossings/daunt.toml
 .PHONY: crossings
-crossings:
+crossings: layout
 	@mkdir -p build/crossings runs/crossings
 	@status=0; \
 	$(SIGNOFF) sim $(CROSSED) ac noise current startup loops --corner $(CROSSINGS) --samples 0 -j 2 \
