@@ -78,7 +78,7 @@ apt-get install -y make tcl
 make test
 ```
 
-`.ci/run` does both. Its last clean-clone run, on commit 108f1a8, exited 0 in 15 min 59 s of wall time on 8 cores and 88 CPU-minutes (user plus system, as `time` printed them): 258 unit tests passed, daunt SIGNOFF OPEN with 16 of its 17 rows met and only the cascode margin failing, as `signoff/pending` lists it, both planted circuit faults caught, lna_core SIGNOFF PASS. This paragraph was written after that run. `make test` runs the Tcl unit tests (`tests/all.tcl`, closing with `N passed, N failed`), builds the layout, runs the rule script on it and runs `signoff run` on each configuration in `signoff/`. `make` alone builds the layout and runs the eight benches once at typical side by side, one ngspice thread each, printing each bench's line as it ends and one table at the end, so it takes about as long as its longest bench. On a fresh clone of commit 108f1a8 it took 3 min 26 s on 8 cores with nothing else running (the function bench 205 s, the sweep 182 s, the iip3 bench 138 s). `make plots` draws the datasheet's curves from the records under `runs/` and installs Debian's gnuplot-nox when gnuplot is missing; the records come from the targets `trim-report`, `sweep-record`, `curves-record` and `corners-record`.
+`.ci/run` does both. Its last clean-clone run, on commit a8cf6af, exited 0 in 15 min 31 s of wall time on 8 cores and 85 CPU-minutes (user plus system, as `time` printed them): 258 unit tests passed, daunt SIGNOFF OPEN with 16 of its 17 rows met and only the cascode margin failing, as `signoff/pending` lists it, both planted circuit faults caught, lna_core SIGNOFF PASS. This paragraph was written after that run. `make test` runs the Tcl unit tests (`tests/all.tcl`, closing with `N passed, N failed`), builds the layout, runs the rule script on it and runs `signoff run` on each configuration in `signoff/`. `make` alone builds the layout and runs the eight benches once at typical side by side, one ngspice thread each, printing each bench's line as it ends and one table at the end, so it takes about as long as its longest bench. On a fresh clone of commit 108f1a8 it took 3 min 26 s on 8 cores with nothing else running (the function bench 205 s, the sweep 182 s, the iip3 bench 138 s). `make plots` draws the datasheet's curves from the records under `runs/` and installs Debian's gnuplot-nox when gnuplot is missing; the records come from the targets `trim-report`, `sweep-record`, `curves-record` and `corners-record`.
 
 ## Tools
 
