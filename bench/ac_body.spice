@@ -6,7 +6,8 @@
 
 xsupply vdd 0 supply_fixed
 xtrim trim2 trim1 trim0 0 trim_default start={vdd}
-xdut vdd 0 inp inn outp outn trim2 trim1 trim0 daunt_lna
+xmode en lg 0 mode_pins start={vdd}
+xdut vdd 0 inp inn outp outn trim2 trim1 trim0 en lg daunt_lna
 
 * pins probed so the IP's own input impedance can be read
 vprobep nodep inp dc 0

@@ -54,3 +54,20 @@ r2 s2 trim2 {open > 0 ? 1t : 1k}
 r1 s1 trim1 {open > 0 ? 1t : 1k}
 r0 s0 trim0 {open > 0 ? 1t : 1k}
 .ends trim_ramp
+
+* mode pins behind 1 kohm with 1 ns edges: en high (on) and lg low (high gain) unless set
+* start={vdd} holds the pins still for benches that start from the operating point
+.subckt mode_pins en lg vss start=0 on=1 low_gain=0
+ven sen vss dc {vdd*on} pwl(0 {start*on} 1n {vdd*on})
+vlg slg vss dc {vdd*low_gain} pwl(0 {start*low_gain} 1n {vdd*low_gain})
+ren sen en 1k
+rlg slg lg 1k
+.ends mode_pins
+
+* mode pins that rise with the supply ramp, as a pad ring driving them from the rail would
+.subckt mode_ramp en lg vss ramp=1u on=1 low_gain=0
+ven sen vss dc 0 pwl(0 0 {ramp} {vdd*on})
+vlg slg vss dc 0 pwl(0 0 {ramp} {vdd*low_gain})
+ren sen en 1k
+rlg slg lg 1k
+.ends mode_ramp

@@ -7,7 +7,8 @@ DAUNT function: a -30 dBm tone at 1 GHz after a supply ramp
 
 xsupply vdd 0 supply_ramp ramp=1u
 xtrim trim2 trim1 trim0 0 trim_ramp ramp=1u
-xdut vdd 0 inp inn outp outn trim2 trim1 trim0 daunt_lna
+xmode en lg 0 mode_ramp ramp=1u
+xdut vdd 0 inp inn outp outn trim2 trim1 trim0 en lg daunt_lna
 xinductorp inp 0 source_inductor
 xinductorn inn 0 source_inductor
 xport inp inn sp sn port

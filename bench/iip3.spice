@@ -11,7 +11,8 @@ DAUNT iip3: two tones of -30 dBm at 1.00 and 1.02 GHz
 xsupply vdd 0 supply_fixed
 .param trim_code=0
 xtrim trim2 trim1 trim0 0 trim_default start={vdd} code={trim_code}
-xdut vdd 0 inp inn outp outn trim2 trim1 trim0 daunt_lna
+xmode en lg 0 mode_pins start={vdd}
+xdut vdd 0 inp inn outp outn trim2 trim1 trim0 en lg daunt_lna
 xinductorp inp 0 source_inductor
 xinductorn inn 0 source_inductor
 xport inp inn sp sn port

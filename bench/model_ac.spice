@@ -3,7 +3,8 @@ DAUNT model fit: gain, input and output impedance at 1 GHz
 
 xsupply vdd 0 supply_fixed
 xtrim trim2 trim1 trim0 0 trim_default start={vdd}
-xdut vdd 0 inp inn outp outn trim2 trim1 trim0 daunt_lna
+xmode en lg 0 mode_pins start={vdd}
+xdut vdd 0 inp inn outp outn trim2 trim1 trim0 en lg daunt_lna
 
 * probes at the pins and the loads
 vprobep nodep inp dc 0

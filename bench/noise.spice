@@ -6,7 +6,8 @@ DAUNT noise: noise figure at 1 GHz against a 290 K source
 xsupply vdd 0 supply_fixed
 .param trim_code=0 pins_open=0
 xtrim trim2 trim1 trim0 0 trim_default start={vdd} code={trim_code} open={pins_open}
-xdut vdd 0 inp inn outp outn trim2 trim1 trim0 daunt_lna
+xmode en lg 0 mode_pins start={vdd}
+xdut vdd 0 inp inn outp outn trim2 trim1 trim0 en lg daunt_lna
 xinductorp inp 0 source_inductor
 xinductorn inn 0 source_inductor
 xport inp inn sp sn port

@@ -6,7 +6,8 @@ DAUNT startup: bias start-up after supply ramps of 1 us and 100 us
 xsupply vdd 0 supply_ramp ramp={ramp}
 .param pins_open=0
 xtrim trim2 trim1 trim0 0 trim_ramp ramp={ramp} open={pins_open}
-xdut vdd 0 inp inn outp outn trim2 trim1 trim0 daunt_lna
+xmode en lg 0 mode_ramp ramp={ramp}
+xdut vdd 0 inp inn outp outn trim2 trim1 trim0 en lg daunt_lna
 xinductorp inp 0 source_inductor
 xinductorn inn 0 source_inductor
 xport inp inn sp sn port

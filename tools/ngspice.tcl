@@ -44,7 +44,8 @@ proc ngspice::run {folder deck} {
 proc ngspice::whole_ip {trim2 trim1 trim0} {
     return [list "xsupply vdd 0 supply_fixed" \
         "vtrim2 trim2 0 dc $trim2" "vtrim1 trim1 0 dc $trim1" "vtrim0 trim0 0 dc $trim0" \
-        "xdut vdd 0 inp inn outp outn trim2 trim1 trim0 daunt_lna" \
+        "ven en 0 dc \{vdd\}" "vlg lg 0 dc 0" \
+        "xdut vdd 0 inp inn outp outn trim2 trim1 trim0 en lg daunt_lna" \
         "xinductorp inp 0 source_inductor" "xinductorn inn 0 source_inductor" \
         "xport inp inn sp sn port" "vsource sp sn dc 0" \
         "xloadp outp 0 mixer_load" "xloadn outn 0 mixer_load"]
