@@ -1,24 +1,32 @@
-.subckt casc_bias vdd vss vb1 vb2
+.subckt casc_bias vdd vss vb1 icasc vb2
 
 * load replica stack
-* One finger of each pair device under a sixteen-times load copy, so the top
-* node follows the drains over trim, corner and temperature. vb2 is set from
-* that drop, which leaves M2 its turn device's vsg and M1 the rest.
-xcasc_load vdd top vss rppd w=1u l=22.5u ; sixteen times RL, less the turn device's share
-xcasc_top top vb2 mid vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; one cascode finger
-xcasc_bottom mid vb1 vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; one input pair finger at its own vb1
+* Two fingers of each pair device under an eighth of a side's load, so top
+* follows the drains over trim, corner and temperature.
+xcasc_load vdd top vss rppd w=2u l=21.7u ; eight times RL, less the divider's share of the current
+xcasc_top1 top vb2 mid vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; one cascode finger
+xcasc_top2 top vb2 mid vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; same as xcasc_top1, a separate draw
+xcasc_bottom1 mid vb1 vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; one input pair finger at its own vb1
+xcasc_bottom2 mid vb1 vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; same as xcasc_bottom1
 
-* error path
-xcasc_turn turn mid top top sg13_lv_pmos w=8u l=0.5u ng=1 ; own well, holds the replica cascode's vds at its vsg
-xcasc_diode turn turn vss vss sg13_lv_nmos w=1u l=1u ng=1 ; carries the surplus
-xcasc_drive amp turn vss vss sg13_lv_nmos w=2u l=1u ng=2 ; twice xcasc_diode
+* headroom split
+* The loop holds mid at tap, so M1 and M2 share the room above vss in the
+* divider's ratio. A ratio sets no threshold, so the split holds over corner
+* and temperature where a device's vgs would not.
+xcasc_upper top tap vss rhigh w=0.5u l=29u ; 78 kohm, about 5 uA
+xcasc_lower tap vss vss rhigh w=0.5u l=29u ; equal halves
+xcasc_sense mid_side mid icasc icasc sg13_lv_pmos w=4u l=0.5u ng=1 ; weak inversion, inputs near 0.3 V
+xcasc_ref tap_side tap icasc icasc sg13_lv_pmos w=4u l=0.5u ng=1 ; same as xcasc_sense
+xcasc_diode mid_side mid_side vss vss sg13_lv_nmos w=1u l=1u ng=1 ; half the tail
+xcasc_dump tap_side tap_side vss vss sg13_lv_nmos w=1u l=1u ng=1 ; same as xcasc_diode
+xcasc_pull vb2 tap_side vss vss sg13_lv_nmos w=4u l=1u ng=4 ; pulls vb2 down as the pass pulls it up, four times its diode
+xcasc_drive amp mid_side vss vss sg13_lv_nmos w=1u l=1u ng=1 ; same as xcasc_diode
 
 * pass
 xcasc_mirror amp amp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; a quarter of the pass
 * The loop-gain testbench injects its signal in series with the pass gate here.
 vcasc_probe amp amp_gate dc 0
-xcasc_pass vb2 amp_gate vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 ; carries the load at 80 mV of vsd
-xcasc_sink vb2 vb2 vss vss sg13_lv_nmos w=1.5u l=10u ng=1 ; about 12 uA, the loop's only pull-down
+xcasc_pass vb2 amp_gate vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 ; four times its mirror
 
 * decoupling
 xcasc_cap1 vb2 vss cap_cmim w=72u l=72u ; 7.8 pF, under the kit cell's 8 pF limit, bottom plate on vss
@@ -27,7 +35,9 @@ xcasc_cap2 vb2 vss cap_cmim w=72u l=72u ; same as xcasc_cap1, 500 ohm together a
 * wire load estimates
 xwire_top top vss cparasitic c=3f
 xwire_mid mid vss cparasitic c=2f
-xwire_turn turn vss cparasitic c=2f
+xwire_tap tap vss cparasitic c=2f
+xwire_mid_side mid_side vss cparasitic c=1f
+xwire_tap_side tap_side vss cparasitic c=1f
 xwire_amp amp vss cparasitic c=3f
 
 .ends casc_bias
