@@ -38,9 +38,9 @@ let iref = @n.xdut.xbias.xref_wide.nsg13_lv_nmos[ids]
 print iref
 wrdata bias.dat iref
 
-* M2's vdsat from its replica xcasc_top, one finger at the pair's density and
+* M2's vdsat from its replica xcasc_top1, one finger at the pair's density and
 * gate voltage, because the extracted core's devices carry no schematic names
-let vdsat_cascode = @n.xdut.xcasc.xcasc_top.nsg13_lv_nmos[vdss]
+let vdsat_cascode = @n.xdut.xcasc.xcasc_top1.nsg13_lv_nmos[vdss]
 set vdsat_cascode = "$&vdsat_cascode"
 
 save outp outn xdut.drp xdut.drn xdut.xcore.d1a xdut.xcore.d1b v.xsupply.vs#branch
