@@ -15,18 +15,19 @@ xcasc_bottom2 mid vb1 vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; same as xcasc_
 * and temperature where a device's vgs would not.
 xcasc_upper top tap vss rhigh w=0.5u l=29u ; 78 kohm, about 5 uA
 xcasc_lower tap vss vss rhigh w=0.5u l=29u ; equal halves
-xcasc_sense mid_side mid icasc icasc sg13_lv_pmos w=4u l=0.5u ng=1 ; weak inversion, inputs near 0.3 V
+* The loop-gain testbench injects its signal in series with the sense gate
+* here, the one point that both the pass and the pull path go through.
+vcasc_probe mid sense_gate dc 0
+xcasc_sense mid_side sense_gate icasc icasc sg13_lv_pmos w=4u l=0.5u ng=1 ; weak inversion, inputs near 0.3 V
 xcasc_ref tap_side tap icasc icasc sg13_lv_pmos w=4u l=0.5u ng=1 ; same as xcasc_sense
-xcasc_diode mid_side mid_side vss vss sg13_lv_nmos w=1u l=1u ng=1 ; half the tail
-xcasc_dump tap_side tap_side vss vss sg13_lv_nmos w=1u l=1u ng=1 ; same as xcasc_diode
-xcasc_pull vb2 tap_side vss vss sg13_lv_nmos w=4u l=1u ng=4 ; pulls vb2 down as the pass pulls it up, four times its diode
-xcasc_drive amp mid_side vss vss sg13_lv_nmos w=1u l=1u ng=1 ; same as xcasc_diode
+xcasc_diode mid_side mid_side vss vss sg13_lv_nmos w=1u l=4u ng=1 ; long, so the pair's gain is about four
+xcasc_dump tap_side tap_side vss vss sg13_lv_nmos w=1u l=4u ng=1 ; same as xcasc_diode
+xcasc_pull vb2 tap_side vss vss sg13_lv_nmos w=4u l=4u ng=4 ; pulls vb2 down as the pass pulls it up, four times its diode
+xcasc_drive amp mid_side vss vss sg13_lv_nmos w=1u l=4u ng=1 ; same as xcasc_diode
 
 * pass
-xcasc_mirror amp amp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; a quarter of the pass
-* The loop-gain testbench injects its signal in series with the pass gate here.
-vcasc_probe amp amp_gate dc 0
-xcasc_pass vb2 amp_gate vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 ; four times its mirror
+xcasc_mirror amp amp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ; a quarter of the pass
+xcasc_pass vb2 amp vdd vdd sg13_lv_pmos w=64u l=1u ng=8 ; weak inversion, saturated from about 0.1 V of vsd
 
 * decoupling
 xcasc_cap1 vb2 vss cap_cmim w=72u l=72u ; 7.8 pF, under the kit cell's 8 pF limit, bottom plate on vss
