@@ -252,17 +252,25 @@ plots:
 	@for file in trim sweep corners; do [ -s build/plots/$$file.dat ] || { echo "plots: no data in build/plots/$$file.dat" >&2; exit 1; }; done
 	gnuplot -e "out='doc/plots'; data='build/plots'" tools/plots.gp
 
-# IIP3 and small-signal noise figure at every trim code at typical
+# IIP3 and small-signal noise figure at every trim code at typical, with the
+# noise figure at slow_hot and the cascode margin at fast_hot that bound the
+# codes a user may choose
+TRIM_CODES := 4,5,6,7,0,1,2,3
 trim-report: layout
 	@mkdir -p build/trim_report runs/trim_report
-	$(SIGNOFF) sim signoff/daunt.toml iip3 --corner tt --samples 0 --at trim_code=4,5,6,7,0,1,2,3 --out build/trim_report/iip3 > build/trim_report/iip3.log 2>&1; \
-	  status=$$?; \
-	  $(SIGNOFF) sim signoff/daunt.toml noise --corner tt --samples 0 --at trim_code=4,5,6,7,0,1,2,3 --out build/trim_report/noise > build/trim_report/noise.log 2>&1 \
-	  || status=1; { echo "command: make trim-report"; echo "commit: $(COMMIT)"; \
+	status=0; \
+	  $(SIGNOFF) sim signoff/daunt.toml iip3 --corner tt --samples 0 -j 2 --at trim_code=$(TRIM_CODES) --out build/trim_report/iip3 > build/trim_report/iip3.log 2>&1 || status=1; \
+	  $(SIGNOFF) sim signoff/daunt.toml iip3 --corner fast_hot --samples 0 -j 2 --at trim_code=$(TRIM_CODES) --out build/trim_report/iip3_fast_hot > build/trim_report/iip3_fast_hot.log 2>&1 || status=1; \
+	  $(SIGNOFF) sim signoff/daunt.toml noise --corner tt --samples 0 -j 2 --at trim_code=$(TRIM_CODES) --out build/trim_report/noise > build/trim_report/noise.log 2>&1 || status=1; \
+	  $(SIGNOFF) sim signoff/daunt.toml noise --corner slow_hot --samples 0 -j 2 --at trim_code=$(TRIM_CODES) --out build/trim_report/noise_slow_hot > build/trim_report/noise_slow_hot.log 2>&1 || status=1; \
+	  { echo "command: make trim-report"; echo "commit: $(COMMIT)"; \
 	  echo "noise figure from the small-signal .noise analysis of the noise bench"; \
-	  $(TCLSH) tools/at_table.tcl --param trim_code --order "4 5 6 7 0 1 2 3" --figures "iip3:iip3_dbm iip3:iip3_drain_dbm noise:nf_db" \
-	    --peak iip3:iip3_dbm build/trim_report/iip3.log build/trim_report/noise.log 2>&1 || status=1; \
-	  echo; cat build/trim_report/iip3.log build/trim_report/noise.log; } > build/trim_report.txt; \
+	  $(TCLSH) tools/at_table.tcl --param trim_code --order "4 5 6 7 0 1 2 3" \
+	    --figures "iip3@tt:iip3_dbm iip3@tt:iip3_drain_dbm noise@tt:nf_db noise@slow_hot:nf_db iip3@fast_hot:cascode_margin_v iip3@fast_hot:iip3_dbm" \
+	    --peak iip3@tt:iip3_drain_dbm build/trim_report/iip3.log build/trim_report/iip3_fast_hot.log \
+	    build/trim_report/noise.log build/trim_report/noise_slow_hot.log 2>&1 || status=1; \
+	  echo; cat build/trim_report/iip3.log build/trim_report/iip3_fast_hot.log \
+	    build/trim_report/noise.log build/trim_report/noise_slow_hot.log; } > build/trim_report.txt; \
 	  mv build/trim_report.txt runs/trim_report/tt.txt; exit $$status
 
 # each block's benches at the crossings of the ranges, outside CI

@@ -79,7 +79,7 @@ xrep_cap1 vb1 vss cap_cmim w=72u l=72u ; 7.8 pF, under the kit cell's 8 pF limit
 xrep_cap2 vb1 vss cap_cmim w=72u l=72u ; same as xrep_cap1, 380 ohm at f2 - f1 with the replica
 
 * cascode bias current
-xcasc_source icasc psum vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ; a quarter of the leg sum, the tail of the headroom loop
+xcasc_source icasc psum vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ; half the leg sum, the tail of the headroom loop
 
 * follower bias
 * vbf sits within 0.1 V of the supply at 1.08 V, so it is driven as vb2 is. The

@@ -76,4 +76,14 @@ test at-table-order-incomplete {an order that misses a value fails} -body {
     list [expr {$status != 0}] [string match *order* $messages]
 } -result {1 1}
 
+test at-table-corner {a bench run at two corners is named with its corner} -body {
+    lassign [table --param trim_code --figures "iip3@tt:iip3_dbm iip3@fast_hot:cascode_margin_v" trim_iip3.log trim_iip3_fast_hot.log] status output
+    list $status [row $output 1]
+} -result {0 {5.200                 -0.004}}
+
+test at-table-corner-ambiguous {a bench at two corners without its corner fails} -body {
+    lassign [table --param trim_code --figures iip3:iip3_dbm trim_iip3.log trim_iip3_fast_hot.log] status
+    expr {$status != 0}
+} -result 1
+
 common::finish

@@ -5,7 +5,8 @@ set usage {usage: tclsh tools/at_table.tcl --param NAME --figures LIST [--order 
 
 Reads the printed results of `signoff sim ... --at NAME=VALUES` runs, one
 log file a bench, and prints one row for each value of NAME with the listed
-figures (each BENCH:FIGURE, for example iip3:iip3_dbm noise:nf_db).
+figures (each BENCH:FIGURE, for example iip3:iip3_dbm noise:nf_db, or
+BENCH@CORNER:FIGURE, which a bench run at more than one corner needs).
 
   --order VALUES  the values of NAME in the order of the table and of its
                   ends (default: ascending), each exactly once
@@ -23,6 +24,8 @@ namespace eval at_table {}
 # "iip3 tt centre=1.0: iref=6.3e-05, iip3_dbm=5.56, ..."
 proc at_table::read_logs {paths param} {
     set results {}
+    set seen {}
+    set shared {}
     foreach path $paths {
         set channel [open $path r]
         set text [read $channel]
@@ -39,12 +42,27 @@ proc at_table::read_logs {paths param} {
                 if {![regexp {^\s*([A-Za-z0-9_]+)=(\S+)\s*$} $pair -> name number]} {
                     error "$path: cannot read '$pair' in: $line"
                 }
-                dict set results $value $bench:$name [cli::number $name $number]
+                set number [cli::number $name $number]
+                dict set results $value $bench@$corner:$name $number
+                if {[dict exists $seen $bench] && [dict get $seen $bench] ne $corner} {
+                    dict set shared $bench 1
+                }
+                dict set seen $bench $corner
+                dict set results $value $bench:$name $number
             }
         }
     }
     if {[dict size $results] == 0} {
         error "no result line with $param in [join $paths {, }]"
+    }
+
+    # a bench run at two corners is named with its corner
+    dict for {value figures} $results {
+        dict for {figure number} $figures {
+            if {[regexp {^([^@:]+):} $figure -> bench] && [dict exists $shared $bench]} {
+                dict unset results $value $figure
+            }
+        }
     }
     return $results
 }
