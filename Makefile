@@ -293,7 +293,7 @@ crossings: layout
 	  $(TCLSH) tools/corner_table.tcl --corners $(CROSSINGS) --skip iip3_stretch \
 	    build/crossings/blocks/spec/values.csv build/crossings/iip3/spec/values.csv || status=1; echo; \
 	  echo "rows over the crossings"; echo; \
-	  $(TCLSH) tools/table.tcl build/crossings/blocks/spec/table.md build/crossings/iip3/spec/table.md \
+	  $(TCLSH) tools/table.tcl --skip "IIP3 goal at typical" build/crossings/blocks/spec/table.md build/crossings/iip3/spec/table.md \
 	    build/crossings/current/spec/table.md || status=1; echo; \
 	  $(TCLSH) tools/reference_fit.tcl --dir build/crossings/reference 2>&1 || status=1; } > build/crossings/record.txt; \
 	mv build/crossings/record.txt runs/crossings/record.txt; exit $$status

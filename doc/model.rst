@@ -99,11 +99,11 @@ holds for the source impedance of the fixture (the 100 ohm port and the
 11 nH source inductors), in which it was fitted.
 
 Each one-tone level settles for 20 ns and is recorded for 10 ns on a 5 ps
-grid. In a trial at typical, 40 ns of settling moved the fitted intercept by 1 %, and the
-1 ps grid of the iip3 bench moved the gain at -20 dBm by 7e-6. The two-tone
+grid. In a trial at typical, 40 ns of settling moved the fitted intercept by 1 %, and a
+1 ps grid moved the gain at -20 dBm by 7e-6. The two-tone
 runs keep the iip3 bench's 40 ns of settling and 60 ns record with its 50 ns
 spectrum window, and are measured with the same code (``tools/twotone.tcl``).
-They use a 5 ps grid in place of 1 ps: at typical this moved the transistors'
+They use the iip3 bench's 5 ps grid. Against a 1 ps grid, at typical this moved the transistors'
 IIP3 by 0.003 dB, with the one-tone floor 49.6 dB under the products, and it
 costs a fifth of the CPU. The model's two-tone run has its floor run in the
 bench, and the transistors' floor is checked by the iip3 bench at each corner.
@@ -195,8 +195,7 @@ on commit a9908cb, whose circuit is the final one.
 
 The bench costs about 196 CPU-seconds a corner (user plus system,
 one thread for each ngspice run), of which the transistors' one-tone runs
-take about 95 s and their two-tone run about 80 s. With the 1 ps grid of the
-iip3 bench, the transistors' two-tone run alone took 351 s and the one-tone
+take about 95 s and their two-tone run about 80 s. With a 1 ps grid, the transistors' two-tone run alone took 351 s and the one-tone
 runs 620 s at typical.
 
 Fit attempts on the final circuit

@@ -1,7 +1,24 @@
 # one table from the table.md of each bench that signoff sim left
+# --skip ROW drops a row that holds at a corner the run did not include.
 set header ""
 set rows {}
-foreach path $argv {
+set skip {}
+set paths {}
+while {[llength $argv] > 0} {
+    set argv [lassign $argv item]
+    if {$item eq "--skip"} {
+        if {[llength $argv] == 0} {
+            puts stderr "table: --skip needs a row"
+            exit 1
+        }
+        set argv [lassign $argv row]
+        lappend skip $row
+    } else {
+        lappend paths $item
+    }
+}
+set dropped {}
+foreach path $paths {
     if {![file isfile $path]} {
         puts stderr "table: no table at $path"
         exit 1
@@ -14,6 +31,19 @@ foreach path $argv {
         exit 1
     }
     set header [lrange $lines 0 1]
-    lappend rows {*}[lrange $lines 2 end]
+    foreach line [lrange $lines 2 end] {
+        set first [string trim [lindex [split $line |] 1]]
+        if {$first in $skip} {
+            lappend dropped $first
+            continue
+        }
+        lappend rows $line
+    }
+}
+foreach row $skip {
+    if {$row ni $dropped} {
+        puts stderr "table: no row '$row' to skip"
+        exit 1
+    }
 }
 puts [join [concat $header $rows] \n]
