@@ -1,8 +1,4 @@
 DAUNT loops: loop gain of the driven vb2 and vbf loops
-.include bench/fixture.spice
-.include circuit/daunt_lna.spice
-.include bench/nodeset.spice
-
 xsupply vdd 0 supply_fixed
 xtrim trim2 trim1 trim0 0 trim_default start={vdd}
 xmode en lg 0 mode_pins start={vdd}
@@ -17,14 +13,15 @@ xloadp outp 0 mixer_load
 xloadn outn 0 mixer_load
 
 * loop gain by Middlebrook's double injection
-* Each loop is broken by the zero-volt probe in series with a gate (driving
-* side +, gate side -) and measured twice, once with an ac voltage in the probe
-* and once with an ac current into the gate side. The two ratios give
-* T = (Tv Ti - 1) / (Tv + Ti + 2) with no assumption on the impedances at the
-* break. The vbf loop breaks at its pass gate. The vb2 loop breaks at its sense
-* gate, because it pushes through the pass and pulls through xcasc_pull, and a
-* break in one of those paths would leave the other closed.
-icasc_inject 0 xdut.xcasc.sense_gate dc 0 ac 0
+* tools/loops.tcl runs this deck on a copy of the cells in which one gate of
+* each loop is fed through a zero-volt probe (driving side +, gate side -).
+* Each loop is broken there and measured twice, once with an ac voltage in
+* the probe and once with an ac current into the gate side. The two ratios
+* give T = (Tv Ti - 1) / (Tv + Ti + 2) with no assumption on the impedances at
+* the break. The vbf loop breaks at its pass gate. The vb2 loop breaks at the
+* gate of xcasc_sense, because it pushes through the pass and pulls through
+* xcasc_pull, and a break in one of those paths would leave the other closed.
+icasc_inject 0 xdut.xcasc.mid_gate dc 0 ac 0
 ifol_inject 0 xdut.xbias.famp_gate dc 0 ac 0
 
 .control
@@ -51,7 +48,7 @@ alter @v.xdut.xbias.vfol_probe[acmag]=0
 alter ifol_inject acmag=1
 ac dec 100 1k 10g
 
-let casc_voltage = -ac1.v(xdut.xcasc.mid)/ac1.v(xdut.xcasc.sense_gate)
+let casc_voltage = -ac1.v(xdut.xcasc.mid)/ac1.v(xdut.xcasc.mid_gate)
 let casc_current = -ac2.v.xdut.xcasc.vcasc_probe#branch/(1+ac2.v.xdut.xcasc.vcasc_probe#branch)
 let casc_loop = (casc_voltage*casc_current-1)/(casc_voltage+casc_current+2)
 let fol_voltage = -ac3.v(xdut.xbias.famp)/ac3.v(xdut.xbias.famp_gate)

@@ -15,10 +15,7 @@ xcasc_bottom2 mid vb1 vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; same as xcasc_
 * and temperature where a device's vgs would not.
 xcasc_upper top tap vss rhigh w=0.5u l=29u ; 78 kohm, about 5 uA
 xcasc_lower tap vss vss rhigh w=0.5u l=29u ; equal halves
-* The loop-gain testbench injects its signal in series with the sense gate
-* here, the one point that both the pass and the pull path go through.
-vcasc_probe mid sense_gate dc 0
-xcasc_sense mid_side sense_gate icasc icasc sg13_lv_pmos w=4u l=0.5u ng=1 ; weak inversion, inputs near 0.3 V
+xcasc_sense mid_side mid icasc icasc sg13_lv_pmos w=4u l=0.5u ng=1 ; weak inversion, inputs near 0.3 V
 xcasc_ref tap_side tap icasc icasc sg13_lv_pmos w=4u l=0.5u ng=1 ; same as xcasc_sense
 xcasc_diode mid_side mid_side vss vss sg13_lv_nmos w=1u l=4u ng=1 ; long, so the pair's gain is about four
 xcasc_dump tap_side tap_side vss vss sg13_lv_nmos w=1u l=4u ng=1 ; same as xcasc_diode

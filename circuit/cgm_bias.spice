@@ -92,9 +92,7 @@ xfol_turn fturn fsrc ffeed ffeed sg13_lv_pmos w=4u l=0.5u ng=1 ; own well, holds
 xfol_diode fturn fturn vss vss sg13_lv_nmos w=1u l=1u ng=1 ; carries the surplus, about 0.6 uA at typical
 xfol_drive famp fturn vss vss sg13_lv_nmos w=1u l=1u ng=1 ; same as xfol_diode
 xfol_mirror famp famp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; an eighth of the pass
-* The loop-gain testbench injects its signal in series with the pass gate here.
-vfol_probe famp famp_gate dc 0
-xfol_pass vbf famp_gate vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8 ; carries the load at 0.09 V of vsd
+xfol_pass vbf famp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8 ; carries the load at 0.09 V of vsd
 xfol_load vbf vbf vss vss sg13_lv_nmos w=0.5u l=10u ng=1 ; about 4 uA, the loop's only pull-down
 xfol_cap1 vbf vss cap_cmim w=72u l=72u ; 7.8 pF, bottom plate on vss
 xfol_cap2 vbf vss cap_cmim w=72u l=72u ; same as xfol_cap1, 500 ohm together at f2 - f1

@@ -242,11 +242,16 @@ With wire resistance it reads 7.29 mA (``runs/crossings/record.txt``).
 Loop stability
 --------------
 
-The loops bench (``bench/loops.spice``) measures the loop gain of the vb2
-and vbf loops in the whole IP from 1 kHz to 10 GHz, with the same fixture as
-the ac bench. Each loop is broken at the gate of its pass device by a
-zero-volt source in series with it (vcasc_probe in casc_bias, vfol_probe in
-cgm_bias), which is a wire in every other bench. The loop gain is found by
+The loops bench measures the loop gain of the vb2 and vbf loops in the
+whole IP from 1 kHz to 10 GHz, with the same fixture as the ac bench. Each
+loop is broken at the gate of its pass device by a zero-volt source in
+series with it. The blocks hold no such source, because LVS of a drawn block
+would refuse it. The bench is a command (``tools/loops.tcl``) that copies the
+netlist of the run into its run folder, moves the gate of xcasc_pass (in
+casc_bias) and of xfol_pass (in cgm_bias) to a new node (amp_gate and
+famp_gate) with the probe (vcasc_probe and vfol_probe) between, and runs
+``bench/loops.spice`` on that copy. It fails when either instance or
+subcircuit is missing. The loop gain is found by
 Middlebrook's double injection, one ac run with a voltage in the probe and
 one with a current into the gate side, combined as T = (Tv Ti - 1) / (Tv +
 Ti + 2). The result does not depend on the ratio of the mirror's impedance
