@@ -234,12 +234,33 @@ corners-record: layout
 	  { echo "command: make corners-record"; echo "commit: $(COMMIT)"; echo; cat build/corners/run.log; } \
 	  > runs/corners/iip3.txt; exit $$status
 
+# input-referred 1 dB compression point in both gain modes, and the reverse
+# isolation, at every corner of the lock
+RECORDS := signoff/records/daunt.toml
+LOCK_CORNERS := tt,slow_hot,slow_cold,fast_cold,fast_hot
+.PHONY: compression isolation
+compression: layout
+	@mkdir -p build/compression runs/compression
+	$(SIGNOFF) sim $(RECORDS) compression --corner $(LOCK_CORNERS) --samples 0 -j 2 --at low_gain=0,1 \
+	  --out build/compression/run > build/compression/run.log 2>&1; status=$$?; \
+	  { echo "command: make compression"; echo "commit: $(COMMIT)"; echo; cat build/compression/run.log; \
+	  for folder in build/compression/run/spec/compression/*; do echo; echo "gain against level, $$(basename $$folder)"; \
+	    cat $$folder/compression.txt || status=1; done; } > build/compression/record.txt; \
+	  mv build/compression/record.txt runs/compression/record.txt; exit $$status
+
+isolation: layout
+	@mkdir -p build/isolation runs/isolation
+	$(SIGNOFF) sim $(RECORDS) isolation --corner $(LOCK_CORNERS) --samples 0 -j 2 --at low_gain=0,1 \
+	  --out build/isolation/run > build/isolation/run.log 2>&1; status=$$?; \
+	  { echo "command: make isolation"; echo "commit: $(COMMIT)"; echo; cat build/isolation/run.log; } \
+	  > runs/isolation/record.txt; exit $$status
+
 # the datasheet's curves from the records, with Debian's gnuplot-nox
 .PHONY: plots
 plots:
 	@command -v gnuplot > /dev/null || { apt-get update -qq && apt-get install -y -qq --no-install-recommends gnuplot-nox > /dev/null; }
 	@mkdir -p build/plots doc/plots
-	awk '/^[0-7] +[-0-9.]+ +[-0-9.]+ +[-0-9.]+$$/ { code = $$1; print (code < 4 ? code : code - 8), $$2, $$3, $$4 }' \
+	awk '/^[0-7]( +[-0-9.]+)+$$/ && NF == 7 { code = $$1; print (code < 4 ? code : code - 8), $$2, $$3, $$4, $$5 }' \
 	  runs/trim_report/tt.txt | sort -n > build/plots/trim.dat
 	awk -F' = ' '/^iip3_m[0-9]+_dbm/ { level = substr($$1, 7, 2); iip3[level] = $$2 } \
 	  /^im3_m[0-9]+_dbv/ { level = substr($$1, 6, 2); im3[level] = $$2 } \

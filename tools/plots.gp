@@ -40,10 +40,11 @@ set ytics nomirror
 set y2tics
 set xtics 1
 set key bottom left
-set title 'IIP3 and noise figure per trim code at tt'
+set title 'IIP3 per trim code at tt, noise figure at tt and slow\_hot'
 plot data.'/trim.dat' using 1:2 with linespoints lw 2 title 'IIP3 at the port', \
      data.'/trim.dat' using 1:3 with linespoints lw 2 title 'IIP3 at the drains', \
-     data.'/trim.dat' using 1:4 axes x1y2 with linespoints lw 2 dt 2 title 'noise figure'
+     data.'/trim.dat' using 1:4 axes x1y2 with linespoints lw 2 dt 2 title 'noise figure, tt', \
+     data.'/trim.dat' using 1:5 axes x1y2 with linespoints lw 2 dt 3 title 'noise figure, slow\_hot'
 unset y2label
 unset y2tics
 set ytics mirror
