@@ -1,4 +1,4 @@
-.subckt casc_bias vdd vss icasc vb2
+.subckt casc_bias vdd vss icasc vb2 en enb
 
 * sense stack
 * vb2 sits within 0.1 V of the supply at 1.08 V, where no current source keeps
@@ -34,5 +34,9 @@ xcasc_cap2 vb2 vss cap_cmim w=72u l=72u ; same as xcasc_cap1, 500 ohm together a
 xwire_mid mid vss cparasitic c=2f
 xwire_turn turn vss cparasitic c=2f
 xwire_amp amp vss cparasitic c=3f
+
+* power-down
+xoff_amp amp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; pass off
+xoff_vb2 vb2 enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; empties 15.6 pF within 0.1 us
 
 .ends casc_bias

@@ -1,4 +1,4 @@
-.subckt cgm_bias vdd vss trim2 trim1 trim0 vb1 icasc vbf nbias vb2
+.subckt cgm_bias vdd vss trim2 trim1 trim0 vb1 icasc vbf nbias vb2 en enb
 
 * reference
 * The diode branch carries three times the reference, so the diode side gets three
@@ -138,5 +138,23 @@ xwire_ffeed ffeed vss cparasitic c=4f
 xwire_fturn fturn vss cparasitic c=1f
 xwire_famp famp vss cparasitic c=2f
 xwire_nmid nmid vss cparasitic c=1f
+
+* power-down
+* en low or open stops the reference, the trim legs and the vbf loop, and holds
+* every bias node at a rail. The sense switch also keeps the injector off, which
+* would otherwise fight the pgate pull-up.
+xpin_pullen en vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1 ; same as xpin_pull2
+xen_invp enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; drives the switch gates of every block
+xen_invn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; half the pmos width, threshold near mid-supply
+xoff_pgate pgate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; about 3 pF of mirror gates to vdd in 40 ns
+xoff_psum psum en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; same load as pgate
+xoff_famp famp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; vbf pass off
+xoff_ngate ngate enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; reference diodes off
+xoff_vcn vcn enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; nmos cascode gates off
+xoff_sense sense enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; overrides the pull-up chain
+xoff_vb1 vb1 enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; empties 15.6 pF within 0.1 us
+xoff_vbf vbf enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; same as xoff_vb1
+xoff_nbias nbias enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; sinks off
+xwire_enb enb vss cparasitic c=10f
 
 .ends cgm_bias

@@ -1,6 +1,6 @@
 .subckt daunt_lna vdd vss inp inn outp outn trim2 trim1 trim0 en lg
-xbias vdd vss trim2 trim1 trim0 vb1 icasc vbf nbias vb2 cgm_bias
-xcasc vdd vss icasc vb2 casc_bias
+xbias vdd vss trim2 trim1 trim0 vb1 icasc vbf nbias vb2 en enb cgm_bias
+xcasc vdd vss icasc vb2 en enb casc_bias
 xcore vdd vss inp inn vb1 vb2 drp drn lna_core
-xbuf vdd vss drp drn vbf nbias outp outn sf_buffer
+xbuf vdd vss drp drn vbf nbias outp outn enb sf_buffer
 .ends daunt_lna

@@ -1,4 +1,4 @@
-.subckt sf_buffer vdd vss drp drn vbf nbias outp outn
+.subckt sf_buffer vdd vss drp drn vbf nbias outp outn enb
 
 * coupling
 xcap gfp drp cap_cmim w=26u l=26u ; 1 pF against about 120 fF of bootstrapped follower gate, bottom plate on the drain
@@ -21,5 +21,10 @@ xwire_gfp gfp vss cparasitic c=10f
 xwire_gfn gfn vss cparasitic c=10f
 xwire_outp outp vss cparasitic c=20f
 xwire_outn outn vss cparasitic c=20f
+
+* power-down
+* The followers and sinks are both off, so small shunts hold the outputs at vss.
+xoff_outp outp enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; about 1 fF on the output when on
+xoff_outn outn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; same as xoff_outp
 
 .ends sf_buffer
