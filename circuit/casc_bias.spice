@@ -32,6 +32,7 @@ xwire_amp amp vss cparasitic c=3f
 
 * power-down
 xoff_amp amp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; pass off
+xoff_mid mid en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; turn device off, or the replica load keeps drawing through it
 xoff_vb2 vb2 enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; empties 15.6 pF within 0.1 us
 
 .ends casc_bias

@@ -4,45 +4,52 @@ source [file join $tools wrdata.tcl]
 source [file join $tools bias.tcl]
 
 set usage {usage: tclsh tools/powerdown.tcl [--data FILE] [--freq HZ] [--wakes N] [--window S]
-                                 [--cycles N] [--final S] [--hold S] [--band DB] [--dir FOLDER]
+                                 [--cycles N] [--skip N] [--spacing S] [--final S] [--hold S]
+                                 [--band DB] [--dir FOLDER]
 
 Supply current with en low, and the time the output tone takes to return
 after en rises, as the post script of the powerdown bench.
 
-  --data    waveforms (default powerdown.dat)
-  --freq    tone frequency in Hz (default 1e9)
-  --wakes   number of rising edges of en that the record must hold (default 2)
-  --window  length of the off-current window that ends at each rising edge,
-            in s (default 200e-9)
-  --cycles  tone cycles in each amplitude window (default 5)
-  --final   length of the window at the end of each on period whose mean
-            amplitude is taken as final, in s (default 100e-9)
-  --hold    time each on period must run after its rising edge, in s
-            (default 2.1e-6)
-  --band    band around the final amplitude, in dB (default 0.5)
-  --dir     folder for a relative file name (default $SIGNOFF_DIR)
+  --data     waveforms (default powerdown.dat)
+  --freq     tone frequency in Hz (default 1e9)
+  --wakes    number of rising edges of en that the record must hold (default 2)
+  --window   length of the off-current window that ends at each rising edge,
+             in s (default 200e-9)
+  --cycles   tone cycles in the amplitude window at the end of each burst
+             (default 4)
+  --skip     tone cycles that each burst must run before its window (default 2)
+  --spacing  longest time from a rising edge to its first burst, and between
+             the starts of two bursts, in s (default 100e-9)
+  --final    the bursts whose windows end in this last part of an on period
+             give its final amplitude, in s (default 200e-9)
+  --hold     time each on period must run after its rising edge, in s
+             (default 2.1e-6)
+  --band     band around the final amplitude, in dB (default 0.5)
+  --dir      folder for a relative file name (default $SIGNOFF_DIR)
 
 The file comes from ngspice with wr_singlescale and wr_vecnames set, by
-"wrdata FILE isup enable vout iref" on the simulator's own time points:
+"wrdata FILE isup enable vout gate iref" on the simulator's own time points:
 time (s), isup (supply current into the IP, A), enable (voltage at en),
-vout (differential output) and iref (reference current, A). en must start
-low. Its edges are where it crosses half of its highest value, and an on
-period runs from a rising edge to the next falling edge or to the end.
+vout (differential output), gate (1 while a tone burst is sent, else 0) and
+iref (reference current, A). en must start low. Its edges are where it
+crosses half of its highest value, and an on period runs from a rising edge
+to the next falling edge or to the end. A burst runs while gate lies above
+0.5, and only bursts that lie wholly inside an on period count.
 
-The output amplitude at the tone frequency is taken over consecutive
-windows of whole cycles from each rising edge, integrating the piecewise
-linear waveform exactly. The wake-up time of an on period runs from its
-rising edge to the end of the last window whose amplitude lies outside the
-band around that period's final amplitude. The reference current at the end
-of every on period must lie in its start-up window, so a bias that never
-starts prints no figure.
+The output amplitude at the tone frequency is taken over the last whole
+cycles of each burst, integrating the piecewise linear waveform exactly.
+The wake-up time of an on period runs from its rising edge to the end of the
+first window after which no window lies outside the band around that
+period's final amplitude, so it is resolved to the burst spacing and never
+reads early. The reference current at the end of every on period must lie in
+its start-up window, so a bias that never starts prints no figure.
 
   off_current_ua   mean supply current over the off windows, the larger
   wake_us          wake-up time, the larger over the on periods
   offN_ua          mean supply current before rising edge N
   wakeN_us         wake-up time after rising edge N
   toneN_mv         final output amplitude after rising edge N
-  idd_on_ma        mean supply current over the last final window}
+  idd_on_ma        mean supply current over the final part of the last on period}
 
 namespace eval powerdown {}
 
@@ -153,15 +160,19 @@ proc powerdown::amplitude {times values start stop frequency} {
 
 cli::main powerdown {
     set options [cli::parse $argv {
-        --data powerdown.dat --freq 1e9 --wakes 2 --window 200e-9 --cycles 5
-        --final 100e-9 --hold 2.1e-6 --band 0.5 --dir {}
+        --data powerdown.dat --freq 1e9 --wakes 2 --window 200e-9 --cycles 4 --skip 2
+        --spacing 100e-9 --final 200e-9 --hold 2.1e-6 --band 0.5 --dir {}
     } {} $usage]
-    foreach name {--freq --window --cycles --final --hold --band} {
+    foreach name {--freq --window --cycles --spacing --final --hold --band} {
         set value [cli::number $name [dict get $options $name]]
         if {$value <= 0.0} {
             error "option $name value $value is not positive"
         }
         set [string range $name 2 end] $value
+    }
+    set skip [cli::number --skip [dict get $options --skip]]
+    if {$skip < 0.0} {
+        error "option --skip value $skip is negative"
     }
     set wakes [dict get $options --wakes]
     if {![string is integer -strict $wakes] || $wakes < 1} {
@@ -172,8 +183,8 @@ cli::main powerdown {
     }
     set path [wrdata::resolve [dict get $options --data] [cli::folder $options]]
     set label [file tail $path]
-    set data [wrdata::read $path {time isup enable vout iref}]
-    foreach name {time isup enable vout iref} {
+    set data [wrdata::read $path {time isup enable vout gate iref}]
+    foreach name {time isup enable vout gate iref} {
         set $name [dict get $data $name]
     }
     set previous -Inf
@@ -196,7 +207,7 @@ cli::main powerdown {
     }
     set rises {}
     set falls {}
-    foreach edge [edges $time $enable [expr {0.5 * $high}]] {
+    foreach edge [powerdown::edges $time $enable [expr {0.5 * $high}]] {
         lassign $edge crossing rising
         if {$rising} {
             lappend rises $crossing
@@ -208,7 +219,23 @@ cli::main powerdown {
         error "$label: en rises [llength $rises] times, not $wakes"
     }
 
-    set window_length [expr {$cycles / $freq}]
+    # bursts, each {start stop}
+    set bursts {}
+    set opened ""
+    if {[lindex $gate 0] >= 0.5} {
+        error "$label: a burst is under way at the start of the record"
+    }
+    foreach edge [powerdown::edges $time $gate 0.5] {
+        lassign $edge crossing rising
+        if {$rising} {
+            set opened $crossing
+        } elseif {$opened ne ""} {
+            lappend bursts [list $opened $crossing]
+            set opened ""
+        }
+    }
+
+    set period [expr {1.0 / $freq}]
     set off_worst -Inf
     set wake_worst -Inf
     set number 0
@@ -225,46 +252,71 @@ cli::main powerdown {
         }
 
         # off current
-        if {$rise - $window > $before} {
-            set off [mean $time $isup [expr {$rise - $window}] $rise]
-        } else {
+        if {$rise - $window < $before} {
             error [format "%s: en is low for %.4g s before rising edge %d, under the %.4g s window" \
                 $label [expr {$rise - $before}] $number $window]
         }
-
-        # tone amplitude from the edge on
+        set off [powerdown::mean $time $isup [expr {$rise - $window}] $rise]
+        if {$off <= 0.0} {
+            error [format "%s: supply current %.4g A before rising edge %d is not positive" $label $off $number]
+        }
         if {$fall - $rise < $hold} {
             error [format "%s: on period %d lasts %.4g s, under %.4g s" $label $number [expr {$fall - $rise}] $hold]
         }
-        set count [expr {int(floor(($fall - $rise) / $window_length))}]
+
+        # tone amplitude at the end of each burst
+        set ends {}
         set amplitudes {}
-        for {set i 0} {$i < $count} {incr i} {
-            set left [expr {$rise + $i * $window_length}]
-            lappend amplitudes [amplitude $time $vout $left [expr {$left + $window_length}] $freq]
+        set last $rise
+        foreach burst $bursts {
+            lassign $burst opening closing
+            if {$opening < $rise || $closing > $fall} {
+                continue
+            }
+            if {$opening - $last > $spacing * (1.0 + 1e-6)} {
+                error [format "%s: no burst for %.4g s from %.4g s in on period %d, over the %.4g s spacing" \
+                    $label [expr {$opening - $last}] $last $number $spacing]
+            }
+            if {$closing - $opening < ($skip + $cycles) * $period * (1.0 - 1e-6)} {
+                error [format "%s: the burst at %.4g s lasts %.4g s, under %g cycles" \
+                    $label $opening [expr {$closing - $opening}] [expr {$skip + $cycles}]]
+            }
+            lappend ends $closing
+            lappend amplitudes [powerdown::amplitude $time $vout [expr {$closing - $cycles * $period}] $closing $freq]
+            set last $opening
         }
-        set tail [expr {int(floor($final / $window_length))}]
-        if {$tail < 1} {
-            error "option --final is shorter than one amplitude window"
+        if {$fall - $last > $spacing + ($skip + $cycles) * $period} {
+            error [format "%s: no burst in the last %.4g s of on period %d" $label [expr {$fall - $last}] $number]
         }
-        set final_amplitude [expr {[tcl::mathop::+ {*}[lrange $amplitudes end-[expr {$tail - 1}] end]] / $tail}]
+        set finals [lmap value $amplitudes closing $ends {
+            expr {$closing >= $fall - $final ? $value : [continue]}
+        }]
+        if {[llength $finals] == 0} {
+            error "$label: no burst ends in the final [format %.4g $final] s of on period $number"
+        }
+        set final_amplitude [expr {[tcl::mathop::+ {*}$finals] / [llength $finals]}]
         if {$final_amplitude <= 0.0} {
             error "$label: no tone at the end of on period $number"
         }
         set low [expr {$final_amplitude * 10.0 ** (-$band / 20.0)}]
         set high_band [expr {$final_amplitude * 10.0 ** ($band / 20.0)}]
-        set wake 0.0
+        set settled 0
         set i 0
         foreach value $amplitudes {
             incr i
             if {$value < $low || $value > $high_band} {
-                set wake [expr {$i * $window_length}]
+                set settled $i
             }
         }
+        if {$settled == [llength $amplitudes]} {
+            error "$label: the tone is outside its band at the last burst of on period $number"
+        }
+        set wake [expr {[lindex $ends $settled] - $rise}]
 
         # bias at the end of the on period
-        set reference [at $time $iref [expr {$fall - 0.5 * $window_length}]]
+        set reference [powerdown::at $time $iref [expr {$fall - 0.5 * $period}]]
         bias::verify $reference "$label, on period $number"
-        set on_current [mean $time $isup [expr {$fall - $final}] $fall]
+        set on_current [powerdown::mean $time $isup [expr {$fall - $final}] $fall]
         if {$on_current <= 0.0} {
             error [format "%s: supply current %.4g A at the end of on period %d is not positive" $label $on_current $number]
         }
