@@ -33,7 +33,7 @@ xloadn outn 0 mixer_load
 * cosine that starts at its peak. A sine would start at zero, and steps of half
 * a period from the burst's first time point then see only its zeros, so the
 * simulator could step over the whole burst.
-vburst burst 0 dc 0 pulse(0 1 1.5u 10p 10p 6n 100n)
+vburst burst 0 dc 0 pulse(0 1 1.501u 10p 10p 6n 100n)
 vwindow window 0 dc 0 pwl(0 0 1.45u 0 1.451u 1 3.62u 1 3.621u 0 4.25u 0 4.251u 1)
 btone sp sn v = {tone} * v(burst) * v(window) * cos(2 * pi * 1e9 * time)
 

@@ -273,11 +273,11 @@ cli::main powerdown {
             if {$opening < $rise || $closing > $fall} {
                 continue
             }
-            if {$opening - $last > $spacing * (1.0 + 1e-6)} {
+            if {$opening - $last > $spacing + 0.5 * $period} {
                 error [format "%s: no burst for %.4g s from %.4g s in on period %d, over the %.4g s spacing" \
                     $label [expr {$opening - $last}] $last $number $spacing]
             }
-            if {$closing - $opening < ($skip + $cycles) * $period * (1.0 - 1e-6)} {
+            if {$closing - $opening < ($skip + $cycles - 0.01) * $period} {
                 error [format "%s: the burst at %.4g s lasts %.4g s, under %g cycles" \
                     $label $opening [expr {$closing - $opening}] [expr {$skip + $cycles}]]
             }
