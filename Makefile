@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 TCLSH ?= tclsh
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function ac noise iip3 sweep current startup loops
+BENCHES := function ac noise iip3 sweep current startup loops powerdown
 SIM := build/signoff
 PYTHON_EXE ?= python3
 export PYTHON_EXE
@@ -210,6 +210,15 @@ open-pins: layout
 	  { echo "command: make open-pins"; echo "commit: $(COMMIT)"; \
 	  echo "pins_open=1 leaves the pins to the pull-downs, pins_open=0 drives them to 000 through 1 kohm"; echo; \
 	  cat build/open_pins/run.log; } > build/open_pins/record.txt; mv build/open_pins/record.txt runs/open_pins/slow_hot.txt; exit $$status
+
+# off current and wake-up time at the five corners, two at a time
+.PHONY: powerdown-record
+powerdown-record: layout
+	@mkdir -p build/powerdown runs/powerdown
+	$(SIGNOFF) sim signoff/daunt.toml powerdown --corner tt,slow_hot,slow_cold,fast_cold,fast_hot --samples 0 -j 2 \
+	  --out build/powerdown/run > build/powerdown/run.log 2>&1; status=$$?; \
+	  { echo "command: make powerdown-record"; echo "commit: $(COMMIT)"; echo; \
+	  cat build/powerdown/run.log; } > build/powerdown/record.txt; mv build/powerdown/record.txt runs/powerdown/record.txt; exit $$status
 
 # gain, S11 and noise figure against frequency at tt and slow_hot
 .PHONY: curves-record
