@@ -73,8 +73,12 @@ Pins
      - static CMOS input
      - vb1 trim, a signed offset from the default code. Each pin has a weak
        pull-down, so open pins give the default.
+   * - en
+     - static CMOS input
+     - high turns the IP on. Low or open turns it off, with a weak pull-down
+       (``doc/power_down.rst``).
 
-There is no power-down pin and no logic.
+There is no logic.
 
 Outputs
 ~~~~~~~

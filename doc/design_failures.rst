@@ -136,3 +136,30 @@ signoff/daunt.toml iip3 --corner tt --samples 0 --at trim_code=0,1`` in a
 copy of the tree). With the stiff bias nodes and the core extracted with wire
 resistance the margin is 42.7 dB at code 000 and 49.8 dB at code 100
 (``runs/trim_report/tt.txt``).
+
+Load replica left running in power-down
+---------------------------------------
+
+The first power-down group of casc_bias pulled only amp to vdd and vb2 to
+vss. In the load replica of the reworked casc_bias, the turn device
+xcasc_turn has its source on the replica's top node, which xcasc_load ties to
+vdd, and its gate on the middle node, which floats once vb1 and vb2 are low.
+In a scratch transient at tt (en low through the supply ramp, high from 1.5
+to 3.0 us, then low) the supply current read 28.7 uA after the ramp and
+146 uA after en fell, with the middle node at 0.30 V. Current flowed from vdd
+through xcasc_load and xcasc_turn into xcasc_diode, and xcasc_drive pulled
+amp against xoff_amp.
+
+xoff_mid now pulls the middle node to vdd while en is low, so xcasc_turn is
+off. The same transient then read 0.28 and 0.33 uA.
+
+Tone bursts stepped over
+------------------------
+
+The first power-down bench sent its bursts as a sine gated on at a zero
+crossing. After the breakpoint at a burst's start the simulator took steps of
+0.5, 1 and 2 ns, all whole multiples of half a period, so it saw the sine
+only at its zeros and stepped over part or all of the burst. Bursts read
+41.19 mV or nothing against 69.85 mV at tt. Each burst is now a cosine,
+which starts at its peak, and the post script refuses a record in which a
+burst is missing from an on period.
