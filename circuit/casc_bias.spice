@@ -1,4 +1,4 @@
-.subckt casc_bias vdd vss vb1 icasc vb2
+.subckt casc_bias vdd vss vb1 icasc vb2 en enb
 
 * load replica stack
 * Two fingers of each pair device under an eighth of a side's load, so top
@@ -14,7 +14,7 @@ xcasc_bottom2 mid vb1 vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; same as xcasc_
 * divider's ratio. A ratio sets no threshold, so the split holds over corner
 * and temperature where a device's vgs would not.
 xcasc_upper top tap vss rhigh w=0.5u l=29u ; 78 kohm, about 5 uA
-xcasc_lower tap vss vss rhigh w=0.5u l=29u ; equal halves
+xcasc_lower tap divider_foot vss rhigh w=0.5u l=29u ; equal halves
 xcasc_sense mid_side mid icasc icasc sg13_lv_pmos w=4u l=0.5u ng=1 ; weak inversion, inputs near 0.3 V
 xcasc_ref tap_side tap icasc icasc sg13_lv_pmos w=4u l=0.5u ng=1 ; same as xcasc_sense
 xcasc_diode mid_side mid_side vss vss sg13_lv_nmos w=1u l=4u ng=1 ; long, so the pair's gain is about four
@@ -34,8 +34,14 @@ xcasc_cap2 vb2 vss cap_cmim w=72u l=72u ; same as xcasc_cap1, 500 ohm together a
 xwire_top top vss cparasitic c=3f
 xwire_mid mid vss cparasitic c=2f
 xwire_tap tap vss cparasitic c=2f
+xwire_divider_foot divider_foot vss cparasitic c=1f
 xwire_mid_side mid_side vss cparasitic c=1f
 xwire_tap_side tap_side vss cparasitic c=1f
 xwire_amp amp vss cparasitic c=3f
+
+* power-down
+xoff_amp amp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; pass off
+xoff_divider divider_foot en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; opens the divider, about 0.5 kohm when on against its 78 kohm half
+xoff_vb2 vb2 enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; empties 15.6 pF within 0.1 us
 
 .ends casc_bias
