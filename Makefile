@@ -122,10 +122,10 @@ cpu: layout
 cancellation:
 	@mkdir -p build runs/cancellation
 	{ echo "command: make cancellation"; echo "commit: $(COMMIT)"; \
-	  $(TCLSH) tools/cancellation.tcl --jobs 3 --dir build/cancellation/with 2>&1; } > build/cancellation.txt; status=$$?; \
+	  $(TCLSH) tools/cancellation.tcl --jobs 2 --dir build/cancellation/with 2>&1; } > build/cancellation.txt; status=$$?; \
 	  mv build/cancellation.txt runs/cancellation/tt.txt; \
 	{ echo "command: make cancellation (xcsa and xcsb left out, source inductors at 40 nH)"; echo "commit: $(COMMIT)"; \
-	  $(TCLSH) tools/cancellation.tcl --without "xcsa xcsb" --inductor 40n --jobs 3 --dir build/cancellation/without 2>&1; } \
+	  $(TCLSH) tools/cancellation.tcl --without "xcsa xcsb" --inductor 40n --jobs 2 --dir build/cancellation/without 2>&1; } \
 	  > build/cancellation.txt || status=1; \
 	  mv build/cancellation.txt runs/cancellation/tt_without_shunts.txt; exit $$status
 

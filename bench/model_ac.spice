@@ -1,9 +1,9 @@
 DAUNT model fit: gain, input and output impedance at 1 GHz
-* The model bench puts the kit's header, the cells and the fixture after the title line.
+* The model bench puts the gain mode, the kit's header, the cells and the fixture after the title line.
 
 xsupply vdd 0 supply_fixed
 xtrim trim2 trim1 trim0 0 trim_default start={vdd}
-xmode en lg 0 mode_pins start={vdd}
+xmode en lg 0 mode_pins start={vdd} low_gain={low_gain}
 xdut vdd 0 inp inn outp outn trim2 trim1 trim0 en lg daunt_lna
 
 * probes at the pins and the loads

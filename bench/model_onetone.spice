@@ -1,5 +1,5 @@
 DAUNT model fit: one tone at 1 GHz at three levels, for the cubic term
-* The model bench puts the kit's header, the cells and the fixture after the title line.
+* The model bench puts the gain mode, the kit's header, the cells and the fixture after the title line.
 
 * available power into 100 ohm
 .param pin_dbm=-30
@@ -7,7 +7,7 @@ DAUNT model fit: one tone at 1 GHz at three levels, for the cubic term
 
 xsupply vdd 0 supply_fixed
 xtrim trim2 trim1 trim0 0 trim_default start={vdd}
-xmode en lg 0 mode_pins start={vdd}
+xmode en lg 0 mode_pins start={vdd} low_gain={low_gain}
 xdut vdd 0 inp inn outp outn trim2 trim1 trim0 en lg daunt_lna
 xinductorp inp 0 source_inductor
 xinductorn inn 0 source_inductor

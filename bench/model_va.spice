@@ -1,13 +1,16 @@
 DAUNT model: the Verilog-A model in the ac and two-tone tests
-* The model bench puts the fitted parameters and the fixture after the title line.
+* The model bench puts the gain mode, the fitted parameters of both modes and the
+* fixture after the title line.
 
 .param pin_dbm=-30
 .param tone={sqrt(8*100*1e-3*pow(10, pin_dbm/10))}
 .param second=1
 
 .model lna daunt_lna
-nlna inp inn outp outn lna gain={model_gain} rin={model_rin} cin={model_cin} rout={model_rout}
-+ vip3={model_vip3} polarity={model_polarity}
+nlna inp inn outp outn lna low_gain={model_low_gain}
++ gain={model_gain} rin={model_rin} cin={model_cin} rout={model_rout} vip3={model_vip3} polarity={model_polarity}
++ gain_low={model_gain_low} rin_low={model_rin_low} cin_low={model_cin_low} rout_low={model_rout_low}
++ vip3_low={model_vip3_low} polarity_low={model_polarity_low}
 
 vprobep nodep inp dc 0
 xinductorp nodep 0 source_inductor

@@ -610,3 +610,181 @@ The crossings were rerun on the final circuit (``make crossings``,
 ``runs/crossings/record.txt``, commit 04c5511). Not checked in this review
 or since: start-up under mismatch, blockers and P1dB, ESD and package, supply
 rejection, antenna and density rules on the drawn core.
+
+Review of the final circuit
+---------------------------
+
+The circuit that first met every row at five corners was reviewed on its
+netlists, benches and records, with an independent two-tone bench on the
+extracted core in which an ideal source held vb2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - R23
+     - The cancellation is not in use at the default code. The fixed drop
+       under M1 held M1 60 mV above vdsat at every corner, the trimmed
+       current that set it moved vb2 with vb1, and the drains' IIP3 at
+       typical fell from 13.0 to 7.32 dBm and rose monotonically to the
+       lowest code.
+     - high
+     - casc_bias holds M1's drain at half of a load replica's drain
+       (``doc/headroom.rst``, Headroom split), after three recorded
+       attempts. At typical the drains read DRAIN_TT dBm and the port
+       PORT_TT dBm at the default code, the drains' maximum over the trim
+       lies at offset -1, next to the default, and the two IM3 sidebands
+       lie within 1 dB of each other.
+     - ``runs/trim_report/tt.txt`` (``make trim-report``),
+       ``runs/corners/iip3.txt``, ``runs/cancellation/tt.txt`` at the
+       default code's vb2.
+   * - R24
+     - Trim codes that break the specification's rows are offered without
+       a word.
+     - medium
+     - ``make trim-report`` records at every code the noise figure at
+       slow_hot and the cascode margin and IIP3 at fast_hot beside IIP3 and
+       the noise figure at typical, and the datasheet states which codes
+       hold every row.
+     - ``runs/trim_report/tt.txt``, ``doc/datasheet.rst``.
+   * - R25
+     - pmos bias cascodes in cgm_bias leave saturation at the fast corners,
+       because their gate tap is referred to vss while the diodes are
+       referred to vdd.
+     - low
+     - R25_FIX
+     - ``make operating-point``, ``runs/op/``.
+   * - R26
+     - Ideal 0 V sources stay in product blocks for the loop bench.
+     - low
+     - ``circuit/`` holds no ideal source. The loops bench is a command
+       (``tools/loops.tcl``) that copies the netlist into its run folder
+       and moves the gate of xcasc_sense and of xfol_pass behind its own
+       probe, found by instance name, failing when either is missing.
+     - ``tests/probe.test`` (the probe tool, and no independent source in
+       ``circuit/``), the loop_margin row at five corners.
+
+The smaller observations of that review were mended: ``doc/model.rst`` now
+names the iip3 bench's 5 ps grid, the noise figures of the pending list and
+of ``doc/headroom.rst`` are those of the present circuit or are marked as
+figures of an earlier one, the crossings record leaves out the stretch row,
+which holds at typical only (``tools/table.tcl --skip``), and the datasheet
+quotes a compression point from a one-tone sweep that reaches it
+(``make compression``).
+
+Review of the headroom split
+----------------------------
+
+The change of casc_bias from a fixed drop under M1 to a load replica was
+reviewed once before it was built further, by a reviewer who had only the
+specification and a description of the change in its first form (attempt 1
+of ``doc/headroom.rst``: M2's vds held at a pmos vsg) with its operating
+points. The review worked by hand and ran no simulation. Its findings shaped
+attempts 2 and 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Finding
+     - Severity
+     - Action
+     - Test or run
+   * - H1
+     - At fast_hot the room above both saturation voltages is 0.148 V, so no
+       split meets the cascode margin there.
+     - high
+     - Agreed. The row stays in ``signoff/pending`` with its best figure.
+       Shorter loads or a flatter current over temperature would move gain,
+       noise and the cancellation together (``doc/headroom.rst``).
+     - cascode_margin at five corners in ``runs/corners/iip3.txt``.
+   * - H2
+     - M2's target should be its vdsat plus the swing plus 50 mV, not a
+       fixed device voltage, or the trough margin fails wherever the swing
+       is large.
+     - high
+     - The split is a ratio of the room, so both devices gain with it. The
+       trough margin reads TROUGH_LIST V at tt, slow_hot, slow_cold,
+       fast_cold and fast_hot.
+     - ``runs/corners/iip3.txt``.
+   * - H3
+     - The pmos vsg reference falls about 1.3 mV/K, so M1's margin swings
+       from 0.09 to 0.33 V over the corners.
+     - high
+     - Attempt 3 has no threshold in the split. M1's margin now spans
+       0.069 to 0.273 V, set by the room at each corner.
+     - ``tools/operating_point.tcl devices`` at five corners,
+       ``runs/op/``.
+   * - H4
+     - A one-finger replica has a current error of 5 to 13 % from
+       mismatch, which lands on M2's vds.
+     - high
+     - The replica has two separately drawn fingers of M1 and of M2, and an
+       error in node top is now shared by M1 and M2 in the divider's ratio.
+       The iip3 bench's mismatch samples at typical draw every device,
+       the replica's too; no mismatch run was made at the hot corners.
+     - the eight mismatch samples of the iip3 row at typical in
+       ``signoff run signoff/daunt.toml``.
+   * - H5
+     - M1's vds moves with the trim by about 5 to 6 mV per percent of
+       current.
+     - medium
+     - With the ratio, M1's drain moves by half of the load drop's change,
+       about 11 mV a code at typical, toward the cancellation as vb1 falls.
+       The drains' IIP3 peaks inside the range.
+     - ``runs/trim_report/tt.txt``, ``runs/trim/tt.txt``.
+   * - H6
+     - A weak sink into 15.6 pF settles slowly after start-up.
+     - medium
+     - vb2 is pushed and pulled by the sense pair's two sides, with a tail of
+       half the trim leg sum. vb1, vb2 and vbf settle within 10 mV in
+       0.09 to 0.73 us after a 1 us ramp.
+     - bias_settle row at five corners.
+   * - H7
+     - With the reference off, vb2 drifts to vdd and the wake-up is slow.
+     - medium
+     - en switches the pass off, clamps vb2 to vss and opens the divider
+       (``doc/power_down.rst``); the tone returns within 0.51 us.
+     - off_current and wake_time rows at five corners.
+   * - H8
+     - The replica does not see the coil's DC resistance, the supply's IR
+       drop or the drains' DC shift under signal.
+     - medium
+     - The fixture's coil has 1 ohm of DC resistance, which the replica does
+       not copy; the replica and the loads share vdd in the top cell. The
+       layout of the bias blocks is the next step and will place the
+       replica's load beside the core's.
+     - not run beyond the fixture.
+   * - H9
+     - Supply ripple above the loop's bandwidth lands on M2's vds.
+     - medium-low
+     - Not changed. Supply rejection is not a row of the specification.
+     - not run.
+   * - H10
+     - The 16:1 resistor ratio from unequal geometry and self-heating.
+     - low
+     - The replica's load is 2 um wide against 4 um of RL, so the end
+       resistance differs; the top node matches the drains within a few mV
+       at five corners on the schematic. The drawn replica will use RL's
+       unit segments.
+     - ``tools/operating_point.tcl devices`` (top against drp).
+   * - H11
+     - The turn device may leave saturation at fast_hot, and vb2 sits near
+       vdd at slow_cold.
+     - low
+     - The turn device is gone. At slow_cold vb2 sits 67 mV under the
+       1.08 V supply, so the pass runs in triode there and the loop gain
+       falls, which only slows the split at the corner with most room.
+     - loop_margin and bias_settle rows at slow_cold.
+   * - H12
+     - Loop stability not yet shown.
+     - low
+     - The loops bench breaks the vb2 loop at the sense gate, where both the
+       push and the pull path pass; the margin is 86 to 140 degrees.
+     - loop_margin row at five corners.

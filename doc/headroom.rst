@@ -1,64 +1,111 @@
 Cascode headroom
 ================
 
-The cascode M2 must stay at least 50 mV above vdsat at the trough of the
--30 dBm two-tone swing on its drain, at every corner of the lock. The iip3
-bench prints that margin as ``cascode_margin_v``, the least value of
-v(drp) - v(d1a) - vdsat and v(drn) - v(d1b) - vdsat over the recorded 60 ns.
-The extracted core's devices carry no schematic names, so vdsat is read from
-the replica xcasc_top in casc_bias, one cascode finger at the pair's current
-density and gate voltage. On the schematic core the replica's vdsat lies
-within 7 mV of M2's at the five corners, and above it at fast_hot
-(0.2205 against 0.2242 V before the change, 0.2227 against 0.2178 V after).
+The room on each drain is its DC level less both saturation voltages,
+vdd - I RL - vdsat1 - vdsat2. casc_bias shares it between the input device
+M1 and the cascode M2 by setting vb2. M1 needs room for the cancellation of
+the pair's third-order terms, which at typical lies near 0.39 V of vds, and
+M2 needs room for the two-tone swing on its drain and 50 mV above vdsat at
+the trough. The iip3 bench prints that margin as ``cascode_margin_v``, the
+least value of v(drp) - v(d1a) - vdsat and v(drn) - v(d1b) - vdsat over the
+recorded 60 ns. The extracted core's devices carry no schematic names, so
+vdsat is read from the replica xcasc_top1 in casc_bias, one cascode finger at
+the pair's current density and gate voltage.
 
-The budget is the drain's DC level less both saturation voltages,
-vdd - I RL - vdsat1 - vdsat2, shared between M1 and M2 by vb2. The
-constant-gm bias holds gm RL, so the load drop I RL rises with temperature,
-and at fast_hot (ff, 1.08 V, 85 C, bcs) the pair carries 1.43 mA against
-1.10 mA at typical. The two-tone swing per drain is about 86 mV at typical
-(0.262 V of DC margin, 0.176 V at the trough).
+The constant-gm bias holds gm RL, so the load drop I RL rises with
+temperature, and at fast_hot (ff, 1.08 V, 85 C, bcs) the pair carries 1.43 mA
+against 1.10 mA at typical. The room at fast_hot is then about 0.15 V above
+both saturation voltages, less than a two-tone swing near 80 mV and 50 mV of
+margin, so no split of it meets the row cascode_margin there. It stays in
+``signoff/pending`` with its best figure.
 
-.. list-table:: Operating point of the schematic core before the change, trim default (scratch op deck through ``signoff sim --schematic``)
+Headroom split
+--------------
+
+casc_bias holds M1's drain at half of the drain's DC level. A load replica
+(two fingers of M1 and of M2 under an eighth of a side's load) reproduces the
+drain level at node top, an rhigh divider halves it, and a pmos sense pair
+compares the replica's M1 drain with that half. The pair's two sides push vb2
+up through the pmos pass and pull it down through xcasc_pull, so the loop has
+no fixed pull-down. A ratio sets no threshold, so the split follows the room
+over process, temperature and trim, where a device's vgs would not.
+
+.. list-table:: Margins above vdsat on the schematic, default trim code (``tools/operating_point.tcl devices`` at each corner, commit 892e518)
    :header-rows: 1
 
    * - corner
-     - drp (V)
      - M1 vds - vdsat (V)
      - M2 vds - vdsat (V)
-     - budget (V)
+     - vb2 (V)
    * - tt
-     - 0.782
-     - 0.150
-     - 0.262
-     - 0.413
+     - 0.202
+     - 0.209
+     - 1.009
    * - slow_hot
-     - 0.649
-     - 0.159
-     - 0.104
-     - 0.264
+     - 0.120
+     - 0.143
+     - 0.950
    * - slow_cold
-     - 0.740
-     - 0.136
-     - 0.291
-     - 0.428
+     - 0.191
+     - 0.236
+     - 1.013
    * - fast_cold
-     - 0.906
-     - 0.147
-     - 0.400
-     - 0.549
+     - 0.273
+     - 0.272
+     - 1.054
    * - fast_hot
-     - 0.585
-     - 0.156
-     - -0.011
-     - 0.147
+     - 0.069
+     - 0.079
+     - 0.855
 
-At fast_hot the whole budget is 0.147 V, so M2 can't keep 50 mV above vdsat
-under a swing near 90 mV while M1 stays saturated. The row cascode_margin
-stays in ``signoff/pending`` with its best figure, 0.013 V at fast_hot on
-the final circuit (``make corners-record``, ``runs/corners/iip3.txt``).
+The trim moves M1's drain by half of the load drop's change, about 11 mV a
+code at typical (``tools/operating_point.tcl trim``), in the direction that
+keeps the pair near its cancellation: a lower vb1 lowers the current and
+raises M1's vds.
 
-Attempts
---------
+Attempts for the split
+~~~~~~~~~~~~~~~~~~~~~~
+
+The fixed drop under M1 (below) held M1 60 mV above vdsat at every corner and
+gave the drains 7.32 dBm at typical. Three bias laws were tried in its place,
+each on the extracted core with the iip3 bench at the default code
+(``signoff sim signoff/daunt.toml iip3 --corner CORNER --samples 0``).
+
+1. vb2 from a load replica, with M2's vds held at the vsg of a pmos in weak
+   inversion (commit d94f186). At typical the drains read 13.14 dBm and the
+   port 9.06 dBm, with the two IM3 sidebands within 0.7 dB of each other and
+   the cascode margin 0.120 V. The pmos vsg falls with temperature and at ff,
+   so M2 got 0.044 V above vdsat at fast_hot and 0.312 V at slow_cold. At
+   fast_hot the port read 0.84 dBm and the cascode margin -0.027 V, both worse
+   than the fixed drop (2.28 dBm and 0.013 V).
+
+2. The same sense device fed a forced current from the constant-gm bias, in
+   strong inversion, where its vsg varies less over temperature (operating
+   point only). Its vsg of about 0.65 V took M2's vds to 0.60 to 0.70 V and
+   left M1 in triode at every corner, 0.11 V under vdsat at typical. A level
+   shift of 0.3 V from a resistor would bring back the temperature drift of
+   attempt 1, so this law was dropped.
+
+3. The ratio described above (commit 5f38fc9, with a pass in saturation and
+   the push-pull output added in 3b50c79). Port and drains at the five corners:
+   9.27 and 13.40 dBm at typical, 3.95 and 5.03 at slow_hot, 7.37 and 12.06
+   at slow_cold, 13.51 and 12.38 at fast_cold, 2.05 and 2.21 dBm at
+   fast_hot. The cascode margin at the trough reads 0.133, 0.070, 0.160,
+   0.197 and 0.0075 V. This is the circuit kept. The figures of the final
+   circuit at every corner are in ``runs/corners/iip3.txt``.
+
+At typical the two IM3 sidebands at the drains now lie within 0.9 dB of each
+other (-101.5 and -102.4 dBV), where the fixed drop left 3 to 4 dB between
+them. The drains' IIP3 over the trim range has its maximum at offset -1,
+next to the default (``make trim-report``, ``runs/trim_report/tt.txt``).
+
+Fixed drop under M1
+-------------------
+
+The design before the split held M1 60 mV above vdsat at every corner with a
+sense stack of an M2 copy on a narrow M1 copy fed by a trimmed current. The
+attempts below moved M1's spare margin to M2 for the cascode margin at
+fast_hot. They are kept for their figures, all on the circuit of that time.
 
 1. xcasc_bottom widened from 0.49 to 0.7 um, which lowers d1a and moves M1's
    spare margin to M2 at every corner. Two-tone runs on the extracted core
@@ -87,8 +134,8 @@ coefficient. What is left is a bias law whose pair current rises less with
 temperature than constant gm, which would move gain, match and the
 cancellation together.
 
-Trim centre after the change
-----------------------------
+Trim centre under the fixed drop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With M1 60 mV above vdsat, the drains' IIP3 at typical falls monotonically
 across the trim range, from 8.39 dBm at pin code 100 (offset -4, the lowest
@@ -98,8 +145,9 @@ vb1) to 6.34 dBm at 011 (offset +3), 7.40 dBm at the default 000
 units in place of 13 the default reads 8.40 dBm at the drains, with 7 units
 7.82 dBm and with 5 units 5.77 dBm, so the drains' peak lies near offset -4.
 The noise figure at slow_hot forbids that centre. It rises by about 0.1 dB a
-code as vb1 falls: 4.28 dB at the default, 4.36 and 4.46 dB one and two codes
+code as vb1 falls (figures of the circuit before the follower rework, which
+later took the default to 4.24 dB): 4.28 dB at the default, 4.36 and 4.46 dB one and two codes
 lower, and 4.69 dB at offset -4 (``signoff sim signoff/daunt.toml noise
 --corner slow_hot --at trim_code=...``). The range was therefore left where
-it is, with the drains' peak at its lower end, and the row trim_drain_peak
-stands in ``signoff/pending``.
+it was, with the drains' peak at its lower end. The headroom split above
+brought the peak inside the range.

@@ -71,23 +71,15 @@ proc transistors {} {
     return $lines
 }
 
-cli::main model {
-    set options [cli::parse $argv {--dir {}} {} $usage]
-    set folder [file normalize [cli::folder $options]]
-    set root [file dirname $tools]
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            error "$name is not set"
-        }
-    }
-
-    # model
-    if {[catch {exec openvaf [file join $root model daunt_lna.va] -o [file join $folder daunt_lna.osdi] 2>@1} message]} {
-        error "openvaf failed: $message"
-    }
+# one gain mode: the transistors' runs, the fit, then the model with the
+# fitted parameters of this mode (and of high gain, which low gain carries too)
+proc mode {folder header low_gain {high {}}} {
+    global frequency second_tone pin_dbm span levels degree root
+    file mkdir $folder
+    file copy -force [file join [file dirname $folder] daunt_lna.osdi] [file join $folder daunt_lna.osdi]
+    set header [linsert $header 0 ".param low_gain=$low_gain"]
 
     # transistors: small signal, compression, two tones
-    set header [transistors]
     ngspice::run $folder [deck $folder model_ac $header]
     set reference [bias::check [file join $folder bias.dat]]
     ngspice::run $folder [deck $folder model_onetone $header]
@@ -100,9 +92,16 @@ cli::main model {
     set drift [twotone::drift $record [expr {$second_tone - $frequency}]]
 
     # the model in the same fixture
-    set values {}
-    foreach {name key} {model_gain gain model_rin rin model_cin cin model_rout rout model_vip3 vip3 model_polarity polarity} {
-        lappend values [format ".param %s=%.10g" $name [dict get $parameters $key]]
+    if {$low_gain} {
+        set sets [list "" $high _low $parameters]
+    } else {
+        set sets [list "" $parameters _low $parameters]
+    }
+    set values [list ".param model_low_gain=$low_gain"]
+    foreach {suffix set} $sets {
+        foreach {name key} {model_gain gain model_rin rin model_cin cin model_rout rout model_vip3 vip3 model_polarity polarity} {
+            lappend values [format ".param %s%s=%.10g" $name $suffix [dict get $set $key]]
+        }
     }
     lappend values ".include [file join $root bench fixture.spice]"
     ngspice::run $folder [deck $folder model_va $values]
@@ -133,6 +132,39 @@ cli::main model {
         floor_margin_db [format %.4f $margin] \
         idd_drift_pct [format %.4f $drift] \
         iref_ua [format %.4f [expr {1e6 * $reference}]]]
+    return [list $parameters $figures]
+}
+
+cli::main model {
+    set options [cli::parse $argv {--dir {}} {} $usage]
+    set folder [file normalize [cli::folder $options]]
+    set root [file dirname $tools]
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "$name is not set"
+        }
+    }
+
+    # model
+    if {[catch {exec openvaf [file join $root model daunt_lna.va] -o [file join $folder daunt_lna.osdi] 2>@1} message]} {
+        error "openvaf failed: $message"
+    }
+
+    # both gain modes, each in its own folder
+    set header [transistors]
+    lassign [mode [file join $folder high] $header 0] high figures
+    lassign [mode [file join $folder low] $header 1 $high] low low_figures
+    foreach {name value} $low_figures {
+        if {$name in {floor_margin_db idd_drift_pct iref_ua}} {
+            set name [string map {_db _low_db _pct _low_pct _ua _low_ua} $name]
+        } elseif {[regexp {^(.*)_(db|dbm|ohm|pf|v|deg)$} $name -> stem unit]} {
+            set name ${stem}_low_$unit
+        } else {
+            set name ${name}_low
+        }
+        lappend figures $name $value
+    }
+
     set lines [lmap {name value} $figures {string cat "$name = $value"}]
     set channel [open [file join $folder model.txt] w]
     puts $channel [join $lines \n]
