@@ -13,22 +13,35 @@ xref_res degen vss vss rppd w=2u l=23.85u ; sets the pair density, retune here
 xref_dcasc ngate vcn ndrain vss sg13_lv_nmos w=60u l=1u ng=12 ; 12 fingers of 5u, the diode drains near 0.29 V
 xref_wcasc pgate vcn wdrain vss sg13_lv_nmos w=160u l=0.5u ng=32 ; low density, so xref_wide keeps 50 mV above vdsat
 xref_mirror amid pgate vdd vdd sg13_lv_pmos w=216u l=0.85u ng=36 ; three times xref_pdiode
-xref_mcasc ngate cnsrc amid vdd sg13_lv_pmos w=216u l=0.5u ng=36 ; as wide as the mirror, for room above ngate
+xref_mcasc ngate pcascode amid vdd sg13_lv_pmos w=216u l=0.25u ng=36 ; as wide as the mirror, for room above ngate
 xref_pdiode bmid pgate vdd vdd sg13_lv_pmos w=72u l=0.85u ng=12 ; 12 unit fingers of 6u
-xref_pcasc pgate cnsrc bmid vdd sg13_lv_pmos w=72u l=0.5u ng=12 ; as wide as xref_pdiode
+xref_pcasc pgate pcascode bmid vdd sg13_lv_pmos w=72u l=0.25u ng=12 ; as wide as xref_pdiode
 
-* cascode gates
-* The pmos cascode gates sit near 0.32 V whatever the supply, so the cascoded mirror
-* devices share one vsd. The psum cascodes drive vb1 and psum, which sit higher, so
-* they take cntop, 15 mV above cnsrc. The mirror devices use l = 0.85u so that
-* every source keeps 50 mV above vdsat at 1.08 V and 85 C. xcn_pcasc must stay,
-* because with an uncascoded feed here the loop has a second operating point with
-* pgate near 0.2 V, even though its drain at vcn leaves it in triode at 1.08 V.
+* nmos cascode gate
+* xcn_pcasc must stay, because with an uncascoded feed here the loop has a
+* second operating point with pgate near 0.2 V, even though its drain at vcn
+* leaves it in triode at 1.08 V.
 xcn_source cmid pgate vdd vdd sg13_lv_pmos w=12u l=0.85u ng=2 ; two unit fingers, 1/6 of the reference
-xcn_pcasc vcn cnsrc cmid vdd sg13_lv_pmos w=24u l=0.5u ng=4 ; wide, so its triode drop leaves xcn_source saturated
+xcn_pcasc vcn pcascode cmid vdd sg13_lv_pmos w=24u l=0.25u ng=4 ; wide, so its triode drop leaves xcn_source saturated
 xcn_diode vcn vcn cntop vss sg13_lv_nmos w=6u l=1u ng=1 ; sets vcn, 0.21 V from degen to wdrain at 85 C
-xcn_rtop cntop cnsrc vss rppd w=0.5u l=2.6u ; cntop 15 mV above the tap
-xcn_rbot cnsrc vss vss rppd w=0.5u l=59.6u ; 0.32 V tap for the pmos cascode gates
+xcn_rtop cntop cnsrc vss rppd w=0.5u l=2.6u ; with xcn_rbot, the source of xcn_diode near 0.33 V
+xcn_rbot cnsrc vss vss rppd w=0.5u l=59.6u ; the tap no longer biases a gate, kept so that vcn holds
+
+* pmos cascode gates
+* The gates are referred to vdd, as the mirror devices are. A cascode finger
+* runs as a diode under a resistor from vdd at the unit current, so every
+* mirror device sits at the resistor's drop. That drop scales with the
+* reference times rppd, which rises at hot and with bcs passives as vdsat does.
+* The cascodes use l = 0.25u, so that the diode-side pair (xref_pdiode under
+* xref_pcasc, xtrim_sum under xtrim_scasc) shares the gate's vsg with less
+* vdsat.
+xpcasc_res vdd psource vss rppd w=0.5u l=80u ; 0.25 V at typical, mirror devices 90 mV above vdsat
+xpcasc_diode pcascode pcascode psource vdd sg13_lv_pmos w=6u l=0.25u ng=1 ; one cascode finger, own well at vdd like the cascodes
+xpcasc_sink pcascode tdiode pswitch vss sg13_lv_nmos w=8u l=2u ng=4 ; four trim units, about one mirror unit's current
+xpcasc_switch pswitch vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ; always on, as xtrim_dsw
+xwire_pcascode pcascode vss cparasitic c=8f
+xwire_psource psource vss cparasitic c=2f
+xwire_pswitch pswitch vss cparasitic c=1f
 
 * start-up
 * Sense the trim diode rather than ngate, because ngate can charge up while the
@@ -64,14 +77,14 @@ xtrim_leg2 lsum tdiode t2sw vss sg13_lv_nmos w=8u l=2u ng=4 ; 4 units
 xtrim_sw2 t2sw select2 vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ; one switch finger per unit
 xtrim_cascode psum tgate lsum vss sg13_lv_nmos w=20u l=0.5u ng=4 ; holds the legs at the diode's vds
 xtrim_sum smid psum vdd vdd sg13_lv_pmos w=32u l=1u ng=4 ; 8u fingers like its outputs
-xtrim_scasc psum cntop smid vdd sg13_lv_pmos w=32u l=0.5u ng=4 ; as wide as the sum
+xtrim_scasc psum pcascode smid vdd sg13_lv_pmos w=32u l=0.25u ng=4 ; as wide as the sum
 
 * vb1 replica
 * The replica cascode takes its gate from vb2, so the replica drain follows the
 * pair's drain and the 2:16 ratio holds at any vds. vb1 is therefore only right
 * with casc_bias running.
 xrep_source rmid psum vdd vdd sg13_lv_pmos w=192u l=1u ng=24 ; six times the leg sum
-xrep_pcasc vb1 cntop rmid vdd sg13_lv_pmos w=192u l=0.5u ng=24 ; as wide as the source, for room above vb1
+xrep_pcasc vb1 pcascode rmid vdd sg13_lv_pmos w=192u l=0.25u ng=24 ; as wide as the source, for room above vb1
 xrep_cascode vb1 vb2 rdrain vss sg13_lv_nmos w=7.5u l=0.13u ng=2 ; two fingers of the cascode pair
 xrep_diode1 rdrain vb1 vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; one finger of the input pair
 xrep_diode2 rdrain vb1 vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; same as xrep_diode1, a separate length draw
@@ -99,7 +112,7 @@ xfol_cap2 vbf vss cap_cmim w=72u l=72u ; same as xfol_cap1, 500 ohm together at 
 
 * sink bias
 xsink_source nmid pgate vdd vdd sg13_lv_pmos w=48u l=0.85u ng=8 ; eight unit fingers, 1.0 mA in the sinks
-xsink_pcasc nbias cnsrc nmid vdd sg13_lv_pmos w=48u l=0.5u ng=8 ; as wide as the source
+xsink_pcasc nbias pcascode nmid vdd sg13_lv_pmos w=48u l=0.25u ng=8 ; as wide as the source
 xsink_diode nbias nbias vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ; one sink finger
 xsink_cap nbias vss cap_cmim w=36u l=36u ; 1.9 pF, bottom plate on vss
 

@@ -113,73 +113,106 @@ dBm before).
 Headroom of the current sources
 -------------------------------
 
-Every mirror output of cgm_bias and its cascode keeps at least 50 mV of vds
-above vdsat at slow_hot and slow_cold. The column vds - vdsat of
-``runs/op/slow_hot.txt`` and ``runs/op/slow_cold.txt`` (``make
-operating-point``) reads it directly. To make room for both the source and
-its cascode at 1.08 V, the pmos cascode gate tap was raised from 0.25 to
-0.34 V at 85 C, the cascodes were made as wide as their sources, the devices
-on pgate were shortened from 1 to 0.85 um, and the cascodes of vb1 and psum,
-whose drains sit highest, take cntop, 15 mV above the tap.
+The pmos cascodes of cgm_bias take their common gate, pcascode, from a
+cascode finger run as a diode (xpcasc_diode) under a resistor from vdd
+(xpcasc_res), fed by four trim units from tdiode. The diode matches the
+cascodes in density and in its source-to-well voltage, so every pmos mirror
+device sits at the resistor's drop, about 0.25 V at typical. That drop is
+the reference current times rppd, which grows at hot and with bcs passives
+as the mirror's vdsat does. The gate was first a resistor tap referred to
+vss, so at 1.32 V the cascodes took the extra supply and the diode-side
+cascodes left saturation (xref_pcasc 0.151 V under vdsat at fast_cold). The
+cascodes were shortened from 0.5 to 0.25 um at the same width, which lowers
+their vdsat for the diode-side pairs.
+
+The table gives vds - vdsat in volts from ``tclsh tools/operating_point.tcl
+devices`` at each corner (``make operating-point`` writes the same records
+under ``runs/op``).
 
 .. list-table::
    :header-rows: 1
 
    * - device
      - feeds
-     - slow_hot (V)
-     - slow_cold (V)
+     - tt
+     - fast_cold
+     - fast_hot
+     - slow_cold
+     - slow_hot
    * - xref_mirror, xref_mcasc
      - ngate
-     - 0.053, 0.071
-     - 0.128, 0.052
+     - 0.090, 0.224
+     - 0.121, 0.370
+     - 0.089, 0.111
+     - 0.052, 0.136
+     - 0.056, 0.080
    * - xref_pdiode, xref_pcasc
      - pgate
-     - 0.053, 0.097
-     - 0.129, 0.139
-   * - xcn_source
+     - 0.087, 0.096
+     - 0.114, 0.069
+     - 0.084, -0.015
+     - 0.054, 0.224
+     - 0.057, 0.106
+   * - xcn_source, xcn_pcasc
      - vcn
-     - 0.083
-     - 0.155
-   * - xtrim_feed
-     - tgate
-     - 0.250
-     - 0.195
+     - 0.117, 0.095
+     - 0.146, 0.250
+     - 0.108, -0.090
+     - 0.076, 0.079
+     - 0.082, -0.056
    * - xtrim_sum, xtrim_scasc
      - psum
-     - 0.053, 0.100
-     - 0.130, 0.140
+     - 0.096, 0.088
+     - 0.121, 0.064
+     - 0.095, -0.025
+     - 0.063, 0.216
+     - 0.068, 0.095
    * - xrep_source, xrep_pcasc
      - vb1
-     - 0.052, 0.074
-     - 0.128, 0.056
-   * - xcasc_source
-     - icasc
-     - 0.141
-     - 0.187
-   * - xfol_source
-     - ffeed
-     - 0.198
-     - 0.233
+     - 0.099, 0.215
+     - 0.128, 0.364
+     - 0.100, 0.090
+     - 0.061, 0.130
+     - 0.067, 0.066
    * - xsink_source, xsink_pcasc
      - nbias
-     - 0.055, 0.198
-     - 0.130, 0.205
+     - 0.092, 0.358
+     - 0.123, 0.507
+     - 0.091, 0.212
+     - 0.055, 0.288
+     - 0.059, 0.206
    * - xref_wide
      - reference
-     - 0.077
+     - 0.078
+     - 0.083
+     - 0.099
      - 0.053
+     - 0.076
 
-The following run with less by design. xcasc_pass and xfol_pass are in
-triode at 1.08 V, and their loops set their gates. xcasc_bottom is the M1
-copy, whose drop sets M1's vds. xcn_pcasc drives vcn, which sits within a
-cascode's vsg of the tap, so it is in triode at 1.08 V while xcn_source
-keeps 83 mV. xref_wcasc keeps 30 mV at slow_hot, because pgate lies only
-0.36 V above degen there and xref_wide, the reference's own device, takes the
-larger share. The cascodes on the diode side of each mirror (xref_pcasc,
-xtrim_scasc) enter triode at 1.2 and 1.32 V, since the diode's gate rises
-with the supply while the cascode source does not. The cascodes of the
-outputs stay saturated there.
+At typical the reference current stays at 63.43 uA and vb1 moves from 0.588
+to 0.591 V. The uncascoded outputs of pgate and psum (xfol_source,
+xtrim_feed, xcasc_source) gain about 2 % of current, because the diode-side
+mirror device now runs at 0.25 V in place of 0.35 V, so vbf rises from 0.941
+to 0.951 V and the supply current from 5.81 to 5.90 mA.
+
+The diode-side cascodes still sit under vdsat at fast_hot (xref_pcasc 15 mV,
+xtrim_scasc 25 mV). On the diode side the cascode's vsd is the mirror's vsg
+less the mirror's vsd, and at ff, 1.08 V and 85 C the mirror's vsg is 0.42 V
+against two saturation voltages of about 0.18 V each, so the pair has 70 mV
+to share where 100 mV is needed. Longer mirror devices (1.3 um) raise that
+to 85 mV and cost the vb1 cascode its margin at slow_hot.
+
+The devices meant for triode or off are listed under each block's table in
+the operating-point records. Beside them, these run with less than 50 mV:
+
+- xref_dcasc and xref_wcasc at fast_hot (-0.023 and 0.034 V) and xref_wcasc
+  at slow_hot (0.030 V), because vcn, set from the tap of xcn_rbot, sits
+  high against ngate and pgate at the low supply.
+- xcn_pcasc at fast_hot and slow_hot, for the same vcn.
+- xrep_cascode at tt, fast_cold and fast_hot (0.034, -0.051 and 0.033 V),
+  because vb2 now holds M1's drain, and with it the replica drain, within
+  vdsat of vb1.
+- xfol_diode at fast_hot (0.036 V), a diode in weak inversion.
 
 Bias node impedance
 -------------------
@@ -360,6 +393,17 @@ starts from the supply ramp alone, which takes 0 us at tt, slow_hot and
 fast_cold but 1.149 us at slow_cold, so the startup row fails there with a
 figure (``signoff sim signoff/daunt.toml startup --corner
 tt,slow_hot,slow_cold,fast_cold --samples 0`` on a patched copy).
+
+With pcascode referred to vdd the patched copy no longer fails the row
+cleanly. At slow_cold its fast ramp starts the reference at 3.2 us, 2.2 us
+after the ramp, but the slow ramp stops with "Timestep too small" at
+101.5 us, where the reference snaps on near the top of the ramp, so the run
+gives no figure. Small changes to pcascode's node move that stop, and a run
+with an unused device on the node ended cleanly, so the stop is a matter of
+the solver at the snap. Before the change the snap also came at about 84 us
+with ngate charged to 0.6 V, and the run ended cleanly. At tt the fault
+reads 0.069 us, and read 0 us before, so the row is met there either way.
+This is open: the fault must be caught again before the change is merged.
 
 Note that a slip which holds the reference at zero, such as the injector's
 drain on ngate in place of pgate, leaves the startup row with no figure at

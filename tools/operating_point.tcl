@@ -27,6 +27,35 @@ value that is no number fails, and no table is written.}
 
 set blocks {xbias cgm_bias xcasc casc_bias xcore lna_core xbuf sf_buffer}
 
+# devices meant to run in triode or off, so their vds - vdsat is no fault
+set triode {
+    cgm_bias {
+        xstart_pullup1 "start-up pull-up chain"
+        xstart_pullup2 "start-up pull-up chain"
+        xstart_sense "pulls the sense node to vss once the reference runs"
+        xstart_inject "start-up injector, off once the reference runs"
+        xpin_pull2 "trim pin pull-down"
+        xpin_pull1 "trim pin pull-down"
+        xpin_pull0 "trim pin pull-down"
+        xpin_invp "inverter of trim2"
+        xpin_invn "inverter of trim2"
+        xtrim_dsw "switch"
+        xtrim_fsw "switch"
+        xtrim_sw0 "switch"
+        xtrim_sw1 "switch"
+        xtrim_sw2 "switch"
+        xpcasc_switch "switch"
+        xtrim_leg0 "trim leg, off when its switch is open"
+        xtrim_leg1 "trim leg, off when its switch is open"
+        xtrim_leg2 "trim leg, off when its switch is open"
+        xcn_pcasc "feeds vcn, within a cascode's vsg of its gate at 1.08 V"
+        xfol_pass "pass device of the vbf loop"
+    }
+    casc_bias {
+        xcasc_pass "pass device of the vb2 loop"
+    }
+}
+
 # MOS instances of each block, from its own subcircuit file
 proc instances {block} {
     set path [file join $::root circuit $block.spice]
@@ -140,6 +169,16 @@ proc device_tables {devices} {
                 "     - [format %.3f [dict get $values vsat]]"
         }
         lappend output ""
+        if {[dict exists $::triode $block]} {
+            lappend output "Meant for triode or off:" ""
+            dict for {name role} [dict get $::triode $block] {
+                if {![dict exists $devices $instance $name]} {
+                    error "$name, listed for triode, is not in $block"
+                }
+                lappend output "- $name, $role"
+            }
+            lappend output ""
+        }
     }
     return [join $output \n]
 }
