@@ -22,9 +22,11 @@ set wr_vecnames
 option reltol=1e-4 method=gear
 
 * fast ramp
+* The record runs 23 us past the ramp, so a start that comes late still gives
+* a time instead of no figure.
 save @n.xdut.xbias.xref_wide.nsg13_lv_nmos[ids] @n.xdut.xbias.xstart_pullup3.nsg13_lv_pmos[ids]
 save xdut.vb1 xdut.vb2 xdut.vbf
-tran 1n 4u 0 5n uic
+tran 1n 24u 0 5n uic
 let iref = @n.xdut.xbias.xref_wide.nsg13_lv_nmos[ids]
 let branch = abs(@n.xdut.xbias.xstart_pullup3.nsg13_lv_pmos[ids])
 let vb1 = v(xdut.vb1)
@@ -34,11 +36,13 @@ linearize iref branch vb1 vb2 vbf
 wrdata startup_fast.dat iref branch vb1 vb2 vbf
 
 * slow ramp
+* The 20 ns step limit carries the run through the reference's snap when it
+* starts without the injector, where a 50 ns limit stopped on a timestep error.
 alterparam ramp=100u
 reset
 save @n.xdut.xbias.xref_wide.nsg13_lv_nmos[ids] @n.xdut.xbias.xstart_pullup3.nsg13_lv_pmos[ids]
 save xdut.vb1 xdut.vb2 xdut.vbf
-tran 10n 103u 0 50n uic
+tran 10n 103u 0 20n uic
 let iref = @n.xdut.xbias.xref_wide.nsg13_lv_nmos[ids]
 let branch = abs(@n.xdut.xbias.xstart_pullup3.nsg13_lv_pmos[ids])
 let vb1 = v(xdut.vb1)

@@ -17,10 +17,10 @@ xcasc_upper top tap vss rhigh w=0.5u l=29u ; 78 kohm, about 5 uA
 xcasc_lower tap vss vss rhigh w=0.5u l=29u ; equal halves
 xcasc_sense mid_side mid icasc icasc sg13_lv_pmos w=4u l=0.5u ng=1 ; weak inversion, inputs near 0.3 V
 xcasc_ref tap_side tap icasc icasc sg13_lv_pmos w=4u l=0.5u ng=1 ; same as xcasc_sense
-xcasc_diode mid_side mid_side vss vss sg13_lv_nmos w=1u l=4u ng=1 ; long, so the pair's gain is about four
-xcasc_dump tap_side tap_side vss vss sg13_lv_nmos w=1u l=4u ng=1 ; same as xcasc_diode
-xcasc_pull vb2 tap_side vss vss sg13_lv_nmos w=4u l=4u ng=4 ; pulls vb2 down as the pass pulls it up, four times its diode
-xcasc_drive amp mid_side vss vss sg13_lv_nmos w=1u l=4u ng=1 ; same as xcasc_diode
+xcasc_diode mid_side mid_side vss vss sg13_lv_nmos w=1u l=1.5u ng=1 ; long for gain, short enough that the sense pair stays saturated at fast_hot
+xcasc_dump tap_side tap_side vss vss sg13_lv_nmos w=1u l=1.5u ng=1 ; same as xcasc_diode
+xcasc_pull vb2 tap_side vss vss sg13_lv_nmos w=4u l=1.5u ng=4 ; pulls vb2 down as the pass pulls it up, four times its diode
+xcasc_drive amp mid_side vss vss sg13_lv_nmos w=1u l=1.5u ng=1 ; same as xcasc_diode
 
 * pass
 xcasc_mirror amp amp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ; a quarter of the pass

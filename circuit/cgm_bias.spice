@@ -9,7 +9,7 @@ xref_diode1 ndrain ngate vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; one finger 
 xref_diode2 ndrain ngate vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; same as xref_diode1
 xref_diode3 ndrain ngate vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; same as xref_diode1
 xref_wide wdrain ngate degen vss sg13_lv_nmos w=240u l=0.13u ng=64 ; 64 such fingers, 1/64 of the diode density
-xref_res degen vss vss rppd w=2u l=23.85u ; sets the pair density, retune here
+xref_res degen vss vss rppd w=2u l=24u ; sets the pair density, retune here
 xref_dcasc ngate vcn ndrain vss sg13_lv_nmos w=60u l=1u ng=12 ; 12 fingers of 5u, the diode drains near 0.29 V
 xref_wcasc pgate vcn wdrain vss sg13_lv_nmos w=160u l=0.5u ng=32 ; low density, so xref_wide keeps 50 mV above vdsat
 xref_mirror amid pgate vdd vdd sg13_lv_pmos w=216u l=0.85u ng=36 ; three times xref_pdiode
@@ -102,8 +102,8 @@ xfol_source ffeed pgate vdd vdd sg13_lv_pmos w=36u l=0.85u ng=6 ; six unit finge
 xfol_sense ffeed vbf fsrc vss sg13_lv_nmos w=5u l=0.13u ng=1 ; one follower finger, 13 % under its density at typical
 xfol_res fsrc vss vss rppd w=0.5u l=24.5u ; outputs near 0.42 V at typical, 9 to 25 mV above this node
 xfol_turn fturn fsrc ffeed ffeed sg13_lv_pmos w=4u l=0.5u ng=1 ; own well, holds the replica's vds near 0.34 V
-xfol_diode fturn fturn vss vss sg13_lv_nmos w=1u l=1u ng=1 ; carries the surplus, about 0.6 uA at typical
-xfol_drive famp fturn vss vss sg13_lv_nmos w=1u l=1u ng=1 ; same as xfol_diode
+xfol_diode fturn fturn vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ; carries the surplus, about 0.5 uA at typical, long for 50 mV above vdsat at fast_hot
+xfol_drive famp fturn vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ; same as xfol_diode
 xfol_mirror famp famp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; an eighth of the pass
 xfol_pass vbf famp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8 ; carries the load at 0.09 V of vsd
 xfol_load vbf vbf vss vss sg13_lv_nmos w=0.5u l=10u ng=1 ; about 4 uA, the loop's only pull-down

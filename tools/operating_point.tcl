@@ -56,6 +56,19 @@ set triode {
     }
 }
 
+# devices meant to saturate that run under the margin at some corners, and why
+set edge {
+    cgm_bias {
+        xref_pcasc "shares the vsg of xref_pdiode, both margins add to 69 mV at fast_hot"
+        xtrim_scasc "shares the vsg of xtrim_sum, both margins add to 70 mV at fast_hot"
+        xref_dcasc "shares the diodes' vgs, both margins add to 0.10 V at fast_hot and vcn sets the split"
+        xref_wcasc "shares pgate to degen with xref_wide, which vcn holds at 51 mV at slow_cold"
+        xrep_cascode "its vds is vb1 less the pair's drain, costing vb1 up to 1.9 mV and the pair 1.8 % at fast_cold"
+    }
+}
+
+set margin 0.05
+
 # MOS instances of each block, from its own subcircuit file
 proc instances {block} {
     set path [file join $::root circuit $block.spice]
@@ -169,15 +182,31 @@ proc device_tables {devices} {
                 "     - [format %.3f [dict get $values vsat]]"
         }
         lappend output ""
-        if {[dict exists $::triode $block]} {
-            lappend output "Meant for triode or off:" ""
-            dict for {name role} [dict get $::triode $block] {
+        foreach {names heading} [list $::triode "Meant for triode or off:" \
+            $::edge "Under [format %.0f [expr {1e3 * $::margin}]] mV above vdsat at some corners:"] {
+            if {![dict exists $names $block]} {
+                continue
+            }
+            lappend output $heading ""
+            dict for {name role} [dict get $names $block] {
                 if {![dict exists $devices $instance $name]} {
-                    error "$name, listed for triode, is not in $block"
+                    error "$name, listed under '$heading', is not in $block"
                 }
                 lappend output "- $name, $role"
             }
             lappend output ""
+        }
+
+        # devices under the margin that no list names
+        set unnamed {}
+        dict for {name values} [dict get $devices $instance] {
+            if {[dict get $values vsat] < $::margin
+                    && !([dict exists $::triode $block $name] || [dict exists $::edge $block $name])} {
+                lappend unnamed $name
+            }
+        }
+        if {[llength $unnamed] > 0 && $block in {cgm_bias casc_bias}} {
+            lappend output "Under [format %.0f [expr {1e3 * $::margin}]] mV above vdsat here and named in no list: [join $unnamed {, }]." ""
         }
     }
     return [join $output \n]
