@@ -12,103 +12,121 @@ the reference current.
 Driven cascode and follower bias
 --------------------------------
 
-At 1.08 V and 85 C vb2 sits 75 mV and vbf 130 mV under the supply, so a pmos
-current source feeding either node cannot keep its vds above vdsat. In the
+At 1.08 V vb2 and vbf sit 0.10 to 0.22 V under the supply (0.960 and 0.974
+V at slow_hot), so a pmos current source feeding either node cannot keep its
+vds above vdsat. In the
 first circuit xcasc_source ran 73 mV and xfol_source 30 mV under vdsat at
 slow_hot, the icasc ratio fell from 2.93 to 2.55, and vb2 and vbf followed
 the supply.
 
-Both nodes are now driven by a pmos pass device in triode whose gate is set
-by a loop, and every current source feeds a node at 0.66 to 0.76 V instead.
-In casc_bias the sense stack (xcasc_top on xcasc_bottom, both gates on vb2)
-takes icasc from below. Whatever part of icasc the stack does not take flows
-through the common-gate device xcasc_turn into xcasc_diode, and xcasc_drive
-mirrors it into xcasc_mirror, which opens xcasc_pass. The loop settles where
-the stack takes all of icasc except about 2 uA, close to the self-biased
-stack of the first circuit, which took all of it, so vb2 keeps its value at
-typical (0.957 V against 0.958 V). xcasc_turn has its gate on the stack's
-middle node, which holds the top device at 0.37 to 0.46 V of vds over the CI
-corners, close to the vds of M2 in the core. xcasc_load is the loop's only
-pull-down. xcasc_kick lifts vb2 from icasc while the stack is still off and
-is cut off once the loop runs. The follower bias in cgm_bias works the same
-way around the replica follower xfol_sense and xfol_res. The replica now
-runs at 0.37 V of vds rather than as a diode, so xfol_res was shortened from
-20.4 to 19.3 um to keep the follower output at 0.350 V at typical.
+Both nodes are therefore driven by a pmos pass device whose gate is set by
+a loop, and every current source feeds a node well under the supply.
 
-The vb1 replica's cascode xrep_cascode takes its gate from vb2, which was
-the icasc net before, so cgm_bias has vb2 as a port.
+casc_bias sets vb2 so that the pair's M1 drain sits at half of the load
+drain. A load replica holds two fingers of each pair device, xcasc_top1 and
+xcasc_top2 on vb2 over xcasc_bottom1 and xcasc_bottom2 on vb1, under
+xcasc_load, an eighth of a side's load. The replica drain (top) therefore
+follows the core's drains over trim, corner and temperature. Two equal rhigh
+halves, xcasc_upper and xcasc_lower, divide top to tap. The pmos sense pair
+xcasc_sense (gate on mid, the replica's M1 drain) and xcasc_ref (gate on tap)
+shares the tail current icasc from xcasc_source in cgm_bias. The sense side
+is mirrored by xcasc_drive into xcasc_mirror, which opens xcasc_pass and
+pushes vb2 up. The reference side is mirrored four times by xcasc_pull, which
+pulls vb2 down. The loop settles where mid equals tap, so M1 and M2 share the
+room above vss in the divider's ratio, whatever the threshold voltages. For
+the loop-gain measurement the loops bench breaks the loop at the gate of
+xcasc_sense (node mid_gate), described under Loop stability.
 
-The table gives the bias at ss, 85 C and wcs passives against the supply,
-from ``tclsh tools/operating_point.tcl devices --process ss --res wcs --cap
-wcs --temp 85 --vdd V`` on the first circuit and on this one.
+The diode loads of the sense pair (xcasc_diode and xcasc_dump) and their
+mirrors are 1.5 um long. At 4 um their vgs left the sense pair 95 and 81 mV
+under vdsat at fast_hot.
 
-.. list-table::
-   :header-rows: 1
+The follower bias in cgm_bias drives vbf from xfol_pass in the same way,
+around the replica follower xfol_sense over xfol_res. The replica takes its
+current from below, and the part of xfol_source's current that it does not
+take turns through the common-gate device xfol_turn into xfol_diode, so
+xfol_drive opens xfol_pass through xfol_mirror.
 
-   * - supply (V)
-     - vb2, first (V)
-     - vb2 (V)
-     - vbf, first (V)
-     - vbf (V)
-     - M1 drain, first (V)
-     - M1 drain (V)
-   * - 1.08
-     - 0.971
-     - 1.005
-     - 0.920
-     - 0.951
-     - 0.325
-     - 0.351
-   * - 1.20
-     - 1.004
-     - 1.009
-     - 0.940
-     - 0.952
-     - 0.360
-     - 0.362
-   * - 1.32
-     - 1.012
-     - 1.011
-     - 0.948
-     - 0.954
-     - 0.373
-     - 0.370
+The vb1 replica's cascode xrep_cascode takes its gate from vb2, so cgm_bias
+has vb2 as a port.
 
-M1's drain still rises by 19 mV over the supply range, because M2's vgs
-falls with its own vds at 0.13 um. At slow_hot M1 now keeps 0.159 V above
-vdsat (0.134 V before), and M2 keeps 0.104 V (0.143 V before), so the
-two-tone test at 1.08 V and 85 C loses some IIP3 to M2. The table gives
-``signoff sim signoff/daunt.toml iip3 --corner CORNER --samples 0`` (and
-the crossings configuration for fast_hot_low_bcs) on the first circuit and on
-this one, against the limit of -5 dBm, both with the core extracted with
-capacitance only. The figures with wire resistance are in the README.
+The table gives vb2 and the drains from ``make operating-point`` (records in
+``doc/operating_point.rst`` and ``runs/op``), with top and mid taken as the
+sums of the replica devices' vds.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - IIP3, first (dBm)
+     - vb2 (V)
+     - M1 drain in the core (V)
+     - mid (V)
+     - top (V)
+     - mid / top
+     - pass and pull current (uA)
+   * - tt
+     - 1.013
+     - 0.383
+     - 0.383
+     - 0.781
+     - 0.490
+     - 25.1
+   * - fast_cold
+     - 1.056
+     - 0.448
+     - 0.447
+     - 0.903
+     - 0.495
+     - 28.9
+   * - fast_hot
+     - 0.862
+     - 0.294
+     - 0.293
+     - 0.597
+     - 0.491
+     - 31.4
+   * - slow_cold
+     - 1.018
+     - 0.343
+     - 0.343
+     - 0.739
+     - 0.464
+     - 16.1
+   * - slow_hot
+     - 0.960
+     - 0.314
+     - 0.313
+     - 0.656
+     - 0.477
+     - 21.6
+
+The replica's M1 drain agrees with the core's within 1 mV. mid stays under
+half of top by 1 to 7 %, most at slow_cold, because the sense pair's two
+halves run at unequal currents at the loop's finite gain.
+
+The IIP3 figures and the supply table of earlier versions of this section
+were taken with an earlier vb2 loop (a sense stack that turned its surplus
+into xcasc_pass) and have not been rerun on the circuit above.
+
+With that earlier loop, M1 kept 0.159 V above vdsat at slow_hot and M2
+0.104 V. The table gives ``signoff sim signoff/daunt.toml iip3 --corner
+CORNER --samples 0`` from that time, against the limit of -5 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
      - IIP3 (dBm)
-     - at the drains, first (dBm)
      - at the drains (dBm)
    * - tt
-     - 5.80
      - 5.84
-     - 14.26
      - 15.10
    * - slow_hot
-     - 1.77
      - 1.29
-     - 5.20
      - 3.33
    * - fast_hot_low_bcs (ff, 1.08 V, 85 C, bcs)
-     - -0.28
      - -1.59
-     - 0.46
      - -1.23
-
-At typical the two IM3 products now read 5.84 and 6.10 dBm (5.80 and 5.87
-dBm before).
 
 Headroom of the current sources
 -------------------------------
@@ -125,14 +143,13 @@ cascodes left saturation (xref_pcasc 0.151 V under vdsat at fast_cold). The
 cascodes were shortened from 0.5 to 0.25 um at the same width, which lowers
 their vdsat for the diode-side pairs.
 
-The table gives vds - vdsat in volts from ``tclsh tools/operating_point.tcl
-devices`` at each corner (``make operating-point`` writes the same records
-under ``runs/op``).
+The table gives vds - vdsat in volts from ``make operating-point`` at each
+corner (``doc/operating_point.rst`` at tt, ``runs/op`` at the others).
 
 .. list-table::
    :header-rows: 1
 
-   * - device
+   * - devices
      - feeds
      - tt
      - fast_cold
@@ -141,81 +158,172 @@ under ``runs/op``).
      - slow_hot
    * - xref_mirror, xref_mcasc
      - ngate
-     - 0.090, 0.224
-     - 0.121, 0.370
-     - 0.089, 0.111
-     - 0.052, 0.136
-     - 0.056, 0.080
+     - 0.089, 0.227
+     - 0.120, 0.372
+     - 0.088, 0.113
+     - 0.052, 0.138
+     - 0.055, 0.082
    * - xref_pdiode, xref_pcasc
      - pgate
-     - 0.087, 0.096
-     - 0.114, 0.069
-     - 0.084, -0.015
-     - 0.054, 0.224
-     - 0.057, 0.106
+     - 0.086, 0.097
+     - 0.113, 0.070
+     - 0.083, -0.014
+     - 0.053, 0.225
+     - 0.056, 0.107
    * - xcn_source, xcn_pcasc
      - vcn
-     - 0.117, 0.095
-     - 0.146, 0.250
-     - 0.108, -0.090
-     - 0.076, 0.079
-     - 0.082, -0.056
+     - 0.116, 0.101
+     - 0.145, 0.256
+     - 0.108, -0.086
+     - 0.075, 0.083
+     - 0.081, -0.051
    * - xtrim_sum, xtrim_scasc
      - psum
-     - 0.096, 0.088
-     - 0.121, 0.064
-     - 0.095, -0.025
-     - 0.063, 0.216
-     - 0.068, 0.095
+     - 0.095, 0.089
+     - 0.120, 0.065
+     - 0.094, -0.024
+     - 0.062, 0.217
+     - 0.067, 0.096
    * - xrep_source, xrep_pcasc
      - vb1
-     - 0.099, 0.215
-     - 0.128, 0.364
-     - 0.100, 0.090
-     - 0.061, 0.130
-     - 0.067, 0.066
+     - 0.098, 0.218
+     - 0.126, 0.367
+     - 0.099, 0.093
+     - 0.060, 0.133
+     - 0.066, 0.069
    * - xsink_source, xsink_pcasc
      - nbias
-     - 0.092, 0.358
-     - 0.123, 0.507
-     - 0.091, 0.212
-     - 0.055, 0.288
-     - 0.059, 0.206
-   * - xref_wide
-     - reference
-     - 0.078
-     - 0.083
-     - 0.099
-     - 0.053
-     - 0.076
+     - 0.091, 0.361
+     - 0.122, 0.510
+     - 0.090, 0.215
+     - 0.055, 0.290
+     - 0.058, 0.209
+   * - xref_wide, xref_wcasc
+     - pgate
+     - 0.076, 0.203
+     - 0.081, 0.383
+     - 0.096, 0.038
+     - 0.051, 0.142
+     - 0.074, 0.034
+   * - xref_diode1, xref_dcasc
+     - ngate
+     - 0.108, 0.129
+     - 0.105, 0.131
+     - 0.121, -0.020
+     - 0.089, 0.264
+     - 0.110, 0.118
+   * - xrep_diode1, xrep_cascode
+     - vb1
+     - 0.183, 0.027
+     - 0.241, -0.056
+     - 0.070, 0.026
+     - 0.180, 0.146
+     - 0.118, 0.111
+   * - xcasc_sense, xcasc_ref
+     - vb2 loop
+     - 0.232, 0.247
+     - 0.322, 0.330
+     - 0.073, 0.084
+     - 0.233, 0.284
+     - 0.120, 0.150
+   * - xfol_diode
+     - vbf loop
+     - 0.180
+     - 0.175
+     - 0.073
+     - 0.277
+     - 0.172
 
-At typical the reference current stays at 63.43 uA and vb1 moves from 0.588
-to 0.591 V. The uncascoded outputs of pgate and psum (xfol_source,
-xtrim_feed, xcasc_source) gain about 2 % of current, because the diode-side
-mirror device now runs at 0.25 V in place of 0.35 V, so vbf rises from 0.941
-to 0.951 V and the supply current from 5.81 to 5.90 mA.
+xref_res was lengthened from 23.85 to 24 um. With pcascode referred to vdd
+the uncascoded outputs of pgate and psum (xfol_source, xtrim_feed,
+xcasc_source) gained about 2 % of current, because the diode-side mirror
+device runs at 0.25 V in place of 0.35 V, and the supply current at typical
+rose from 5.831 to 5.910 mA. At 24 um the reference reads 62.90 uA against
+63.43 uA, vb1 0.590 V against 0.588 V and the supply current 5.863 mA, each
+within 1 % of the values with the gates referred to vss.
 
-The diode-side cascodes still sit under vdsat at fast_hot (xref_pcasc 15 mV,
-xtrim_scasc 25 mV). On the diode side the cascode's vsd is the mirror's vsg
-less the mirror's vsd, and at ff, 1.08 V and 85 C the mirror's vsg is 0.42 V
-against two saturation voltages of about 0.18 V each, so the pair has 70 mV
-to share where 100 mV is needed. Longer mirror devices (1.3 um) raise that
-to 85 mV and cost the vb1 cascode its margin at slow_hot.
+Every device meant to saturate keeps 50 mV above vdsat at the five corners,
+except five cascodes, which the records list under each block's table with
+their reason. Four of them sit between a diode's drain and its own gate, so
+the cascode's vds is the diode's vgs less the diode's vds, and the two
+margins can only share what the diode's vgs leaves over both saturation
+voltages:
+
+- xref_pcasc and xtrim_scasc at fast_hot (-0.014 and -0.024 V). At ff, 1.08
+  V and 85 C the mirror's vsg is 0.42 V, and the pairs have 69 and 70 mV of
+  margin to share where 100 mV is needed. Four times wider cascodes (and
+  pcascode's diode with them) raise that to 90 mV. Denser mirror devices
+  gain vsg faster than vdsat (13 mV more for a 6 by 1.2 um finger than for 6
+  by 0.85 um at fast_hot, in a sweep of the lone device), but every output
+  gives up the extra vdsat, and the vb1 branch holds only 69 mV at slow_hot.
+- xref_dcasc at fast_hot (-0.020 V). Its margin and the diodes' add to 0.10
+  V, and vcn, which it shares with xref_wcasc, sets the split.
+- xrep_cascode at tt, fast_cold and fast_hot (0.027, -0.056 and 0.026 V).
+  Its source follows M1's drain, which casc_bias now holds at half of the
+  replica drain, so its vds is about vb1 less M1's drain (0.561 V against
+  0.448 V at fast_cold).
+
+xref_wcasc is the fifth (0.038 V at fast_hot, 0.034 V at slow_hot). It
+shares pgate to degen with xref_wide, and the pair has 108 to 134 mV of
+margin at 85 C, but vcn sets the split, and xref_wide holds only 51 mV at
+slow_cold. A wider xcn_diode with a longer xcn_rbot steepens vcn's fall with
+temperature by a few millivolts, and eight times the width left the
+reference in its zero-current state at slow_cold in the operating point.
+
+A diode-side cascode under its margin moves its diode's vds, and with it the
+current that the diode mirrors. xrep_cascode is the one whose diode sets a
+core current, so its cost was measured against an ideal cascode, a voltage
+source in its place that holds the replica drain at M1's drain (one
+operating point a corner, iterated to 0.5 mV, copies of the circuit outside
+the project). The replica with the real cascode runs at a lower vds, so vb1
+and the pair current read higher:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - xrep_cascode vds - vdsat (V)
+     - vb1 (mV over ideal)
+     - pair current (% over ideal)
+   * - tt
+     - 0.027
+     - 1.1
+     - 1.06
+   * - fast_cold
+     - -0.056
+     - 1.9
+     - 1.82
+   * - fast_hot
+     - 0.026
+     - 0.7
+     - 0.55
+   * - slow_cold
+     - 0.146
+     - 0.4
+     - 0.46
+   * - slow_hot
+     - 0.111
+     - 0.3
+     - 0.28
+
+At slow_cold and slow_hot, where the cascode is saturated, the replica drain
+still sits 4 to 5 mV under M1's drain, which accounts for the 0.3 to 0.5 %
+that remains. Beyond that, the edge costs the pair about 0.6 % at tt and
+1.4 % at fast_cold.
 
 The devices meant for triode or off are listed under each block's table in
-the operating-point records. Beside them, these run with less than 50 mV:
-
-- xref_dcasc and xref_wcasc at fast_hot (-0.023 and 0.034 V) and xref_wcasc
-  at slow_hot (0.030 V), because vcn, set from the tap of xcn_rbot, sits
-  high against ngate and pgate at the low supply.
-- xcn_pcasc at fast_hot and slow_hot, for the same vcn.
-- xrep_cascode at tt, fast_cold and fast_hot (0.034, -0.051 and 0.033 V),
-  because vb2 now holds M1's drain, and with it the replica drain, within
-  vdsat of vb1.
-- xfol_diode at fast_hot (0.036 V), a diode in weak inversion.
+the same records. xcn_pcasc is among them. It feeds vcn within a cascode's
+vsg of its own gate, so it leaves saturation at 1.08 V and 85 C (-0.086 V at
+fast_hot), while xcn_source under it keeps 0.108 V. It stays, because with
+an uncascoded feed the loop has a second operating point with pgate near 0.2
+V. The operating-point tool prints any other device of cgm_bias or casc_bias
+under 50 mV, and at the five corners it prints none.
 
 Bias node impedance
 -------------------
+
+The figures in this section were taken with the earlier vb2 loop and have
+not been rerun on the current casc_bias.
 
 The core's even-order current at f2 - f1 reaches vb2 through the cascodes'
 gates, and vb1 and vbf through the gate resistors. Each of the three nodes
@@ -276,26 +384,26 @@ Loop stability
 --------------
 
 The loops bench measures the loop gain of the vb2 and vbf loops in the
-whole IP from 1 kHz to 10 GHz, with the same fixture as the ac bench. Each
-loop is broken at the gate of its pass device by a zero-volt source in
-series with it. The blocks hold no such source, because LVS of a drawn block
-would refuse it. The bench is a command (``tools/loops.tcl``) that copies the
-netlist of the run into its run folder, moves the gate of xcasc_pass (in
-casc_bias) and of xfol_pass (in cgm_bias) to a new node (amp_gate and
-famp_gate) with the probe (vcasc_probe and vfol_probe) between, and runs
-``bench/loops.spice`` on that copy. It fails when either instance or
-subcircuit is missing. The loop gain is found by
-Middlebrook's double injection, one ac run with a voltage in the probe and
-one with a current into the gate side, combined as T = (Tv Ti - 1) / (Tv +
-Ti + 2). The result does not depend on the ratio of the mirror's impedance
-to the gate's, which is not small near crossover. ``tools/loop_margin.tcl``
-finds the one frequency at which abs(T) falls through 1 and takes the phase
-margin there. A sweep with no crossing, or more than one, gives no figure.
-The row loop_margin requires at least 45 degrees for the smaller of the two
-margins at every corner.
+whole IP from 1 kHz to 10 GHz, with the same fixture as the ac bench. The vb2
+loop is broken at the gate of xcasc_sense and the vbf loop at the gate of
+xfol_pass, each by a zero-volt source in series with the gate. The blocks
+hold no such source, because LVS of a drawn block would refuse it. The bench
+is a command (``tools/loops.tcl``) that copies the netlist of the run into
+its run folder, moves the gate of xcasc_sense (in casc_bias) and of xfol_pass
+(in cgm_bias) to a new node (mid_gate and famp_gate) with the probe
+(vcasc_probe and vfol_probe) between, and runs ``bench/loops.spice`` on that
+copy. It fails when either instance or subcircuit is missing. The loop gain
+is found by Middlebrook's double injection, one ac run with a voltage in the
+probe and one with a current into the gate side, combined as T = (Tv Ti - 1)
+/ (Tv + Ti + 2). The result does not depend on the ratio of the impedances
+on the two sides of the break. ``tools/loop_margin.tcl`` finds the one
+frequency at which abs(T) falls through 1 and takes the phase margin there.
+A sweep with no crossing, or more than one, gives no figure. The row
+loop_margin requires at least 45 degrees for the smaller of the two margins
+at every corner.
 
-The table gives ``signoff sim signoff/daunt.toml loops --corner
-tt,slow_hot,slow_cold,fast_cold --samples 0``.
+The table gives ``signoff sim signoff/daunt.toml loops --corner CORNER
+--samples 0`` at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -306,53 +414,66 @@ tt,slow_hot,slow_cold,fast_cold --samples 0``.
      - vbf crossover (MHz)
      - vbf margin (deg)
    * - tt
-     - 15.1
-     - 67.9
-     - 2.00
-     - 91.4
-   * - slow_hot
-     - 5.27
-     - 94.6
-     - 1.27
-     - 93.2
-   * - slow_cold
-     - 10.1
-     - 81.5
-     - 1.58
-     - 93.6
+     - 2.35
+     - 89.4
+     - 2.72
+     - 85.8
    * - fast_cold
-     - 21.7
-     - 65.7
-     - 2.94
-     - 90.9
+     - 3.26
+     - 88.5
+     - 4.10
+     - 84.1
+   * - fast_hot
+     - 2.52
+     - 89.2
+     - 2.37
+     - 86.3
+   * - slow_cold
+     - 1.12
+     - 135.1
+     - 2.30
+     - 88.8
+   * - slow_hot
+     - 1.56
+     - 101.8
+     - 1.64
+     - 89.3
 
-The vb2 loop is the faster of the two and has the least margin at
-fast_cold, where its crossover lies near f2 - f1. Its phase lag there is
-what lifts vb2's impedance above that of its capacitors alone at 20 MHz.
-The vbf loop has under half the low-frequency gain of the vb2 loop (25 dB
-against 32 dB at typical) and crosses over below 3 MHz.
+Both loops cross over between 1 and 4.1 MHz, under f2 - f1. With the sense
+diodes at 4 um the same bench read 87.0 degrees at 2.17 MHz at tt and 139.8
+degrees at 0.93 MHz at slow_cold, so the shorter diodes moved neither much.
 
 Settling of the bias nodes
 --------------------------
 
 The startup row judges the reference current alone, while vb1, vb2 and vbf
-each carry 15.6 pF and are pulled down by 4 to 12 uA. The startup bench
+each carry 15.6 pF. The startup bench
 therefore also records the three nodes, and ``tools/startup.tcl`` gives
 bias_settle_us, the last time after the end of either ramp at which one of
 them lies more than 10 mV from its value at the end of the record. The
 project's row bias_settle holds it to the 1 us of the start-up requirement.
 
-.. list-table:: bias_settle_us, ``signoff sim signoff/daunt.toml startup --corner C``
+.. list-table:: ``signoff sim signoff/daunt.toml startup --corner CORNER --samples 0``
    :header-rows: 1
 
+   * - corner
+     - startup_us
+     - bias_settle_us
    * - tt
-     - slow_hot
-     - slow_cold
-     - fast_cold
-   * - 0.053
-     - 0.333
-     - 0.297
-     - 0.015
+     - 0
+     - 0.243
+   * - fast_cold
+     - 0
+     - 0.062
+   * - fast_hot
+     - 0
+     - 0.077
+   * - slow_cold
+     - 0
+     - 0.477
+   * - slow_hot
+     - 0
+     - 0.517
 
 Start-up window
 ---------------
@@ -388,25 +509,26 @@ trim_ramp), as a pad ring driven from the rail would, and both ramps start
 at the four CI corners and at the seven crossings. The planted fault
 ``signoff/faults/startup.patch`` wires the injector's gate to tdiode, the
 gate of the sense device, in place of the sense node. tdiode stays at zero
-until the reference runs, so the injector never fires. The reference then
-starts from the supply ramp alone, which takes 0 us at tt, slow_hot and
-fast_cold but 1.149 us at slow_cold, so the startup row fails there with a
-figure (``signoff sim signoff/daunt.toml startup --corner
-tt,slow_hot,slow_cold,fast_cold --samples 0`` on a patched copy).
+until the reference runs, so the injector never fires, and the reference
+has to start from the supply ramp alone.
 
-With pcascode referred to vdd the patched copy no longer fails the row
-cleanly. At slow_cold its fast ramp starts the reference at 3.2 us, 2.2 us
-after the ramp, but the slow ramp stops with "Timestep too small" at
-101.5 us, where the reference snaps on near the top of the ramp, so the run
-gives no figure. Small changes to pcascode's node move that stop, and a run
-with an unused device on the node ended cleanly, so the stop is a matter of
-the solver at the snap. Before the change the snap also came at about 84 us
-with ngate charged to 0.6 V, and the run ended cleanly. At tt the fault
-reads 0.069 us, and read 0 us before, so the row is met there either way.
-This is open: the fault must be caught again before the change is merged.
+With pcascode referred to vdd the patched copy stopped giving a figure at
+slow_cold. Its fast ramp never started the reference within the 3 us that
+the record then ran past the ramp (22 nA at the end), and its slow ramp
+stopped with "Timestep too small" at 101.5 us, where the reference snaps on
+near the top of the ramp. The bench now runs the fast record 23 us past the
+ramp and limits the slow record's step to 20 ns in place of 50 ns. Both are
+changes to how long and how finely the bench looks, and neither limit moved.
+On a patched copy at slow_cold the reference then starts 12.14 us after the
+fast ramp and 1.57 us after the slow one, so the row fails there with
+startup_us = 12.14, and at tt it is met at 0.069 us (``signoff sim
+signoff/daunt.toml startup --corner CORNER --samples 0`` on the copy).
+Without the patch every corner reads 0 us (table above). The longer records
+take the startup bench at tt from 8.5 to 24 s of CPU.
 
 Note that a slip which holds the reference at zero, such as the injector's
-drain on ngate in place of pgate, leaves the startup row with no figure at
-tt, slow_cold and fast_cold (2.7 nA at tt after the fast ramp). signoff
+drain on ngate in place of pgate, left the startup row with no figure at
+tt, slow_cold and fast_cold with the shorter fast record (2.7 nA at tt after
+the fast ramp). signoff
 counts a run that gives no figure as an error rather than as a caught fault,
 so the planted fault is the one that still prints a late start-up time.

@@ -136,3 +136,30 @@ signoff/daunt.toml iip3 --corner tt --samples 0 --at trim_code=0,1`` in a
 copy of the tree). With the stiff bias nodes and the core extracted with wire
 resistance the margin is 42.7 dB at code 000 and 49.8 dB at code 100
 (``runs/trim_report/tt.txt``).
+
+Sense pair of the vb2 loop under vdsat
+--------------------------------------
+
+With its diode loads 4 um long, the sense pair of casc_bias ran 95 mV
+(xcasc_sense) and 81 mV (xcasc_ref) under vdsat at fast_hot. The loads ran
+at 0.5 V of overdrive and held the pair's drains at 0.63 V, while the pair's
+sources sit only a pmos vsg above mid and tap (0.29 V). xcasc_diode,
+xcasc_dump, xcasc_drive and xcasc_pull are now 1.5 um long, and the pair
+keeps 73 and 84 mV at fast_hot (``make operating-point``). The vb2 loop's
+margin at tt moved from 87.0 to 89.4 degrees (loops bench).
+
+The follower's surplus diode xfol_diode, in weak inversion at 0.4 uA, kept
+only 36 mV at fast_hot at 1 by 1 um. At 0.5 by 2 um, with xfol_drive
+matched, it keeps 73 mV.
+
+Start-up fault with no figure
+-----------------------------
+
+With pcascode referred to vdd, the patched copy of the startup fault gave
+no figure at slow_cold, so signoff would count an error in place of a caught
+fault. The reference did not start within the 3 us that the fast record ran
+past its ramp, and the slow record stopped on "Timestep too small" at the
+reference's snap at 101.5 us. The fast record now runs 23 us past the ramp
+and the slow record's step is limited to 20 ns. The patched copy then fails
+the startup row with 12.14 us at slow_cold, and the unpatched tree meets it
+with 0 us at all five corners.
