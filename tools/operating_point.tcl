@@ -27,6 +27,48 @@ value that is no number fails, and no table is written.}
 
 set blocks {xbias cgm_bias xcasc casc_bias xcore lna_core xbuf sf_buffer}
 
+# devices meant to run in triode or off, so their vds - vdsat is no fault
+set triode {
+    cgm_bias {
+        xstart_pullup1 "start-up pull-up chain"
+        xstart_pullup2 "start-up pull-up chain"
+        xstart_sense "pulls the sense node to vss once the reference runs"
+        xstart_inject "start-up injector, off once the reference runs"
+        xpin_pull2 "trim pin pull-down"
+        xpin_pull1 "trim pin pull-down"
+        xpin_pull0 "trim pin pull-down"
+        xpin_invp "inverter of trim2"
+        xpin_invn "inverter of trim2"
+        xtrim_dsw "switch"
+        xtrim_fsw "switch"
+        xtrim_sw0 "switch"
+        xtrim_sw1 "switch"
+        xtrim_sw2 "switch"
+        xpcasc_switch "switch"
+        xtrim_leg0 "trim leg, off when its switch is open"
+        xtrim_leg1 "trim leg, off when its switch is open"
+        xtrim_leg2 "trim leg, off when its switch is open"
+        xcn_pcasc "feeds vcn, within a cascode's vsg of its gate at 1.08 V"
+        xfol_pass "pass device of the vbf loop"
+    }
+    casc_bias {
+        xcasc_pass "pass device of the vb2 loop"
+    }
+}
+
+# devices meant to saturate that run under the margin at some corners, and why
+set edge {
+    cgm_bias {
+        xref_pcasc "shares the vsg of xref_pdiode, both margins add to 69 mV at fast_hot"
+        xtrim_scasc "shares the vsg of xtrim_sum, both margins add to 70 mV at fast_hot"
+        xref_dcasc "shares the diodes' vgs, both margins add to 0.10 V at fast_hot and vcn sets the split"
+        xref_wcasc "shares pgate to degen with xref_wide, which vcn holds at 51 mV at slow_cold"
+        xrep_cascode "its vds is vb1 less the pair's drain, costing vb1 up to 1.9 mV and the pair 1.8 % at fast_cold"
+    }
+}
+
+set margin 0.05
+
 # MOS instances of each block, from its own subcircuit file
 proc instances {block} {
     set path [file join $::root circuit $block.spice]
@@ -140,6 +182,32 @@ proc device_tables {devices} {
                 "     - [format %.3f [dict get $values vsat]]"
         }
         lappend output ""
+        foreach {names heading} [list $::triode "Meant for triode or off:" \
+            $::edge "Under [format %.0f [expr {1e3 * $::margin}]] mV above vdsat at some corners:"] {
+            if {![dict exists $names $block]} {
+                continue
+            }
+            lappend output $heading ""
+            dict for {name role} [dict get $names $block] {
+                if {![dict exists $devices $instance $name]} {
+                    error "$name, listed under '$heading', is not in $block"
+                }
+                lappend output "- $name, $role"
+            }
+            lappend output ""
+        }
+
+        # devices under the margin that no list names
+        set unnamed {}
+        dict for {name values} [dict get $devices $instance] {
+            if {[dict get $values vsat] < $::margin
+                    && !([dict exists $::triode $block $name] || [dict exists $::edge $block $name])} {
+                lappend unnamed $name
+            }
+        }
+        if {[llength $unnamed] > 0 && $block in {cgm_bias casc_bias}} {
+            lappend output "Under [format %.0f [expr {1e3 * $::margin}]] mV above vdsat here and named in no list: [join $unnamed {, }]." ""
+        }
     }
     return [join $output \n]
 }
