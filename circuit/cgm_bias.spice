@@ -9,7 +9,7 @@ xref_diode1 ndrain ngate vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; one finger 
 xref_diode2 ndrain ngate vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; same as xref_diode1
 xref_diode3 ndrain ngate vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; same as xref_diode1
 xref_wide wdrain ngate degen vss sg13_lv_nmos w=240u l=0.13u ng=64 ; 64 such fingers, 1/64 of the diode density
-xref_res degen vss vss rppd w=2u l=24u ; sets the pair density, retune here
+xref_res degen vss vss rppd w=2u l=24.2u ; sets the pair density, retune here
 xref_dcasc ngate vcn ndrain vss sg13_lv_nmos w=60u l=1u ng=12 ; 12 fingers of 5u, the diode drains near 0.29 V
 xref_wcasc pgate vcn wdrain vss sg13_lv_nmos w=160u l=0.5u ng=32 ; low density, so xref_wide keeps 50 mV above vdsat
 xref_mirror amid pgate vdd vdd sg13_lv_pmos w=216u l=0.85u ng=36 ; three times xref_pdiode
