@@ -234,13 +234,13 @@ corner (``doc/operating_point.rst`` at tt, ``runs/op`` at the others).
      - 0.277
      - 0.172
 
-xref_res was lengthened from 23.85 to 24 um. With pcascode referred to vdd
+xref_res was lengthened from 23.85 to 24.2 um. With pcascode referred to vdd
 the uncascoded outputs of pgate and psum (xfol_source, xtrim_feed,
 xcasc_source) gained about 2 % of current, because the diode-side mirror
-device runs at 0.25 V in place of 0.35 V, and the supply current at typical
-rose from 5.831 to 5.910 mA. At 24 um the reference reads 62.90 uA against
-63.43 uA, vb1 0.590 V against 0.588 V and the supply current 5.863 mA, each
-within 1 % of the values with the gates referred to vss.
+device runs at 0.25 V in place of 0.35 V, and the pair current at typical
+rose from 1.104 to 1.118 mA. At 24.2 um the reference reads 62.21 uA against
+63.43 uA, the pair current 1.107 mA, vb1 0.588 V and the supply current
+5.801 mA (``make operating-point``, ``runs/op/tt.txt``).
 
 Every device meant to saturate keeps 50 mV above vdsat at the five corners,
 except five cascodes, which the records list under each block's table with
