@@ -41,7 +41,7 @@ foreach level -30 -20 -15 -12 -10 -8 -6 -4 -2 0 2 4 6 8 10
   let vpin = v(inp)-v(inn)
   let vout = v(outp)-v(outn)
   linearize vsrc vpin vout
-  wrdata compression_$level.dat vsrc vpin vout
+  wrdata compression_{$level}.dat vsrc vpin vout
 end
 .endc
 .end
