@@ -344,7 +344,7 @@ model-record: model layout
 	mv build/model/record.txt runs/model/record.txt; exit $$status
 
 # device area of the whole IP from the block netlists, the drawn core beside it
-AREA_NETLISTS := circuit/lna_core.spice circuit/cgm_bias.spice circuit/casc_bias.spice circuit/sf_buffer.spice
+AREA_NETLISTS := circuit/lna_core.spice circuit/cgm_bias.spice circuit/casc_bias.spice circuit/sf_buffer.spice circuit/gain_switch.spice
 .PHONY: area
 area:
 	@mkdir -p build/area runs/area

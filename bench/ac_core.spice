@@ -4,5 +4,6 @@ DAUNT ac with the drawn core: gain, S11 and input impedance
 .include circuit/cgm_bias.spice
 .include circuit/casc_bias.spice
 .include circuit/sf_buffer.spice
+.include circuit/gain_switch.spice
 .include bench/ac_body.spice
 .end

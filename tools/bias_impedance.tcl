@@ -33,7 +33,7 @@ proc write_deck {path settings} {
         ".lib [file join $models cornerCAP.lib] cap_$cap" \
         ".temp $temp" ".param vdd=$vdd" \
         ".include [file join $::root bench fixture.spice]"]
-    foreach block {cgm_bias casc_bias lna_core sf_buffer daunt_lna} {
+    foreach block {cgm_bias casc_bias lna_core sf_buffer gain_switch daunt_lna} {
         lappend lines ".include [file join $circuit $block.spice]"
     }
     lappend lines ".include [file join $::root bench nodeset.spice]" \
@@ -65,7 +65,7 @@ cli::main bias_impedance {
         --process tt --res typ --cap typ --vdd 1.2 --temp 27 --circuit circuit --dir build/impedance
     } {} $usage]
     set circuit [file normalize [file join $root [dict get $options --circuit]]]
-    foreach block {cgm_bias casc_bias lna_core sf_buffer daunt_lna} {
+    foreach block {cgm_bias casc_bias lna_core sf_buffer gain_switch daunt_lna} {
         if {![file isfile [file join $circuit $block.spice]]} {
             error "no $block.spice in $circuit"
         }

@@ -25,7 +25,7 @@ schematic in the bench fixture with the constant supply.
 The kit is found through $PDK_ROOT. A failed run, a missing device or a
 value that is no number fails, and no table is written.}
 
-set blocks {xbias cgm_bias xcasc casc_bias xcore lna_core xbuf sf_buffer}
+set blocks {xbias cgm_bias xcasc casc_bias xcore lna_core xbuf sf_buffer xgain gain_switch}
 
 # MOS instances of each block, from its own subcircuit file
 proc instances {block} {

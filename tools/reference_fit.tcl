@@ -36,7 +36,7 @@ proc write_deck {path process res temp vdd} {
         ".lib [file join $models cornerCAP.lib] cap_typ" \
         ".temp $temp" ".param vdd=$vdd" \
         ".include [file join $::root bench fixture.spice]"]
-    foreach block {cgm_bias casc_bias lna_core sf_buffer daunt_lna} {
+    foreach block {cgm_bias casc_bias lna_core sf_buffer gain_switch daunt_lna} {
         lappend lines ".include [file join $::root circuit $block.spice]"
     }
     lappend lines ".include [file join $::root bench nodeset.spice]" \
