@@ -234,6 +234,15 @@ corners-record: layout
 	  { echo "command: make corners-record"; echo "commit: $(COMMIT)"; echo; cat build/corners/run.log; } \
 	  > runs/corners/iip3.txt; exit $$status
 
+# low-gain benches at every corner of the lock, two runs at a time
+.PHONY: lowgain-record
+lowgain-record: layout
+	@mkdir -p build/lowgain_record runs/lowgain
+	$(SIGNOFF) sim signoff/daunt.toml lowgain lowgain_iip3 lowgain_settle --corner tt,slow_hot,slow_cold,fast_cold,fast_hot \
+	  --samples 0 -j 2 --out build/lowgain_record/run > build/lowgain_record/run.log 2>&1; status=$$?; \
+	  { echo "command: make lowgain-record"; echo "commit: $(COMMIT)"; echo; cat build/lowgain_record/run.log; } \
+	  > runs/lowgain/record.txt; exit $$status
+
 # the datasheet's curves from the records, with Debian's gnuplot-nox
 .PHONY: plots
 plots:
