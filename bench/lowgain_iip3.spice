@@ -35,14 +35,15 @@ let iref = @n.xdut.xbias.xref_wide.nsg13_lv_nmos[ids]
 print iref
 wrdata bias.dat iref
 
-* 40 ns to settle, 60 ns recorded on a 10 ps grid
+* 60 ns to settle, 60 ns recorded on a 10 ps grid
 * The iip3 bench read IIP3 within 0.015 dB at steps of 2, 5 and 10 ps, so
-* the coarsest of them keeps this bench at half its CPU.
+* the coarsest of them keeps this bench at half its CPU. After 40 ns the
+* supply current still moved by 0.11 % at -20 dBm and slow_cold.
 foreach level -30 -20
   alterparam pin_dbm=$level
   reset
   save outp outn v.xsupply.vs#branch
-  tran 10p 100n 40n 10p
+  tran 10p 120n 60n 10p
   let vout = v(outp)-v(outn)
   let isup = -i(v.xsupply.vs)
   linearize vout isup
@@ -54,7 +55,7 @@ alterparam pin_dbm=-30
 alterparam second=0
 reset
 save outp outn v.xsupply.vs#branch
-tran 10p 100n 40n 10p
+tran 10p 120n 60n 10p
 let vout = v(outp)-v(outn)
 let isup = -i(v.xsupply.vs)
 linearize vout isup

@@ -3,19 +3,19 @@
 * differential shunt across the drains
 * The shunt is AC-coupled so that the switch sits at vss and gets the whole
 * supply as vgs. At the drains' DC level (0.72 V at 1.08 V) an nmos would
-* hardly turn on, and a pmos would need an inverted lg. The capacitors alone
-* set the shunt, because the switch's share of it sets the low-gain IIP3
-* (5.2 dBm at tt with 124 ohm of switch in 290 ohm, 9.4 dBm with 31 ohm).
-xgcp drp gcp cap_cmim w=34u l=34u ; 1.35 pF, 118 ohm at 1 GHz, bottom plate on the switch
-xgcn drn gcn cap_cmim w=34u l=34u
-xgrp gcp gsp vss rppd w=4u l=1.2u
-xgrn gcn gsn vss rppd w=4u l=1.2u ; same as xgcp
+* hardly turn on, and a pmos would need an inverted lg.
+xgcp drp gcp cap_cmim w=34u l=34u ; 1.73 pF, 92 ohm at 1 GHz, bottom plate away from the drain
+xgcn drn gcn cap_cmim w=34u l=34u ; same as xgcp
+xgrp gcp gsp vss rppd w=4u l=1.2u ; 95 ohm at the loads' width, so the step follows RL over corners
+xgrn gcn gsn vss rppd w=4u l=1.2u ; same as xgrp
 
 * switch
 * Two halves with drain and source exchanged, so that each side carries the
-* same diffusion.
-xgswa gsp lg gsn vss sg13_lv_nmos w=10u l=0.13u ng=2 ; 31 ohm on for both halves, a tenth of the shunt
-xgswb gsn lg gsp vss sg13_lv_nmos w=10u l=0.13u ng=2 ; same as xgswa
+* same diffusion. The gate is fed through xggate, so that it follows the
+* terminals' common mode at RF and vgs stays put.
+xgswa gsp gsg gsn vss sg13_lv_nmos w=15u l=0.13u ng=3 ; 21 ohm on for both halves, under a tenth of the shunt
+xgswb gsn gsg gsp vss sg13_lv_nmos w=15u l=0.13u ng=3 ; same as xgswa
+xggate lg gsg vss rppd w=0.5u l=40u ; 20 kohm, under 1 ns with the switch's gate
 
 * keepers
 * The keepers take the switch terminals to vss with lg high and leave them
@@ -29,11 +29,12 @@ xgkn gsn lg vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; same as xgkp
 xlg_pull lg vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1 ; as the trim pins' pull-downs, about 1.4 uA at a high pin
 
 * wire load estimates
-* Each capacitor's Metal5 bottom plate adds about 11 fF to vss.
+* Each capacitor's Metal5 bottom plate adds about 13 fF to vss.
 xwire_gcp gcp vss cparasitic c=14f
-xwire_gsp gsp vss cparasitic c=1f
 xwire_gcn gcn vss cparasitic c=14f
+xwire_gsp gsp vss cparasitic c=1f
 xwire_gsn gsn vss cparasitic c=1f
+xwire_gsg gsg vss cparasitic c=2f
 xwire_lg lg vss cparasitic c=5f
 
 .ends gain_switch

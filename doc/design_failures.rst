@@ -136,3 +136,47 @@ signoff/daunt.toml iip3 --corner tt --samples 0 --at trim_code=0,1`` in a
 copy of the tree). With the stiff bias nodes and the core extracted with wire
 resistance the margin is 42.7 dB at code 000 and 49.8 dB at code 100
 (``runs/trim_report/tt.txt``).
+
+Low-gain shunt at the cascode sources
+-------------------------------------
+
+A first low-gain switch sat across the cascode sources d1a and d1b, where a
+20 um nmos with its gate on lg gets 0.83 V of vgs and needs no capacitor.
+High gain lost only 0.015 dB there, but with lg high the IIP3 at typical was
+3.2 dBm from -30 dBm tones and the noise figure 12.9 dB (``signoff sim
+signoff/daunt.toml lowgain lowgain_iip3 --corner tt --schematic`` on a
+working copy). The shunt takes the input pair's drain swing away, and with it
+the drain terms that cancel the pair's third-order transconductance. With an
+ideal 60 ohm resistor in its place IIP3 fell to -1.4 dBm. The switch was
+moved across the drains (gain_switch), where the same test read 11.1 dBm.
+
+Switch terminals biased by resistors
+------------------------------------
+
+The drain shunt is AC-coupled, and its switch terminals first went to vss
+through 10 kohm of rppd each. In high gain those resistors load the drains
+through the coupling capacitors, and the gain at typical fell by 0.32 dB
+(the lowgain bench's gain_high_db on a working copy). A 0.15u/10u nmos keeper
+with its gate on vdd still cost 0.07 dB through its channel capacitance. The
+keepers are now minimum-size nmos devices with their gates on lg, so they
+are off in high gain and the terminals float there, which keeps the switch
+off.
+
+Switch share of the low-gain shunt
+----------------------------------
+
+With a 5 um switch (124 ohm on) in a shunt of about 290 ohm, IIP3 with lg
+high read 5.24 dBm at typical and 4.48 dBm at fast_hot (``signoff sim
+signoff/daunt.toml lowgain_iip3`` on a working copy). The switch's
+on-resistance follows the voltage across it, so its share of the shunt sets
+the low-gain IIP3. The switch is now 20 um in two halves (31 ohm), a tenth of
+the shunt.
+
+Capacitors alone as the low-gain shunt
+--------------------------------------
+
+Two 1.35 pF capacitors and the switch, without rppd, gave a gain step from
+9.2 dB at fast_hot to 11.9 dB at slow_cold. The wcs corners raise both the
+load resistors and the capacitance, so the step follows both. With 95 ohm of
+rppd in series on each side the step follows the ratio of two rppd values
+and spans 9.4 to 10.6 dB (``make lowgain-record``).
