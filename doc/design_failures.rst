@@ -168,9 +168,13 @@ Switch share of the low-gain shunt
 With a 5 um switch (124 ohm on) in a shunt of about 290 ohm, IIP3 with lg
 high read 5.24 dBm at typical and 4.48 dBm at fast_hot (``signoff sim
 signoff/daunt.toml lowgain_iip3`` on a working copy). The switch's
-on-resistance follows the voltage across it, so its share of the shunt sets
-the low-gain IIP3. The switch is now 20 um in two halves (31 ohm), a tenth of
-the shunt.
+on-resistance follows the voltage across it and the common mode of its
+terminals, so its share of the shunt sets the low-gain IIP3. A 20 um switch
+(31 ohm) read 5.05 dBm at slow_hot, 5.69 dBm with a 20 kohm resistor in
+series with its gate, and 6.67 dBm at 40 um. The switch is now 30 um in two
+halves (21 ohm) behind the gate resistor, which reads 6.55 dBm at slow_hot.
+Every micron of switch costs high gain about 0.006 dB through its junctions,
+so it was not made wider.
 
 Capacitors alone as the low-gain shunt
 --------------------------------------
