@@ -1,0 +1,140 @@
+Low-gain mode
+=============
+
+The pin lg switches a differential shunt across the drains drp and drn of
+lna_core. With lg high the shunt carries part of the signal current that
+would otherwise flow in the loads, so the gain falls by about 10 dB. The
+input pair and its cascodes keep their operating point and their input
+impedance, so S11 and the real part of the input impedance do not change. The
+shunt is the block gain_switch, which the top cell daunt_lna connects to the
+core's drains. lna_core and its layout are unchanged.
+
+.. code-block:: text
+
+    drp ──┤├── gcp ──/\/\── gsp ──┬── xgswa, xgswb ──┬── gsn ──/\/\── gcn ──┤├── drn
+         xgcp          xgrp       │        │         │      xgrn          xgcn
+                                xgkp      gsg       xgkn
+                                 │         │         │
+                                vss   xggate to lg  vss
+
+Pins
+----
+
+====  =================  ==============================================
+pin   direction          function
+====  =================  ==============================================
+lg    static CMOS input  high: low gain. Low or open: high gain, the
+                         specified mode
+====  =================  ==============================================
+
+lg drives the switch gate through xggate and the keeper gates directly, so
+no logic is added. xlg_pull, a 0.15u/10u nmos with its gate on vdd, pulls an
+open pin to vss and draws about 1.4 uA from a driver that holds the pin high.
+
+Switch
+------
+
+The drains sit at 0.72 V at 1.08 V, where an nmos switch with its gate on lg
+would hardly conduct. The shunt is therefore AC-coupled by two cap_cmim
+capacitors, whose bottom plates face the switch, and the switch terminals
+sit at vss. Each side has 95 ohm of rppd at the load resistors' width in
+series, so the gain step follows the ratio of two rppd values over the
+corners. The switch is two 15 um halves with drain and source exchanged, so
+that each side carries the same diffusion. Its on-resistance of 21 ohm is
+under a tenth of the shunt, because the switch's share of the shunt sets the
+low-gain IIP3 (``doc/design_failures.rst``). The switch gate is fed through
+20 kohm of rppd, so that at RF it follows the common mode of the terminals
+and vgs stays constant.
+
+The keepers xgkp and xgkn hold the switch terminals at vss while lg is high.
+With lg low they are off, and the terminals float between the two
+capacitors. Any level at or above vss keeps the switch off there, and a
+path that stayed on would load the drains in high gain.
+
+========  ========================  ======================================
+device    size                      role
+========  ========================  ======================================
+xgcp      cap_cmim 34u x 34u        1.73 pF coupling from drp (xgcn, drn)
+xgrp      rppd 4u x 1.2u            95 ohm series resistor (xgrn)
+xgswa     nmos 15u/0.13u, ng=3      switch half (xgswb, terminals exchanged)
+xggate    rppd 0.5u x 40u           20 kohm gate feed
+xgkp      nmos 0.15u/0.13u          keeper of gsp (xgkn, gsn)
+xlg_pull  nmos 0.15u/10u            pull-down of lg
+========  ========================  ======================================
+
+Results
+-------
+
+The figures come from ``make lowgain-record`` on commit 7e3d820, whose run
+folders are under ``build/lowgain_record/run/spec/BENCH/CORNER`` and whose
+output is ``runs/lowgain/record.txt``. lna_core is extracted from its drawn
+layout with wire resistance, and the other blocks, gain_switch among them,
+are schematic with estimated wire loads. The lowgain bench runs .ac and
+.noise, the lowgain_iip3 bench two tones at 1.00 and 1.02 GHz at -30 and
+-20 dBm each with a floor check, and the lowgain_settle bench a transient in
+which lg rises at 0.2 us and falls at 2.2 us. The gain step is the high-gain
+gain less the low-gain gain at the same corner, both from the lowgain bench.
+
+=============================  ===========  ======  ========  =========  =========  ========
+figure                         limit        tt      slow_hot  slow_cold  fast_cold  fast_hot
+=============================  ===========  ======  ========  =========  =========  ========
+gain step (dB)                 8 to 12      10.32   10.61     10.71      9.74       9.53
+gain with lg high (dB)                      4.05    3.43      3.30       4.88       4.45
+S11, 0.8 to 1.2 GHz (dB)       at most -8   -16.6   -15.8     -15.9      -14.5      -15.0
+least Re(Zin) to 10 GHz (ohm)  above 0      0.573   0.541     0.530      0.620      0.645
+Re(Zin) at 1 GHz, diff (ohm)                62.4    60.6      61.0       62.3       62.9
+IIP3, -30 dBm tones (dBm)      at least 5   12.43   6.52      7.29       11.19      7.94
+IIP3, -20 dBm tones (dBm)                   13.29   6.17      6.86       11.74      7.07
+noise figure (dB)                           7.33    8.16      7.19       6.48       7.52
+bias settling after lg (us)    at most 1    0       0         0          0          0
+=============================  ===========  ======  ========  =========  =========  ========
+
+The bias nodes vb1, vb2 and vbf move by at most 0.10 mV when lg changes,
+because the shunt carries no DC current. The settling figure is therefore
+zero at every corner. The noise figure is a small-signal .noise result with
+the port at 290 K. It rises with lg high because the shunt takes signal
+current from the loads while the input pair's noise stays.
+
+The rows lowgain_step, lowgain_s11, lowgain_stability, lowgain_iip3 and
+lowgain_settle in ``signoff/daunt.toml`` hold these figures at every corner.
+Every row of the specification is judged with lg low.
+
+Open items
+----------
+
+The architecture's pin table asks at least +8 dBm of IIP3 from -20 dBm tones
+at every corner. That is met at tt and fast_cold only (6.17 dBm at slow_hot,
+6.86 dBm at slow_cold, 7.07 dBm at fast_hot), and no row holds it. The
+specification's -30 dBm figure is met with at least 1.5 dB to spare.
+
+With lg low the switch's junctions and the capacitors' bottom plates load
+the drains, so the high-gain figures move. At typical they change as
+follows. The before column is commit d94f186 without gain_switch, run in a
+copy of that commit, and the after column is commit 7e3d820. Both come from
+``signoff sim signoff/daunt.toml ac noise function iip3 --corner tt
+--samples 0`` (after: run folders build/lowgain/hg_acnoise and
+build/lowgain/hg_heavy).
+
+=============================  ========  =======  ========
+figure                         before    after    change
+=============================  ========  =======  ========
+gain, ac (dB)                  14.649    14.363   -0.286
+gain, function (dB)            14.639    14.377   -0.262
+S11, worst (dB)                -16.874   -16.895  -0.021
+least Re(Zin) (ohm)            0.5720    0.5725   +0.0005
+noise figure (dB)              3.695     3.728    +0.033
+IIP3 at the port (dBm)         9.056     9.024    -0.032
+IIP3 at the drains (dBm)       13.138    12.614   -0.524
+cascode margin (V)             0.1203    0.1229   +0.0026
+=============================  ========  =======  ========
+
+The gain falls by about 0.006 dB for every micron of switch and by about
+0.1 dB for the two bottom plates, so a wider switch buys low-gain IIP3 with
+high gain.
+
+Model parameters
+----------------
+
+A low-gain parameter set of the Verilog-A model needs, at each corner, the
+low-gain gain and input resistance from the lowgain bench and the IIP3 from
+the lowgain_iip3 bench at -30 dBm, as given in the Results table above.

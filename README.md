@@ -98,12 +98,12 @@ make test
 
 | folder | contents |
 |---|---|
-| `circuit/` | one hand-written subcircuit a block: lna_core, cgm_bias, casc_bias, sf_buffer, and the top cell daunt_lna |
+| `circuit/` | one hand-written subcircuit a block: lna_core, cgm_bias, casc_bias, sf_buffer, gain_switch (the low-gain shunt on lg), and the top cell daunt_lna |
 | `model/` | the Verilog-A model of the RF path |
-| `bench/` | the fixture and one ngspice deck a bench: function, ac, noise, iip3, sweep, current, startup, loops, and the model bench's decks |
+| `bench/` | the fixture and one ngspice deck a bench: function, ac, noise, iip3, sweep, current, startup, loops, lowgain, lowgain_iip3, lowgain_settle, and the model bench's decks |
 | `layout/` | the Magic script of lna_core, the EXTBlock step, the layout picture and the rule script |
 | `tools/` | Tcl measurement code run as post scripts, the coefficient extraction and the record tables |
 | `tests/` | tcltest unit tests, with project-written inputs in `tests/cases/` |
 | `signoff/` | the configurations (daunt, lna_core, the crossings), the copy of the locked rows, the planted faults and the pending list |
 | `runs/` | recorded runs, each with the command that made it |
-| `doc/` | the datasheet and its curves, the design review, the design failures, the operating point, the bias sources, the cancellation, the cascode headroom, the buffer, the gate resistance, the model and the layout |
+| `doc/` | the datasheet and its curves, the design review, the design failures, the operating point, the bias sources, the cancellation, the cascode headroom, the buffer, the gate resistance, the model, the layout and the low-gain mode |
