@@ -264,6 +264,15 @@ isolation: layout
 	  { echo "command: make isolation"; echo "commit: $(COMMIT)"; echo; cat build/isolation/run.log; } \
 	  > runs/isolation/record.txt; exit $$status
 
+# low-gain benches at every corner of the lock, two runs at a time
+.PHONY: lowgain-record
+lowgain-record: layout
+	@mkdir -p build/lowgain_record runs/lowgain
+	$(SIGNOFF) sim signoff/daunt.toml lowgain lowgain_iip3 lowgain_settle --corner tt,slow_hot,slow_cold,fast_cold,fast_hot \
+	  --samples 0 -j 2 --out build/lowgain_record/run > build/lowgain_record/run.log 2>&1; status=$$?; \
+	  { echo "command: make lowgain-record"; echo "commit: $(COMMIT)"; echo; cat build/lowgain_record/run.log; } \
+	  > runs/lowgain/record.txt; exit $$status
+
 # the datasheet's curves from the records, with Debian's gnuplot-nox
 .PHONY: plots
 plots:
@@ -382,7 +391,7 @@ model-record: model layout
 	mv build/model/record.txt runs/model/record.txt; exit $$status
 
 # device area of the whole IP from the block netlists, the drawn core beside it
-AREA_NETLISTS := circuit/lna_core.spice circuit/cgm_bias.spice circuit/casc_bias.spice circuit/sf_buffer.spice
+AREA_NETLISTS := circuit/lna_core.spice circuit/cgm_bias.spice circuit/casc_bias.spice circuit/sf_buffer.spice circuit/gain_switch.spice
 .PHONY: area
 area:
 	@mkdir -p build/area runs/area
