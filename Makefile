@@ -288,7 +288,10 @@ plots:
 	  match($$0, /iip3_dbm=[-0-9.]+/); port = substr($$0, RSTART + 9, RLENGTH - 9); \
 	  match($$0, /iip3_drain_dbm=[-0-9.]+/); drain = substr($$0, RSTART + 15, RLENGTH - 15); \
 	  gsub("_", "\\\\_", corner); print corner, port, drain }' runs/corners/iip3.txt > build/plots/corners.dat
-	@for file in trim sweep corners; do [ -s build/plots/$$file.dat ] || { echo "plots: no data in build/plots/$$file.dat" >&2; exit 1; }; done
+	for mode in 0 1; do awk -v want="gain against level, tt_low_gain_$$mode.0" \
+	  '$$0 == want { keep = 1; next } keep && /^level_dbm/ { next } keep && NF == 3 { print; next } { keep = 0 }' \
+	  runs/compression/record.txt > build/plots/compression_$$mode.dat; done
+	@for file in trim sweep corners compression_0 compression_1; do [ -s build/plots/$$file.dat ] || { echo "plots: no data in build/plots/$$file.dat" >&2; exit 1; }; done
 	gnuplot -e "out='doc/plots'; data='build/plots'" tools/plots.gp
 
 # IIP3 and small-signal noise figure at every trim code at typical, with the

@@ -217,11 +217,25 @@ test model-record-table {each corner's figures land in its own line} -body {
         file mkdir [file join $runs spec model $corner]
         ac_figures [file join $runs spec model $corner model.txt] [dict create gain_db $gain \
             gain_transistor_db $gain rin_ohm 95 cin_pf 1.2 rout_ohm 121 gain_unloaded 5.9 vip3_v 0.6 \
-            polarity 1 cubic_phase_deg -4.7 iip3_model_dbm 3.3 iip3_transistor_dbm 4.0 iip3_offset_db -0.7]
+            polarity 1 cubic_phase_deg -4.7 iip3_model_dbm 3.3 iip3_transistor_dbm 4.0 iip3_offset_db -0.7 \
+            gain_low_db 4.1 gain_transistor_low_db 4.1 rin_low_ohm 96 cin_low_pf 1.1 rout_low_ohm 30 \
+            gain_unloaded_low 1.7 vip3_low_v 1.1 polarity_low 1 cubic_phase_low_deg 3.0 \
+            iip3_model_low_dbm 11.9 iip3_transistor_low_dbm 12.4 iip3_offset_low_db -0.5]
     }
     lassign [common::tool model_record.tcl --corners tt,slow_hot --runs $runs] status output
-    list $status [regexp -line {^\| tt \| 14.9 \|.* \| -0.7 \|$} $output] [regexp -line {^\| slow_hot \| 14.7 \|} $output]
-} -result {0 1 1}
+    list $status [regexp -line {^\| tt \| 14.9 \|.* \| -0.7 \|$} $output] [regexp -line {^\| slow_hot \| 14.7 \|} $output] \
+        [regexp -line {^\| tt \| 4.1 \|.* \| -0.5 \|$} $output]
+} -result {0 1 1 1}
+
+test model-record-no-low-gain {a run without the low-gain figures fails} -body {
+    set runs [common::scratch model-record-high-only]
+    file mkdir [file join $runs spec model tt]
+    ac_figures [file join $runs spec model tt model.txt] [dict create gain_db 14.9 \
+        gain_transistor_db 14.9 rin_ohm 95 cin_pf 1.2 rout_ohm 121 gain_unloaded 5.9 vip3_v 0.6 \
+        polarity 1 cubic_phase_deg -4.7 iip3_model_dbm 3.3 iip3_transistor_dbm 4.0 iip3_offset_db -0.7]
+    lassign [common::tool model_record.tcl --corners tt --runs $runs] status output messages
+    list $status [string match *gain_low_db* $messages]
+} -result {1 1}
 
 test model-record-missing-corner {a corner without figures shows dashes and fails} -body {
     set runs [common::scratch model-record-missing]

@@ -81,3 +81,15 @@ set title 'IIP3 at the port over the corners, default trim code'
 set arrow from graph 0, first -5 to graph 1, first -5 nohead dt 2 lw 2
 plot data.'/corners.dat' using 2:xtic(1) title 'IIP3', \
      '' using 3 title 'IIP3 at the drains'
+
+# compression
+set output out.'/compression.png'
+unset arrow
+set style data lines
+set autoscale
+set xlabel 'available input power (dBm)'
+set ylabel 'gain from the source (dB)'
+set key top right
+set title 'One tone at 1 GHz at tt, default trim code'
+plot data.'/compression_0.dat' using 1:2 with linespoints lw 2 title 'high gain (lg low)', \
+     data.'/compression_1.dat' using 1:2 with linespoints lw 2 dt 2 title 'low gain (lg high)'
