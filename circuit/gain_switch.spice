@@ -17,12 +17,18 @@ xgswa gsp gsg gsn vss sg13_lv_nmos w=15u l=0.13u ng=3 ; 21 ohm on for both halve
 xgswb gsn gsg gsp vss sg13_lv_nmos w=15u l=0.13u ng=3 ; same as xgswa
 xggate lg gsg vss rppd w=0.5u l=40u ; 20 kohm, under 1 ns with the switch's gate
 
+* terminal bias
+* With lg low the switch terminals follow the drains' DC level through these,
+* so the switch sits at about -0.75 V of vgs and stays off at the negative
+* peaks of a large swing. Left floating, leakage and the charge of the last
+* lg edge took them to or below vss, where the switch conducted first.
+xgbp drp gsp vss rhigh w=0.5u l=37u ; 100 kohm, across the shunt so it adds no load in high gain
+xgbn drn gsn vss rhigh w=0.5u l=37u ; same as xgbp
+
 * keepers
-* The keepers take the switch terminals to vss with lg high and leave them
-* floating with lg low, where any level at or above vss keeps the switch off.
-* A path that stays on would load the drains through the capacitors in high
-* gain (10 kohm cost 0.3 dB of gain, a 0.15u/10u keeper on vdd 0.07 dB).
-xgkp gsp lg vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum size, carries no current
+* The keepers take the switch terminals to vss with lg high, against about
+* 8 uA from xgbp and xgbn.
+xgkp gsp lg vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum size, about 30 mV at 8 uA
 xgkn gsn lg vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; same as xgkp
 
 * weak pull-down, so that an open lg gives high gain
