@@ -1,17 +1,16 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# one-tone records through y = a1 x + a3 x^3, the pins at x = h s + b3 s^3
-# of the source voltage s
-proc onetone {path amplitude a1 a3 {cycles 10} {h 0.5} {b3 0.0}} {
+# two-tone records through y = a1 x + a3 x^3, tones of the given amplitude
+# at the pins, 1.00 and 1.02 GHz, 50 ns
+proc twotone {path amplitude a1 a3 {span 50e-9}} {
     set step 10e-12
-    set count [expr {int(round($cycles * 1e-9 / $step)) + 1}]
+    set count [expr {int(round($span / $step)) + 1}]
     set channel [open $path w]
-    puts $channel " time                   vsrc                   vpin                   vout"
+    puts $channel " time                   vpin                   vout"
     for {set i 0} {$i < $count} {incr i} {
         set t [expr {40e-9 + $i * $step}]
-        set s [expr {$amplitude / $h * cos(2.0 * $common::pi * 1e9 * $t + 0.4)}]
-        set x [expr {$h * $s + $b3 * $s ** 3}]
-        puts $channel [format " %.15e  %.15e  %.15e  %.15e" $t $s $x [expr {$a1 * $x + $a3 * $x ** 3}]]
+        set x [expr {$amplitude * (cos(2.0 * $common::pi * 1.00e9 * $t + 0.4) + cos(2.0 * $common::pi * 1.02e9 * $t - 1.1))}]
+        puts $channel [format " %.15e  %.15e  %.15e" $t $x [expr {$a1 * $x + $a3 * $x ** 3}]]
     }
     close $channel
     return $path
@@ -34,77 +33,47 @@ proc refused {result} {
     return [expr {$status != 0 && ![string match *vip3_v* $output] && $messages ne ""}]
 }
 
+# The intercept taken from a tone of A is vip3 sqrt(1 - 3 sign A^2 / vip3^2),
+# because the cubic also moves the tone by 9/4 a3 A^3.
+proc expected {intercept amplitude sign} {
+    return [expr {$intercept * sqrt(1.0 - 3.0 * $sign * $amplitude ** 2 / $intercept ** 2)}]
+}
+
 # a compressing cubic with a 0.5 V intercept, a matched 100 ohm input
 # and a loaded gain of 4 behind 100 ohm into 2 kohm
 set folder [common::scratch model]
 set a1 6.0
 set intercept 0.5
+set amplitude 0.02
 set a3 [expr {-4.0 / 3.0 * $a1 / $intercept ** 2}]
-set levels {0.03 0.05 0.08}
-set files {}
-foreach amplitude $levels name {low middle high} {
-    lappend files [onetone [file join $folder $name.dat] $amplitude $a1 $a3]
-}
+twotone [file join $folder tones.dat] $amplitude $a1 $a3
 set nominal {gain_re 4.0 gain_im 0.0 zin_re 100.0 zin_im 0.0 zload_re 2000.0 zload_im 0.0 zout_re 100.0 zout_im 0.0}
 ac_figures [file join $folder ac.txt] $nominal
 
-test model-cubic-exact {a known cubic gives its exact intercept and sense} -body {
-    lassign [fit $folder --ac ac.txt --tones "low.dat middle.dat high.dat"] status output
-    list $status [common::close_to $intercept [common::figure $output vip3_v] 1e-6] \
+test model-cubic-exact {a known cubic gives its intercept and sense} -body {
+    lassign [fit $folder --ac ac.txt --twotone tones.dat] status output
+    list $status [common::close_to [expected $intercept $amplitude 1] [common::figure $output vip3_v] 1e-6] \
         [common::figure $output polarity] [common::close_to 0.0 [common::figure $output cubic_phase_deg] 0.01]
 } -result {0 1 1 1}
 
-test model-cubic-two-levels {two levels fix the intercept alone} -body {
-    lassign [fit $folder --ac ac.txt --tones "low.dat high.dat"] status output
-    common::close_to $intercept [common::figure $output vip3_v] 1e-6
-} -result 1
-
-test model-cubic-degree-two {a fourth-power term fitted beside it stays at zero} -body {
-    lassign [fit $folder --ac ac.txt --tones "low.dat middle.dat high.dat" --degree 2] status output
-    common::close_to $intercept [common::figure $output vip3_v] 1e-5
-} -result 1
-
-test model-cubic-expanding {an expanding cubic gives polarity -1 and the same intercept} -body {
+test model-cubic-expanding {an expanding cubic gives polarity -1} -body {
     set expanding [common::scratch model-expanding]
-    foreach amplitude $levels name {low middle high} {
-        onetone [file join $expanding $name.dat] $amplitude $a1 [expr {-$a3}]
-    }
+    twotone [file join $expanding tones.dat] $amplitude $a1 [expr {-$a3}]
     ac_figures [file join $expanding ac.txt] $nominal
-    lassign [fit $expanding --ac ac.txt --tones "low.dat middle.dat high.dat"] status output
-    list [common::close_to $intercept [common::figure $output vip3_v] 1e-6] [common::figure $output polarity]
+    lassign [fit $expanding --ac ac.txt --twotone tones.dat] status output
+    list [common::close_to [expected $intercept $amplitude -1] [common::figure $output vip3_v] 1e-6] [common::figure $output polarity]
 } -result {1 -1}
 
 test model-cubic-doubled {a cubic twice as strong moves the intercept by 1/sqrt(2)} -body {
     set doubled [common::scratch model-doubled]
-    foreach amplitude $levels name {low middle high} {
-        onetone [file join $doubled $name.dat] $amplitude $a1 [expr {2.0 * $a3}]
-    }
+    twotone [file join $doubled tones.dat] $amplitude $a1 [expr {2.0 * $a3}]
     ac_figures [file join $doubled ac.txt] $nominal
-    lassign [fit $doubled --ac ac.txt --tones "low.dat middle.dat high.dat"] status output
-    common::close_to [expr {$intercept / sqrt(2.0)}] [common::figure $output vip3_v] 1e-6
-} -result 1
-
-test model-cubic-input {a linear core behind a compressing input takes the input's cubic term} -body {
-    # x = h s + b3 s^3 and y = a1 x, so referred to x = h s the intercept is
-    # sqrt(4/3 h^3 / |b3|)
-    set input [common::scratch model-input]
-    set b3 [expr {-4.0 / 3.0 * 0.5 ** 3 / 0.4 ** 2}]
-    foreach amplitude $levels name {low middle high} {
-        onetone [file join $input $name.dat] $amplitude $a1 0.0 10 0.5 $b3
-    }
-    ac_figures [file join $input ac.txt] $nominal
-    lassign [fit $input --ac ac.txt --tones "low.dat middle.dat high.dat"] status output
-    list $status [common::close_to 0.4 [common::figure $output vip3_v] 1e-6] [common::figure $output polarity]
-} -result {0 1 1}
-
-test model-swapped-levels {the levels in any order give the same fit} -body {
-    lassign [fit $folder --ac ac.txt --tones "low.dat middle.dat high.dat"] status forward
-    lassign [fit $folder --ac ac.txt --tones "high.dat low.dat middle.dat"] status backward
-    expr {$forward eq $backward && [string match *vip3_v* $forward]}
+    lassign [fit $doubled --ac ac.txt --twotone tones.dat] status output
+    common::close_to [expected [expr {$intercept / sqrt(2.0)}] $amplitude 1] [common::figure $output vip3_v] 1e-6
 } -result 1
 
 test model-small-signal {gain, input resistance and output resistance of the ac figures} -body {
-    lassign [fit $folder --ac ac.txt --tones "low.dat high.dat"] status output
+    lassign [fit $folder --ac ac.txt --twotone tones.dat] status output
     list [common::close_to [expr {20.0 * log10(4.0)}] [common::figure $output gain_db] 1e-4] \
         [common::close_to 4.2 [common::figure $output gain_unloaded] 1e-6] \
         [common::close_to 100.0 [common::figure $output rin_ohm] 1e-4] \
@@ -118,84 +87,76 @@ test model-input-admittance {a capacitive input splits into rin and cin} -body {
     set size [expr {(1.0 / 200.0) ** 2 + $admittance ** 2}]
     set values [dict merge $nominal [dict create zin_re [expr {(1.0 / 200.0) / $size}] zin_im [expr {-$admittance / $size}]]]
     set admitting [common::scratch model-admittance]
-    file copy [file join $folder low.dat] [file join $folder high.dat] $admitting
+    file copy [file join $folder tones.dat] $admitting
     ac_figures [file join $admitting ac.txt] $values
-    lassign [fit $admitting --ac ac.txt --tones "low.dat high.dat"] status output
+    lassign [fit $admitting --ac ac.txt --twotone tones.dat] status output
     list [common::close_to 200.0 [common::figure $output rin_ohm] 1e-3] \
         [common::close_to 1.0 [common::figure $output cin_pf] 1e-6]
 } -result {1 1}
 
 test model-complex-load {the unloaded gain undoes a complex load} -body {
     set loading [common::scratch model-load]
-    file copy [file join $folder low.dat] [file join $folder high.dat] $loading
+    file copy [file join $folder tones.dat] $loading
     ac_figures [file join $loading ac.txt] [dict merge $nominal {zload_re 1000.0 zload_im -1000.0}]
-    lassign [fit $loading --ac ac.txt --tones "low.dat high.dat"] status output
+    lassign [fit $loading --ac ac.txt --twotone tones.dat] status output
     common::close_to [expr {4.0 * hypot(1100.0, -1000.0) / hypot(1000.0, -1000.0)}] [common::figure $output gain_unloaded] 1e-5
 } -result 1
 
 # refusals
-test model-missing-tone {a missing one-tone record fails} -body {
-    refused [fit $folder --ac ac.txt --tones "low.dat absent.dat"]
+test model-missing-tone {a missing two-tone record fails} -body {
+    refused [fit $folder --ac ac.txt --twotone absent.dat]
 } -result 1
 
 test model-missing-ac {a missing ac file fails} -body {
-    refused [fit $folder --ac absent.txt --tones "low.dat high.dat"]
+    refused [fit $folder --ac absent.txt --twotone tones.dat]
 } -result 1
 
 test model-truncated-tone {a record cut in the middle of a row fails} -body {
-    set lines [common::lines [file join $folder high.dat]]
+    set lines [common::lines [file join $folder tones.dat]]
     common::write [file join $folder cut.dat] [lreplace $lines 500 500 [lrange [lindex $lines 500] 0 1]]
-    refused [fit $folder --ac ac.txt --tones "low.dat cut.dat"]
+    refused [fit $folder --ac ac.txt --twotone cut.dat]
 } -result 1
 
 test model-garbled-tone {a non-numeric field in a record fails} -body {
-    common::replace_line [file join $folder high.dat] [file join $folder garbled.dat] 300 \
-        " 4.299e-09  1.0e-01  nan  1.0e-01"
-    refused [fit $folder --ac ac.txt --tones "low.dat garbled.dat"]
+    common::replace_line [file join $folder tones.dat] [file join $folder garbled.dat] 300 \
+        " 4.299e-08  nan  1.0e-01"
+    refused [fit $folder --ac ac.txt --twotone garbled.dat]
 } -result 1
 
 test model-no-vpin {a record without the pin column fails} -body {
-    common::drop_column [file join $folder high.dat] [file join $folder nopin.dat] 2
-    refused [fit $folder --ac ac.txt --tones "low.dat nopin.dat"]
+    common::drop_column [file join $folder tones.dat] [file join $folder nopin.dat] 1
+    refused [fit $folder --ac ac.txt --twotone nopin.dat]
 } -result 1
 
-test model-no-vsrc {a record without the source column fails} -body {
-    common::drop_column [file join $folder high.dat] [file join $folder nosource.dat] 1
-    refused [fit $folder --ac ac.txt --tones "low.dat nosource.dat"]
+test model-short-record {a record shorter than the window fails} -body {
+    twotone [file join $folder short.dat] $amplitude $a1 $a3 30e-9
+    refused [fit $folder --ac ac.txt --twotone short.dat]
 } -result 1
 
-test model-broken-cycles {a record of no whole number of cycles fails} -body {
-    onetone [file join $folder partial.dat] 0.08 $a1 $a3 9.5
-    refused [fit $folder --ac ac.txt --tones "low.dat partial.dat"]
-} -result 1
-
-test model-one-level {two records at the same level fail} -body {
-    file copy -force [file join $folder high.dat] [file join $folder again.dat]
-    refused [fit $folder --ac ac.txt --tones "high.dat again.dat"]
+test model-broken-cycles {a window of no whole number of cycles fails} -body {
+    refused [fit $folder --ac ac.txt --twotone tones.dat --span 49.5e-9]
 } -result 1
 
 test model-garbled-ac {an ac line that is not 'name = number' fails} -body {
     common::write [file join $folder garbled.txt] [linsert [common::lines [file join $folder ac.txt]] 2 "Error: no such vector zin"]
-    refused [fit $folder --ac garbled.txt --tones "low.dat high.dat"]
+    refused [fit $folder --ac garbled.txt --twotone tones.dat]
 } -result 1
 
 test model-incomplete-ac {an ac file without the output impedance fails} -body {
     ac_figures [file join $folder short.txt] [dict remove $nominal zout_re zout_im]
-    refused [fit $folder --ac short.txt --tones "low.dat high.dat"]
+    refused [fit $folder --ac short.txt --twotone tones.dat]
 } -result 1
 
 test model-negative-conductance {an input that gives power back fails} -body {
     ac_figures [file join $folder negative.txt] [dict merge $nominal {zin_re -5.0}]
-    refused [fit $folder --ac negative.txt --tones "low.dat high.dat"]
+    refused [fit $folder --ac negative.txt --twotone tones.dat]
 } -result 1
 
 test model-flat-gain {a linear path has no intercept and fails} -body {
     set flat [common::scratch model-flat]
-    foreach amplitude {0.03 0.08} name {low high} {
-        onetone [file join $flat $name.dat] $amplitude $a1 0.0
-    }
+    twotone [file join $flat tones.dat] $amplitude $a1 0.0
     ac_figures [file join $flat ac.txt] $nominal
-    refused [fit $flat --ac ac.txt --tones "low.dat high.dat"]
+    refused [fit $flat --ac ac.txt --twotone tones.dat]
 } -result 1
 
 test model-bench-no-header {the bench command without the kit's header fails} -body {
