@@ -788,3 +788,110 @@ attempts 2 and 3.
      - The loops bench breaks the vb2 loop at the sense gate, where both the
        push and the pull path pass; the margin is 86 to 140 degrees.
      - loop_margin row at five corners.
+
+Review of the gain switch
+-------------------------
+
+The low-gain mode adds a block, gain_switch, across the drains, so it was
+reviewed once by a reviewer who had only the specification and a
+description of the block with its figures. The review worked by hand and
+ran no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Finding
+     - Severity
+     - Action
+     - Test or run
+   * - G1
+     - In high gain the switch terminals float. Leakage and the charge of
+       the last lg edge take them to or below vss, where the off switch
+       conducts on the negative peaks of a large drain swing, in a state
+       that depends on history.
+     - high
+     - xgbp and xgbn (100 kohm of rhigh from each drain to its switch
+       terminal) hold the terminals at the drains' DC level with lg low, so
+       the switch sits near -0.75 V of vgs. With lg high the keepers hold
+       the terminals about 30 mV above vss against their 8 uA. The high-gain
+       gain at typical moved by 0.01 dB and the gain step by none.
+     - ac and lowgain benches at typical, ``signoff run
+       signoff/daunt.toml`` at five corners.
+   * - G2
+     - The state after power-up and after a supply dip is not shown.
+     - medium
+     - The bias resistors of G1 define it; the terminals follow the drains
+       through them.
+     - function and startup benches (supply ramp with lg low).
+   * - G3
+     - The high-gain cost of the block was run at typical only.
+     - medium
+     - Every row of the specification runs with the block in place at five
+       corners in CI; the README's table holds the figures.
+     - ``signoff run signoff/daunt.toml``.
+   * - G4
+     - Re(Zin) with 0.53 ohm least is weak evidence of stability, and says
+       nothing of intermediate switch states.
+     - medium
+     - The row is the specification's and holds in both modes. Intermediate
+       switch states and a .pz analysis were not run.
+     - stability row, lowgain_stability row; not run for intermediate
+       states.
+   * - G5
+     - The block is not drawn, so its drain wiring is an estimate.
+     - medium
+     - The block is drawn with the other bias and buffer blocks in the next
+       step of the layout. Until then the low-gain figures are those of the
+       extracted core with the block as schematic, as every figure says.
+     - not run on a drawn block.
+   * - G6
+     - Low-gain IIP3 has 1.2 to 1.5 dB of margin and was not run at the
+       crossings or the trim codes.
+     - medium
+     - Not run beyond the five corners of the lock.
+     - lowgain_iip3 row at five corners.
+   * - G7
+     - The gain step depends on the capacitor and the rppd together and
+       tilts over 0.8 to 1.2 GHz.
+     - low
+     - The step is held at 1 GHz by its row at five corners. Its tilt was
+       not recorded.
+     - lowgain_step row.
+   * - G8
+     - A settling time of 0 us cannot tell an undisturbed node from a
+       measurement that never triggered.
+     - low
+     - ``tools/mode_settle.tcl`` has tests with known steps
+       (``tests/mode_settle.test``). The peak deviation is not printed.
+     - ``tests/mode_settle.test``.
+   * - G9
+     - Output glitches at lg edges.
+     - low
+     - Not run.
+     - not run.
+   * - G10
+     - The keeper gates sit on lg with no series resistance, and lg must be
+       a core-voltage signal.
+     - low
+     - The datasheet gives lg as a static 1.2 V CMOS input. Pad protection
+       belongs to the pad ring.
+     - ``doc/datasheet.rst``, Pins.
+   * - G11
+     - The 95 ohm rppd is under one square, so its contacts dominate its
+       matching.
+     - low
+     - Not changed; the mismatch of the low-gain mode was not run.
+     - not run.
+   * - G12
+     - The model has no low-gain mode.
+     - low
+     - The model carries a low-gain parameter set, fitted in low gain at
+       every corner and held within 2 dB by row model_agreement_low.
+     - ``runs/model/record.txt``.
+   * - G13
+     - Oxide stress across the switch with the bias resistors at 1.32 V.
+     - low
+     - Not run.
+     - not run.

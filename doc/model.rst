@@ -3,9 +3,11 @@ Verilog-A model of the RF path
 
 ``model/daunt_lna.va`` describes DAUNT from its input pins to its outputs as a
 differential input admittance, a voltage gain with a cubic term and an output
-resistance. It is continuous-time only and compiles with OpenVAF
-(``make model`` writes ``build/model/daunt_lna.osdi``). Every parameter is set
-on the instance, so one netlist can hold the model fitted at several corners.
+resistance, with one set of these for each gain mode. The instance parameter
+``low_gain`` selects the set, as the lg pin selects the mode. It is
+continuous-time only and compiles with OpenVAF (``make model`` writes
+``build/model/daunt_lna.osdi``). Every parameter is set on the instance, so
+one netlist can hold the model fitted at several corners.
 
 Equations
 ---------
@@ -45,19 +47,26 @@ model (the source inductors and the mixer loads of the fixture).
    * - ``polarity``
      - 1 or -1
      - 1 for a compressing cubic term, -1 for an expanding one
+   * - ``low_gain``
+     - 0 or 1
+     - 1 selects the low-gain set: ``gain_low``, ``rin_low``, ``cin_low``,
+       ``rout_low``, ``vip3_low`` and ``polarity_low``, with the meanings
+       above
 
 Fitting
 -------
 
 The model bench (``signoff sim signoff/daunt.toml model``) runs
 ``tools/model.tcl`` once at each corner. It simulates the transistors of the
-four blocks (the extracted lna_core, and cgm_bias, casc_bias and sf_buffer as
-configured in ``signoff/daunt.toml``) in the fixture of the other benches:
-the supply of the corner, the trim pins at the fixture's default code,
-the 11 nH source inductors, the 100 ohm port with its centre floating, and
-the estimated mixer load on each output. The fit is ``tools/model_fit.tcl``.
+five blocks (the extracted lna_core, and cgm_bias, casc_bias, sf_buffer and
+gain_switch as configured in ``signoff/daunt.toml``) in the fixture of the
+other benches: the supply of the corner, the trim pins at the fixture's
+default code, the 11 nH source inductors, the 100 ohm port with its centre
+floating, and the estimated mixer load on each output. It does so twice,
+with lg low and with lg high, each in its own folder, and fits one set of
+parameters in each mode. The fit is ``tools/model_fit.tcl``.
 
-.. list-table:: Runs and fitted parameters
+.. list-table:: Runs and fitted parameters, in each mode
    :header-rows: 1
 
    * - deck
@@ -68,48 +77,37 @@ the estimated mixer load on each output. The fit is ``tools/model_fit.tcl``.
      - ``rin`` and ``cin`` from the admittance at the pins, ``rout`` from the
        real part of the output impedance with the source quiet, and ``gain``
        from the loaded gain H as ``|H| |Zload + rout| / |Zload|``
-   * - ``bench/model_onetone.spice``
-     - one tone at 1 GHz, -30, -25 and -20 dBm available power
-     - ``vip3`` and ``polarity`` from the gain against level, referred to
-       the generator
-   * - ``bench/model_twotone.spice``
-     - two tones, -30 dBm each at 1.00 and 1.02 GHz
+   * - ``bench/model_twotone.spice`` at -25 dBm
+     - two tones at 1.00 and 1.02 GHz, -25 dBm available power each
+     - ``vip3`` and ``polarity`` from the products against the tones
+   * - ``bench/model_twotone.spice`` at -30 dBm
+     - the same two tones at -30 dBm each
      - none: the transistors' IIP3 that the model is judged against
    * - ``bench/model_va.spice``
-     - ac at 1 GHz and the same two tones
+     - ac at 1 GHz and the two tones at -30 dBm
      - none: the model's gain and IIP3
 
-The gain of a cubic ``a1 x + a3 x^3`` at the fundamental is
-``a1 + 3/4 a3 x^2``. The input of the common-gate pair is itself nonlinear
-(its impedance is near 1/gm), while the model's ``rin`` and ``cin`` are
-linear, so the cubic term is referred to the generator. Each one-tone run
-records the source voltage ``s`` of the port, the pin voltage and the
-output. The pins' small-signal transfer ``h`` is fitted through the levels
-as ``h0 + h2 s^2 + h4 s^4``, and each level's pin amplitude is taken as
-``x = h0 s``, the pin voltage of a linear input. A polynomial
-``g0 + g2 x^2 + g4 x^4`` is fitted to the complex gain from ``x`` to the
-outputs through the three levels. The ratio ``c = g2/g0`` is ``3/4 a3/a1``
-of the whole path from the port, so ``vip3 = 1 / sqrt(|c|)``, and
-``polarity`` is 1 when the real part of ``c`` is negative. The term in
-``x^4`` takes up the fifth order, which already bends the gain at -20 dBm at
-the fast corners. The fit takes ratios between levels of one transient
-setting, so the linear settling and integration errors of the transient
-cancel. The phase of ``c`` is printed as ``cubic_phase_deg``. The intercept
-holds for the source impedance of the fixture (the 100 ohm port and the
-11 nH source inductors), in which it was fitted.
+For two tones of amplitude A at the pins, the model's core gives products
+that stand (A / vip3)^2 under the tones at the outputs, so the fit takes
+``vip3 = A sqrt(tone / IM3)`` from the pin and output voltages of the
+-25 dBm run, on the side with the larger product, as the iip3 bench takes
+IIP3. A compressing cubic puts the product 180 degrees from
+``2 theta1 - theta2`` of the output tones, and ``polarity`` is 1 when the
+product lies nearer to 180 than to 0 degrees. The distance from 180 degrees
+is printed as ``cubic_phase_deg``. The fit runs 5 dB above the checked
+level, so the check at -30 dBm is a different run, at a level where the
+products stand 10 dB lower. The intercept holds for the source impedance of
+the fixture (the 100 ohm port and the 11 nH source inductors).
 
-Each one-tone level settles for 20 ns and is recorded for 10 ns on a 5 ps
-grid. In a trial at typical, 40 ns of settling moved the fitted intercept by 1 %, and a
-1 ps grid moved the gain at -20 dBm by 7e-6. The two-tone
-runs keep the iip3 bench's 40 ns of settling and 60 ns record with its 50 ns
-spectrum window, and are measured with the same code (``tools/twotone.tcl``).
-They use the iip3 bench's 5 ps grid. Against a 1 ps grid, at typical this moved the transistors'
-IIP3 by 0.003 dB, with the one-tone floor 49.6 dB under the products, and it
-costs a fifth of the CPU. The model's two-tone run has its floor run in the
-bench, and the transistors' floor is checked by the iip3 bench at each corner.
-A failed compile or simulation, a missing or garbled record, a reference
-current outside its window or a supply drift over 0.1 % stops the bench with
-no figure.
+The two-tone runs keep the iip3 bench's 40 ns of settling and 60 ns record
+with its 50 ns spectrum window on its 5 ps grid, and are measured with the
+same code (``tools/twotone.tcl``). Against a 1 ps grid, at typical the 5 ps
+grid moved the transistors' IIP3 by 0.003 dB. The model's two-tone run has
+its floor run in the bench, and the transistors' floor is checked by the
+iip3 bench at each corner. A failed compile or simulation, a missing or
+garbled record, a product less than 140 dB under its tone, a reference
+current outside its window or a supply drift over 0.1 % stops the bench
+with no figure.
 
 Agreement
 ---------
