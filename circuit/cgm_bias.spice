@@ -56,7 +56,7 @@ xstart_inject pgate sense vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; minimum lengt
 * The pins carry a signed offset from the default code, so the top bit is
 * inverted here and pins at 000 or left open give the legs code 100. Each pin
 * has a weak pull-down that a 1 kohm driver overrides with about 1 mV.
-xpin_pull2 trim2 vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1 ; about 1.4 uA at a high pin, 0.3 Mohm to vss at a low one
+xpin_pull2 trim2 vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1 ; about 2.3 uA at a high pin, 0.2 Mohm to vss at a low one
 xpin_pull1 trim1 vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1 ; same as xpin_pull2
 xpin_pull0 trim0 vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1 ; same as xpin_pull2
 xpin_invp select2 trim2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; drives only the four switch gates of leg 2

@@ -32,7 +32,7 @@ xgkp gsp lg vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum size, about 30 m
 xgkn gsn lg vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; same as xgkp
 
 * weak pull-down, so that an open lg gives high gain
-xlg_pull lg vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1 ; as the trim pins' pull-downs, about 1.4 uA at a high pin
+xlg_pull lg vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1 ; as the trim pins' pull-downs, about 2.3 uA at a high pin
 
 * wire load estimates
 * Each capacitor's Metal5 bottom plate adds about 13 fF to vss.

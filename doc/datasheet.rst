@@ -18,14 +18,15 @@ which drives an estimated mixer input on each output.
 
     vdd ──────┬────────────────┬──────────────────┬──────────────────┐
         ┌─────┴─────┐    ┌─────┴─────┐      ┌─────┴─────┐      ┌─────┴─────┐
-        │ cgm_bias  │icasc│ casc_bias │ vb2  │ lna_core  │ drp  │ sf_buffer │──► outp
-    trim│ start-up  ├────►│ pass loop ├─────►│ M1 M2 Cc  ├─────►│ Cac, M3   │──► outn
-    ───►│ trim legs │     └───────────┘      │ RL Rg Csh │ drn  │ M4 sinks  │
-        │ vbf loop  ├── vb1 ──────────────────►          ├─────►│           │
-        │           ├── vbf, nbias ───────────┼──────────┼─────►│           │
-        └─────┬─────┘                         └──┬────┬──┘      └─────┬─────┘
-    vss ──────┴──────────────────────────────────┼────┼───────────────┘
-                                  port ──── inp ─┘    └─ inn ──── port
+     en │ cgm_bias  │icasc│ casc_bias │ vb2  │ lna_core  │ drp  │ sf_buffer │──► outp
+    trim│ start-up  ├────►│ replica,  ├─────►│ M1 M2 Cc  ├──┬──►│ Cac, M3   │──► outn
+    ───►│ trim legs │ vb1 │ split loop│      │ RL Rg Csh │ drn│ │ M4 sinks  │
+        │ vbf loop  ├──┬─►└───────────┘  ┌──►          ├──┼──►│           │
+        │           ├──┼─ vbf, nbias ────┼───┼──────────┼──┼──►│           │
+        └─────┬─────┘  └─────────────────┘   └──┬────┬──┘  │   └─────┬─────┘
+              │                       lg ──► gain_switch ◄─┘         │
+    vss ──────┴─────────────────────────────────┼────┼───────────────┘
+                                  port ── inp ─┘    └─ inn ── port
                                   (Ls from each input to vss, outside the core)
 
 .. list-table:: Blocks
@@ -40,12 +41,16 @@ which drives an estimated mixer input on each output.
        375 ohm rppd loads RL
    * - cgm_bias
      - constant-gm reference with start-up, the trim legs, the vb1 replica,
-       the cascode bias current icasc, the driven follower bias vbf and the
-       sink bias nbias
+       the tail current icasc of the headroom loop, the driven follower bias
+       vbf, the sink bias nbias, the pull-down and inverter of en
    * - casc_bias
-     - sense stack and pmos pass loop that drive vb2
+     - load replica of two pair fingers, and the loop that holds the
+       replica's M1 drain at half of its load's drain by driving vb2
    * - sf_buffer
      - 1 pF coupling into nmos followers M3, current sinks M4 from nbias
+   * - gain_switch
+     - the low-gain shunt across the drains: 1.73 pF and 95 ohm a side into
+       a 21 ohm nmos switch on lg, with the pull-down of lg
 
 Pins
 ----
@@ -77,6 +82,13 @@ Pins
      - static CMOS input
      - high turns the IP on. Low or open turns it off, with a weak pull-down
        (``doc/power_down.rst``).
+   * - lg
+     - static CMOS input
+     - high selects the low-gain mode. Low or open gives the specified
+       high-gain mode, with a weak pull-down (``doc/low_gain.rst``).
+
+The static inputs are 1.2 V CMOS levels, driven from the core supply. Their
+pull-downs draw a few microamperes from a driver that holds a pin high.
 
 There is no logic.
 
@@ -134,9 +146,9 @@ The pins carry a signed offset in two's complement from the default code.
 Inside cgm_bias the top bit is inverted (xpin_invp, xpin_invn), so pin code
 000 sets the legs to internal code 100, and in general the internal code is
 the pin code XOR 100. Each pin has a pull-down (xpin_pull2, xpin_pull1,
-xpin_pull0) that draws about 1.4 uA at a high pin and holds a low pin at
-about 0.3 Mohm to vss, so open pins read 000. A driver of 1 kohm overrides
-it with about 1 mV.
+xpin_pull0) that draws about 2.3 uA at a high pin and holds a low pin at
+about 0.2 Mohm to vss (a single device at tt in a scratch deck), so open
+pins read 000. A driver of 1 kohm overrides it with about 2 mV.
 
 In the table, vb1 comes from ``make trim`` (``runs/trim/tt.txt``, tt, 1.2 V,
 27 C, schematic operating point), and IIP3 and the noise figure from

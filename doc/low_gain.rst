@@ -29,7 +29,7 @@ lg    static CMOS input  high: low gain. Low or open: high gain, the
 
 lg drives the switch gate through xggate and the keeper gates directly, so
 no logic is added. xlg_pull, a 0.15u/10u nmos with its gate on vdd, pulls an
-open pin to vss and draws about 1.4 uA from a driver that holds the pin high.
+open pin to vss and draws about 2.3 uA from a driver that holds the pin high.
 
 Switch
 ------
