@@ -64,10 +64,10 @@ Switched nodes
      - vdd
      - vb2 pass device
    * - casc_bias
-     - xoff_mid
-     - mid
-     - vdd
-     - turn device of the load replica
+     - xoff_divider
+     - divider_foot
+     - open
+     - the rhigh divider from the load replica's top node, about 7 uA
    * - casc_bias
      - xoff_vb2
      - vb2
