@@ -1,18 +1,19 @@
 # DAUNT
 
-DAUNT is a differential low-noise amplifier IP for a receiver front end near 1 GHz, on IHP SG13G2 with sg13_lv MOS at 1.2 V. The input stage is a common-gate pair whose gates are cross-coupled to the opposite inputs through cap_cmim capacitors, so each device sees (1 + A) times its input swing as vgs, with A = 0.80 at typical. The input pair and its cascodes are biased in moderate inversion, near the overdrive where the positive third-order transconductance term G300 cancels the output-conductance and cross-modulation terms (Cheng et al., RF Circuit Linearity Optimization Using a General Weak Nonlinearity Model, Section IV). A constant-gm reference at the input pair's current density sets that bias, so the inversion coefficient and gm follow the reference over process and temperature, and three trim pins move vb1 across the cancellation. A 2 pF capacitor from each input to vss inside the core gives the inputs' common mode a return at 2f and f1 + f2. rppd loads, a driven cascode bias and AC-coupled source followers complete the amplifier, which drives an estimated mixer input of 1 kohm in parallel with 150 fF on each output.
+DAUNT is a differential low-noise amplifier IP for a receiver front end near 1 GHz, on IHP SG13G2 with sg13_lv MOS at 1.2 V. The input stage is a common-gate pair whose gates are cross-coupled to the opposite inputs through cap_cmim capacitors, so each device sees (1 + A) times its input swing as vgs, with A = 0.80 at typical. The input pair and its cascodes are biased in moderate inversion, near the overdrive where the positive third-order transconductance term G300 cancels the output-conductance and cross-modulation terms (Cheng et al., RF Circuit Linearity Optimization Using a General Weak Nonlinearity Model, Section IV). A constant-gm reference at the input pair's current density sets that bias, so the inversion coefficient and gm follow the reference over process and temperature, and three trim pins move vb1 across the cancellation. The cascode bias holds the input device's drain at half of the drain's DC level through a load replica, so the room above both saturation voltages is shared by ratio and the input device keeps the vds that the cancellation needs wherever the supply and corner leave room. A 2 pF capacitor from each input to vss inside the core gives the inputs' common mode a return at 2f and f1 + f2. rppd loads and AC-coupled source followers complete the amplifier, which drives an estimated mixer input of 1 kohm in parallel with 150 fF on each output. Two static pins select the modes that a receiver needs: en powers the IP down, and lg switches a differential shunt across the drains for about 10 dB less gain.
 
 ```
  vdd ──────┬────────────────┬──────────────────┬──────────────────┐
      ┌─────┴─────┐    ┌─────┴─────┐      ┌─────┴─────┐      ┌─────┴─────┐
-     │ cgm_bias  │icasc│ casc_bias │ vb2  │ lna_core  │ drp  │ sf_buffer │──► outp
- trim│ start-up  ├────►│ pass loop ├─────►│ M1 M2 Cc  ├─────►│ Cac, M3   │──► outn
- ───►│ trim legs │     └───────────┘      │ RL Rg Csh │ drn  │ M4 sinks  │
-     │ vbf loop  ├── vb1 ──────────────────►          ├─────►│           │
-     │           ├── vbf, nbias ───────────┼──────────┼─────►│           │
-     └─────┬─────┘                         └──┬────┬──┘      └─────┬─────┘
- vss ──────┴──────────────────────────────────┼────┼───────────────┘
-                               port ──── inp ─┘    └─ inn ──── port
+  en │ cgm_bias  │icasc│ casc_bias │ vb2  │ lna_core  │ drp  │ sf_buffer │──► outp
+ trim│ start-up  ├────►│ replica,  ├─────►│ M1 M2 Cc  ├──┬──►│ Cac, M3   │──► outn
+ ───►│ trim legs │ vb1 │ split loop│      │ RL Rg Csh │ drn│ │ M4 sinks  │
+     │ vbf loop  ├──┬─►└───────────┘  ┌──►          ├──┼──►│           │
+     │           ├──┼─ vbf, nbias ────┼───┼──────────┼──┼──►│           │
+     └─────┬─────┘  └─────────────────┘   └──┬────┬──┘  │   └─────┬─────┘
+           │                       lg ──► gain_switch ◄─┘         │
+ vss ──────┴─────────────────────────────────┼────┼───────────────┘
+                               port ── inp ─┘    └─ inn ── port
                                (Ls from each input to vss, outside the core)
 ```
 
