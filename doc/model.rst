@@ -196,11 +196,39 @@ one thread for each ngspice run), of which the transistors' one-tone runs
 take about 95 s and their two-tone run about 80 s. With a 1 ps grid, the transistors' two-tone run alone took 351 s and the one-tone
 runs 620 s at typical.
 
-Fit attempts on the final circuit
----------------------------------
+Fit attempts after the headroom split
+-------------------------------------
+
+The headroom split of casc_bias brought the cancellation back at the
+default code, and the one-tone fit no longer held.
+
+1. The one-tone fit referred to the generator (attempt 2 below), in both
+   modes (``signoff sim signoff/daunt.toml model --corner tt`` and
+   ``--corner fast_cold`` on commit 2bff1c8). In high gain the model read
+   1.56 dB under the transistors at tt and 6.03 dB under at fast_cold, where
+   the transistors read 13.30 dBm; in low gain 5.34 and 4.47 dB under. The
+   fitted cubic stood 71 to 126 degrees from a pure compression. Near the
+   cancellation the two-tone products no longer come from the term that
+   compresses one tone: the gain at tt falls 1 dB at -9 dBm
+   (``runs/compression/record.txt``), about 18 dB under the two-tone
+   intercept, where a single cubic would put it 9.6 dB under.
+
+2. The one-tone levels raised by 10 dB in low gain. The run was stopped
+   before it ended when attempt 1 showed that high gain failed as well.
+
+3. The cubic term from two tones 5 dB above the checked level, as
+   described under Fitting (``signoff sim signoff/daunt.toml model`` at
+   tt, fast_cold and fast_hot on commit 0c3a80e, then ``make
+   model-record``). High gain 1.14, 1.10 and 0.74 dB, low gain 0.17, 0.10
+   and 0.13 dB at those corners. This is the fit kept. It makes the model a
+   description of the products rather than of compression, which the
+   datasheet takes from the transistors (``make compression``).
+
+Fit attempts before the headroom split
+--------------------------------------
 
 The follower rework changed the agreement, so the fit was tried again on
-the final circuit. Both attempts use the same runs and the same model.
+that circuit. Both attempts use the same runs and the same model.
 
 1. Gain from the measured pins, the form used before the follower rework:
    the cubic term from the gain between the pins and the outputs at the
@@ -217,7 +245,7 @@ the final circuit. Both attempts use the same runs and the same model.
    test, which is referred to the port, and the model's linear input leaves
    it out.
 
-2. Gain referred to the generator, as described under Fitting. On the same
+2. Gain referred to the generator. On the same
    circuit (``signoff sim signoff/daunt.toml model --corner
    tt,slow_hot,slow_cold,fast_cold,fast_hot -j 3``, then ``make
    model-record`` on commit a9908cb) the model reads 0.79 dB under, 0.45
@@ -254,7 +282,10 @@ The model holds at 1 GHz and at small signal. It leaves out:
   linear, and the cubic term carries it for the fixture's source impedance)
 - the even-order terms and the common-mode paths, so any IM3 that arises from
   second-order mixing through the bias network or the common-mode shunts
-- the phase of the cubic term, and the fifth and higher orders that compress
-  the gain above about -20 dBm
-- noise, the supply current, start-up and the trim pins: the parameters are
-  those of the fixture's default trim code
+- the phase of the cubic term, and the fifth and higher orders. Its cubic
+  term is fitted to the two-tone products, so it compresses one tone far
+  later than the transistors, whose compression point is in the datasheet
+- noise, the supply current, start-up, power-down and the trim pins: the
+  parameters are those of the fixture's default trim code with en high
+- the transition between the gain modes: ``low_gain`` is a parameter, so a
+  netlist holds one mode at a time
