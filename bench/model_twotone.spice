@@ -1,9 +1,9 @@
-DAUNT model fit and check: the transistors in the two-tone test
+DAUNT model check: the transistors in the two-tone test
 * The model bench puts the gain mode, the kit's header, the cells and the fixture after the title line.
 
-* available power per tone into 100 ohm, raised by level_shift for the fit
+* available power per tone into 100 ohm
 .param pin_dbm=-30
-.param tone={sqrt(8*100*1e-3*pow(10, (pin_dbm+level_shift)/10))}
+.param tone={sqrt(8*100*1e-3*pow(10, pin_dbm/10))}
 
 xsupply vdd 0 supply_fixed
 xtrim trim2 trim1 trim0 0 trim_default start={vdd}
@@ -29,12 +29,11 @@ option reltol=1e-4 vntol=1n abstol=1p method=gear
 * the settling and record of the iip3 bench on a 5 ps grid
 * At typical the 5 ps grid moved IIP3 by 0.003 dB from the 1 ps grid, with the
 * one-tone floor 49.6 dB under the product, and costs a fifth of the CPU.
-save inp inn outp outn v.xsupply.vs#branch
+save outp outn v.xsupply.vs#branch
 tran 5p 100n 40n 5p
-let vpin = v(inp)-v(inn)
 let vout = v(outp)-v(outn)
 let isup = -i(v.xsupply.vs)
-linearize vpin vout isup
-wrdata twotone.dat vpin vout isup
+linearize vout isup
+wrdata twotone.dat vout isup
 .endc
 .end

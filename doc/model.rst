@@ -77,11 +77,12 @@ parameters in each mode. The fit is ``tools/model_fit.tcl``.
      - ``rin`` and ``cin`` from the admittance at the pins, ``rout`` from the
        real part of the output impedance with the source quiet, and ``gain``
        from the loaded gain H as ``|H| |Zload + rout| / |Zload|``
-   * - ``bench/model_twotone.spice`` at -25 dBm
-     - two tones at 1.00 and 1.02 GHz, -25 dBm available power each
+   * - ``bench/model_fit.spice``
+     - two tones at 1.00 and 1.02 GHz, -25 dBm available power each, on a
+       10 ps grid
      - ``vip3`` and ``polarity`` from the products against the tones
-   * - ``bench/model_twotone.spice`` at -30 dBm
-     - the same two tones at -30 dBm each
+   * - ``bench/model_twotone.spice``
+     - the same two tones at -30 dBm each, on the iip3 bench's 5 ps grid
      - none: the transistors' IIP3 that the model is judged against
    * - ``bench/model_va.spice``
      - ac at 1 GHz and the two tones at -30 dBm
@@ -99,10 +100,12 @@ level, so the check at -30 dBm is a different run, at a level where the
 products stand 10 dB lower. The intercept holds for the source impedance of
 the fixture (the 100 ohm port and the 11 nH source inductors).
 
-The two-tone runs keep the iip3 bench's 40 ns of settling and 60 ns record
-with its 50 ns spectrum window on its 5 ps grid, and are measured with the
-same code (``tools/twotone.tcl``). Against a 1 ps grid, at typical the 5 ps
-grid moved the transistors' IIP3 by 0.003 dB. The model's two-tone run has
+The two-tone runs keep the iip3 bench's 40 ns of settling and its 50 ns
+spectrum window, and are measured with the same code (``tools/twotone.tcl``).
+The check runs on the iip3 bench's 5 ps grid, which against a 1 ps grid
+moved the transistors' IIP3 at typical by 0.003 dB. The fit runs on a 10 ps
+grid, at half the cost, because its products stand 10 dB higher and the
+iip3 bench read IIP3 within 0.015 dB on 2, 5 and 10 ps grids. The model's two-tone run has
 its floor run in the bench, and the transistors' floor is checked by the
 iip3 bench at each corner. A failed compile or simulation, a missing or
 garbled record, a product less than 140 dB under its tone, a reference

@@ -37,10 +37,6 @@ set frequency 1.00e9
 set second_tone 1.02e9
 set pin_dbm -30
 set span 50e-9
-# The cubic term is fitted from two tones 5 dB above the checked level, so
-# the check at -30 dBm is not the fit's own run.
-set fit_shift 5
-
 # run deck from a committed one
 # The title line stays first; the kit's header, the cells and the fixture
 # follow it as absolute paths, because ngspice runs in the run folder.
@@ -72,7 +68,7 @@ proc transistors {} {
 # one gain mode: the transistors' runs, the fit, then the model with the
 # fitted parameters of this mode (and of high gain, which low gain carries too)
 proc mode {folder header low_gain {high {}}} {
-    global frequency second_tone pin_dbm span fit_shift root
+    global frequency second_tone pin_dbm span root
     file mkdir $folder
     file copy -force [file join [file dirname $folder] daunt_lna.osdi] [file join $folder daunt_lna.osdi]
     set header [linsert $header 0 ".param low_gain=$low_gain"]
@@ -81,13 +77,11 @@ proc mode {folder header low_gain {high {}}} {
     # the cubic term, then the two tones of the check
     ngspice::run $folder [deck $folder model_ac $header]
     set reference [bias::check [file join $folder bias.dat]]
-    set fit [file join $folder fit]
-    file mkdir $fit
-    ngspice::run $fit [deck $fit model_twotone [linsert $header 0 ".param level_shift=$fit_shift"]]
-    ngspice::run $folder [deck $folder model_twotone [linsert $header 0 ".param level_shift=0"]]
+    ngspice::run $folder [deck $folder model_fit $header]
+    ngspice::run $folder [deck $folder model_twotone $header]
 
     set parameters [modelfit::parameters [file join $folder model_ac.txt] \
-        [file join $fit twotone.dat] $frequency $second_tone $span]
+        [file join $folder fit.dat] $frequency $second_tone $span]
     set record [twotone::load [file join $folder twotone.dat] {vout isup}]
     set transistor [twotone::measure [twotone::head $record $span] $frequency $second_tone $pin_dbm]
     set drift [twotone::drift $record [expr {$second_tone - $frequency}]]
