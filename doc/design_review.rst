@@ -657,8 +657,19 @@ extracted core in which an ideal source held vb2.
        because their gate tap is referred to vss while the diodes are
        referred to vdd.
      - low
-     - R25_FIX
-     - ``make operating-point``, ``runs/op/``.
+     - The pmos cascodes take their gate, pcascode, from a cascode finger
+       run as a diode under an rppd from vdd, so every pmos mirror device
+       sits at that resistor's drop (about 0.25 V at typical) and
+       xref_pcasc went from 0.151 V under vdsat to 0.069 V over at
+       fast_cold. Five cascodes stay under 50 mV at some corner and are
+       listed with their reason in the records (``doc/bias_sources.rst``,
+       Headroom of the current sources): xref_pcasc and xtrim_scasc at
+       fast_hot, xref_dcasc and xref_wcasc on vcn, and xrep_cascode, whose
+       vds is vb1 less the pair's M1 drain and which costs up to 1.8 % of
+       pair current at fast_cold against an ideal cascode. The start-up
+       fault is still caught.
+     - ``make operating-point``, ``runs/op/``, the records' lists of
+       devices meant for triode and of devices under 50 mV.
    * - R26
      - Ideal 0 V sources stay in product blocks for the loop bench.
      - low
