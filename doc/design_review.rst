@@ -636,8 +636,8 @@ extracted core in which an ideal source held vb2.
      - high
      - casc_bias holds M1's drain at half of a load replica's drain
        (``doc/headroom.rst``, Headroom split), after three recorded
-       attempts. At typical the drains read DRAIN_TT dBm and the port
-       PORT_TT dBm at the default code, the drains' maximum over the trim
+       attempts. At typical the drains read 13.22 dBm and the port
+       9.35 dBm at the default code, the drains' maximum over the trim
        lies at offset -1, next to the default, and the two IM3 sidebands
        lie within 1 dB of each other.
      - ``runs/trim_report/tt.txt`` (``make trim-report``),
@@ -721,7 +721,7 @@ attempts 2 and 3.
        is large.
      - high
      - The split is a ratio of the room, so both devices gain with it. The
-       trough margin reads TROUGH_LIST V at tt, slow_hot, slow_cold,
+       trough margin reads 0.130, 0.071, 0.156, 0.196 and 0.011 V at tt, slow_hot, slow_cold,
        fast_cold and fast_hot.
      - ``runs/corners/iip3.txt``.
    * - H3

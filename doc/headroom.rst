@@ -30,7 +30,7 @@ up through the pmos pass and pull it down through xcasc_pull, so the loop has
 no fixed pull-down. A ratio sets no threshold, so the split follows the room
 over process, temperature and trim, where a device's vgs would not.
 
-.. list-table:: Margins above vdsat on the schematic, default trim code (``tools/operating_point.tcl devices`` at each corner, commit 892e518)
+.. list-table:: Margins above vdsat on the schematic, default trim code (``make operating-point``, ``runs/op/``, commit fb2f236)
    :header-rows: 1
 
    * - corner
@@ -38,25 +38,25 @@ over process, temperature and trim, where a device's vgs would not.
      - M2 vds - vdsat (V)
      - vb2 (V)
    * - tt
-     - 0.202
+     - 0.200
      - 0.209
-     - 1.009
+     - 1.015
    * - slow_hot
-     - 0.120
-     - 0.143
-     - 0.950
+     - 0.124
+     - 0.149
+     - 0.961
    * - slow_cold
-     - 0.191
-     - 0.236
-     - 1.013
+     - 0.188
+     - 0.237
+     - 1.019
    * - fast_cold
-     - 0.273
      - 0.272
-     - 1.054
+     - 0.274
+     - 1.058
    * - fast_hot
-     - 0.069
-     - 0.079
-     - 0.855
+     - 0.080
+     - 0.082
+     - 0.864
 
 The trim moves M1's drain by half of the load drop's change, about 11 mV a
 code at typical (``tools/operating_point.tcl trim``), in the direction that
@@ -91,8 +91,13 @@ each on the extracted core with the iip3 bench at the default code
    9.27 and 13.40 dBm at typical, 3.95 and 5.03 at slow_hot, 7.37 and 12.06
    at slow_cold, 13.51 and 12.38 at fast_cold, 2.05 and 2.21 dBm at
    fast_hot. The cascode margin at the trough reads 0.133, 0.070, 0.160,
-   0.197 and 0.0075 V. This is the circuit kept. The figures of the final
-   circuit at every corner are in ``runs/corners/iip3.txt``.
+   0.197 and 0.0075 V. This is the circuit kept. On the final circuit, with
+   the bias cascodes of R25 and the gain switch in place (``make
+   corners-record``, ``runs/corners/iip3.txt``, commit fb2f236), port and
+   drains read 9.35 and 13.22 dBm at typical, 4.40 and 5.64 at slow_hot,
+   7.54 and 12.39 at slow_cold, 13.78 and 12.60 at fast_cold, 2.59 and
+   2.76 dBm at fast_hot, with cascode margins of 0.130, 0.071, 0.156,
+   0.196 and 0.011 V.
 
 At typical the two IM3 sidebands at the drains now lie within 0.9 dB of each
 other (-101.5 and -102.4 dBV), where the fixed drop left 3 to 4 dB between

@@ -116,12 +116,13 @@ Agreement
 ---------
 
 Row model_agreement bounds ``model.iip3_error_db``, the size of the model's
-IIP3 minus the transistors', to 2 dB at every corner. Row model_gain holds the
-model's gain at 1 GHz to the specification's 11 dB. The figures below come from
+IIP3 minus the transistors', to 2 dB at every corner, and the project's row
+model_agreement_low does the same for ``model.iip3_error_low_db`` in low gain.
+Row model_gain holds the model's gain at 1 GHz to the specification's 11 dB. The figures below come from
 ``make model-record`` (``runs/model/record.txt``), with lna_core extracted with
 wire resistance and the trim pins at the fixture's default code.
 
-.. list-table:: Model against the transistors, ``make model-record``
+.. list-table:: Model against the transistors in high gain (lg low), ``make model-record``
    :header-rows: 1
 
    * - corner
@@ -129,75 +130,139 @@ wire resistance and the trim pins at the fixture's default code.
      - rin (ohm)
      - cin (pF)
      - rout (ohm)
-     - ``gain`` (V/V)
+     - gain (V/V)
      - vip3 (V)
      - model IIP3 (dBm)
      - transistors' IIP3 (dBm)
      - model minus transistors (dB)
    * - tt
-     - 14.50
-     - 94.4
-     - 1.194
-     - 99.7
-     - 5.581
-     - 0.773
-     - 5.30
-     - 6.09
-     - -0.79
+     - 14.37
+     - 92.5
+     - 1.193
+     - 101.4
+     - 5.502
+     - 1.066
+     - 8.19
+     - 9.35
+     - -1.16
    * - slow_hot
-     - 14.34
-     - 104.0
+     - 13.98
+     - 103.7
      - 1.294
-     - 106.1
-     - 5.493
-     - 0.718
-     - 4.27
-     - 3.82
-     - 0.45
+     - 108.5
+     - 5.276
+     - 0.654
+     - 3.47
+     - 4.40
+     - -0.93
    * - slow_cold
-     - 14.24
-     - 105.7
-     - 1.286
-     - 114.2
-     - 5.455
-     - 0.752
-     - 4.60
-     - 4.14
-     - 0.47
+     - 14.07
+     - 103.3
+     - 1.284
+     - 116.2
+     - 5.352
+     - 0.930
+     - 6.55
+     - 7.54
+     - -0.99
    * - fast_cold
-     - 14.62
-     - 85.5
-     - 1.097
-     - 93.2
-     - 5.637
-     - 0.765
-     - 5.65
-     - 6.96
-     - -1.31
+     - 14.58
+     - 83.5
+     - 1.095
+     - 95.2
+     - 5.617
+     - 1.689
+     - 12.65
+     - 13.78
+     - -1.13
    * - fast_hot
-     - 14.14
-     - 87.8
-     - 1.112
-     - 87.4
-     - 5.322
-     - 0.566
-     - 2.91
-     - 2.28
-     - 0.63
+     - 13.86
+     - 88.0
+     - 1.114
+     - 89.4
+     - 5.157
+     - 0.501
+     - 1.85
+     - 2.59
+     - -0.74
+
+.. list-table:: Model against the transistors in low gain (lg high), ``make model-record``
+   :header-rows: 1
+
+   * - corner
+     - model gain (dB)
+     - rin (ohm)
+     - cin (pF)
+     - rout (ohm)
+     - gain (V/V)
+     - vip3 (V)
+     - model IIP3 (dBm)
+     - transistors' IIP3 (dBm)
+     - model minus transistors (dB)
+   * - tt
+     - 4.05
+     - 91.1
+     - 1.184
+     - 96.7
+     - 1.673
+     - 1.841
+     - 13.00
+     - 12.83
+     - +0.17
+   * - slow_hot
+     - 3.38
+     - 102.0
+     - 1.280
+     - 102.1
+     - 1.552
+     - 0.963
+     - 6.90
+     - 6.97
+     - -0.07
+   * - slow_cold
+     - 3.37
+     - 102.2
+     - 1.276
+     - 108.9
+     - 1.557
+     - 1.128
+     - 8.26
+     - 8.34
+     - -0.08
+   * - fast_cold
+     - 4.82
+     - 82.4
+     - 1.090
+     - 92.0
+     - 1.823
+     - 1.496
+     - 11.65
+     - 11.54
+     - +0.10
+   * - fast_hot
+     - 4.31
+     - 85.9
+     - 1.099
+     - 86.4
+     - 1.714
+     - 0.957
+     - 7.58
+     - 7.71
+     - -0.14
 
 The gain column is the model's own, from its ac run, and lies within 0.001 dB
-of the transistors' at every corner. The fitted cubic is compressing
-(``polarity`` 1) at every corner, with its phase between 8 and 52 degrees
-from a pure compression.
+of the transistors' at every corner. The model reads IIP3 0.74 to 1.16 dB
+under the transistors in high gain and within 0.17 dB of them in low gain,
+where rows model_agreement and model_agreement_low allow 2 dB. The high-gain
+model sits low because the transistors' products grow a little slower than
+the cube of the level between -25 and -30 dBm near the cancellation (the
+IM3 slope is 3.07 at typical, ``runs/sweep/tt.txt``). In low gain the fitted
+cubic expands (``polarity`` -1) at tt and fast_cold and compresses at the
+other corners, each within 20 degrees of the real axis.
 
-The model reads IIP3 within 1.31 dB of the transistors at every corner,
-lower at tt and fast_cold and higher at the other three. The run was made
-on commit a9908cb, whose circuit is the final one.
-
-The bench costs about 196 CPU-seconds a corner (user plus system,
-one thread for each ngspice run), of which the transistors' one-tone runs
-take about 95 s and their two-tone run about 80 s. With a 1 ps grid, the transistors' two-tone run alone took 351 s and the one-tone
-runs 620 s at typical.
+The bench costs about 190 CPU-seconds a corner (user plus system, one thread
+for each ngspice run), about 95 s in each mode, of which the check's
+two-tone run at 5 ps takes about 60 s and the fit's at 10 ps about 30 s.
 
 Fit attempts after the headroom split
 -------------------------------------
