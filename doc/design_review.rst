@@ -729,7 +729,7 @@ attempts 2 and 3.
        from 0.09 to 0.33 V over the corners.
      - high
      - Attempt 3 has no threshold in the split. M1's margin now spans
-       0.069 to 0.273 V, set by the room at each corner.
+       0.080 to 0.272 V, set by the room at each corner.
      - ``tools/operating_point.tcl devices`` at five corners,
        ``runs/op/``.
    * - H4
@@ -755,7 +755,7 @@ attempts 2 and 3.
      - medium
      - vb2 is pushed and pulled by the sense pair's two sides, with a tail of
        half the trim leg sum. vb1, vb2 and vbf settle within 10 mV in
-       0.09 to 0.73 us after a 1 us ramp.
+       0.06 to 0.52 us after the end of a supply ramp.
      - bias_settle row at five corners.
    * - H7
      - With the reference off, vb2 drifts to vdd and the wake-up is slow.
@@ -789,7 +789,7 @@ attempts 2 and 3.
      - The turn device may leave saturation at fast_hot, and vb2 sits near
        vdd at slow_cold.
      - low
-     - The turn device is gone. At slow_cold vb2 sits 67 mV under the
+     - The turn device is gone. At slow_cold vb2 sits 61 mV under the
        1.08 V supply, so the pass runs in triode there and the loop gain
        falls, which only slows the split at the corner with most room.
      - loop_margin and bias_settle rows at slow_cold.
@@ -797,7 +797,8 @@ attempts 2 and 3.
      - Loop stability not yet shown.
      - low
      - The loops bench breaks the vb2 loop at the sense gate, where both the
-       push and the pull path pass; the margin is 86 to 140 degrees.
+       push and the pull path pass; its margin is 86 to 140 degrees, and
+       the row, the smaller of the two loops, reads 84.0 to 88.8 degrees.
      - loop_margin row at five corners.
 
 Review of the gain switch
