@@ -797,7 +797,7 @@ attempts 2 and 3.
      - Loop stability not yet shown.
      - low
      - The loops bench breaks the vb2 loop at the sense gate, where both the
-       push and the pull path pass; its margin is 86 to 140 degrees, and
+       push and the pull path pass; its margin is 88.6 to 137.1 degrees, and
        the row, the smaller of the two loops, reads 84.0 to 88.8 degrees.
      - loop_margin row at five corners.
 
