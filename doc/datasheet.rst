@@ -92,6 +92,107 @@ pull-downs draw a few microamperes from a driver that holds a pin high.
 
 There is no logic.
 
+Modes
+~~~~~
+
+en and lg are static levels. A change of either while the supply is up is
+allowed, and the tables below give the time it takes.
+
+.. list-table:: Modes at typical (tt, 1.2 V, 27 C, default trim code)
+   :header-rows: 1
+
+   * - en
+     - lg
+     - mode
+     - gain (dB)
+     - NF (dB)
+     - IIP3, -30 dBm tones (dBm)
+     - supply current
+   * - low or open
+     - any
+     - off
+     - none
+     - none
+     - none
+     - 0.33 uA
+   * - high
+     - low or open
+     - high gain, the specified mode
+     - 14.37
+     - 3.73
+     - 9.35
+     - 5.76 mA
+   * - high
+     - high
+     - low gain
+     - 4.05
+     - 7.34
+     - 12.91
+     - 5.76 mA
+
+In low gain the switch's keepers draw about 16 uA more, under the supply
+current's resolution here. The gain is from the pins to the outputs, the
+noise figure is the small-signal .noise result, and IIP3 is referred to the
+available power of the 100 ohm port, as in Results.
+
+.. list-table:: Power-down and wake-up at every corner (``make powerdown-record``, ``runs/powerdown/record.txt``)
+   :header-rows: 1
+
+   * - corner
+     - off current, en open (uA)
+     - off current, en low (uA)
+     - wake-up, first (us)
+     - wake-up, second (us)
+   * - tt
+     - OFF_TT
+   * - slow_hot
+     - OFF_SH
+   * - slow_cold
+     - OFF_SC
+   * - fast_cold
+     - OFF_FC
+   * - fast_hot
+     - OFF_FH
+
+The off current is the mean supply current over the last 0.2 us of each off
+window of a transient, with en left open through the supply ramp and driven
+low later. The wake-up time runs from the rise of en, with the supply
+steady, to the first 1 GHz tone burst at the outputs within 0.5 dB of its
+final amplitude; the bench sends a burst every 100 ns, so the time can read
+up to 100 ns late but never early. Rows off_current (at most 10 uA) and
+wake_time (at most 2 us) hold both at every corner. ``doc/power_down.rst``
+lists the switched nodes.
+
+.. list-table:: Low-gain mode at every corner (``make lowgain-record``, ``runs/lowgain/record.txt``)
+   :header-rows: 1
+
+   * - corner
+     - gain (dB)
+     - step under high gain (dB)
+     - S11, 0.8 to 1.2 GHz (dB)
+     - least Re(Zin) to 10 GHz (ohm)
+     - IIP3, -30 dBm tones (dBm)
+     - IIP3, -20 dBm tones (dBm)
+     - NF (dB)
+   * - tt
+     - LG_TT
+   * - slow_hot
+     - LG_SH
+   * - slow_cold
+     - LG_SC
+   * - fast_cold
+     - LG_FC
+   * - fast_hot
+     - LG_FH
+
+Project rows hold the step at 8 to 12 dB, S11 at most -8 dB, Re(Zin) above
+0 ohm and IIP3 from -30 dBm tones at least +5 dBm at every corner. From
+-20 dBm tones IIP3 stays above +8 dBm at tt, slow_cold and fast_cold and
+reads 6.6 and 7.0 dBm at slow_hot and fast_hot. A change of lg while the IP
+runs moves vb1, vb2 and vbf by under 0.1 mV, because the shunt carries no DC
+current, so row lowgain_settle (10 mV within 1 us) reads 0 us at every
+corner. ``doc/low_gain.rst`` describes the switch.
+
 Outputs
 ~~~~~~~
 

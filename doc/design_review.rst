@@ -738,8 +738,10 @@ attempts 2 and 3.
      - high
      - The replica has two separately drawn fingers of M1 and of M2, and an
        error in node top is now shared by M1 and M2 in the divider's ratio.
-       The iip3 bench's mismatch samples at typical draw every device,
-       the replica's too; no mismatch run was made at the hot corners.
+       The iip3 bench's eight mismatch samples at typical draw every
+       device, the replica's too, and read the cascode margin at 0.087 to
+       0.139 V against 0.130 V without mismatch; no mismatch run was made
+       at the hot corners.
      - the eight mismatch samples of the iip3 row at typical in
        ``signoff run signoff/daunt.toml``.
    * - H5
