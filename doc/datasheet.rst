@@ -376,9 +376,10 @@ cancellation of the input core, section Common-mode return at the inputs).
 Results
 -------
 
-The rows below are the specification's, the project's own rows
-(bias_settle, loop_margin, cascode_margin) and the model's agreement. The
-corners are those of the sign-off configuration:
+The rows below are the specification's, the project's own rows (bias_settle,
+loop_margin, cascode_margin, buffer_margin, model_gain, model_agreement_low,
+and the rows of the two modes) and the model's agreement. The corners are
+those of the sign-off configuration:
 
 .. list-table:: Corners
    :header-rows: 1
@@ -415,10 +416,9 @@ corners are those of the sign-off configuration:
      - bcs
 
 Every figure is taken at the default trim code with lna_core extracted with
-wire resistance and capacitance from its layout and cgm_bias, casc_bias and
-sf_buffer as schematic (``signoff run signoff/daunt.toml``). The supply
-current is taken at 1.2 V and 27 C at each process corner. The table quotes
-only records made on the present circuit and fixture.
+wire resistance and capacitance from its layout and cgm_bias, casc_bias,
+sf_buffer and gain_switch as schematic (``signoff run signoff/daunt.toml``).
+The supply current is taken at 1.2 V and 27 C at each process corner.
 
 .. list-table:: Results at typical and at the worst corner
    :header-rows: 1
@@ -430,94 +430,194 @@ only records made on the present circuit and fixture.
      - status
    * - gain at 1 GHz, pins to outputs (ac)
      - at least 11 dB
-     - 14.50 dB
-     - 14.14 dB (fast_hot)
+     - 14.37 dB
+     - 13.86 dB (fast_hot)
      - met
    * - gain of a tone after a supply ramp (function)
      - at least 11 dB
-     - 14.49 dB
-     - 14.13 dB (fast_hot)
+     - 14.36 dB
+     - 13.84 dB (fast_hot)
      - met
    * - S11, worst from 0.8 to 1.2 GHz
      - at most -8 dB
-     - -17.1 dB
-     - -15.0 dB (fast_cold)
+     - -16.9 dB
+     - -14.8 dB (fast_cold)
      - met
    * - real part of the input impedance, differential and common mode, 10 MHz to 10 GHz
      - at least 0 ohm
-     - 0.58 ohm
+     - 0.57 ohm
      - 0.53 ohm (slow_cold)
      - met
    * - noise figure at 1 GHz (.noise)
      - at most 4.5 dB
-     - 3.72 dB
-     - 4.24 dB (slow_hot)
+     - 3.73 dB
+     - 4.29 dB (slow_hot)
      - met
    * - IIP3, -30 dBm tones at 1.00 and 1.02 GHz, at every corner
      - at least -5 dBm
-     - 6.09 dBm
-     - 2.28 dBm (fast_hot)
+     - 9.35 dBm
+     - 2.59 dBm (fast_hot)
      - met
    * - IIP3 over 8 mismatch samples at tt
      - at least -5 dBm
-     - 5.30 to 6.50 dBm
-     - 5.30 dBm
+     - 6.61 to 10.66 dBm
+     - 6.61 dBm
      - met
    * - IIP3 at typical (stretch)
      - at least +2 dBm
-     - 6.09 dBm
+     - 9.35 dBm
      - not applicable
      - met
    * - IM3 slope, -35 to -25 dBm (``make sweep-record``)
      - 2.7 to 3.3
-     - 3.07
+     - 3.29
      - not applicable
      - met
    * - supply current, 1.2 V and 27 C
      - at most 7.5 mA
-     - 5.69 mA
-     - 6.58 mA (ff)
+     - 5.76 mA
+     - 6.64 mA (ff)
      - met
    * - start-up after 1 us and 100 us ramps
      - at most 1 us
      - 0 us
      - 0 us
      - met
-   * - model IIP3 against the transistors
+   * - model IIP3 against the transistors, high gain
      - at most 2 dB
-     - 0.79 dB
-     - 1.31 dB (fast_cold)
+     - 1.14 dB
+     - 1.14 dB (tt)
+     - met
+   * - model_agreement_low: the same in low gain
+     - at most 2 dB
+     - 0.17 dB
+     - 0.17 dB (tt)
      - met
    * - bias_settle: vb1, vb2 and vbf within 10 mV after the ramps
      - at most 1 us
-     - 0 us
-     - 0.169 us (slow_hot)
+     - 0.249 us
+     - 0.524 us (slow_hot)
      - met
    * - loop_margin: phase margin of the vb2 and vbf loops
      - at least 45 deg
-     - 59.4 deg
-     - 57.4 deg (fast_cold)
+     - 85.6 deg
+     - 84.0 deg (fast_cold)
      - met
    * - cascode_margin: M2 vds - vdsat at the two-tone trough
      - at least 0.05 V
-     - 0.264 V
-     - 0.013 V (fast_hot)
+     - 0.130 V
+     - 0.011 V (fast_hot)
      - unmet, pending
    * - buffer_margin: followers and sinks at the two-tone trough
      - at least 0.05 V
      - not judged
-     - 0.111 V (slow_cold)
+     - 0.115 V (slow_cold)
+     - met
+   * - off_current: supply current with en low
+     - at most 10 uA
+     - 0.33 uA
+     - 1.64 uA (fast_hot)
+     - met
+   * - wake_time: tone within 0.5 dB after en rises, twice
+     - at most 2 us
+     - 0.31 us
+     - 0.51 us (slow_hot, slow_cold)
+     - met
+   * - lowgain_step: gain step in low gain
+     - 8 to 12 dB
+     - 10.32 dB
+     - 9.56 dB (fast_hot)
+     - met
+   * - lowgain_s11: S11 in low gain, 0.8 to 1.2 GHz
+     - at most -8 dB
+     - -16.6 dB
+     - -14.6 dB (fast_cold)
+     - met
+   * - lowgain_stability: least Re(Zin) in low gain
+     - at least 0 ohm
+     - 0.57 ohm
+     - 0.53 ohm (slow_cold)
+     - met
+   * - lowgain_iip3: IIP3 in low gain, -30 dBm tones
+     - at least +5 dBm
+     - 12.91 dBm
+     - 7.01 dBm (slow_hot)
+     - met
+   * - lowgain_settle: vb1, vb2 and vbf within 10 mV after lg changes
+     - at most 1 us
+     - 0 us
+     - 0 us
      - met
 
-The figures come from the run folders of ``signoff run signoff/daunt.toml
--j 8`` on commit 421b65f, the IIP3 rows and the margins from ``make
-corners-record`` (``runs/corners/iip3.txt``) on the same commit, and the
-loop margins from ``signoff sim signoff/daunt.toml loops`` on the same
+The figures come from the run folders of the clean-clone CI run that the
+README names, the IIP3 rows and the margins also from ``make
+corners-record`` (``runs/corners/iip3.txt``) and the model rows from ``make
+model-record`` (``runs/model/record.txt``), both on commit fb2f236, the same
 circuit. The noise figure at slow_hot is the extracted core with
-``rfmode=0``. ``make nf-rfmode`` (``runs/nf_rfmode/slow_hot.txt``) gives
-3.99 dB for the schematic core and 4.57 dB for the schematic core with the
-kit's RF form (``rfmode=1``) on M1 and M2, which bounds the gate resistance
-that the extraction leaves out (Gate resistance of the input pair).
+``rfmode=0``; ``make nf-rfmode`` (``runs/nf_rfmode/slow_hot.txt``) bounds
+the gate resistance that the extraction leaves out (Gate resistance of the
+input pair), on an earlier circuit.
+
+IIP3 at the default code is set by the cancellation at typical and at the
+cold corners, where the drains read 13.22, 12.39 and 12.60 dBm, and the
+follower buffer then sets the port. At slow_hot and fast_hot it is set by
+headroom: at fast_hot the drains sit about 0.15 V above both saturation
+voltages, and the cascode keeps 11 mV at the two-tone trough.
+
+Compression and isolation
+-------------------------
+
+The input-referred 1 dB compression point is the available power of the
+100 ohm port at which the gain from the source to the outputs of one 1 GHz
+tone lies 1 dB under its value at -30 dBm, interpolated between the levels
+of a sweep from -30 to +10 dBm (``make compression``, ``bench/compression.spice``,
+``runs/compression/record.txt``). The reverse isolation is S12 at 1 GHz with
+100 ohm at both ports: a differential source of 100 ohm at the outputs,
+beside the mixer loads, and the port terminated at the inputs (``make
+isolation``, ``bench/isolation.spice``, ``runs/isolation/record.txt``). Both
+ran on commit fb2f236 with lna_core extracted and the other blocks as
+schematic.
+
+.. list-table:: Compression point and isolation at 1 GHz
+   :header-rows: 1
+
+   * - corner
+     - P1dB, high gain (dBm)
+     - P1dB, low gain (dBm)
+     - isolation, high gain (dB)
+     - isolation, low gain (dB)
+   * - tt
+     - -8.76
+     - -3.88
+     - 70.2
+     - 80.3
+   * - slow_hot
+     - -9.99
+     - -5.54
+     - 68.3
+     - 78.6
+   * - slow_cold
+     - -10.06
+     - -5.40
+     - 71.9
+     - 82.3
+   * - fast_cold
+     - -7.68
+     - -2.76
+     - 72.2
+     - 81.8
+   * - fast_hot
+     - -9.80
+     - -5.38
+     - 66.2
+     - 75.6
+
+The compression point lies about 18 dB under the two-tone intercept at
+typical, not the 9.6 dB of a single cubic term, because near the
+cancellation the products and the compression of one tone come from
+different terms. The gain does not expand on its way to compression in high
+gain, and by at most 0.03 dB in low gain. The Verilog-A model is fitted to the
+products and does not give the compression point.
 
 Curves
 ------
@@ -538,8 +638,9 @@ named in each caption.
 
 .. figure:: plots/trim.png
 
-   IIP3 at the port and at the drains and the noise figure against the trim
-   offset at tt (``make trim-report``, ``runs/trim_report/tt.txt``).
+   IIP3 at the port and at the drains at tt, and the noise figure at tt and
+   at slow_hot, against the trim offset (``make trim-report``,
+   ``runs/trim_report/tt.txt``).
 
 .. figure:: plots/sweep.png
 
@@ -550,6 +651,12 @@ named in each caption.
 
    IIP3 at the port at every corner, default code (``make corners-record``,
    ``runs/corners/iip3.txt``).
+
+.. figure:: plots/compression.png
+
+   Gain from the source against the available power of one 1 GHz tone at
+   tt in both modes, default code (``make compression``,
+   ``runs/compression/record.txt``).
 
 Changes from the 90 nm design
 -----------------------------

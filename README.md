@@ -19,29 +19,37 @@ DAUNT is a differential low-noise amplifier IP for a receiver front end near 1 G
 
 ## Results
 
-The datasheet is `doc/datasheet.rst`. Every figure below comes from the sign-off benches at the default trim code (pins at 000), with lna_core extracted with wire resistance and capacitance from its drawn layout (`make layout`) and cgm_bias, casc_bias and sf_buffer as schematic; signoff labels such a mixed run "met on the schematic". The corners are tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, resistors and capacitors wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast_cold (ff, 1.32 V, -20 C, bcs) and fast_hot (ff, 1.08 V, 85 C, bcs). The supply current is taken at 1.2 V and 27 C at each process corner. The figures were read from the run folders of `signoff run signoff/daunt.toml -j 8` on commit 421b65f (the same circuit as the final commit; the model bench changed after it), the model row from `make model-record`, and the IIP3 rows from `make corners-record` (`runs/corners/iip3.txt`).
+The datasheet is `doc/datasheet.rst`. Every figure below comes from the sign-off benches at the default trim code (pins at 000), with lna_core extracted with wire resistance and capacitance from its drawn layout (`make layout`) and cgm_bias, casc_bias, sf_buffer and gain_switch as schematic; signoff labels such a mixed run "met on the schematic". The corners are tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, resistors and capacitors wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast_cold (ff, 1.32 V, -20 C, bcs) and fast_hot (ff, 1.08 V, 85 C, bcs). The supply current is taken at 1.2 V and 27 C at each process corner. The figures were read from the run folders of the clean-clone CI run named under Setup and test; the model rows agree with `make model-record` and the IIP3 rows with `make corners-record` (`runs/corners/iip3.txt`), both on commit fb2f236, the same circuit.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | fast_hot | status |
 |---|---|---|---|---|---|---|---|
-| gain, tone after a supply ramp (function, transient) | at least 11 dB | 14.49 | 14.32 | 14.23 | 14.61 | 14.13 | met |
-| gain at 1 GHz, pins to outputs (ac) | at least 11 dB | 14.50 | 14.34 | 14.24 | 14.62 | 14.14 | met |
-| S11, worst from 0.8 to 1.2 GHz | at most -8 dB | -17.1 | -15.6 | -15.7 | -15.0 | -15.5 | met |
-| real part of the input impedance, least of differential and common mode from 10 MHz to 10 GHz | at least 0 ohm | 0.58 | 0.54 | 0.53 | 0.64 | 0.65 | met |
-| noise figure at 1 GHz (.noise, small-signal) | at most 4.5 dB | 3.72 | 4.24 | 3.46 | 3.30 | 4.14 | met |
-| IIP3, -30 dBm tones at 1.00 and 1.02 GHz, at every corner | at least -5 dBm | 6.09 | 3.82 | 4.14 | 6.96 | 2.28 | met |
-| IIP3 over 8 mismatch samples at tt | at least -5 dBm | 5.30 to 6.50 | | | | | met |
-| IIP3 goal at typical (stretch) | at least +2 dBm | 6.09 | | | | | met |
-| IM3 slope, -35 to -25 dBm (`make sweep-record`, `runs/sweep/tt.txt`) | 2.7 to 3.3 | 3.07 | | | | | met |
-| supply current, 1.2 V and 27 C | at most 7.5 mA | 5.69 | 4.77 | 4.77 | 6.58 | 6.58 | met |
+| gain, tone after a supply ramp (function, transient) | at least 11 dB | 14.36 | 13.96 | 14.06 | 14.57 | 13.84 | met |
+| gain at 1 GHz, pins to outputs (ac) | at least 11 dB | 14.37 | 13.98 | 14.07 | 14.58 | 13.86 | met |
+| S11, worst from 0.8 to 1.2 GHz | at most -8 dB | -16.9 | -15.6 | -15.8 | -14.8 | -15.5 | met |
+| real part of the input impedance, least of differential and common mode from 10 MHz to 10 GHz | at least 0 ohm | 0.57 | 0.54 | 0.53 | 0.62 | 0.65 | met |
+| noise figure at 1 GHz (.noise, small-signal) | at most 4.5 dB | 3.73 | 4.29 | 3.46 | 3.30 | 4.19 | met |
+| IIP3, -30 dBm tones at 1.00 and 1.02 GHz, at every corner | at least -5 dBm | 9.35 | 4.40 | 7.54 | 13.78 | 2.59 | met |
+| IIP3 over 8 mismatch samples at tt | at least -5 dBm | 6.61 to 10.66 | | | | | met |
+| IIP3 goal at typical (stretch) | at least +2 dBm | 9.35 | | | | | met |
+| IM3 slope, -35 to -25 dBm | 2.7 to 3.3 | 3.29 | | | | | met |
+| supply current, 1.2 V and 27 C | at most 7.5 mA | 5.76 | 4.84 | 4.84 | 6.64 | 6.64 | met |
 | start-up after 1 us and 100 us ramps | at most 1 us | 0 | 0 | 0 | 0 | 0 | met |
-| model IIP3 against the transistors (model bench, `make model-record`, `runs/model/record.txt`) | at most 2 dB | 0.79 | 0.45 | 0.47 | 1.31 | 0.63 | met |
-| bias nodes within 10 mV after the ramps (project row) | at most 1 us | 0 | 0.169 | 0.156 | 0.020 | 0.134 | met |
-| phase margin of the vb2 and vbf loops (project row) | at least 45 deg | 59.4 | 63.2 | 69.5 | 57.4 | 59.5 | met |
-| M2 above vdsat at the two-tone trough (project row) | at least 0.05 V | 0.264 | 0.115 | 0.283 | 0.395 | 0.013 | unmet, pending |
-| buffer devices above vdsat at the two-tone trough (project row) | at least 0.05 V | | 0.140 | 0.111 | | | met |
-| model gain (project row, the model fault's row) | at least 11 dB | 14.50 | 14.34 | 14.24 | 14.62 | 14.14 | met |
+| model IIP3 against the transistors, high gain | at most 2 dB | 1.14 | 0.92 | 0.98 | 1.10 | 0.74 | met |
+| bias nodes within 10 mV after the ramps (project row) | at most 1 us | 0.249 | 0.524 | 0.485 | 0.064 | 0.077 | met |
+| phase margin of the vb2 and vbf loops (project row) | at least 45 deg | 85.6 | 88.8 | 88.7 | 84.0 | 86.0 | met |
+| M2 above vdsat at the two-tone trough (project row) | at least 0.05 V | 0.130 | 0.071 | 0.156 | 0.196 | 0.011 | unmet, pending |
+| buffer devices above vdsat at the two-tone trough (project row) | at least 0.05 V | | 0.136 | 0.115 | | | met |
+| model gain (project row, the model fault's row) | at least 11 dB | 14.37 | 13.98 | 14.07 | 14.58 | 13.86 | met |
+| supply current with en low, from a transient (project row) | at most 10 uA | 0.33 | 0.28 | 0.22 | 0.47 | 1.64 | met |
+| wake-up after en rises, tone within 0.5 dB, twice (project row) | at most 2 us | 0.31 | 0.51 | 0.51 | 0.21 | 0.31 | met |
+| low gain: gain step under high gain (project row) | 8 to 12 dB | 10.32 | 10.60 | 10.69 | 9.76 | 9.56 | met |
+| low gain: S11, 0.8 to 1.2 GHz (project row) | at most -8 dB | -16.6 | -15.8 | -15.9 | -14.6 | -15.2 | met |
+| low gain: least real part of the input impedance to 10 GHz (project row) | at least 0 ohm | 0.57 | 0.54 | 0.53 | 0.62 | 0.65 | met |
+| low gain: IIP3, -30 dBm tones (project row) | at least +5 dBm | 12.91 | 7.01 | 8.49 | 11.52 | 7.69 | met |
+| low gain: vb1, vb2 and vbf within 10 mV after lg changes (project row) | at most 1 us | 0 | 0 | 0 | 0 | 0 | met |
+| low gain: model IIP3 against the transistors (project row) | at most 2 dB | 0.17 | 0.06 | 0.07 | 0.10 | 0.13 | met |
 
-The verdict is SIGNOFF OPEN, because the cascode margin stands in `signoff/pending`, unmet after three recorded attempts. The model's figures come from `make model-record` on commit a9908cb, which fits the cubic term referred to the generator (`doc/model.rst`); the first fit, referred to the pins, missed by up to 2.40 dB at fast_cold. The planted start-up fault (`signoff/faults/startup.patch`) and the planted coupling fault of the model (`signoff/faults/model_coupling.patch`) are caught. The IIP3 at the drains, which the iip3 bench prints beside the port figure, is 7.32, 4.80, 6.89, 8.22 and 2.44 dBm at the five corners, so the reworked follower buffer (`doc/buffer.rst`) now costs 0.2 to 2.8 dB where it cost up to 13.7 dB. The cross-coupling ratio A is 0.80 at typical and 0.77 to 0.82 over the corners. At fast_hot the drains sit only 0.147 V above the two saturation voltages of the input device and the cascode, so the cascode keeps 13 mV at the two-tone trough against the 50 mV asked for (`doc/headroom.rst`). `make crossings` (`runs/crossings/record.txt`, commit 04c5511, the same circuit) meets every row of the specification at every crossing except the supply current at ff, 1.32 V and 85 C, 7.54 mA, which the specification holds at 1.2 V and 27 C; it is listed in `signoff/pending`.
+The verdict is SIGNOFF OPEN, because the cascode margin at fast_hot stands in `signoff/pending`, unmet after three recorded attempts. At the default code the drains' IIP3 is set by the cancellation wherever the supply and corner leave M1 its room: 13.22 dBm at typical, 12.39 at slow_cold and 12.60 at fast_cold, with the trim's maximum one code away (`runs/trim_report/tt.txt`). The port then follows the follower buffer, which costs 3.9 to 4.8 dB there and gives 1.2 dB back at fast_cold. At slow_hot (5.64 dBm at the drains) and fast_hot (2.76 dBm) IIP3 is set by headroom: the drains sit about 0.15 V above both saturation voltages at fast_hot, and the cascode keeps 11 mV at the two-tone trough against the 50 mV asked for (`doc/headroom.rst`). The noise figure at slow_hot, 4.29 dB, is 0.21 dB from its limit, and the IM3 slope at typical, 3.29, lies 0.01 under the top of its range, because the products near the cancellation do not grow exactly with the cube of the level. The cross-coupling ratio A is 0.80 at typical. The planted start-up fault (`signoff/faults/startup.patch`), the planted power-down fault (`signoff/faults/powerdown_injector.patch`, the start-up injector left running while en is low) and the planted coupling fault of the model (`signoff/faults/model_coupling.patch`) are caught. In low gain IIP3 from -20 dBm tones reads 13.73, 6.62, 8.11, 11.97 and 7.02 dBm at the five corners, so it stays above +8 dBm only at tt, slow_cold and fast_cold. The 1 dB compression point and the reverse isolation are in the datasheet (`make compression`, `make isolation`). The supply current at the crossing ff, 1.32 V and 85 C reads 7.69 mA, over the 7.5 mA that the specification holds at 1.2 V and 27 C; it is listed in `signoff/pending`.
 
 ### Drawn core
 
