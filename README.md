@@ -94,7 +94,7 @@ make test
 | tool | use |
 |---|---|
 | ngspice 45 with OSDI | every bench, the coefficient sweep and the operating-point tables |
-| IHP SG13G2 PDK 0.3.0 at `$PDK_ROOT/ihp-sg13g2` | sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim and cparasitic models |
+| IHP SG13G2 PDK 0.3.0 at `$PDK_ROOT/ihp-sg13g2` | sg13_lv_nmos, sg13_lv_pmos, rppd, rhigh, cap_cmim and cparasitic models |
 | Tcl 8.6 with tcltest | measurement code in `tools/` and its tests |
 | GNU make | every target |
 | Magic 8.3 with the kit's magicrc | draws lna_core from `layout/lna_core.tcl` |
@@ -113,6 +113,6 @@ make test
 | `layout/` | the Magic script of lna_core, the EXTBlock step, the layout picture and the rule script |
 | `tools/` | Tcl measurement code run as post scripts, the coefficient extraction and the record tables |
 | `tests/` | tcltest unit tests, with project-written inputs in `tests/cases/` |
-| `signoff/` | the configurations (daunt, lna_core, the crossings), the copy of the locked rows, the planted faults and the pending list |
+| `signoff/` | the configurations (daunt, lna_core, the crossings, the datasheet records), the copy of the locked rows, the planted faults and the pending list |
 | `runs/` | recorded runs, each with the command that made it |
 | `doc/` | the datasheet and its curves, the design review, the design failures, the operating point, the bias sources, the cancellation, the cascode headroom, the buffer, the gate resistance, the model, the layout, the power-down pin and the low-gain mode |
