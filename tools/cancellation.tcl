@@ -14,7 +14,7 @@ loaded by an estimate of the buffer input. The tones are -30 dBm each at
 1.00 and 1.02 GHz from the fixture's port and source inductors.
 
   --vb1 LIST        gate bias values in V (default "0.55 to 0.63 in 5 mV")
-  --vb2 V           cascode gate in V (default 1.009, its value at typical at
+  --vb2 V           cascode gate in V (default 1.015, its value at typical at
                     the default code)
   --port MODES      any of floating and grounded: the source's centre left
                     open as specified, or tied to ground (default both)
@@ -150,7 +150,7 @@ proc result {folder} {
 
 cli::main cancellation {
     set options [cli::parse $argv {
-        --vb1 {} --vb2 1.009 --port {floating grounded} --without {} --inductor {}
+        --vb1 {} --vb2 1.015 --port {floating grounded} --without {} --inductor {}
         --jobs 4 --dir build/cancellation
     } {} $usage]
     set values [dict get $options --vb1]
