@@ -252,87 +252,121 @@ about 0.2 Mohm to vss (a single device at tt in a scratch deck), so open
 pins read 000. A driver of 1 kohm overrides it with about 2 mV.
 
 In the table, vb1 comes from ``make trim`` (``runs/trim/tt.txt``, tt, 1.2 V,
-27 C, schematic operating point), and IIP3 and the noise figure from
-``make trim-report`` (``runs/trim_report/tt.txt``, tt, extracted core). Both
-records ran on commit 421b65f, the present circuit.
+27 C, schematic operating point), and IIP3, the noise figure and the
+cascode margin from ``make trim-report`` (``runs/trim_report/tt.txt``,
+extracted core, commit fb2f236).
 
-.. list-table:: Trim codes at typical
+.. list-table:: Trim codes
    :header-rows: 1
 
    * - pin code
      - offset
      - internal code
      - vb1 (V)
-     - IIP3 at the port (dBm)
-     - IIP3 at the drains (dBm)
-     - NF (dB)
+     - IIP3 at the port, tt (dBm)
+     - IIP3 at the drains, tt (dBm)
+     - NF, tt (dB)
+     - NF, slow_hot (dB)
+     - cascode margin, fast_hot (V)
+     - IIP3 at the port, fast_hot (dBm)
    * - 100
      - -4
      - 000
-     - 0.5775
-     - 7.33
-     - 8.02
-     - 4.10
+     - 0.5627
+     - 9.24
+     - 6.94
+     - 4.13
+     - 4.71
+     - 0.084
+     - 8.80
    * - 101
      - -3
      - 001
-     - 0.5832
-     - 6.97
-     - 7.94
-     - 3.99
+     - 0.5695
+     - 12.59
+     - 8.55
+     - 4.01
+     - 4.59
+     - 0.065
+     - 6.67
    * - 110
      - -2
      - 010
-     - 0.5887
-     - 6.64
-     - 7.77
-     - 3.89
+     - 0.5761
+     - 17.29
+     - 10.66
+     - 3.90
+     - 4.47
+     - 0.046
+     - 5.11
    * - 111
      - -1
      - 011
-     - 0.5939
-     - 6.35
-     - 7.55
-     - 3.80
+     - 0.5823
+     - 11.63
+     - 13.88
+     - 3.81
+     - 4.38
+     - 0.028
+     - 3.78
    * - 000 (default)
      - 0
      - 100
-     - 0.5989
-     - 6.09
-     - 7.32
-     - 3.72
+     - 0.5884
+     - 9.35
+     - 13.22
+     - 3.73
+     - 4.29
+     - 0.011
+     - 2.59
    * - 001
      - +1
      - 101
-     - 0.6037
-     - 5.84
-     - 7.07
+     - 0.5942
+     - 7.88
+     - 10.43
      - 3.65
+     - 4.21
+     - -0.006
+     - 1.48
    * - 010
      - +2
      - 110
-     - 0.6083
-     - 5.57
-     - 6.77
+     - 0.5999
+     - 6.74
+     - 8.57
      - 3.58
+     - 4.15
+     - -0.022
+     - 0.44
    * - 011
      - +3
      - 111
-     - 0.6128
-     - 5.27
-     - 6.42
+     - 0.6054
+     - 5.78
+     - 7.14
      - 3.52
+     - 4.09
+     - -0.037
+     - -0.54
+
+Codes 110 to 011 (offsets -2 to +3) hold every row of the specification
+that the report runs. At offsets -3 and -4 the noise figure at slow_hot
+passes 4.5 dB. IIP3 stays above -5 dBm at fast_hot at every code. The
+project's cascode margin at fast_hot holds only at offsets -4 and -3, so no
+code holds it together with the noise figure. Rows other than IIP3 and the
+noise figure were run at the default code only.
 
 The noise figure in this table, as everywhere in this document, is the
 small-signal result of ngspice's .noise analysis at 1 GHz. ngspice has no
 periodic noise analysis, so the mixing of device noise by the large signal
 is not included.
 
-IIP3 at the port and at the drains falls monotonically from the lowest vb1
-to the highest, because with M1 60 mV above vdsat the core's cancellation
-lies at or below the lowest code (Cascode headroom, section Trim centre
-after the change). The noise figure at slow_hot rises by about 0.1 dB a code
-as vb1 falls, which keeps the default where it is (see Open items).
+The drains' IIP3 at typical has its maximum at offset -1, next to the
+default, and falls on both sides, so the trim moves vb1 across the core's
+cancellation (Cascode headroom, section Headroom split). The port peaks at
+offset -2, where the follower buffer's own products partly cancel the
+drains'. A lower vb1 raises the noise figure by about 0.1 dB a code.
 
 Untrimmed state
 ~~~~~~~~~~~~~~~

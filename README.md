@@ -59,20 +59,20 @@ The verdict is SIGNOFF OPEN, because the cascode margin at fast_hot stands in `s
 
 ### Trim
 
-The trim pins carry a signed offset from the default code. The top bit is inverted inside cgm_bias, so pins at 000, or left open, give the default, and a weak pull-down holds each open pin at 0 (`make open-pins` records the noise figure and start-up at slow_hot with the pins driven to 000 and left open, `runs/open_pins/slow_hot.txt`). `make trim-report` records IIP3 and the small-signal noise figure at every code at typical (`runs/trim_report/tt.txt`, extracted core), and `make trim` the bias (`runs/trim/tt.txt`).
+The trim pins carry a signed offset from the default code. The top bit is inverted inside cgm_bias, so pins at 000, or left open, give the default, and a weak pull-down holds each open pin at 0 (`make open-pins` records the noise figure and start-up at slow_hot with the pins driven to 000 and left open, `runs/open_pins/slow_hot.txt`). `make trim-report` records at every code IIP3 and the small-signal noise figure at typical, the noise figure at slow_hot and the cascode margin and IIP3 at fast_hot (`runs/trim_report/tt.txt`, extracted core, commit fb2f236), and `make trim` the bias (`runs/trim/tt.txt`).
 
-| pin code | offset | vb1 (V) | IIP3 at the port (dBm) | IIP3 at the drains (dBm) | NF (dB) |
-|---|---|---|---|---|---|
-| 100 | -4 | 0.5775 | 7.33 | 8.02 | 4.10 |
-| 101 | -3 | 0.5832 | 6.97 | 7.94 | 3.99 |
-| 110 | -2 | 0.5887 | 6.64 | 7.77 | 3.89 |
-| 111 | -1 | 0.5939 | 6.35 | 7.55 | 3.80 |
-| 000 (default) | 0 | 0.5989 | 6.09 | 7.32 | 3.72 |
-| 001 | +1 | 0.6037 | 5.84 | 7.07 | 3.65 |
-| 010 | +2 | 0.6083 | 5.57 | 6.77 | 3.58 |
-| 011 | +3 | 0.6128 | 5.27 | 6.42 | 3.52 |
+| pin code | offset | vb1 (V) | IIP3 at the port, tt (dBm) | IIP3 at the drains, tt (dBm) | NF, tt (dB) | NF, slow_hot (dB) | cascode margin, fast_hot (V) | IIP3 at the port, fast_hot (dBm) |
+|---|---|---|---|---|---|---|---|---|
+| 100 | -4 | 0.5627 | 9.24 | 6.94 | 4.13 | 4.71 | 0.084 | 8.80 |
+| 101 | -3 | 0.5695 | 12.59 | 8.55 | 4.01 | 4.59 | 0.065 | 6.67 |
+| 110 | -2 | 0.5761 | 17.29 | 10.66 | 3.90 | 4.47 | 0.046 | 5.11 |
+| 111 | -1 | 0.5823 | 11.63 | 13.88 | 3.81 | 4.38 | 0.028 | 3.78 |
+| 000 (default) | 0 | 0.5884 | 9.35 | 13.22 | 3.73 | 4.29 | 0.011 | 2.59 |
+| 001 | +1 | 0.5942 | 7.88 | 10.43 | 3.65 | 4.21 | -0.006 | 1.48 |
+| 010 | +2 | 0.5999 | 6.74 | 8.57 | 3.58 | 4.15 | -0.022 | 0.44 |
+| 011 | +3 | 0.6054 | 5.78 | 7.14 | 3.52 | 4.09 | -0.037 | -0.54 |
 
-With M1's spare headroom moved to the cascode, the core's cancellation lies at or below the lowest code, so IIP3 at the port and at the drains is largest at offset -4. Centring the range there would take the noise figure at slow_hot from 4.24 to about 4.7 dB, so the range stays and both peaks stand in `signoff/pending` (`doc/headroom.rst`).
+The drains' IIP3 at typical has its maximum at offset -1 (13.88 dBm), next to the default (13.22 dBm), and falls on both sides, so the trim moves vb1 across the cancellation. The port peaks at offset -2, where the follower buffer's own products partly cancel the drains'. Codes 110 to 011 (offsets -2 to +3) hold every row of the specification that the report runs: the noise figure at slow_hot is 4.47 dB at offset -2 and passes 4.5 dB at offsets -3 and -4 (4.59 and 4.71 dB), and IIP3 stays above -5 dBm at fast_hot at every code. The project's cascode margin holds at fast_hot only at offsets -4 and -3, which break the noise figure, so no code holds both. The report ran IIP3 at typical and fast_hot and the noise figure at typical and slow_hot at every code; the other rows were run at the default code only.
 
 ## Open items
 
