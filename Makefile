@@ -399,7 +399,7 @@ AREA_NETLISTS := circuit/lna_core.spice circuit/cgm_bias.spice circuit/casc_bias
 area:
 	@mkdir -p build/area runs/area
 	{ echo "command: make area"; echo "commit: $(COMMIT)"; \
-	  echo "device area in um2: MOS gate w x l, cap_cmim plate w x l, rppd body w x l; cparasitic wire loads not counted"; \
+	  echo "device area in um2: MOS gate w x l, cap_cmim plate w x l, rppd and rhigh body w x l; cparasitic wire loads not counted"; \
 	  echo "drawn_lna_core is the bounding box of the drawn core (Layout of the input core, Results), not summed"; echo; \
 	  $(TCLSH) tools/area.tcl --drawn doc/layout.rst $(AREA_NETLISTS); } > build/area/record.txt; status=$$?; \
 	  cat build/area/record.txt; mv build/area/record.txt runs/area/record.txt; exit $$status

@@ -200,7 +200,7 @@ Each output is an nmos source follower, AC-coupled from its drain through
 1 pF, with an nmos sink to vss. The DC level follows the vbf replica, so it
 moves with the reference current and the rppd corner. The load must give a
 DC path to vss as the specified 1 kohm does: the followers push 0.34 to
-0.49 mA into it, about a third of their current, and an AC-coupled load
+0.48 mA into it, about a third of their current, and an AC-coupled load
 would move the followers' bias and every figure below.
 
 .. list-table:: Output levels and impedance
@@ -212,24 +212,24 @@ would move the followers' bias and every figure below.
      - differential output resistance (ohm)
    * - tt
      - 0.419
-     - 0.230
-     - 99.7
+     - 0.231
+     - 101.4
    * - slow_hot
-     - 0.431
-     - 0.216
-     - 106.1
+     - 0.422
+     - 0.208
+     - 108.5
    * - slow_cold
-     - 0.340
-     - 0.187
-     - 114.2
+     - 0.341
+     - 0.189
+     - 116.2
    * - fast_cold
-     - 0.412
-     - 0.241
-     - 93.2
+     - 0.414
+     - 0.245
+     - 95.2
    * - fast_hot
-     - 0.490
-     - 0.253
-     - 87.4
+     - 0.478
+     - 0.243
+     - 89.4
 
 The DC levels and sink margins come from ``make operating-point``
 (``doc/operating_point.rst`` and ``runs/op/``), the output resistance from
@@ -777,78 +777,85 @@ Verilog-A model
 
 The Verilog-A model describes DAUNT from its input pins to its outputs as a
 differential input admittance, a voltage gain with a cubic term and an output
-resistance, and compiles with OpenVAF (Verilog-A model of the RF path). Its
-parameters are fitted at each corner from the transistors of the four
-blocks, with lna_core extracted. The cubic term is fitted from one-tone
-compression referred to the generator, so it also carries the input pair's
-own nonlinearity for the fixture's source impedance. The agreement row
-compares the model's two-tone IIP3 with that of the transistors in the same
-bench at each corner. The figures come from ``make model-record``
-(``runs/model/record.txt``) on commit a9908cb, the final circuit.
+resistance, with one set for each gain mode chosen by its parameter
+``low_gain``, and compiles with OpenVAF (Verilog-A model of the RF path).
+Its parameters are fitted at each corner and in each mode from the
+transistors of the five blocks, with lna_core extracted: the small-signal
+parameters from an ac run, the cubic term from two tones at -25 dBm. The
+agreement rows compare the model's two-tone IIP3 at -30 dBm with that of the
+transistors in the same bench. The figures come from ``make model-record``
+(``runs/model/record.txt``) on commit fb2f236.
 
 .. list-table:: Model agreement, default code
    :header-rows: 1
 
    * - corner
-     - model IIP3 (dBm)
-     - transistors' IIP3 (dBm)
-     - model - transistors (dB)
-     - gain (dB)
-     - rin (ohm)
+     - model IIP3, high gain (dBm)
+     - transistors, high gain (dBm)
+     - model - transistors, high gain (dB)
+     - model IIP3, low gain (dBm)
+     - transistors, low gain (dBm)
+     - model - transistors, low gain (dB)
    * - tt
-     - 5.30
-     - 6.09
-     - -0.79
-     - 14.50
-     - 94.4
+     - 8.19
+     - 9.35
+     - -1.16
+     - 13.00
+     - 12.83
+     - +0.17
    * - slow_hot
-     - 4.27
-     - 3.82
-     - 0.45
-     - 14.34
-     - 104.0
+     - 3.47
+     - 4.40
+     - -0.93
+     - 6.90
+     - 6.97
+     - -0.07
    * - slow_cold
-     - 4.60
-     - 4.14
-     - 0.47
-     - 14.24
-     - 105.7
+     - 6.55
+     - 7.54
+     - -0.99
+     - 8.26
+     - 8.34
+     - -0.08
    * - fast_cold
-     - 5.65
-     - 6.96
-     - -1.31
-     - 14.62
-     - 85.5
+     - 12.65
+     - 13.78
+     - -1.13
+     - 11.65
+     - 11.54
+     - +0.10
    * - fast_hot
-     - 2.91
-     - 2.28
-     - 0.63
-     - 14.14
-     - 87.8
+     - 1.85
+     - 2.59
+     - -0.74
+     - 7.58
+     - 7.71
+     - -0.14
 
-The model meets the 2 dB of row model_agreement at every corner, with
-1.31 dB at fast_cold the largest difference. The gains agree within
-0.001 dB. The fit form and its two attempts on the final circuit are in
-Verilog-A model of the RF path, section Fit attempts on the final circuit.
+The model meets the 2 dB of rows model_agreement and model_agreement_low at
+every corner. The gains agree within 0.001 dB. The model describes the
+two-tone products and compresses one tone far later than the transistors,
+so the compression point above comes from the transistors.
 
 Area
 ----
 
 Area is reported and has no limit. ``make area`` (``tools/area.tcl``,
-``runs/area/record.txt``) sums the device area of the four block netlists:
-gate area of the MOS devices, plate area of cap_cmim and body area of rppd,
+``runs/area/record.txt``) sums the device area of the five block netlists:
+gate area of the MOS devices, plate area of cap_cmim and body area of rppd
+and rhigh,
 each w times l. The wire-load estimates count nothing. The six 7.8 pF bias
 decoupling capacitors (72 um x 72 um each, two on each of vb1, vb2 and vbf)
 are listed apart and included in the total.
 
-.. list-table:: Device area (um2), ``make area`` at commit 421b65f
+.. list-table:: Device area (um2), ``make area``
    :header-rows: 1
 
    * - block
      - MOS gates
      - cap_cmim
      - decoupling cap_cmim
-     - rppd
+     - rppd and rhigh
      - total
    * - lna_core
      - 31.2
@@ -857,33 +864,39 @@ are listed apart and included in the total.
      - 84.0
      - 4131.7
    * - cgm_bias
-     - 1269.3
+     - 1068.5
      - 1296.0
      - 20736.0
-     - 88.5
-     - 23389.8
+     - 131.8
+     - 23232.3
    * - casc_bias
-     - 29.6
+     - 97.0
      - 0
      - 10368.0
-     - 0
-     - 10397.6
+     - 72.4
+     - 10537.4
    * - sf_buffer
-     - 126.0
+     - 152.3
      - 1352.0
      - 0
      - 20.0
-     - 1498.0
+     - 1524.3
+   * - gain_switch
+     - 5.4
+     - 2312.0
+     - 0
+     - 66.6
+     - 2384.0
    * - whole IP
-     - 1456.1
-     - 6664.5
+     - 1354.4
+     - 8976.5
      - 31104.0
-     - 192.5
-     - 39417.1
+     - 374.8
+     - 41809.7
 
 Only lna_core is drawn. Its bounding box is 78.0 um x 94.5 um, 7371 um2
 (Layout of the input core, section Results), and it is given beside the
-device area, never summed with it. The decoupling capacitors make up 79 % of
+device area, never summed with it. The decoupling capacitors make up 74 % of
 the device area.
 
 Open items
@@ -901,26 +914,22 @@ every run.
      - reason
    * - daunt:spec:cascode_margin
      - unmet after three recorded attempts
-     - 0.013 V at fast_hot (``runs/corners/iip3.txt``)
-     - at ff, 1.08 V and 85 C the drains sit 0.147 V above both saturation
-       voltages, less than the two-tone swing of about 90 mV plus 50 mV of
-       margin. Shorter loads reach it but take the noise figure at slow_hot
-       over 4.5 dB.
-   * - trim_port_peak
-     - unmet
-     - 7.33 dBm at pin code 100 against 6.09 dBm at the default
-       (``runs/trim_report/tt.txt``)
-     - IIP3 at the port follows the drains' IIP3, which peaks at the lowest
-       code. The follower rework brought the port within 0.7 to 1.3 dB of
-       the drains at every code.
-   * - trim_drain_peak
-     - unmet after three recorded attempts
-     - 8.02 dBm at pin code 100 against 7.32 dBm at the default 000
-     - centring the range at the drains' peak takes the noise figure at
-       slow_hot to about 4.7 dB, over 4.5 dB
+     - 0.011 V at fast_hot at the default code (``runs/corners/iip3.txt``)
+     - at ff, 1.08 V and 85 C the drains sit about 0.15 V above both
+       saturation voltages, less than the two-tone swing of about 80 mV plus
+       50 mV of margin. Codes 100 and 101 hold it there but take the noise
+       figure at slow_hot over 4.5 dB.
    * - current_ff_hot_high
      - unmet at a crossing, listed
-     - 7.54 mA at ff, 1.32 V, 85 C, bcs (``runs/crossings/record.txt``)
+     - 7.69 mA at ff, 1.32 V, 85 C, bcs (``runs/crossings/record.txt``)
      - the specification holds the supply current at 1.2 V and 27 C, where
-       the worst corner reads 6.58 mA. At the highest supply and
-       temperature the constant-gm reference and the followers draw more
+       the worst corner reads 6.64 mA. At the highest supply and
+       temperature the constant-gm reference, the followers and the
+       cascode bias's load replica draw more.
+
+Beyond the pending list, in low gain IIP3 from -20 dBm tones stays above
++8 dBm only at tt, slow_cold and fast_cold (6.62 dBm at slow_hot and
+7.02 dBm at fast_hot). Only lna_core is drawn, so cgm_bias, casc_bias,
+sf_buffer and gain_switch are simulated as schematic with estimated wire
+loads. The reviews' items that were not run are listed in
+``doc/design_review.rst``.

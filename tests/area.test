@@ -9,16 +9,16 @@ proc measure {args} {
     common::tool area.tcl {*}$args
 }
 
-# one table row as {mos cmim decoupling rppd total}
+# one table row as {mos cmim decoupling resistor total}
 proc row {result name} {
     lassign $result status output
     if {$status != 0} {
         error "area.tcl failed: [lindex $result 2]"
     }
-    if {![regexp -line "^$name\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\$" $output -> mos cmim decoupling rppd total]} {
+    if {![regexp -line "^$name\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\$" $output -> mos cmim decoupling resistor total]} {
         error "no row $name in:\n$output"
     }
-    return [list $mos $cmim $decoupling $rppd $total]
+    return [list $mos $cmim $decoupling $resistor $total]
 }
 
 proc refused {result} {
@@ -70,7 +70,7 @@ test area-units {k, meg and um are refused, not guessed} -body {
 } -result {1 1 1 1}
 
 test area-unknown-model {unknown model fails} -body {
-    refused [measure [altered 11 "xres a b vss rhigh w=0.5u l=8u"]]
+    refused [measure [altered 11 "xres a b vss rsil w=0.5u l=8u"]]
 } -result 1
 
 test area-missing-file {missing netlist fails, even beside a good one} -body {

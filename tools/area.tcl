@@ -9,7 +9,7 @@ name=value pair:
 
   sg13_lv_nmos, sg13_lv_pmos   gate area, w times l (times m)
   cap_cmim                     plate area, w times l
-  rppd                         body area, w times l
+  rppd, rhigh                  body area, w times l, in one resistor column
   cparasitic                   a wire-load estimate, counted nowhere
 
 w and l take the suffixes f, p, n, u and m (milli) or none (metres), with
@@ -28,8 +28,8 @@ cannot be read, or when an x line names an unknown model.}
 
 namespace eval area {
     variable scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 "" 1.0}
-    variable kinds {sg13_lv_nmos mos sg13_lv_pmos mos cap_cmim cmim rppd rppd cparasitic none}
-    variable columns {mos cmim decoupling rppd}
+    variable kinds {sg13_lv_nmos mos sg13_lv_pmos mos cap_cmim cmim rppd resistor rhigh resistor cparasitic none}
+    variable columns {mos cmim decoupling resistor}
 }
 
 # size in um
@@ -204,7 +204,7 @@ proc area::run {arguments} {
         set drawn [drawn [dict get $options --drawn]]
     }
 
-    puts [format "%-10s %14s %14s %14s %14s %14s" block mos_um2 cmim_um2 decoupling_um2 rppd_um2 total_um2]
+    puts [format "%-10s %14s %14s %14s %14s %14s" block mos_um2 cmim_um2 decoupling_um2 resistor_um2 total_um2]
     set totals [lrepeat 5 0.0]
     set cells 0
     foreach item $blocks {
