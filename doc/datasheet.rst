@@ -2,17 +2,21 @@ DAUNT datasheet
 ===============
 
 DAUNT is a differential low-noise amplifier IP for a receiver front end near
-1 GHz, on IHP SG13G2 with sg13_lv MOS at 1.2 V. Its input stage is a
-common-gate pair whose gates are cross-coupled to the opposite inputs through
-cap_cmim capacitors, so each device sees (1 + A) times its input swing as vgs,
-with A near 0.8. The input pair and its cascodes are biased in moderate
-inversion, where the positive third-order transconductance term G300
-cancels the output-conductance and cross-modulation terms (Cheng et al., RF
-Circuit Linearity Optimization Using a General Weak Nonlinearity Model,
-Section IV). A constant-gm reference at the input pair's current density sets
-that bias, and three trim pins move vb1 across the cancellation. rppd loads,
-a driven cascode bias and AC-coupled source followers complete the amplifier,
-which drives an estimated mixer input on each output.
+1 GHz on IHP SG13G2 at 1.2 V. The input stage is a common-gate pair whose
+gates are cross-coupled to the opposite inputs through cap_cmim capacitors,
+so each device sees (1 + A) times its input swing as vgs, with A near 0.8.
+The input pair and its cascodes are biased in moderate inversion, where the
+positive third-order transconductance term G300 cancels the
+output-conductance and cross-modulation terms (Cheng et al., RF Circuit
+Linearity Optimization Using a General Weak Nonlinearity Model, Section IV).
+A constant-gm reference at the input pair's current density sets that bias,
+and three trim pins move vb1 across the cancellation. The cascode bias holds
+the input device's drain at half of the drain's DC level, so the input
+device keeps the vds that the cancellation needs wherever the supply and
+corner leave room. rppd loads and AC-coupled source followers complete the
+amplifier, which drives an estimated mixer input on each output. The pin en
+powers the IP down, and the pin lg selects a low-gain mode about 10 dB
+under the specified gain.
 
 .. code-block:: text
 
