@@ -46,16 +46,22 @@ low-gain IIP3 (``doc/design_failures.rst``). The switch gate is fed through
 20 kohm of rppd, so that at RF it follows the common mode of the terminals
 and vgs stays constant.
 
-The keepers xgkp and xgkn hold the switch terminals at vss while lg is high.
-With lg low they are off, and the terminals float between the two
-capacitors. Any level at or above vss keeps the switch off there, and a
-path that stayed on would load the drains in high gain.
+The keepers xgkp and xgkn hold the switch terminals at vss while lg is high,
+against about 8 uA from xgbp and xgbn, 100 kohm of rhigh from each drain to
+its terminal. With lg low the keepers are off and these resistors hold the
+terminals at the drains' DC level, so the switch sits near -0.75 V of vgs
+and stays off at the negative peaks of a large drain swing. They lie across
+the shunt, so they add no load to the drains in high gain. The terminals
+first floated with lg low, and the review of the block found that leakage
+and the charge of the last lg edge would take them to or below vss, where
+the off switch would conduct first (``doc/design_review.rst``, G1).
 
 ========  ========================  ======================================
 device    size                      role
 ========  ========================  ======================================
 xgcp      cap_cmim 34u x 34u        1.73 pF coupling from drp (xgcn, drn)
 xgrp      rppd 4u x 1.2u            95 ohm series resistor (xgrn)
+xgbp      rhigh 0.5u x 37u          100 kohm terminal bias from drp (xgbn)
 xgswa     nmos 15u/0.13u, ng=3      switch half (xgswb, terminals exchanged)
 xggate    rppd 0.5u x 40u           20 kohm gate feed
 xgkp      nmos 0.15u/0.13u          keeper of gsp (xgkn, gsn)
