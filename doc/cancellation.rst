@@ -12,14 +12,14 @@ Core alone
 ----------
 
 ``make cancellation`` runs ``tools/cancellation.tcl``, a characterisation of
-lna_core alone at typical (tt, 1.2 V, 27 C). vb1, vb2 (0.855 V, its value in
-the whole IP since M1's spare headroom went to M2, Cascode headroom) and
-the supply are ideal sources, so they are stiff at f2 - f1 and at 2f, and each
+lna_core alone at typical (tt, 1.2 V, 27 C). vb1, vb2 (1.015 V, its value in
+the whole IP at the default code since the headroom split, Cascode headroom)
+and the supply are ideal sources, so they are stiff at f2 - f1 and at 2f, and each
 drain carries 80 fF for the buffer input. The tones are -30 dBm each at 1.00
 and 1.02 GHz from the fixture's port and 11 nH source inductors at Q = 10.
 IIP3 is taken at the drains, referred to the available port power, with the
 port's centre floating as specified and with it grounded. The records below
-were made on commit a9908cb, the final circuit.
+were made on commit c2db49c, the final circuit.
 
 .. list-table:: IIP3 at the drains, worse side, ``runs/cancellation/tt.txt``
    :header-rows: 1
@@ -29,42 +29,44 @@ were made on commit a9908cb, the final circuit.
      - floating port (dBm)
      - grounded centre (dBm)
    * - 0.550
-     - 0.658
-     - 3.97
-     - 4.65
+     - 0.739
+     - 4.22
+     - 4.76
    * - 0.570
-     - 0.823
-     - 8.06
-     - 10.04
+     - 0.919
+     - 8.07
+     - 9.18
    * - 0.580
-     - 0.915
-     - 10.16
-     - 12.88
+     - 1.019
+     - 11.74
+     - 13.25
    * - 0.585
-     - 0.963
-     - 10.25
-     - 11.40
+     - 1.071
+     - 16.19
+     - 13.22
    * - 0.590
-     - 1.012
-     - 9.57
-     - 9.82
+     - 1.125
+     - 13.48
+     - 10.97
    * - 0.610
-     - 1.224
-     - 6.36
-     - 6.15
+     - 1.359
+     - 4.76
+     - 4.47
    * - 0.630
-     - 1.456
-     - 4.06
-     - 3.96
+     - 1.619
+     - -0.94
+     - -0.99
 
-The IM3 cancels at vb1 = 0.580 V with the centre grounded and at 0.585 V
-with it floating, at 0.92 to 0.96 mA per side. With M1 60 mV above vdsat the
-peak is lower and wider than on the earlier circuit with vb2 at 0.960 V,
-whose floating peak was 14.08 dBm at 1.09 mA, because M1's output-conductance
-terms grow near saturation (Section III of the same paper). Near the peak
-the two IM3 products split, because each product crosses zero at its own
-bias. The split comes from the even-order terms, which reach each product
-through the common-mode and bias impedances at f2 - f1 and 2f.
+The IM3 cancels at vb1 = 0.585 V with the port floating, at 1.07 mA per
+side, where the whole IP sets vb1 to 0.588 V at the default code
+(``runs/trim/tt.txt``). With the centre grounded the peak is lower and lies
+between 0.580 and 0.585 V. With M1 60 mV above vdsat (vb2 at 0.855 V, the
+fixed drop that the headroom split replaced) the floating peak was only
+10.25 dBm at 0.963 mA, because M1's output-conductance terms grow near
+saturation (Section III of the same paper). Near the peak the two IM3
+products split, because each product crosses zero at its own bias. The
+split comes from the even-order terms, which reach each product through the
+common-mode and bias impedances at f2 - f1 and 2f.
 
 Prediction of Section IV
 ------------------------
@@ -100,8 +102,9 @@ drain voltages and on how the width is taken, as the table shows.
      - 0.98
      - ``runs/coefficients/tt_drawn.txt`` (``make prediction``)
 
-The simulated peaks of the final core lie at vgs 0.579 V grounded and
-0.584 V floating, the sources sitting 1 mV above ground. With the nominal
+On the circuit with the fixed drop under M1 (commit a9908cb, vb2 at
+0.855 V) the simulated peaks lay at vgs 0.579 V grounded and 0.584 V
+floating, the sources sitting 1 mV above ground. With the nominal
 drain voltages the expression lies 11 to 16 mV high. At the drain voltages
 of the operating point (M1 at 0.249 V and M2 at 0.531 V, Operating point,
 section lna_core) it lies 2.5 mV above the floating peak and 7.5 mV above
@@ -126,17 +129,18 @@ pair at 2f and f1 + f2 have no path but the source inductors and the pair
 itself, whose common-mode transconductance is only (1 - A) gm. The voltage
 they build mixes back into IM3. Without a return (``runs/cancellation/
 tt_without_shunts.txt``, the shunts left out and the inductors at 40 nH) IIP3
-at the drains with the floating port stays between 2.72 and 2.97 dBm from
-vb1 = 0.55 to 0.61 V and falls to 2.22 dBm at 0.63 V, so the cancellation is
-hidden, while the grounded centre shows it (12.21 dBm at 0.575 V).
+at the drains with the floating port stays between 2.31 and 3.89 dBm from
+vb1 = 0.55 to 0.61 V and falls to -1.33 dBm at 0.63 V, so the cancellation
+is hidden, while the grounded centre shows it (10.37 dBm at 0.575 V).
 
 The core holds a 2 pF cap_cmim from each input to vss (``xcsa``,
 ``xcsb``), about 40 ohm at 2 GHz. The off-chip source inductors resonate
 them, and 11 nH gave the best S11 at typical when the shunts were added
 (-16.2 dB on the circuit of that attempt). With the shunts the floating port
-shows the cancellation, at 10.25 dBm against 12.88 dBm for the grounded
-centre (``runs/cancellation/tt.txt``). On the earlier circuit with vb2 at
-0.960 V the same pair of figures was 14.08 and 18.05 dBm.
+shows the cancellation, at 16.19 dBm against 13.25 dBm for the grounded
+centre (``runs/cancellation/tt.txt``, vb2 at 1.015 V). With vb2 at 0.855 V
+the same pair of figures was 10.25 and 12.88 dBm, and on an earlier circuit
+with vb2 at 0.960 V 14.08 and 18.05 dBm.
 
 Attempts
 --------
