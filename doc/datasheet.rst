@@ -377,9 +377,9 @@ Untrimmed state
 
 Every specification row is judged at the default code, with the pins driven
 to 000 through 1 kohm. ``make open-pins`` (``runs/open_pins/slow_hot.txt``,
-commit 421b65f) runs the noise and startup benches at slow_hot with the pins
+commit c2db49c) runs the noise and startup benches at slow_hot with the pins
 driven to 000 and with them left open. Both states read the same: noise
-figure 4.24 dB, start-up 0 us and bias settling 0.169 us after the end of
+figure 4.29 dB, start-up 0 us and bias settling 0.524 us after the end of
 the ramp.
 
 Application circuit
