@@ -76,7 +76,7 @@ The drains' IIP3 at typical has its maximum at offset -1 (13.88 dBm), next to th
 
 ## Open items
 
-`signoff/pending` lists what is not met, and CI prints it with every run: the cascode margin at fast_hot (unmet after three recorded attempts, best 0.013 V), the trim range, whose IIP3 peaks at the drains (unmet after three recorded attempts) and at the port lie at its lowest code, and the supply current at the crossing ff, 1.32 V, 85 C (7.54 mA). The reviews' items that were not run are listed in `doc/design_review.rst`. Every record under `runs/` names the command and the commit that made it.
+`signoff/pending` lists what is not met, and CI prints it with every run: the cascode margin at fast_hot (unmet after three recorded attempts, best 0.011 V at the default code) and the supply current at the crossing ff, 1.32 V, 85 C (7.69 mA). In low gain IIP3 from -20 dBm tones stays above +8 dBm at three corners of five, and no row holds it. Only lna_core is drawn; the other four blocks are simulated as schematic with estimated wire loads. The reviews' items that were not run are listed in `doc/design_review.rst`. Every record under `runs/` names the command and the commit that made it.
 
 ## Setup and test
 
@@ -87,7 +87,7 @@ apt-get install -y make tcl
 make test
 ```
 
-`.ci/run` does both. Its last clean-clone run, on commit a8cf6af, exited 0 in 15 min 31 s of wall time on 8 cores and 85 CPU-minutes (user plus system, as `time` printed them): 258 unit tests passed, daunt SIGNOFF OPEN with 16 of its 17 rows met and only the cascode margin failing, as `signoff/pending` lists it, both planted circuit faults caught, lna_core SIGNOFF PASS. This paragraph was written after that run. `make test` runs the Tcl unit tests (`tests/all.tcl`, closing with `N passed, N failed`), builds the layout, runs the rule script on it and runs `signoff run` on each configuration in `signoff/`. `make` alone builds the layout and runs the eight benches once at typical side by side, one ngspice thread each, printing each bench's line as it ends and one table at the end, so it takes about as long as its longest bench. On a fresh clone of commit 108f1a8 it took 3 min 26 s on 8 cores with nothing else running (the function bench 205 s, the sweep 182 s, the iip3 bench 138 s). `make plots` draws the datasheet's curves from the records under `runs/` and installs Debian's gnuplot-nox when gnuplot is missing; the records come from the targets `trim-report`, `sweep-record`, `curves-record` and `corners-record`.
+`.ci/run` does both. Its last clean-clone run, on commit a8cf6af, exited 0 in 15 min 31 s of wall time on 8 cores and 85 CPU-minutes (user plus system, as `time` printed them): 258 unit tests passed, daunt SIGNOFF OPEN with 16 of its 17 rows met and only the cascode margin failing, as `signoff/pending` lists it, both planted circuit faults caught, lna_core SIGNOFF PASS. This paragraph was written after that run. `make test` runs the Tcl unit tests (`tests/all.tcl`, closing with `N passed, N failed`), builds the layout, runs the rule script on it and runs `signoff run` on each configuration in `signoff/`. `make` alone builds the layout and runs the eight benches once at typical side by side, one ngspice thread each, printing each bench's line as it ends and one table at the end, so it takes about as long as its longest bench. On a fresh clone of commit 108f1a8 it took 3 min 26 s on 8 cores with nothing else running (the function bench 205 s, the sweep 182 s, the iip3 bench 138 s). `make plots` draws the datasheet's curves from the records under `runs/` and installs Debian's gnuplot-nox when gnuplot is missing; the records come from the targets `trim-report`, `sweep-record`, `curves-record`, `corners-record` and `compression`.
 
 ## Tools
 
