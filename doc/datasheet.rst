@@ -148,15 +148,30 @@ available power of the 100 ohm port, as in Results.
      - wake-up, first (us)
      - wake-up, second (us)
    * - tt
-     - OFF_TT
+     - 0.257
+     - 0.334
+     - 0.31
+     - 0.31
    * - slow_hot
-     - OFF_SH
+     - 0.202
+     - 0.275
+     - 0.51
+     - 0.51
    * - slow_cold
-     - OFF_SC
+     - 0.127
+     - 0.220
+     - 0.51
+     - 0.51
    * - fast_cold
-     - OFF_FC
+     - 0.393
+     - 0.466
+     - 0.21
+     - 0.21
    * - fast_hot
-     - OFF_FH
+     - 1.636
+     - 1.625
+     - 0.31
+     - 0.31
 
 The off current is the mean supply current over the last 0.2 us of each off
 window of a transient, with en left open through the supply ramp and driven
@@ -179,22 +194,52 @@ lists the switched nodes.
      - IIP3, -20 dBm tones (dBm)
      - NF (dB)
    * - tt
-     - LG_TT
+     - 4.05
+     - 10.32
+     - -16.6
+     - 0.57
+     - 12.91
+     - 13.73
+     - 7.34
    * - slow_hot
-     - LG_SH
+     - 3.38
+     - 10.60
+     - -15.8
+     - 0.54
+     - 7.01
+     - 6.62
+     - 8.20
    * - slow_cold
-     - LG_SC
+     - 3.37
+     - 10.69
+     - -15.9
+     - 0.53
+     - 8.49
+     - 8.11
+     - 7.17
    * - fast_cold
-     - LG_FC
+     - 4.82
+     - 9.76
+     - -14.6
+     - 0.62
+     - 11.52
+     - 11.97
+     - 6.52
    * - fast_hot
-     - LG_FH
+     - 4.31
+     - 9.56
+     - -15.2
+     - 0.65
+     - 7.69
+     - 7.02
+     - 7.60
 
 Project rows hold the step at 8 to 12 dB, S11 at most -8 dB, Re(Zin) above
 0 ohm and IIP3 from -30 dBm tones at least +5 dBm at every corner. From
 -20 dBm tones IIP3 stays above +8 dBm at tt, slow_cold and fast_cold and
 reads 6.6 and 7.0 dBm at slow_hot and fast_hot. A change of lg while the IP
-runs moves vb1, vb2 and vbf by under 0.1 mV, because the shunt carries no DC
-current, so row lowgain_settle (10 mV within 1 us) reads 0 us at every
+runs moves vb1, vb2 and vbf by at most 2.4 mV, because the shunt carries no
+DC current, so row lowgain_settle (10 mV within 1 us) reads 0 us at every
 corner. ``doc/low_gain.rst`` describes the switch.
 
 Outputs

@@ -71,7 +71,7 @@ xlg_pull  nmos 0.15u/10u            pull-down of lg
 Results
 -------
 
-The figures come from ``make lowgain-record`` on commit 7e3d820, whose run
+The figures come from ``make lowgain-record`` on commit 0fbfd5f, whose run
 folders are under ``build/lowgain_record/run/spec/BENCH/CORNER`` and whose
 output is ``runs/lowgain/record.txt``. lna_core is extracted from its drawn
 layout with wire resistance, and the other blocks, gain_switch among them,
@@ -84,22 +84,24 @@ gain less the low-gain gain at the same corner, both from the lowgain bench.
 =============================  ===========  ======  ========  =========  =========  ========
 figure                         limit        tt      slow_hot  slow_cold  fast_cold  fast_hot
 =============================  ===========  ======  ========  =========  =========  ========
-gain step (dB)                 8 to 12      10.32   10.61     10.71      9.74       9.53
-gain with lg high (dB)                      4.05    3.43      3.30       4.88       4.45
-S11, 0.8 to 1.2 GHz (dB)       at most -8   -16.6   -15.8     -15.9      -14.5      -15.0
-least Re(Zin) to 10 GHz (ohm)  above 0      0.573   0.541     0.530      0.620      0.645
-Re(Zin) at 1 GHz, diff (ohm)                62.4    60.6      61.0       62.3       62.9
-IIP3, -30 dBm tones (dBm)      at least 5   12.43   6.52      7.29       11.19      7.94
-IIP3, -20 dBm tones (dBm)                   13.29   6.17      6.86       11.74      7.07
-noise figure (dB)                           7.33    8.16      7.19       6.48       7.52
+gain step (dB)                 8 to 12      10.32   10.60     10.69      9.76       9.56
+gain with lg high (dB)                      4.05    3.38      3.37       4.82       4.31
+S11, 0.8 to 1.2 GHz (dB)       at most -8   -16.6   -15.8     -15.9      -14.6      -15.2
+least Re(Zin) to 10 GHz (ohm)  above 0      0.573   0.538     0.528      0.623      0.646
+Re(Zin) at 1 GHz, diff (ohm)                62.3    60.8      60.9       62.5       63.5
+IIP3, -30 dBm tones (dBm)      at least 5   12.91   7.01      8.49       11.52      7.69
+IIP3, -20 dBm tones (dBm)                   13.73   6.62      8.11       11.97      7.02
+noise figure (dB)                           7.34    8.20      7.17       6.52       7.60
 bias settling after lg (us)    at most 1    0       0         0          0          0
+largest bias excursion (mV)                 1.83    1.24      1.28       2.38       1.39
 =============================  ===========  ======  ========  =========  =========  ========
 
-The bias nodes vb1, vb2 and vbf move by at most 0.10 mV when lg changes,
-because the shunt carries no DC current. The settling figure is therefore
-zero at every corner. The noise figure is a small-signal .noise result with
-the port at 290 K. It rises with lg high because the shunt takes signal
-current from the loads while the input pair's noise stays.
+The bias nodes vb1, vb2 and vbf move by at most 2.4 mV when lg changes,
+because the shunt carries no DC current and the keepers draw only the 8 uA
+of the terminal bias resistors, so the settling figure is zero at every
+corner. The noise figure is a small-signal .noise result with the port at
+290 K. It rises with lg high because the shunt takes signal current from
+the loads while the input pair's noise stays.
 
 The rows lowgain_step, lowgain_s11, lowgain_stability, lowgain_iip3 and
 lowgain_settle in ``signoff/daunt.toml`` hold these figures at every corner.
@@ -109,9 +111,9 @@ Open items
 ----------
 
 The architecture's pin table asks at least +8 dBm of IIP3 from -20 dBm tones
-at every corner. That is met at tt and fast_cold only (6.17 dBm at slow_hot,
-6.86 dBm at slow_cold, 7.07 dBm at fast_hot), and no row holds it. The
-specification's -30 dBm figure is met with at least 1.5 dB to spare.
+at every corner. That is met at tt, slow_cold and fast_cold (6.62 dBm at
+slow_hot, 7.02 dBm at fast_hot), and no row holds it. The -30 dBm figure
+that row lowgain_iip3 holds is met with at least 2.0 dB to spare.
 
 With lg low the switch's junctions and the capacitors' bottom plates load
 the drains, so the high-gain figures move. At typical they change as

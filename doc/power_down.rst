@@ -122,7 +122,7 @@ Results
 -------
 
 From ``make powerdown-record`` (``runs/powerdown/record.txt``, commit
-b065781, run folder ``build/powerdown/run``):
+71ea39b, run folder ``build/powerdown/run``):
 
 .. list-table::
    :header-rows: 1
@@ -133,28 +133,28 @@ b065781, run folder ``build/powerdown/run``):
      - wake-up, first rise (us)
      - wake-up, second rise (us)
    * - tt
-     - 0.237
-     - 0.284
+     - 0.257
+     - 0.334
      - 0.31
      - 0.31
    * - slow_hot
-     - 0.178
-     - 0.225
-     - 0.41
-     - 0.41
+     - 0.202
+     - 0.275
+     - 0.51
+     - 0.51
    * - slow_cold
-     - 0.134
-     - 0.185
-     - 0.41
+     - 0.127
+     - 0.220
+     - 0.51
      - 0.51
    * - fast_cold
-     - 0.379
-     - 0.422
+     - 0.393
+     - 0.466
      - 0.21
      - 0.21
    * - fast_hot
-     - 1.598
-     - 1.612
+     - 1.636
+     - 1.625
      - 0.31
      - 0.31
 
@@ -162,6 +162,8 @@ The rows off_current (at most 10 uA) and wake_time (at most 2 us) hold the
 larger of the two figures at each corner. At fast_hot the leakage of the
 two followers, about 0.5 uA each, takes most of the off current.
 
-The switches leave the on-state figures at tt unchanged within 0.01 dB of
+The switches left the on-state figures at tt unchanged within 0.01 dB of
 gain, 0.0001 dB of noise figure, 0.01 uA of supply current, 0.04 deg of loop
-margin and 1 ns of the bias settling time (``runs/powerdown/on_state.txt``).
+margin and 1 ns of the bias settling time (``runs/powerdown/on_state.txt``,
+on the first form of casc_bias's power-down group, which pulled mid to vdd;
+the divider switch that replaced it was not compared on its own).
