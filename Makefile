@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 TCLSH ?= tclsh
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function ac noise iip3 sweep current startup loops powerdown
+BENCHES := function ac noise iip3 sweep current startup loops powerdown lowgain lowgain_iip3 lowgain_settle
 SIM := build/signoff
 PYTHON_EXE ?= python3
 export PYTHON_EXE

@@ -970,11 +970,11 @@ every run.
        figure at slow_hot over 4.5 dB.
    * - current_ff_hot_high
      - unmet at a crossing, listed
-     - 7.69 mA at ff, 1.32 V, 85 C, bcs (``runs/crossings/record.txt``)
+     - 7.54 mA at ff, 1.32 V, 85 C, bcs (``runs/crossings/record.txt``)
      - the specification holds the supply current at 1.2 V and 27 C, where
        the worst corner reads 6.64 mA. At the highest supply and
-       temperature the constant-gm reference, the followers and the
-       cascode bias's load replica draw more.
+       temperature the constant-gm reference and every current it sets
+       draw more.
 
 Beyond the pending list, in low gain IIP3 from -20 dBm tones stays above
 +8 dBm only at tt, slow_cold and fast_cold (6.62 dBm at slow_hot and

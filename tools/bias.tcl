@@ -2,11 +2,11 @@ namespace eval bias {
     # reference current at 27 C and 1.2 V for each MOS corner with typical rppd,
     # the factor of each rppd corner, the temperature exponent and the supply
     # slope per volt, fitted by tools/reference_fit.tcl to the operating points
-    # of 81 corners (three each of MOS, rppd, temperature and supply) within 1.1 %
-    variable design {tt 63.91e-6 ss 60.75e-6 ff 64.64e-6}
-    variable resistor {typ 1.0 wcs 0.8843 bcs 1.1475}
-    variable exponent 0.5592
-    variable slope 0.0413
+    # of 81 corners (three each of MOS, rppd, temperature and supply) within 1.0 %
+    variable design {tt 62.64e-6 ss 59.55e-6 ff 63.26e-6}
+    variable resistor {typ 1.0 wcs 0.8842 bcs 1.1475}
+    variable exponent 0.5603
+    variable slope 0.0304
     variable tolerance 0.10
 }
 

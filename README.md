@@ -49,7 +49,7 @@ The datasheet is `doc/datasheet.rst`. Every figure below comes from the sign-off
 | low gain: vb1, vb2 and vbf within 10 mV after lg changes (project row) | at most 1 us | 0 | 0 | 0 | 0 | 0 | met |
 | low gain: model IIP3 against the transistors (project row) | at most 2 dB | 0.17 | 0.06 | 0.07 | 0.10 | 0.13 | met |
 
-The verdict is SIGNOFF OPEN, because the cascode margin at fast_hot stands in `signoff/pending`, unmet after three recorded attempts. At the default code the drains' IIP3 is set by the cancellation wherever the supply and corner leave M1 its room: 13.22 dBm at typical, 12.39 at slow_cold and 12.60 at fast_cold, with the trim's maximum one code away (`runs/trim_report/tt.txt`). The port then follows the follower buffer, which costs 3.9 to 4.8 dB there and gives 1.2 dB back at fast_cold. At slow_hot (5.64 dBm at the drains) and fast_hot (2.76 dBm) IIP3 is set by headroom: the drains sit about 0.15 V above both saturation voltages at fast_hot, and the cascode keeps 11 mV at the two-tone trough against the 50 mV asked for (`doc/headroom.rst`). The noise figure at slow_hot, 4.29 dB, is 0.21 dB from its limit, and the IM3 slope at typical, 3.29, lies 0.01 under the top of its range, because the products near the cancellation do not grow exactly with the cube of the level. The cross-coupling ratio A is 0.80 at typical. The planted start-up fault (`signoff/faults/startup.patch`), the planted power-down fault (`signoff/faults/powerdown_injector.patch`, the start-up injector left running while en is low) and the planted coupling fault of the model (`signoff/faults/model_coupling.patch`) are caught. In low gain IIP3 from -20 dBm tones reads 13.73, 6.62, 8.11, 11.97 and 7.02 dBm at the five corners, so it stays above +8 dBm only at tt, slow_cold and fast_cold. The 1 dB compression point and the reverse isolation are in the datasheet (`make compression`, `make isolation`). The supply current at the crossing ff, 1.32 V and 85 C reads 7.69 mA, over the 7.5 mA that the specification holds at 1.2 V and 27 C; it is listed in `signoff/pending`.
+The verdict is SIGNOFF OPEN, because the cascode margin at fast_hot stands in `signoff/pending`, unmet after three recorded attempts. At the default code the drains' IIP3 is set by the cancellation wherever the supply and corner leave M1 its room: 13.22 dBm at typical, 12.39 at slow_cold and 12.60 at fast_cold, with the trim's maximum one code away (`runs/trim_report/tt.txt`). The port then follows the follower buffer, which costs 3.9 to 4.8 dB there and gives 1.2 dB back at fast_cold. At slow_hot (5.64 dBm at the drains) and fast_hot (2.76 dBm) IIP3 is set by headroom: the drains sit about 0.15 V above both saturation voltages at fast_hot, and the cascode keeps 11 mV at the two-tone trough against the 50 mV asked for (`doc/headroom.rst`). The noise figure at slow_hot, 4.29 dB, is 0.21 dB from its limit, and the IM3 slope at typical, 3.29, lies 0.01 under the top of its range, because the products near the cancellation do not grow exactly with the cube of the level. The cross-coupling ratio A is 0.80 at typical. The planted start-up fault (`signoff/faults/startup.patch`), the planted power-down fault (`signoff/faults/powerdown_injector.patch`, the start-up injector left running while en is low) and the planted coupling fault of the model (`signoff/faults/model_coupling.patch`) are caught. In low gain IIP3 from -20 dBm tones reads 13.73, 6.62, 8.11, 11.97 and 7.02 dBm at the five corners, so it stays above +8 dBm only at tt, slow_cold and fast_cold. The 1 dB compression point and the reverse isolation are in the datasheet (`make compression`, `make isolation`). The supply current at the crossing ff, 1.32 V and 85 C reads 7.54 mA, over the 7.5 mA that the specification holds at 1.2 V and 27 C; it is listed in `signoff/pending`.
 
 ### Drawn core
 
@@ -76,7 +76,7 @@ The drains' IIP3 at typical has its maximum at offset -1 (13.88 dBm), next to th
 
 ## Open items
 
-`signoff/pending` lists what is not met, and CI prints it with every run: the cascode margin at fast_hot (unmet after three recorded attempts, best 0.011 V at the default code) and the supply current at the crossing ff, 1.32 V, 85 C (7.69 mA). In low gain IIP3 from -20 dBm tones stays above +8 dBm at three corners of five, and no row holds it. Only lna_core is drawn; the other four blocks are simulated as schematic with estimated wire loads. The reviews' items that were not run are listed in `doc/design_review.rst`. Every record under `runs/` names the command and the commit that made it.
+`signoff/pending` lists what is not met, and CI prints it with every run: the cascode margin at fast_hot (unmet after three recorded attempts, best 0.011 V at the default code) and the supply current at the crossing ff, 1.32 V, 85 C (7.54 mA). In low gain IIP3 from -20 dBm tones stays above +8 dBm at three corners of five, and no row holds it. Only lna_core is drawn; the other four blocks are simulated as schematic with estimated wire loads. The reviews' items that were not run are listed in `doc/design_review.rst`. Every record under `runs/` names the command and the commit that made it.
 
 ## Setup and test
 
