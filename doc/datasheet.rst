@@ -637,9 +637,10 @@ README names, the IIP3 rows and the margins also from ``make
 corners-record`` (``runs/corners/iip3.txt``) and the model rows from ``make
 model-record`` (``runs/model/record.txt``), both on commit fb2f236, the same
 circuit. The noise figure at slow_hot is the extracted core with
-``rfmode=0``; ``make nf-rfmode`` (``runs/nf_rfmode/slow_hot.txt``) bounds
-the gate resistance that the extraction leaves out (Gate resistance of the
-input pair), on an earlier circuit.
+``rfmode=0``; ``make nf-rfmode`` (``runs/nf_rfmode/slow_hot.txt``) gives
+4.03 dB for the schematic core and 4.61 dB with the kit's RF form
+(``rfmode=1``) on M1 and M2, which bounds the gate resistance that the
+extraction leaves out (Gate resistance of the input pair).
 
 IIP3 at the default code is set by the cancellation at typical and at the
 cold corners, where the drains read 13.22, 12.39 and 12.60 dBm, and the

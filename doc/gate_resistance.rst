@@ -98,7 +98,7 @@ Results
 -------
 
 ``make nf-rfmode`` records the noise figure at slow_hot in
-``runs/nf_rfmode/slow_hot.txt``, last run on commit a9908cb. It copies ``circuit/`` and
+``runs/nf_rfmode/slow_hot.txt``, last run on commit b7f4f1e. It copies ``circuit/`` and
 ``signoff/daunt.toml`` under ``build/nf_rfmode/``, adds ``rfmode=1`` to
 xm1a, xm1b, xm2a and xm2b in the copy, and runs the noise bench with
 ``--schematic`` on the copy and on the project's configuration, and once on
@@ -110,15 +110,15 @@ the extracted core.
    * - Core
      - NF at slow_hot (dB)
    * - schematic, rfmode=1 on M1 and M2
-     - 4.57
+     - 4.61
    * - schematic, rfmode=0
-     - 3.99
+     - 4.03
    * - extracted, rfmode=0 (sign-off)
-     - 4.24
+     - 4.29
 
-The limit is 4.5 dB. The rfmode=1 bound lies 0.07 dB over it, and the
-sign-off figure 0.26 dB under it. The RF form adds 0.58 dB to the schematic
-core, and the extracted wiring 0.25 dB.
+The limit is 4.5 dB. The rfmode=1 bound lies 0.11 dB over it, and the
+sign-off figure 0.21 dB under it. The RF form adds 0.58 dB to the schematic
+core, and the extracted wiring 0.26 dB.
 
 The take-off of the input pair's gates was widened (Layout of the input
 core, section Wire resistance). The gate path from each coupling capacitor fell from 9.60

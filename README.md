@@ -53,7 +53,7 @@ The verdict is SIGNOFF OPEN, because the cascode margin at fast_hot stands in `s
 
 ### Drawn core
 
-`signoff run signoff/lna_core.toml` checks the drawn input core: DRC in the kit's deck, LVS against `circuit/lna_core.spice`, and the gain of the whole IP with the extracted core and the other blocks as schematic, with a planted crossed coupling capacitor that LVS must catch. It gives SIGNOFF PASS: no DRC error (antenna and density rules are not run on the cell), an LVS match of 12 devices and 8 ports, the gain row met at the five corners, the planted fault caught by LVS, and 7371 um2 of area. `make parasitics` records the wiring capacitance of the main nets and the resistance from each port to its sources (1.23 and 1.29 ohm) and from each coupling capacitor to its gates (5.47 and 5.30 ohm, down from 9.6 and 9.5 ohm with the input pair's gate take-off on Metal2) in `runs/parasitics/lna_core.txt`. `doc/gate_resistance.rst` states which gate resistance the noise figure holds, and `make nf-rfmode` records the bound with the kit's RF device form (4.57 dB at slow_hot on the schematic core, against 3.99 dB with rfmode=0 and 4.24 dB on the extracted core, `runs/nf_rfmode/slow_hot.txt`). The layout, its matching and its parasitics are described in `doc/layout.rst`; `make rules` runs the project's own LU.b and wide-metal spacing script (`tools/rules.tcl`) on it, with no violation (worst LU.b distance 4.57 um). The whole IP's device area is 39,417 um2, of which the six 7.8 pF bias decoupling capacitors take 31,104 um2 (`make area`, `runs/area/record.txt`).
+`signoff run signoff/lna_core.toml` checks the drawn input core: DRC in the kit's deck, LVS against `circuit/lna_core.spice`, and the gain of the whole IP with the extracted core and the other blocks as schematic, with a planted crossed coupling capacitor that LVS must catch. It gives SIGNOFF PASS: no DRC error (antenna and density rules are not run on the cell), an LVS match of 12 devices and 8 ports, the gain row met at the five corners, the planted fault caught by LVS, and 7371 um2 of area. `make parasitics` records the wiring capacitance of the main nets and the resistance from each port to its sources (1.23 and 1.29 ohm) and from each coupling capacitor to its gates (5.47 and 5.30 ohm, down from 9.6 and 9.5 ohm with the input pair's gate take-off on Metal2) in `runs/parasitics/lna_core.txt`. `doc/gate_resistance.rst` states which gate resistance the noise figure holds, and `make nf-rfmode` records the bound with the kit's RF device form (4.61 dB at slow_hot on the schematic core, against 4.03 dB with rfmode=0 and 4.29 dB on the extracted core, `runs/nf_rfmode/slow_hot.txt`). The layout, its matching and its parasitics are described in `doc/layout.rst`; `make rules` runs the project's own LU.b and wide-metal spacing script (`tools/rules.tcl`) on it, with no violation (worst LU.b distance 4.57 um). The whole IP's device area is 41,810 um2, of which the six 7.8 pF bias decoupling capacitors take 31,104 um2 (`make area`, `runs/area/record.txt`).
 
 ![lna_core layout](doc/layout.png)
 
