@@ -568,8 +568,8 @@ The supply current is taken at 1.2 V and 27 C at each process corner.
      - met
    * - model IIP3 against the transistors, high gain
      - at most 2 dB
-     - 1.14 dB
-     - 1.14 dB (tt)
+     - 1.16 dB
+     - 1.16 dB (tt)
      - met
    * - model_agreement_low: the same in low gain
      - at most 2 dB

@@ -34,7 +34,7 @@ The datasheet is `doc/datasheet.rst`. Every figure below comes from the sign-off
 | IM3 slope, -35 to -25 dBm | 2.7 to 3.3 | 3.29 | | | | | met |
 | supply current, 1.2 V and 27 C | at most 7.5 mA | 5.76 | 4.84 | 4.84 | 6.64 | 6.64 | met |
 | start-up after 1 us and 100 us ramps | at most 1 us | 0 | 0 | 0 | 0 | 0 | met |
-| model IIP3 against the transistors, high gain | at most 2 dB | 1.14 | 0.92 | 0.98 | 1.10 | 0.74 | met |
+| model IIP3 against the transistors, high gain | at most 2 dB | 1.16 | 0.93 | 0.99 | 1.13 | 0.74 | met |
 | bias nodes within 10 mV after the ramps (project row) | at most 1 us | 0.249 | 0.524 | 0.485 | 0.064 | 0.077 | met |
 | phase margin of the vb2 and vbf loops (project row) | at least 45 deg | 85.6 | 88.8 | 88.7 | 84.0 | 86.0 | met |
 | M2 above vdsat at the two-tone trough (project row) | at least 0.05 V | 0.130 | 0.071 | 0.156 | 0.196 | 0.011 | unmet, pending |
@@ -47,7 +47,7 @@ The datasheet is `doc/datasheet.rst`. Every figure below comes from the sign-off
 | low gain: least real part of the input impedance to 10 GHz (project row) | at least 0 ohm | 0.57 | 0.54 | 0.53 | 0.62 | 0.65 | met |
 | low gain: IIP3, -30 dBm tones (project row) | at least +5 dBm | 12.91 | 7.01 | 8.49 | 11.52 | 7.69 | met |
 | low gain: vb1, vb2 and vbf within 10 mV after lg changes (project row) | at most 1 us | 0 | 0 | 0 | 0 | 0 | met |
-| low gain: model IIP3 against the transistors (project row) | at most 2 dB | 0.17 | 0.06 | 0.07 | 0.10 | 0.13 | met |
+| low gain: model IIP3 against the transistors (project row) | at most 2 dB | 0.17 | 0.07 | 0.08 | 0.10 | 0.14 | met |
 
 The verdict is SIGNOFF OPEN, because the cascode margin at fast_hot stands in `signoff/pending`, unmet after three recorded attempts. At the default code the drains' IIP3 is set by the cancellation wherever the supply and corner leave M1 its room: 13.22 dBm at typical, 12.39 at slow_cold and 12.60 at fast_cold, with the trim's maximum one code away (`runs/trim_report/tt.txt`). The port then follows the follower buffer, which costs 3.9 to 4.8 dB there and gives 1.2 dB back at fast_cold. At slow_hot (5.64 dBm at the drains) and fast_hot (2.76 dBm) IIP3 is set by headroom: the drains sit about 0.15 V above both saturation voltages at fast_hot, and the cascode keeps 11 mV at the two-tone trough against the 50 mV asked for (`doc/headroom.rst`). The noise figure at slow_hot, 4.29 dB, is 0.21 dB from its limit, and the IM3 slope at typical, 3.29, lies 0.01 under the top of its range, because the products near the cancellation do not grow exactly with the cube of the level. The cross-coupling ratio A is 0.80 at typical. The planted start-up fault (`signoff/faults/startup.patch`), the planted power-down fault (`signoff/faults/powerdown_injector.patch`, the start-up injector left running while en is low) and the planted coupling fault of the model (`signoff/faults/model_coupling.patch`) are caught. In low gain IIP3 from -20 dBm tones reads 13.73, 6.62, 8.11, 11.97 and 7.02 dBm at the five corners, so it stays above +8 dBm only at tt, slow_cold and fast_cold. The 1 dB compression point and the reverse isolation are in the datasheet (`make compression`, `make isolation`). The supply current at the crossing ff, 1.32 V and 85 C reads 7.54 mA, over the 7.5 mA that the specification holds at 1.2 V and 27 C; it is listed in `signoff/pending`.
 
@@ -87,7 +87,7 @@ apt-get install -y make tcl
 make test
 ```
 
-`.ci/run` does both. Its last clean-clone run, on commit a8cf6af, exited 0 in 15 min 31 s of wall time on 8 cores and 85 CPU-minutes (user plus system, as `time` printed them): 258 unit tests passed, daunt SIGNOFF OPEN with 16 of its 17 rows met and only the cascode margin failing, as `signoff/pending` lists it, both planted circuit faults caught, lna_core SIGNOFF PASS. This paragraph was written after that run. `make test` runs the Tcl unit tests (`tests/all.tcl`, closing with `N passed, N failed`), builds the layout, runs the rule script on it and runs `signoff run` on each configuration in `signoff/`. `make` alone builds the layout and runs the eight benches once at typical side by side, one ngspice thread each, printing each bench's line as it ends and one table at the end, so it takes about as long as its longest bench. On a fresh clone of commit 108f1a8 it took 3 min 26 s on 8 cores with nothing else running (the function bench 205 s, the sweep 182 s, the iip3 bench 138 s). `make plots` draws the datasheet's curves from the records under `runs/` and installs Debian's gnuplot-nox when gnuplot is missing; the records come from the targets `trim-report`, `sweep-record`, `curves-record`, `corners-record` and `compression`.
+`.ci/run` does both. Its last clean-clone run, on commit 5bfccb3, exited 0 in 23 min 46 s of wall time on 8 cores and 121.6 CPU-minutes (user plus system, as `time` printed them): 295 unit tests passed, daunt SIGNOFF OPEN with 24 of its 25 rows met and only the cascode margin failing, as `signoff/pending` lists it, its three planted faults caught, lna_core SIGNOFF PASS with its layout fault caught. This paragraph and the model rows of the table were written after that run. `make test` runs the Tcl unit tests (`tests/all.tcl`, closing with `N passed, N failed`), builds the layout, runs the rule script on it and runs `signoff run` on each configuration in `signoff/`. `make` alone builds the layout and runs the twelve benches once at typical side by side, one ngspice thread each, printing each bench's line as it ends and one table at the end, so it takes about as long as its longest bench. On that clean clone it took 3 min 58 s on 8 cores with nothing else running. `make plots` draws the datasheet's curves from the records under `runs/` and installs Debian's gnuplot-nox when gnuplot is missing; the records come from the targets `trim-report`, `sweep-record`, `curves-record`, `corners-record` and `compression`. The longer records (`make trim-report`, `model-record`, `compression`, `isolation`, `lowgain-record`, `powerdown-record`, `crossings`, `cancellation`) run outside CI and are committed under `runs/` with the command and commit that made them.
 
 ## Tools
 
