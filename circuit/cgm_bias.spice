@@ -25,7 +25,7 @@ xcn_source cmid pgate vdd vdd sg13_lv_pmos w=12u l=0.85u ng=2 ; two unit fingers
 xcn_pcasc vcn pcascode cmid vdd sg13_lv_pmos w=24u l=0.25u ng=4 ; wide, so its triode drop leaves xcn_source saturated
 xcn_diode vcn vcn cntop vss sg13_lv_nmos w=6u l=1u ng=1 ; sets vcn, 0.21 V from degen to wdrain at 85 C
 xcn_rtop cntop cnsrc vss rppd w=0.5u l=2.6u ; with xcn_rbot, the source of xcn_diode near 0.33 V
-xcn_rbot cnsrc vss vss rppd w=0.5u l=59.6u ; the tap no longer biases a gate, kept so that vcn holds
+xcn_rbot cnsrc vss vss rppd w=0.5u l=59.6u ; cnsrc biased the pmos cascodes before pcascode, the split keeps vcn where the reference was set
 
 * pmos cascode gates
 * The gates are referred to vdd, as the mirror devices are. A cascode finger

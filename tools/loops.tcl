@@ -29,31 +29,11 @@ set breaks {
 cli::main loops {
     set options [cli::parse $argv {--dir {}} {} $usage]
     set folder [file normalize [cli::folder $options]]
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            error "$name is not set"
-        }
-    }
 
     # probed copy of the cells
-    set netlist [probe::file $env(SIGNOFF_NETLIST) [file join $folder probed.spice] $breaks]
-
-    # deck: the committed title line, the includes, then the committed body
-    set includes {}
-    foreach path [list $env(SIGNOFF_HEADER) $netlist [file join $root bench fixture.spice] \
-            [file join $root circuit daunt_lna.spice] [file join $root bench nodeset.spice]] {
-        if {![file isfile $path]} {
-            error "[file tail $path] is missing ($path)"
-        }
-        lappend includes ".include $path"
-    }
-    set channel [open [file join $root bench loops.spice] r]
-    set body [split [read -nonewline $channel] \n]
-    close $channel
-    set channel [open [file join $folder loops.cir] w]
-    puts $channel [join [concat [lrange $body 0 0] $includes [lrange $body 1 end]] \n]
-    close $channel
-    ngspice::run $folder loops.cir
+    set netlist [probe::file [ngspice::signoff_file SIGNOFF_NETLIST] [file join $folder probed.spice] $breaks]
+    set deck [ngspice::deck $root $folder loops [ngspice::includes $root $netlist]]
+    ngspice::run $folder $deck
 
     if {[catch {exec [info nameofexecutable] [file join $tools loop_margin.tcl] --dir $folder \
             --data loops.dat --bias bias.dat 2>@1} output]} {

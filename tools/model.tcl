@@ -6,8 +6,10 @@ source [file join $tools bias.tcl]
 set usage {usage: tclsh tools/model.tcl [--dir FOLDER]
 
 The command of the model bench. It fits the Verilog-A model of the RF path
-(model/daunt_lna.va) to the transistors at the run's corner, then runs the
-model and the transistors through the two-tone test of the iip3 bench.
+(model/daunt_lna.va) to the transistors at the run's corner in both gain
+modes, then runs the model and the transistors through the two-tone test of
+the iip3 bench in each mode. The small-signal parameters come from an ac
+run, the cubic term from two tones 5 dB above the checked level.
 
   --dir  run folder (default $SIGNOFF_DIR); the decks include the files
          named by SIGNOFF_HEADER and SIGNOFF_NETLIST
@@ -30,6 +32,9 @@ Figures printed:
   idd_drift_pct        supply drift over the transistors' two-tone record
   iref_ua              reference current of the transistors
 
+The same figures of the low-gain mode (lg high) follow, each with _low
+before its unit (gain_low_db, iip3_error_low_db, gain_unloaded_low).
+
 The script exits non-zero and prints no figure when a compile or a
 simulation fails, or when any record is missing or garbled.}
 
@@ -37,34 +42,6 @@ set frequency 1.00e9
 set second_tone 1.02e9
 set pin_dbm -30
 set span 50e-9
-# run deck from a committed one
-# The title line stays first; the kit's header, the cells and the fixture
-# follow it as absolute paths, because ngspice runs in the run folder.
-proc deck {folder name lines} {
-    set source [file join $::root bench $name.spice]
-    set channel [open $source r]
-    set body [split [read -nonewline $channel] \n]
-    close $channel
-    set text [concat [lrange $body 0 0] $lines [lrange $body 1 end]]
-    set channel [open [file join $folder $name.cir] w]
-    puts $channel [join $text \n]
-    close $channel
-    return $name.cir
-}
-
-proc transistors {} {
-    set lines {}
-    foreach path [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) \
-            [file join $::root bench fixture.spice] [file join $::root circuit daunt_lna.spice] \
-            [file join $::root bench nodeset.spice]] {
-        if {![file isfile $path]} {
-            error "[file tail $path] is missing ($path)"
-        }
-        lappend lines ".include $path"
-    }
-    return $lines
-}
-
 # one gain mode: the transistors' runs, the fit, then the model with the
 # fitted parameters of this mode (and of high gain, which low gain carries too)
 proc mode {folder header low_gain {high {}}} {
@@ -75,10 +52,10 @@ proc mode {folder header low_gain {high {}}} {
 
     # transistors: small signal, then two tones above the checked level for
     # the cubic term, then the two tones of the check
-    ngspice::run $folder [deck $folder model_ac $header]
+    ngspice::run $folder [ngspice::deck $root $folder model_ac $header]
     set reference [bias::check [file join $folder bias.dat]]
-    ngspice::run $folder [deck $folder model_fit $header]
-    ngspice::run $folder [deck $folder model_twotone $header]
+    ngspice::run $folder [ngspice::deck $root $folder model_fit $header]
+    ngspice::run $folder [ngspice::deck $root $folder model_twotone $header]
 
     set parameters [modelfit::parameters [file join $folder model_ac.txt] \
         [file join $folder fit.dat] $frequency $second_tone $span]
@@ -99,7 +76,7 @@ proc mode {folder header low_gain {high {}}} {
         }
     }
     lappend values ".include [file join $root bench fixture.spice]"
-    ngspice::run $folder [deck $folder model_va $values]
+    ngspice::run $folder [ngspice::deck $root $folder model_va $values]
     set model_ac [modelfit::figures [file join $folder model_va.txt]]
     if {![dict exists $model_ac gain_db]} {
         error "model_va.txt lacks gain_db"
@@ -134,11 +111,7 @@ cli::main model {
     set options [cli::parse $argv {--dir {}} {} $usage]
     set folder [file normalize [cli::folder $options]]
     set root [file dirname $tools]
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            error "$name is not set"
-        }
-    }
+    set header [ngspice::includes $root]
 
     # model
     if {[catch {exec openvaf [file join $root model daunt_lna.va] -o [file join $folder daunt_lna.osdi] 2>@1} message]} {
@@ -146,7 +119,6 @@ cli::main model {
     }
 
     # both gain modes, each in its own folder
-    set header [transistors]
     lassign [mode [file join $folder high] $header 0] high figures
     lassign [mode [file join $folder low] $header 1 $high] low low_figures
     foreach {name value} $low_figures {

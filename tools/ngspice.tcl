@@ -50,3 +50,42 @@ proc ngspice::whole_ip {trim2 trim1 trim0} {
         "xport inp inn sp sn port" "vsource sp sn dc 0" \
         "xloadp outp 0 mixer_load" "xloadn outn 0 mixer_load"]
 }
+
+# a file that signoff names to a command bench
+proc ngspice::signoff_file {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+# include lines of a command bench: the kit's header, the cells (by default
+# the netlist that signoff wrote), the fixture, the top cell and the nodesets
+proc ngspice::includes {root {netlist {}}} {
+    set header [signoff_file SIGNOFF_HEADER]
+    if {$netlist eq ""} {
+        set netlist [signoff_file SIGNOFF_NETLIST]
+    }
+    set lines {}
+    foreach path [list $header $netlist [file join $root bench fixture.spice] \
+            [file join $root circuit daunt_lna.spice] [file join $root bench nodeset.spice]] {
+        if {![file isfile $path]} {
+            error "[file tail $path] is missing ($path)"
+        }
+        lappend lines ".include $path"
+    }
+    return $lines
+}
+
+# run deck from a committed one
+# The title line stays first; the given lines follow it as absolute paths,
+# because ngspice runs in the run folder.
+proc ngspice::deck {root folder name lines} {
+    set channel [open [file join $root bench $name.spice] r]
+    set body [split [read -nonewline $channel] \n]
+    close $channel
+    set channel [open [file join $folder $name.cir] w]
+    puts $channel [join [concat [lrange $body 0 0] $lines [lrange $body 1 end]] \n]
+    close $channel
+    return $name.cir
+}
