@@ -87,7 +87,7 @@ apt-get install -y make tcl
 make test
 ```
 
-`.ci/run` does both. Its last clean-clone run, on commit 5bfccb3, exited 0 in 23 min 46 s of wall time on 8 cores and 121.6 CPU-minutes (user plus system, as `time` printed them): 295 unit tests passed, daunt SIGNOFF OPEN with 24 of its 25 rows met and only the cascode margin failing, as `signoff/pending` lists it, its three planted faults caught, lna_core SIGNOFF PASS with its layout fault caught. This paragraph and the model rows of the table were written after that run. `make test` runs the Tcl unit tests (`tests/all.tcl`, closing with `N passed, N failed`), builds the layout, runs the rule script on it and runs `signoff run` on each configuration in `signoff/`. `make` alone builds the layout and runs the twelve benches once at typical side by side, one ngspice thread each, printing each bench's line as it ends and one table at the end, so it takes about as long as its longest bench. On that clean clone it took 3 min 58 s on 8 cores with nothing else running. `make plots` draws the datasheet's curves from the records under `runs/` and installs Debian's gnuplot-nox when gnuplot is missing; the records come from the targets `trim-report`, `sweep-record`, `curves-record`, `corners-record` and `compression`. The longer records (`make trim-report`, `model-record`, `compression`, `isolation`, `lowgain-record`, `powerdown-record`, `crossings`, `cancellation`) run outside CI and are committed under `runs/` with the command and commit that made them.
+`.ci/run` does both. Its last clean-clone run, on commit db1f308, exited 0 in 27 min 59 s of wall time on 8 cores and 142.1 CPU-minutes (user plus system, as `time` printed them): 295 unit tests passed, daunt SIGNOFF OPEN with 24 of its 25 rows met and only the cascode margin failing, as `signoff/pending` lists it, its three planted faults caught, lna_core SIGNOFF PASS with its layout fault caught. This paragraph and the model rows of the table were written after that run. `make test` runs the Tcl unit tests (`tests/all.tcl`, closing with `N passed, N failed`), builds the layout, runs the rule script on it and runs `signoff run` on each configuration in `signoff/`. `make` alone builds the layout and runs the twelve benches once at typical side by side, one ngspice thread each, printing each bench's line as it ends and one table at the end, so it takes about as long as its longest bench. On that clean clone it took 4 min 16 s on 8 cores with nothing else running. `make plots` draws the datasheet's curves from the records under `runs/` and installs Debian's gnuplot-nox when gnuplot is missing; the records come from the targets `trim-report`, `sweep-record`, `curves-record`, `corners-record` and `compression`. The longer records (`make trim-report`, `model-record`, `compression`, `isolation`, `lowgain-record`, `powerdown-record`, `crossings`, `cancellation`) run outside CI and are committed under `runs/` with the command and commit that made them.
 
 ## Tools
 
