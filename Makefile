@@ -35,20 +35,33 @@ test: unit layout rules signoff
 unit:
 	$(TCLSH) tests/all.tcl
 
-# kit rules LU.b and the space beside wide lines, on the drawn core
+# kit rules LU.b and the space beside wide lines, on every drawn cell
 .PHONY: rules
 rules: layout
-	$(TCLSH) tools/rules.tcl --gds build/gds/lna_core.gds --top lna_core
+	@for cell in $(DRAWN); do \
+	  $(TCLSH) tools/rules.tcl --gds build/gds/$$cell.gds --top $$cell || exit 1; \
+	done
 
-# the drawn core from the kit's device generators
+# the drawn blocks from the kit's device generators, then the top cell
 # The old GDS is removed first, because Magic ends with status 0 even when the
 # script stops on an error.
-.PHONY: layout
-layout:
+TOP := daunt_lna
+BLOCKS := $(filter-out $(TOP),$(basename $(notdir $(wildcard layout/*.tcl))))
+DRAWN := $(BLOCKS) $(if $(wildcard layout/$(TOP).tcl),$(TOP))
+.PHONY: layout $(addprefix layout-,$(DRAWN))
+layout: $(addprefix layout-,$(DRAWN))
+
+$(addprefix layout-,$(BLOCKS)):
 	@mkdir -p build/gds
-	rm -f build/gds/lna_core.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl < /dev/null > build/gds/lna_core.magic.log 2>&1
-	$(PYTHON_EXE) layout/extblock.py build/gds/lna_core.gds
+	rm -f build/gds/$(@:layout-%=%).gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(@:layout-%=%).tcl < /dev/null > build/gds/$(@:layout-%=%).magic.log 2>&1
+	$(PYTHON_EXE) layout/extblock.py build/gds/$(@:layout-%=%).gds
+
+layout-$(TOP): $(addprefix layout-,$(BLOCKS))
+	@mkdir -p build/gds
+	rm -f build/gds/$(TOP).gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(TOP).tcl < /dev/null > build/gds/$(TOP).magic.log 2>&1
+	$(PYTHON_EXE) layout/extblock.py build/gds/$(TOP).gds
 
 signoff: layout
 	@echo "open items (signoff/pending):"; cat signoff/pending; echo
