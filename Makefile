@@ -46,7 +46,7 @@ rules: layout
 # The old GDS is removed first, because Magic ends with status 0 even when the
 # script stops on an error.
 TOP := daunt_lna
-BLOCKS := $(filter-out $(TOP),$(basename $(notdir $(wildcard layout/*.tcl))))
+BLOCKS := $(filter-out $(TOP) procs,$(basename $(notdir $(wildcard layout/*.tcl))))
 DRAWN := $(BLOCKS) $(if $(wildcard layout/$(TOP).tcl),$(TOP))
 .PHONY: layout $(addprefix layout-,$(DRAWN))
 layout: $(addprefix layout-,$(DRAWN))
