@@ -27,8 +27,7 @@ xcasc_mirror amp amp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ; a quarter of the pas
 xcasc_pass vb2 amp vdd vdd sg13_lv_pmos w=64u l=1u ng=8 ; weak inversion, saturated from about 0.1 V of vsd
 
 * decoupling
-xcasc_cap1 vb2 vss cap_cmim w=72u l=72u ; 7.8 pF, under the kit cell's 8 pF limit, bottom plate on vss
-xcasc_cap2 vb2 vss cap_cmim w=72u l=72u ; same as xcasc_cap1, 500 ohm together at f2 - f1
+xcasc_cap vss vb2 vss vss sg13_lv_nmos w=30u l=10u ng=3 ; mos capacitor, about 3.7 pF in inversion at 1 V
 
 * wire load estimates
 xwire_top top vss cparasitic c=3f
@@ -42,6 +41,6 @@ xwire_amp amp vss cparasitic c=3f
 * power-down
 xoff_amp amp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; pass off
 xoff_divider divider_foot en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; opens the divider, about 0.5 kohm when on against its 78 kohm half
-xoff_vb2 vb2 enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; empties 15.6 pF within 0.1 us
+xoff_vb2 vb2 enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; empties the decoupling within 0.1 us
 
 .ends casc_bias
