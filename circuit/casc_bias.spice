@@ -27,7 +27,7 @@ xcasc_mirror amp amp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ; a quarter of the pas
 xcasc_pass vb2 amp vdd vdd sg13_lv_pmos w=64u l=1u ng=8 ; weak inversion, saturated from about 0.1 V of vsd
 
 * decoupling
-xcasc_cap vss vb2 vss vss sg13_lv_nmos w=30u l=10u ng=3 ; mos capacitor, about 3.7 pF in inversion at 1 V
+xcasc_cap vss vb2 vss vss sg13_lv_nmos w=150u l=2u ng=15 ; mos capacitor, about 3.7 pF in inversion, in short fingers so that its channel keeps up at 1 and 2 GHz
 
 * wire load estimates
 xwire_top top vss cparasitic c=3f

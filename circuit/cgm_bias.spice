@@ -88,7 +88,7 @@ xrep_pcasc vb1 pcascode rmid vdd sg13_lv_pmos w=192u l=0.25u ng=24 ; as wide as 
 xrep_cascode vb1 vb2 rdrain vss sg13_lv_nmos w=7.5u l=0.13u ng=2 ; two fingers of the cascode pair
 xrep_diode1 rdrain vb1 vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; one finger of the input pair
 xrep_diode2 rdrain vb1 vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; same as xrep_diode1, a separate length draw
-xrep_cap vss vb1 vss vss sg13_lv_nmos w=30u l=10u ng=3 ; mos capacitor, about 3.5 pF, sized by the loops and two-tone runs in doc/bias_sources.rst
+xrep_cap vss vb1 vss vss sg13_lv_nmos w=150u l=2u ng=15 ; mos capacitor, about 3.5 pF, in short fingers so that its channel keeps up at 1 and 2 GHz
 
 * cascode bias current
 xcasc_source icasc psum vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ; half the leg sum, the tail of the headroom loop
@@ -106,13 +106,13 @@ xfol_drive famp fturn vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ; same as xfol_diode
 xfol_mirror famp famp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; an eighth of the pass
 xfol_pass vbf famp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8 ; carries the load at 0.09 V of vsd
 xfol_load vbf vbf vss vss sg13_lv_nmos w=0.5u l=10u ng=1 ; about 4 uA, the loop's only pull-down
-xfol_cap vss vbf vss vss sg13_lv_nmos w=30u l=10u ng=3 ; mos capacitor, about 3.7 pF in inversion at 0.9 V
+xfol_cap vss vbf vss vss sg13_lv_nmos w=150u l=2u ng=15 ; same as xrep_cap
 
 * sink bias
 xsink_source nmid pgate vdd vdd sg13_lv_pmos w=48u l=0.85u ng=8 ; eight unit fingers, 1.0 mA in the sinks
 xsink_pcasc nbias pcascode nmid vdd sg13_lv_pmos w=48u l=0.25u ng=8 ; as wide as the source
 xsink_diode nbias nbias vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ; one sink finger
-xsink_cap vss nbias vss vss sg13_lv_nmos w=20u l=10u ng=2 ; mos capacitor, about 2.2 pF at 0.45 V
+xsink_cap vss nbias vss vss sg13_lv_nmos w=100u l=2u ng=10 ; mos capacitor, about 2.2 pF at 0.45 V
 
 * wire load estimates
 xwire_ngate ngate vss cparasitic c=8f
