@@ -48,8 +48,22 @@ rules: layout
 TOP := daunt_lna
 BLOCKS := $(filter-out $(TOP) procs,$(basename $(notdir $(wildcard layout/*.tcl))))
 DRAWN := $(BLOCKS) $(if $(wildcard layout/$(TOP).tcl),$(TOP))
-.PHONY: layout $(addprefix layout-,$(DRAWN))
-layout: $(addprefix layout-,$(DRAWN))
+.PHONY: layout gds merged $(addprefix layout-,$(DRAWN))
+layout: gds merged
+gds: $(addprefix layout-,$(DRAWN))
+
+# Bias, buffer and gain-switch blocks are simulated from Magic's netlist with
+# the fingers of each device merged (tools/fingers.tcl), because separate
+# fingers triple the time of every bench. The core keeps its own netlist with
+# wire resistance.
+MERGED := $(filter-out lna_core,$(BLOCKS))
+merged: gds
+	@mkdir -p build/merged
+	$(if $(MERGED),$(SIGNOFF) extract layout/extract.toml $(MERGED))
+	@for cell in $(MERGED); do \
+	  $(TCLSH) tools/fingers.tcl --extracted build/extracted/$$cell.spice --schematic circuit/$$cell.spice \
+	    --out build/merged/$$cell.spice || exit 1; \
+	done
 
 $(addprefix layout-,$(BLOCKS)):
 	@mkdir -p build/gds
