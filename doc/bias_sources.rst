@@ -327,7 +327,7 @@ not been rerun on the current casc_bias.
 
 The core's even-order current at f2 - f1 reaches vb2 through the cascodes'
 gates, and vb1 and vbf through the gate resistors. Each of the three nodes
-now carries two cap_cmim of 7.8 pF (the kit's cell stops at 8 pF), 31,100
+then carried two cap_cmim of 7.8 pF (the kit's cell stops at 8 pF), 31,100
 um\ :sup:`2` in all against 4,800 um\ :sup:`2` before, and vb2 and vbf are
 driven by their loops. The table gives ``tclsh tools/bias_impedance.tcl``
 at typical and at slow_hot (``--process ss --res wcs --cap wcs --vdd 1.08
@@ -371,6 +371,35 @@ by its capacitors. The loop of vb2 crosses over near f2 - f1, where vb2's
 impedance rises above its value at 100 kHz by 8 % at typical and by 13 % at
 fast_cold (564 to 609 and 429 to 483 ohm, the tool's peak column). vb1 and
 vbf show no peak at the four CI corners.
+
+Decoupling
+----------
+
+The table above was taken with 15.6 pF of cap_cmim on each node. Before the
+bias blocks were drawn, the decoupling was sized again from what it must
+hold, with the three nodes scaled together (``runs/decoupling/record.txt``).
+From 13 units of 10u x 10u nmos capacitance down to one (about 15 pF to 1.2
+pF a node), the IIP3 at typical moved by 0.1 dB and at fast_hot by 0.05 dB,
+and the noise figure at typical not at all, because the core's
+common-mode shunts already return the inputs' common mode. The loops' phase
+margin falls as the capacitance shrinks, from 86 degrees to 65 degrees at
+fast_cold with one unit, so the size is set by the loops with margin to
+spare.
+
+Each of vb1, vb2 and vbf now carries 300 um\ :sup:`2` of sg13_lv_nmos gate
+(w = 150u, l = 2u in 15 fingers, about 3.5 to 3.7 pF), and nbias 200
+um\ :sup:`2`. The gate sits on the node and drain, source and bulk on vss,
+and every node sits above threshold at every corner. The short fingers keep
+the channel's delay small at 1 and 2 GHz. A first cut with l = 10u held
+only 0.8 pF at 1 GHz in the kit's RF parameter set. With the RF parameter
+set on the four capacitors as a bound, the IIP3 reads 9.13 dBm at typical
+(9.45 dBm without it), 4.28 dBm at slow_hot and 2.67 dBm at fast_hot, the
+noise figure at slow_hot 4.29 dB and the gain 14.37 dB. The loops keep 75.5
+degrees or more at the five corners. Gate leakage reaches about 0.3 uA a
+node at fast_hot, which the loops supply, and the power-down switches take
+every node to vss, so the capacitors hold no voltage when off. The six
+cap_cmim of 7.8 pF took 31,104 um\ :sup:`2`. The nmos capacitors take 1,100
+um\ :sup:`2` of gate.
 
 The trim keeps vb1 within 0.5 mV of the first circuit at every code, so the
 default code stays where the cancellation sweep put it (``runs/trim/tt.txt``,

@@ -909,3 +909,50 @@ ran no simulation.
      - low
      - Not run.
      - not run.
+
+Review of the decoupling
+------------------------
+
+The bias decoupling moved from cap_cmim to nmos capacitors before the bias
+blocks were drawn. The change was reviewed once by a reviewer who had only
+the specification and a description of the change with its sizing runs.
+The reviewer ran ngspice on decks of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Finding
+     - Severity
+     - Action
+     - Test or run
+   * - D1
+     - The first cut's 10u long channels cannot follow 1 and 2 GHz. In the
+       kit's RF parameter set w = 30u, l = 10u holds 0.83 pF with 93 ohm
+       at 1 GHz against 3.86 pF at 20 MHz, and nbias's impedance at 1 GHz
+       rose from 84 to about 317 ohm. The sizing runs used the quasi-static
+       model and could not show it.
+     - medium
+     - The capacitors are drawn in 10u x 2u fingers, and the IIP3, noise
+       and gain were rerun with the RF parameter set on all four as a
+       bound: IIP3 9.13, 4.28 and 2.67 dBm at typical, slow_hot and
+       fast_hot, NF 4.29 dB at slow_hot, gain 14.37 dB.
+     - ``runs/decoupling/record.txt``.
+   * - D2
+     - The bias settling of 0 us at typical cannot show that the smaller
+       capacitors settle no slower, because vb1 needs at least 10 ns to
+       charge and the gates settle through 6 kohm and 2 pF.
+     - low
+     - The startup tool reports the time after the end of the supply ramp
+       at which every node stays within 10 mV, so a node that settles
+       within the ramp reads 0. The row bounds it at 1 us and the settling
+       with the new capacitors reads 0.071 us at slow_cold.
+     - bias_settle row at five corners.
+
+Smaller observations: gate leakage reaches about 0.33 uA a capacitor at ff
+and 85 C, which the loops supply and which stops in power-down; the IIP3
+with the new capacitors was run at typical, slow_hot and fast_hot, and the
+extracted IP is run at every corner by the sign-off; the capacitors are N+
+outside a well and keep substrate ties within 20 um.
+
