@@ -39,9 +39,6 @@ xpcasc_res vdd psource vss rppd w=0.5u l=80u ; 0.25 V at typical, mirror devices
 xpcasc_diode pcascode pcascode psource vdd sg13_lv_pmos w=6u l=0.25u ng=1 ; one cascode finger, own well at vdd like the cascodes
 xpcasc_sink pcascode tdiode pswitch vss sg13_lv_nmos w=8u l=2u ng=4 ; four trim units, about one mirror unit's current
 xpcasc_switch pswitch vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ; always on, as xtrim_dsw
-xwire_pcascode pcascode vss cparasitic c=8f
-xwire_psource psource vss cparasitic c=2f
-xwire_pswitch pswitch vss cparasitic c=1f
 
 * start-up
 * Sense the trim diode rather than ngate, because ngate can charge up while the
@@ -114,40 +111,6 @@ xsink_pcasc nbias pcascode nmid vdd sg13_lv_pmos w=48u l=0.25u ng=8 ; as wide as
 xsink_diode nbias nbias vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ; one sink finger
 xsink_cap vss nbias vss vss sg13_lv_nmos w=100u l=2u ng=10 ; mos capacitor, about 2.2 pF at 0.45 V
 
-* wire load estimates
-xwire_ngate ngate vss cparasitic c=8f
-xwire_pgate pgate vss cparasitic c=10f
-xwire_ndrain ndrain vss cparasitic c=4f
-xwire_wdrain wdrain vss cparasitic c=6f
-xwire_degen degen vss cparasitic c=4f
-xwire_vcn vcn vss cparasitic c=5f
-xwire_cnsrc cnsrc vss cparasitic c=8f
-xwire_cntop cntop vss cparasitic c=6f
-xwire_amid amid vss cparasitic c=4f
-xwire_bmid bmid vss cparasitic c=2f
-xwire_cmid cmid vss cparasitic c=1f
-xwire_pull1 pull1 vss cparasitic c=1f
-xwire_pull2 pull2 vss cparasitic c=1f
-xwire_sense sense vss cparasitic c=2f
-xwire_tgate tgate vss cparasitic c=3f
-xwire_tdiode tdiode vss cparasitic c=5f
-xwire_tdsw tdsw vss cparasitic c=1f
-xwire_tfsw tfsw vss cparasitic c=1f
-xwire_t0sw t0sw vss cparasitic c=1f
-xwire_t1sw t1sw vss cparasitic c=1f
-xwire_t2sw t2sw vss cparasitic c=1f
-xwire_select2 select2 vss cparasitic c=2f
-xwire_lsum lsum vss cparasitic c=3f
-xwire_psum psum vss cparasitic c=5f
-xwire_smid smid vss cparasitic c=1f
-xwire_rmid rmid vss cparasitic c=3f
-xwire_rdrain rdrain vss cparasitic c=2f
-xwire_fsrc fsrc vss cparasitic c=2f
-xwire_ffeed ffeed vss cparasitic c=4f
-xwire_fturn fturn vss cparasitic c=1f
-xwire_famp famp vss cparasitic c=2f
-xwire_nmid nmid vss cparasitic c=1f
-
 * power-down
 * en low or open stops the reference, the trim legs and the vbf loop, and holds
 * every bias node at a rail. The sense switch also keeps the injector off, which
@@ -164,6 +127,5 @@ xoff_sense sense enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; overrides the pu
 xoff_vb1 vb1 enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; empties the decoupling within 0.1 us
 xoff_vbf vbf enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; same as xoff_vb1
 xoff_nbias nbias enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; sinks off
-xwire_enb enb vss cparasitic c=10f
 
 .ends cgm_bias

@@ -1,0 +1,658 @@
+source layout/procs.tcl
+
+# Every device is a kit generator cell with its stripes tapped straight up
+# (or down, for nets written v:NAME) on Metal2 to a Metal3 track in the
+# channel beside its row. The gate bar is tapped on the side away from the
+# stripes. A net that reaches more than one channel, and every port, gets a
+# Metal4 riser in the column between the arrays and the right-hand devices.
+
+set track_pitch 0.70
+set track_half 0.18
+set riser_pitch 0.90
+set riser_half 0.20
+set ring_margin 1.00
+set channel_pad 0.80
+set rail_height 2.00
+set ports {vdd vss trim2 trim1 trim0 vb1 icasc vbf nbias vb2 en enb}
+
+load cgm_bias -silent
+box values 0 0 0 0
+
+# generator cells, one per size, with their bounding box
+set made [dict create]
+proc unit {type w l nf} {
+    set key [list $type $w $l $nf]
+    if {[dict exists $::made $key]} {
+        return [dict get $::made $key]
+    }
+    switch $type {
+        n  {set cell [device sg13_lv_nmos w $w l $l nf $nf guard 0 conn_gates 1 topc 0 botc 1 viagate 0]}
+        p  {set cell [device sg13_lv_pmos w $w l $l nf $nf guard 0 conn_gates 1 topc 0 botc 1 viagate 0]}
+        pt {set cell [device sg13_lv_pmos w $w l $l nf $nf guard 0 conn_gates 1 topc 1 botc 0 viagate 0]}
+        r  {set cell [device rppd w $w l $l bar 0 guard 0]}
+    }
+    load $cell -silent
+    select top cell
+    set size [box values]
+    select clear
+    load cgm_bias -silent
+    dict set ::made $key [list $cell $size]
+    return [list $cell $size]
+}
+
+# groups of devices, each inside its own tap ring
+# anchor: "c X" centres the packed group at X, "at" takes each item's own
+# centre, "right" packs it beyond the riser column
+set groups {}
+proc group {row anchor bulk gap items} {
+    lappend ::groups [dict create row $row anchor $anchor bulk $bulk gap $gap items $items]
+}
+
+proc repeat {count args} {
+    set result {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend result {*}$args
+    }
+    return $result
+}
+
+# rows from the bottom up
+set rows {caps passives replica cascodes trim switches pulls pmirror pcasc smirror scasc ptop}
+
+# decoupling
+group caps {c 0} vss 0.8 [list \
+    [list xrep_cap n 10 2 15 [repeat 16 vss] vb1] \
+    [list xfol_cap n 10 2 15 [repeat 16 vss] vbf]]
+
+# resistors in series segments, with links (nets _*) joined on Metal2
+group passives {c 0} vss 0.9 [list \
+    [list xsink_cap n 10 2 10 [repeat 11 vss] nbias] \
+    {xref_res r 2 12.1 {degen _r1}} \
+    {xref_res r 2 12.1 {vss _r1}} \
+    {xcn_rtop r 0.5 2.6 {cntop cnsrc}} \
+    {xcn_rbot r 0.5 14.9 {cnsrc _c1}} \
+    {xcn_rbot r 0.5 14.9 {_c2 _c1}} \
+    {xcn_rbot r 0.5 14.9 {_c2 _c3}} \
+    {xcn_rbot r 0.5 14.9 {vss _c3}} \
+    {xpcasc_res r 0.5 16 {vdd _p1}} \
+    {xpcasc_res r 0.5 16 {_p2 _p1}} \
+    {xpcasc_res r 0.5 16 {_p2 _p3}} \
+    {xpcasc_res r 0.5 16 {_p4 _p3}} \
+    {xpcasc_res r 0.5 16 {_p4 psource}} \
+    {xfol_res r 0.5 12.25 {fsrc _f1}} \
+    {xfol_res r 0.5 12.25 {vss _f1}}]
+
+# constant-gm pair: 64 fingers of xref_wide about the three diode fingers,
+# a shorted dummy finger at each end of every diffusion
+set wide [list degen degen]
+for {set index 2} {$index <= 33} {incr index} {
+    lappend wide [expr {$index % 2 ? "degen" : "wdrain"}]
+}
+group replica {c 0} vss 0.5 [list \
+    [list xref_wide n 3.75 0.13 33 $wide ngate] \
+    {xref_diode n 3.75 0.13 5 {vss vss ndrain vss ndrain ndrain} ngate} \
+    [list xref_wide n 3.75 0.13 33 [lreverse $wide] ngate]]
+
+# replicas of the core at the left edge, of the follower at the right edge
+group replica {c -41} vss 0.5 {
+    {xrep_diode n 3.75 0.13 4 {vss vss rdrain vss vss} vb1}
+    {xrep_cascode n 3.75 0.13 2 {rdrain vb1 rdrain} vb2}}
+group replica right vss 0.5 {
+    {xfol_sense n 5 0.13 1 {fsrc ffeed} vbf}}
+
+# nmos cascodes and diodes
+set dcasc {}
+for {set index 0} {$index <= 12} {incr index} {
+    lappend dcasc [expr {$index % 2 ? "ngate" : "ndrain"}]
+}
+set wcasc {}
+for {set index 0} {$index <= 32} {incr index} {
+    lappend wcasc [expr {$index % 2 ? "pgate" : "wdrain"}]
+}
+group cascodes {c 0} vss 0.6 [list \
+    {xsink_diode n 4 0.5 1 {vss nbias} nbias} \
+    [list xref_dcasc n 5 1 12 $dcasc vcn] \
+    [list xref_wcasc n 5 0.5 32 $wcasc vcn] \
+    {xtrim_cascode n 5 0.5 4 {lsum psum lsum psum lsum} tgate} \
+    {xtrim_level n 5 0.5 1 {tdiode tgate} tgate} \
+    {xcn_diode n 6 1 1 {cntop vcn} vcn}]
+
+# trim legs and trim diode in 2u x 2u units, common centroid
+set legs [dict create D {tdsw tdiode} F {tfsw lsum} L0 {t0sw lsum} L1 {t1sw lsum} L2 {t2sw lsum}]
+set half {F D L2 F L1 F D F L2 F F}
+set items [list {xtrim_dummy n 2 2 1 {vss vss} vss}]
+foreach name [lreverse $half] {
+    lappend items [list xtrim_$name n 2 2 1 [dict get $legs $name] tdiode]
+}
+foreach name {F L0} {
+    lappend items [list xtrim_$name n 2 2 1 [dict get $legs $name] tdiode]
+}
+foreach name $half {
+    lappend items [list xtrim_$name n 2 2 1 [lreverse [dict get $legs $name]] tdiode]
+}
+lappend items {xtrim_dummy n 2 2 1 {vss vss} vss}
+group trim {c 0} vss 0.5 $items
+
+# switches, start-up and power-down
+group switches {c 0} vss 0.5 {
+    {xpcasc_sink n 2 2 4 {pswitch pcascode pswitch pcascode pswitch} tdiode}
+    {xstart_sense n 2 2 2 {vss sense vss} tdiode}
+    {xpcasc_switch n 1 0.13 4 {vss pswitch vss pswitch vss} vdd}
+    {xtrim_dsw n 1 0.13 4 {vss tdsw vss tdsw vss} vdd}
+    {xtrim_fsw n 1 0.13 13 {vss tfsw vss tfsw vss tfsw vss tfsw vss tfsw vss tfsw vss tfsw} vdd}
+    {xtrim_sw0 n 1 0.13 1 {vss t0sw} trim0}
+    {xtrim_sw1 n 1 0.13 2 {vss t1sw vss} trim1}
+    {xtrim_sw2 n 1 0.13 4 {vss t2sw vss t2sw vss} select2}
+    {xpin_invn n 0.3 0.13 1 {vss select2} trim2}
+    {xen_invn n 0.3 0.13 1 {vss enb} en}
+    {xstart_inject n 1 0.13 1 {vss pgate} sense}
+    {xoff_ngate n 1 0.13 1 {vss ngate} enb}
+    {xoff_vcn n 0.5 0.13 1 {vss vcn} enb}
+    {xoff_sense n 0.5 0.13 1 {vss sense} enb}
+    {xoff_vb1 n 2 0.13 1 {vss vb1} enb}
+    {xoff_vbf n 2 0.13 1 {vss vbf} enb}
+    {xoff_nbias n 1 0.13 1 {vss nbias} enb}
+    {xfol_diode n 0.5 2 1 {vss fturn} fturn}
+    {xfol_drive n 0.5 2 1 {vss famp} fturn}}
+
+group pulls {c 0} vss 0.6 {
+    {xpin_pull2 n 0.15 10 1 {vss trim2} vdd}
+    {xpin_pull1 n 0.15 10 1 {vss trim1} vdd}
+    {xpin_pull0 n 0.15 10 1 {vss trim0} vdd}
+    {xpin_pullen n 0.15 10 1 {vss en} vdd}
+    {xfol_load n 0.5 10 1 {vss vbf} vbf}}
+
+# pgate mirror: 2-finger units on shared vdd stripes about xtrim_feed
+# Outer to inner each half holds a shorted dummy, one xfol_source finger,
+# 15 units and one xcn_source finger. The single-finger nets sit at the
+# diffusion ends, because every other drain stripe serves two fingers.
+set mirror_net [dict create A amid B bmid S nmid F ffeed]
+set mirror_units {B A A S A B A A F A S A B A A}
+set pmirror {ffeed ffeed vdd}
+foreach name [lreverse $mirror_units] {
+    lappend pmirror [dict get $mirror_net $name] vdd
+}
+lappend pmirror cmid
+group pmirror {c 0} vdd 0 [list \
+    [list xmirror_left p 6 0.85 33 $pmirror pgate] \
+    {xtrim_feed p 6 0.85 1 {vdd tgate} pgate} \
+    [list xmirror_right p 6 0.85 33 [lreverse $pmirror] pgate]]
+
+# psum mirror, one diffusion: dummy, 7 units, the two xcasc_source fingers
+# on icasc in the middle, 7 units, dummy
+set sum_units {Q Q Q R Q Q Q}
+set smirror {vdd vdd}
+foreach name [lreverse $sum_units] {
+    lappend smirror [expr {$name eq "R" ? "smid" : "rmid"}] vdd
+}
+set smirror [concat $smirror icasc [lreverse $smirror]]
+group smirror {c 0} vdd 0.3 [list [list xsum_mirror p 8 1 32 $smirror psum]]
+
+# pmos misc
+group ptop {c 0} vdd 0.5 {
+    {xpcasc_diode p 6 0.25 1 {psource pcascode} pcascode}
+    {xstart_pullup p 0.15 10 3 {vdd pull1 pull2 sense} vss}
+    {xpin_invp p 0.6 0.13 1 {vdd select2} trim2}
+    {xen_invp p 0.6 0.13 1 {vdd enb} en}
+    {xoff_pgate p 1 0.13 1 {vdd pgate} en}
+    {xoff_psum p 1 0.13 1 {vdd psum} en}
+    {xoff_famp p 0.5 0.13 1 {vdd famp} en}
+    {xfol_mirror p 2 0.5 1 {vdd famp} famp}
+    {xfol_pass p 2 0.5 8 {vdd vbf vdd vbf vdd vbf vdd vbf vdd} famp}}
+# xfol_turn keeps its own well on ffeed
+group ptop right ffeed 0.5 {
+    {xfol_turn p 4 0.5 1 {ffeed fturn} fsrc}}
+
+# pass 1: generate, measure and pack
+# placed: group index, name, type, cell, x of origin, bbox relative to origin
+set placed {}
+set stripe_x [dict create]
+proc pack {} {
+    set index 0
+    foreach group $::groups {
+        set cursor 0
+        set items {}
+        foreach item [dict get $group items] {
+            set name [lindex $item 0]
+            set type [lindex $item 1]
+            if {$type eq "r"} {
+                lassign $item name type w l nets
+                set nf 1
+                set gate {}
+            } else {
+                lassign $item name type w l nf nets gate at
+            }
+            lassign [unit $type $w $l $nf] cell size
+            lassign $size left bottom right top
+            if {[lindex [dict get $group anchor] 0] eq "at"} {
+                set origin [expr {$at - ($left + $right) / 2.0}]
+            } else {
+                set origin [expr {$cursor - $left}]
+                set cursor [expr {$origin + $right + [dict get $group gap]}]
+            }
+            lappend items [dict create name $name type $type w $w l $l nf $nf nets $nets \
+                gate $gate cell $cell origin $origin size $size]
+        }
+        set low 1e9
+        set high -1e9
+        foreach item $items {
+            lassign [dict get $item size] left bottom right top
+            set low [expr {min($low, [dict get $item origin] + $left)}]
+            set high [expr {max($high, [dict get $item origin] + $right)}]
+        }
+        set anchor [dict get $group anchor]
+        switch [lindex $anchor 0] {
+            c {set shift [expr {[lindex $anchor 1] - ($low + $high) / 2.0}]}
+            at {set shift 0}
+            right {set shift {}}
+        }
+        dict set group placed $items
+        dict set group shift $shift
+        dict set group low $low
+        dict set group high $high
+        lset ::groups $index $group
+        incr index
+    }
+}
+
+# stripe centres of an item, relative to the group
+proc stripes {item} {
+    lassign [dict get $item size] left bottom right top
+    set nf [dict get $item nf]
+    set margin [expr {[dict get $item type] eq "n" ? 0.30 : 0.92}]
+    set pitch [expr {($right - $left - $margin) / $nf}]
+    set centre [expr {[dict get $item origin] + ($left + $right) / 2.0}]
+    set result {}
+    for {set index 0} {$index <= $nf} {incr index} {
+        lappend result [expr {$centre + ($index - $nf / 2.0) * $pitch}]
+    }
+    return $result
+}
+
+pack
+
+# cascode rows over the mirror units, column for column
+proc group_stripes {row name} {
+    foreach group $::groups {
+        if {[dict get $group row] ne $row} {
+            continue
+        }
+        foreach item [dict get $group placed] {
+            if {[dict get $item name] eq $name} {
+                set shift [dict get $group shift]
+                return [lmap x [stripes $item] {expr {$x + $shift}}]
+            }
+        }
+    }
+    error "no item $name in row $row"
+}
+
+set cascode_net [dict create amid {xref_mcasc ngate} bmid {xref_pcasc pgate} \
+    nmid {xsink_pcasc nbias} cmid {xcn_pcasc vcn} ffeed {xpcasc_dummy vdd} \
+    rmid {xrep_pcasc vb1} smid {xtrim_scasc psum}]
+proc cascode_items {row name width source first step} {
+    set items {}
+    set xs [group_stripes $row $name]
+    for {set index $first} {$index < [llength $xs]} {incr index $step} {
+        set net [lindex $source $index]
+        if {![dict exists $::cascode_net $net]} {
+            continue
+        }
+        lassign [dict get $::cascode_net $net] instance drain
+        if {$drain eq "vdd"} {
+            set nets {vdd vdd vdd}
+        } else {
+            set nets [list $drain v:$net $drain]
+        }
+        set gate [expr {$drain eq "vdd" ? "vdd" : "pcascode"}]
+        lappend items [list $instance pt $width 0.25 2 $nets $gate [lindex $xs $index]]
+    }
+    return $items
+}
+
+set left_cascodes [cascode_items pmirror xmirror_left 6 $pmirror 1 2]
+set right_cascodes [cascode_items pmirror xmirror_right 6 [lreverse $pmirror] 0 2]
+group pcasc at vdd 0 [concat $left_cascodes $right_cascodes]
+set sum_cascodes [cascode_items smirror xsum_mirror 8 $smirror 2 2]
+set sum_x [group_stripes smirror xsum_mirror]
+lappend sum_cascodes [list xscasc_dummy pt 8 0.25 2 {vdd vdd vdd} vdd [lindex $sum_x 0]]
+lappend sum_cascodes [list xscasc_dummy pt 8 0.25 2 {vdd vdd vdd} vdd [lindex $sum_x end]]
+group scasc at vdd 0 $sum_cascodes
+pack
+
+# pass 2: taps, rings and channels
+# A tap is {net x y direction group}, x relative to the group, y to the row.
+proc item_taps {item index} {
+    set taps {}
+    lassign [dict get $item size] left bottom right top
+    set origin [dict get $item origin]
+    set type [dict get $item type]
+    set centre_y [expr {($bottom + $top) / 2.0}]
+    if {$type eq "r"} {
+        set x [expr {$origin + ($left + $right) / 2.0}]
+        lassign [dict get $item nets] upper lower
+        lappend taps [list $upper $x [expr {$top - 0.19}] up $index]
+        lappend taps [list $lower $x [expr {$bottom + 0.19}] down $index]
+        return $taps
+    }
+    foreach x [stripes $item] net [dict get $item nets] {
+        if {$net eq "-"} {
+            continue
+        }
+        if {[string match v:* $net]} {
+            lappend taps [list [string range $net 2 end] $x $centre_y down $index]
+        } else {
+            lappend taps [list $net $x $centre_y up $index]
+        }
+    }
+    set x [expr {$origin + ($left + $right) / 2.0}]
+    if {$type eq "pt"} {
+        lappend taps [list [dict get $item gate] $x [expr {$top + 0.15}] up $index gate]
+    } else {
+        lappend taps [list [dict get $item gate] $x [expr {$bottom - 0.15}] down $index gate]
+    }
+    return $taps
+}
+
+# ring box of a group relative to its shift and row
+proc ring_box {group} {
+    set low 1e9
+    set high -1e9
+    set bottom_y 1e9
+    set top_y -1e9
+    foreach item [dict get $group placed] {
+        lassign [dict get $item size] left bottom right top
+        set origin [dict get $item origin]
+        set extra [expr {[dict get $item type] eq "r" ? 0.45 : 0.0}]
+        set low [expr {min($low, $origin + $left - $extra)}]
+        set high [expr {max($high, $origin + $right + $extra)}]
+        set bottom_y [expr {min($bottom_y, $bottom - 0.30)}]
+        set top_y [expr {max($top_y, $top + 0.30)}]
+    }
+    set m $::ring_margin
+    return [list [expr {$low - $m}] [expr {$bottom_y - $m}] [expr {$high + $m}] [expr {$top_y + $m}]]
+}
+
+set taps {}
+set index 0
+foreach group $groups {
+    foreach item [dict get $group placed] {
+        lappend taps {*}[item_taps $item $index]
+    }
+    lassign [ring_box $group] left bottom right top
+    lappend taps [list [dict get $group bulk] [expr {$left + 0.6}] $top up $index ring]
+    incr index
+}
+
+# channel c lies below row c; up-taps of row r land in channel r + 1
+proc row_index {row} {
+    return [lsearch -exact $::rows $row]
+}
+set channel_nets [dict create]
+foreach tap $taps {
+    lassign $tap net x y direction index
+    if {[string match _* $net]} {
+        continue
+    }
+    set row [row_index [dict get [lindex $groups $index] row]]
+    set channel [expr {$direction eq "up" ? $row + 1 : $row}]
+    dict lappend channel_nets $channel [list $net $direction]
+}
+set tracks [dict create]
+set net_channels [dict create]
+for {set channel 0} {$channel <= [llength $rows]} {incr channel} {
+    set ups {}
+    set downs {}
+    if {[dict exists $channel_nets $channel]} {
+        foreach pair [dict get $channel_nets $channel] {
+            lassign $pair net direction
+            if {$direction eq "up"} {
+                lappend ups $net
+            } else {
+                lappend downs $net
+            }
+            dict lappend net_channels $net $channel
+        }
+    }
+    set ups [lsort -unique $ups]
+    set downs [lsort -unique $downs]
+    set order {}
+    foreach net $ups {
+        if {$net ni $downs} {
+            lappend order $net
+        }
+    }
+    foreach net $ups {
+        if {$net in $downs} {
+            lappend order $net
+        }
+    }
+    foreach net $downs {
+        if {$net ni $ups} {
+            lappend order $net
+        }
+    }
+    dict set tracks $channel $order
+}
+
+set risers {}
+foreach net $ports {
+    lappend risers $net
+}
+foreach net [lsort [dict keys $net_channels]] {
+    if {$net ni $risers && [llength [lsort -unique [dict get $net_channels $net]]] > 1} {
+        lappend risers $net
+    }
+}
+
+# riser column beyond the arrays, then the right-hand groups
+set column 0
+foreach group $groups {
+    if {[dict get $group shift] ne ""} {
+        lassign [ring_box $group] left bottom right top
+        set column [expr {max($column, $right + [dict get $group shift])}]
+    }
+}
+set column [expr {$column + 1.5}]
+set riser_x [dict create]
+foreach net $risers {
+    dict set riser_x $net $column
+    set column [expr {$column + $riser_pitch}]
+}
+set index 0
+foreach group $groups {
+    if {[dict get $group shift] eq ""} {
+        lassign [ring_box $group] left bottom right top
+        dict set group shift [expr {$column + 1.0 - $left}]
+        lset groups $index $group
+    }
+    incr index
+}
+
+# row heights and channel heights, bottom up
+proc row_extent {row} {
+    set low 1e9
+    set high -1e9
+    foreach group $::groups {
+        if {[dict get $group row] eq $row} {
+            lassign [ring_box $group] left bottom right top
+            set low [expr {min($low, $bottom - 0.9)}]
+            set high [expr {max($high, $top + 0.9)}]
+        }
+    }
+    return [list $low $high]
+}
+set row_y [dict create]
+set track_y [dict create]
+set y $rail_height
+for {set channel 0} {$channel <= [llength $rows]} {incr channel} {
+    set y [expr {$y + $channel_pad}]
+    foreach net [dict get $tracks $channel] {
+        dict set track_y $channel $net [expr {$y + $track_half}]
+        set y [expr {$y + $track_pitch}]
+    }
+    set y [expr {$y + $channel_pad}]
+    if {$channel < [llength $rows]} {
+        set row [lindex $rows $channel]
+        lassign [row_extent $row] low high
+        dict set row_y $row [expr {$y - $low}]
+        set y [expr {$y - $low + $high}]
+    }
+}
+set block_top [expr {$y + $rail_height}]
+set block_left 1e9
+set block_right -1e9
+foreach group $groups {
+    lassign [ring_box $group] left bottom right top
+    set block_left [expr {min($block_left, $left + [dict get $group shift] - 1.0)}]
+    set block_right [expr {max($block_right, $right + [dict get $group shift] + 1.0)}]
+}
+
+# pass 3: draw
+set index 0
+foreach group $groups {
+    set shift [dict get $group shift]
+    set y0 [dict get $row_y [dict get $group row]]
+    foreach item [dict get $group placed] {
+        place [dict get $item cell] [expr {[dict get $item origin] + $shift}] $y0
+    }
+
+    # tap ring, in an nwell for pmos
+    lassign [ring_box $group] left bottom right top
+    set box [list [expr {$left + $shift}] [expr {$bottom + $y0}] [expr {$right + $shift}] [expr {$top + $y0}]]
+    if {[dict get $group bulk] eq "vss"} {
+        box values {*}$box
+        sg13g2::guard_ring_draw psc psd
+    } else {
+        lassign $box x1 y1 x2 y2
+        rect nwell [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
+        box values {*}$box
+        sg13g2::guard_ring_draw nsc nsd
+    }
+    incr index
+}
+
+# gate pads, ring pads and resistor links
+set links [dict create]
+foreach tap $taps {
+    lassign $tap net x y direction index kind
+    set group [lindex $groups $index]
+    set x [expr {$x + [dict get $group shift]}]
+    set y [expr {$y + [dict get $row_y [dict get $group row]]}]
+    if {$kind eq "gate"} {
+        set edge [expr {$direction eq "up" ? $y - 0.15 : $y + 0.15}]
+        set far [expr {$direction eq "up" ? $edge + 0.30 : $edge - 0.30}]
+        set bar [expr {$direction eq "up" ? $edge - 0.23 : $edge + 0.23}]
+        rect m1 [expr {$x - 0.15}] [expr {min($far, $bar)}] [expr {$x + 0.15}] [expr {max($far, $bar)}]
+        rect m2 [expr {$x - 0.15}] [expr {min($far, $edge)}] [expr {$x + 0.15}] [expr {max($far, $edge)}]
+        rect via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    } elseif {$kind eq "ring"} {
+        rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        rect via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    }
+    if {[string match _* $net]} {
+        dict lappend links $net [list $x $y]
+    }
+}
+foreach {net ends} $links {
+    lassign [lindex $ends 0] x1 y1
+    lassign [lindex $ends 1] x2 y2
+    if {abs($y1 - $y2) > 0.001} {
+        error "link $net joins pads at different heights"
+    }
+    rect m2 [expr {min($x1, $x2) - 0.2}] [expr {$y1 - 0.185}] [expr {max($x1, $x2) + 0.2}] [expr {$y1 + 0.185}]
+}
+
+# Metal2 taps to their tracks
+set spans [dict create]
+set vertical {}
+foreach tap $taps {
+    lassign $tap net x y direction index kind
+    if {[string match _* $net]} {
+        continue
+    }
+    set group [lindex $groups $index]
+    set row [row_index [dict get $group row]]
+    set x [expr {$x + [dict get $group shift]}]
+    set y [expr {$y + [dict get $row_y [dict get $group row]]}]
+    set channel [expr {$direction eq "up" ? $row + 1 : $row}]
+    set ty [dict get $track_y $channel $net]
+    set end [expr {$direction eq "up" ? $ty + $track_half : $ty - $track_half}]
+    rect m2 [expr {$x - 0.10}] [expr {min($y, $end)}] [expr {$x + 0.10}] [expr {max($y, $end)}]
+    rect via2 [expr {$x - 0.10}] [expr {$ty - $track_half}] [expr {$x + 0.10}] [expr {$ty + $track_half}]
+    dict lappend spans $channel,$net $x
+    lappend vertical [list $net $x [expr {min($y, $end)}] [expr {max($y, $end)}] $direction [dict get $group row]]
+}
+
+# two taps of different nets closer than Metal2 allows must not overlap in y
+set sorted [lsort -real -index 1 $vertical]
+set clashes 0
+for {set i 0} {$i < [llength $sorted]} {incr i} {
+    lassign [lindex $sorted $i] net x y1 y2
+    for {set j [expr {$i + 1}]} {$j < [llength $sorted]} {incr j} {
+        lassign [lindex $sorted $j] other ox oy1 oy2
+        if {$ox - $x >= 0.41} {
+            break
+        }
+        if {$other ne $net && $oy1 < $y2 + 0.21 && $y1 < $oy2 + 0.21} {
+            puts "clash: [lindex $sorted $i] with [lindex $sorted $j]"
+            incr clashes
+        }
+    }
+}
+if {$clashes} {
+    error "$clashes taps of different nets meet"
+}
+
+# tracks, risers and rails
+set riser_span [dict create]
+dict for {key xs} $spans {
+    lassign [split $key ,] channel net
+    set ty [dict get $track_y $channel $net]
+    if {[dict exists $riser_x $net]} {
+        lappend xs [dict get $riser_x $net]
+        dict lappend riser_span $net $ty
+    }
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
+    rect m3 $x1 [expr {$ty - $track_half}] $x2 [expr {$ty + $track_half}]
+}
+rect m3 $block_left 0 $block_right $rail_height
+rect m3 $block_left [expr {$block_top - $rail_height}] $block_right $block_top
+dict for {net x} $riser_x {
+    set ys [dict get $riser_span $net]
+    set y1 [tcl::mathfunc::min {*}$ys]
+    set y2 [tcl::mathfunc::max {*}$ys]
+    if {$net eq "vss"} {
+        set y1 1.0
+    } elseif {$net in $ports} {
+        set y2 $block_top
+    }
+    rect m4 [expr {$x - $riser_half}] [expr {$y1 - $track_half}] [expr {$x + $riser_half}] [expr {$y2 + $track_half}]
+    foreach y $ys {
+        rect via3 [expr {$x - $riser_half}] [expr {$y - $track_half}] [expr {$x + $riser_half}] [expr {$y + $track_half}]
+    }
+    if {$net eq "vss"} {
+        rect via3 [expr {$x - $riser_half}] 0.6 [expr {$x + $riser_half}] 1.4
+    } elseif {$net eq "vdd"} {
+        rect via3 [expr {$x - $riser_half}] [expr {$block_top - 1.4}] [expr {$x + $riser_half}] [expr {$block_top - 0.6}]
+    }
+}
+
+# ports
+pin vss m3 $block_left 0 $block_right $rail_height
+pin vdd m3 $block_left [expr {$block_top - $rail_height}] $block_right $block_top
+foreach net $ports {
+    if {$net in {vdd vss}} {
+        continue
+    }
+    set x [dict get $riser_x $net]
+    pin $net m4 [expr {$x - $riser_half}] [expr {$block_top - 0.8}] [expr {$x + $riser_half}] $block_top
+    puts "pin $net m4 x = [format %.2f $x] y = [format %.2f $block_top]"
+}
+puts "outline [format %.2f $block_left] 0 [format %.2f $block_right] [format %.2f $block_top]"
+
+file mkdir build/gds
+gds write build/gds/cgm_bias.gds
+quit -noprompt
