@@ -29,6 +29,8 @@ proc unit {type w l nf} {
         n  {set cell [device sg13_lv_nmos w $w l $l nf $nf guard 0 conn_gates 1 topc 0 botc 1 viagate 0]}
         p  {set cell [device sg13_lv_pmos w $w l $l nf $nf guard 0 conn_gates 1 topc 0 botc 1 viagate 0]}
         pt {set cell [device sg13_lv_pmos w $w l $l nf $nf guard 0 conn_gates 1 topc 1 botc 0 viagate 0]}
+        nx {set cell [device sg13_lv_nmos w $w l $l nf $nf guard 0 conn_gates 0 topc 0 botc 0 viagate 0]}
+        px {set cell [device sg13_lv_pmos w $w l $l nf $nf guard 0 conn_gates 0 topc 0 botc 0 viagate 0]}
         r  {set cell [device rppd w $w l $l bar 0 guard 0]}
     }
     load $cell -silent
@@ -82,20 +84,24 @@ group passives {c 0} vss 0.9 [list \
     {xfol_res r 0.5 12.25 {fsrc _f1}} \
     {xfol_res r 0.5 12.25 {vss _f1}}]
 
-# constant-gm pair: 64 fingers of xref_wide about the three diode fingers,
-# a shorted dummy finger at each end of every diffusion
-set wide [list degen degen]
-for {set index 2} {$index <= 33} {incr index} {
-    lappend wide [expr {$index % 2 ? "degen" : "wdrain"}]
+# constant-gm pair: 64 fingers of xref_wide about the three diode fingers
+# LVS drops a dummy only when all its terminals share one net, so the
+# dummies are cells of their own rather than end fingers of a diffusion.
+set wide {}
+for {set index 0} {$index <= 32} {incr index} {
+    lappend wide [expr {$index % 2 ? "wdrain" : "degen"}]
 }
 group replica {c 0} vss 0.5 [list \
-    [list xref_wide n 3.75 0.13 33 $wide ngate] \
-    {xref_diode n 3.75 0.13 5 {vss vss ndrain vss ndrain ndrain} ngate} \
-    [list xref_wide n 3.75 0.13 33 [lreverse $wide] ngate]]
+    {xref_dummy n 3.75 0.13 1 {vss vss} vss} \
+    [list xref_wide n 3.75 0.13 32 $wide ngate] \
+    {xref_diode n 3.75 0.13 3 {vss ndrain vss ndrain} ngate} \
+    [list xref_wide n 3.75 0.13 32 $wide ngate] \
+    {xref_dummy n 3.75 0.13 1 {vss vss} vss}]
 
 # replicas of the core at the left edge, of the follower at the right edge
 group replica {c -41} vss 0.5 {
-    {xrep_diode n 3.75 0.13 4 {vss vss rdrain vss vss} vb1}
+    {xrep_dummy n 3.75 0.13 1 {vss vss} vss}
+    {xrep_diode n 3.75 0.13 2 {vss rdrain vss} vb1}
     {xrep_cascode n 3.75 0.13 2 {rdrain vb1 rdrain} vb2}}
 group replica right vss 0.5 {
     {xfol_sense n 5 0.13 1 {fsrc ffeed} vbf}}
@@ -156,42 +162,47 @@ group switches {c 0} vss 0.5 {
     {xfol_drive n 0.5 2 1 {vss famp} fturn}}
 
 group pulls {c 0} vss 0.6 {
-    {xpin_pull2 n 0.15 10 1 {vss trim2} vdd}
-    {xpin_pull1 n 0.15 10 1 {vss trim1} vdd}
-    {xpin_pull0 n 0.15 10 1 {vss trim0} vdd}
-    {xpin_pullen n 0.15 10 1 {vss en} vdd}
+    {xpin_pull2 nx 0.15 10 1 {vss trim2} vdd}
+    {xpin_pull1 nx 0.15 10 1 {vss trim1} vdd}
+    {xpin_pull0 nx 0.15 10 1 {vss trim0} vdd}
+    {xpin_pullen nx 0.15 10 1 {vss en} vdd}
     {xfol_load n 0.5 10 1 {vss vbf} vbf}}
 
 # pgate mirror: 2-finger units on shared vdd stripes about xtrim_feed
-# Outer to inner each half holds a shorted dummy, one xfol_source finger,
-# 15 units and one xcn_source finger. The single-finger nets sit at the
-# diffusion ends, because every other drain stripe serves two fingers.
+# Outer to inner each half holds one xfol_source finger, 15 units and one
+# xcn_source finger. The single-finger nets sit at the diffusion ends,
+# because every other drain stripe serves two fingers.
 set mirror_net [dict create A amid B bmid S nmid F ffeed]
 set mirror_units {B A A S A B A A F A S A B A A}
-set pmirror {ffeed ffeed vdd}
+set pmirror {ffeed vdd}
 foreach name [lreverse $mirror_units] {
     lappend pmirror [dict get $mirror_net $name] vdd
 }
 lappend pmirror cmid
 group pmirror {c 0} vdd 0 [list \
-    [list xmirror_left p 6 0.85 33 $pmirror pgate] \
+    {xmirror_dummy p 6 0.85 1 {vdd vdd} vdd} \
+    [list xmirror_left p 6 0.85 32 $pmirror pgate] \
     {xtrim_feed p 6 0.85 1 {vdd tgate} pgate} \
-    [list xmirror_right p 6 0.85 33 [lreverse $pmirror] pgate]]
+    [list xmirror_right p 6 0.85 32 [lreverse $pmirror] pgate] \
+    {xmirror_dummy p 6 0.85 1 {vdd vdd} vdd}]
 
-# psum mirror, one diffusion: dummy, 7 units, the two xcasc_source fingers
-# on icasc in the middle, 7 units, dummy
+# psum mirror, one diffusion: 7 units, the two xcasc_source fingers on icasc
+# in the middle, 7 units
 set sum_units {Q Q Q R Q Q Q}
-set smirror {vdd vdd}
+set smirror {vdd}
 foreach name [lreverse $sum_units] {
     lappend smirror [expr {$name eq "R" ? "smid" : "rmid"}] vdd
 }
 set smirror [concat $smirror icasc [lreverse $smirror]]
-group smirror {c 0} vdd 0.3 [list [list xsum_mirror p 8 1 32 $smirror psum]]
+group smirror {c 0} vdd 0 [list \
+    {xsum_dummy p 8 1 1 {vdd vdd} vdd} \
+    [list xsum_mirror p 8 1 30 $smirror psum] \
+    {xsum_dummy p 8 1 1 {vdd vdd} vdd}]
 
 # pmos misc
 group ptop {c 0} vdd 0.5 {
     {xpcasc_diode p 6 0.25 1 {psource pcascode} pcascode}
-    {xstart_pullup p 0.15 10 3 {vdd pull1 pull2 sense} vss}
+    {xstart_pullup px 0.15 10 3 {vdd pull1 pull2 sense} vss}
     {xpin_invp p 0.6 0.13 1 {vdd select2} trim2}
     {xen_invp p 0.6 0.13 1 {vdd enb} en}
     {xoff_pgate p 1 0.13 1 {vdd pgate} en}
@@ -259,7 +270,7 @@ proc pack {} {
 proc stripes {item} {
     lassign [dict get $item size] left bottom right top
     set nf [dict get $item nf]
-    set margin [expr {[dict get $item type] eq "n" ? 0.30 : 0.92}]
+    set margin [expr {[dict get $item type] in {n nx} ? 0.30 : 0.92}]
     set pitch [expr {($right - $left - $margin) / $nf}]
     set centre [expr {[dict get $item origin] + ($left + $right) / 2.0}]
     set result {}
@@ -310,13 +321,13 @@ proc cascode_items {row name width source first step} {
     return $items
 }
 
-set left_cascodes [cascode_items pmirror xmirror_left 6 $pmirror 1 2]
+set left_cascodes [cascode_items pmirror xmirror_left 6 $pmirror 0 2]
 set right_cascodes [cascode_items pmirror xmirror_right 6 [lreverse $pmirror] 0 2]
 group pcasc at vdd 0 [concat $left_cascodes $right_cascodes]
-set sum_cascodes [cascode_items smirror xsum_mirror 8 $smirror 2 2]
+set sum_cascodes [cascode_items smirror xsum_mirror 8 $smirror 1 2]
 set sum_x [group_stripes smirror xsum_mirror]
-lappend sum_cascodes [list xscasc_dummy pt 8 0.25 2 {vdd vdd vdd} vdd [lindex $sum_x 0]]
-lappend sum_cascodes [list xscasc_dummy pt 8 0.25 2 {vdd vdd vdd} vdd [lindex $sum_x end]]
+lappend sum_cascodes [list xscasc_dummy pt 8 0.25 2 {vdd vdd vdd} vdd [expr {[lindex $sum_x 1] - 2.76}]]
+lappend sum_cascodes [list xscasc_dummy pt 8 0.25 2 {vdd vdd vdd} vdd [expr {[lindex $sum_x end-1] + 2.76}]]
 group scasc at vdd 0 $sum_cascodes
 pack
 
@@ -345,6 +356,13 @@ proc item_taps {item index} {
             lappend taps [list $net $x $centre_y up $index]
         }
     }
+    if {$type in {nx px}} {
+        set xs [stripes $item]
+        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+            lappend taps [list [dict get $item gate] [expr {($a + $b) / 2.0}] [expr {$bottom - 0.85}] down $index poly]
+        }
+        return $taps
+    }
     set x [expr {$origin + ($left + $right) / 2.0}]
     if {$type eq "pt"} {
         lappend taps [list [dict get $item gate] $x [expr {$top + 0.15}] up $index gate]
@@ -366,7 +384,8 @@ proc ring_box {group} {
         set extra [expr {[dict get $item type] eq "r" ? 0.45 : 0.0}]
         set low [expr {min($low, $origin + $left - $extra)}]
         set high [expr {max($high, $origin + $right + $extra)}]
-        set bottom_y [expr {min($bottom_y, $bottom - 0.30)}]
+        set reach [expr {[dict get $item type] in {nx px} ? 1.10 : 0.30}]
+        set bottom_y [expr {min($bottom_y, $bottom - $reach)}]
         set top_y [expr {max($top_y, $top + 0.30)}]
     }
     set m $::ring_margin
@@ -515,6 +534,16 @@ foreach group $groups {
     set y0 [dict get $row_y [dict get $group row]]
     foreach item [dict get $group placed] {
         place [dict get $item cell] [expr {[dict get $item origin] + $shift}] $y0
+
+        # Metal1 of narrow fingers' stripes raised to the minimum area
+        if {[dict get $item type] ne "r" && [dict get $item w] < 0.5} {
+            lassign [dict get $item size] left bottom right top
+            set centre [expr {$y0 + ($bottom + $top) / 2.0}]
+            foreach x [stripes $item] {
+                set x [expr {$x + $shift}]
+                rect m1 [expr {$x - 0.15}] $centre [expr {$x + 0.15}] [expr {$centre + 0.40}]
+            }
+        }
     }
 
     # tap ring, in an nwell for pmos
@@ -545,6 +574,16 @@ foreach tap $taps {
         set bar [expr {$direction eq "up" ? $edge - 0.23 : $edge + 0.23}]
         rect m1 [expr {$x - 0.15}] [expr {min($far, $bar)}] [expr {$x + 0.15}] [expr {max($far, $bar)}]
         rect m2 [expr {$x - 0.15}] [expr {min($far, $edge)}] [expr {$x + 0.15}] [expr {max($far, $edge)}]
+        rect via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    } elseif {$kind eq "poly"} {
+        # The generator's own gate contact on a 0.15 um finger lies 0.12 um
+        # from the source and drain Metal1, so these fingers are drawn
+        # without it and contacted here, 0.45 um below the gate.
+        rect poly [expr {$x - 0.2}] [expr {$y + 0.2}] [expr {$x + 0.2}] [expr {$y + 1.15}]
+        box values $x [expr {$y + 0.40}] $x [expr {$y + 0.40}]
+        sg13g2::draw_contact 0.16 0.16 0.07 0.05 0.16 poly pc m1
+        rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.55}]
+        rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
         rect via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
     } elseif {$kind eq "ring"} {
         rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
