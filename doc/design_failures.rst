@@ -241,3 +241,25 @@ Two 1.35 pF capacitors and the switch, without rppd, gave a gain step from
 load resistors and the capacitance, so the step follows both. With 95 ohm of
 rppd in series on each side the step follows the ratio of two rppd values
 and spans 9.4 to 10.6 dB (``make lowgain-record``).
+
+Dummy fingers of cgm_bias kept by LVS
+-------------------------------------
+
+The first drawing of cgm_bias ended each matched diffusion with a dummy
+finger whose source and drain shared one net and whose gate stayed on the
+device's own gate bar (ngate, pgate, psum or vb1). LVS kept these fingers as
+devices, 47 nmos and 29 pmos classes against 43 and 27 in the schematic,
+because it drops a dummy only when all its terminals are on one net. The
+dummies are now one-finger cells of their own beside each diffusion, with
+gate, source and drain on vss (nmos) or vdd (pmos).
+
+Gate contact of the 0.15 um fingers
+-----------------------------------
+
+Magic's generator draws the gate bar of a 0.15 um wide finger 0.12 um from
+the source and drain Metal1 and gives those stripes 0.063 um2 of Metal1,
+which fails M1.b and M1.d of the kit's deck (12 and 16 places on the pin
+pull-downs, the start-up pull-up chain and the 0.3 um inverter nmos). These
+fingers are now generated without gate contacts and contacted on a poly
+branch 0.45 um below the gate, and the Metal1 of every stripe narrower than
+0.5 um is raised by 0.4 um.

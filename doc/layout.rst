@@ -323,3 +323,132 @@ inn cut from its port
     inn port and xcsb were a net of their own. LVS reported a net of the
     layout with xcca's bottom plate and half of xm1b. The TopVia1 is now
     placed at the height of the strap's own bus.
+
+cgm_bias
+--------
+
+The constant-gm bias is drawn by ``layout/cgm_bias.tcl`` from the same kit
+generators (sg13_lv_nmos, sg13_lv_pmos and rppd). Every device of
+``circuit/cgm_bias.spice`` is drawn with the sizes and finger counts that the
+schematic gives. Its rows of transistors lie one above the other, each
+group in its own tap ring, a ptap ring on vss for nmos and an ntap ring in
+an nwell on vdd for pmos. Every source, drain and gate is taken straight up
+or down on Metal2 to a Metal3 track in the channel beside its row. A net
+that reaches more than one channel, and every port, has a Metal4 riser in a
+column to the right of the arrays, so that no wire bends.
+
+.. image:: layout_cgm_bias.png
+
+Floor plan
+----------
+
+From the bottom up, the cell contains:
+
+- the vss rail on Metal3 along the bottom edge
+- the decoupling capacitors xrep_cap and xfol_cap in 2u fingers
+- xsink_cap and the resistors, xcn_rbot, xpcasc_res, xfol_res and xref_res
+  drawn as series segments of 12.1 to 16 um joined on Metal2
+- the constant-gm row, with the replica of the input pair and its cascode
+  (xrep_diode1/2, xrep_cascode) at the left edge and xfol_sense at the right
+  edge
+- the nmos cascodes xref_dcasc and xref_wcasc, xtrim_cascode, xtrim_level
+  and the diodes xcn_diode and xsink_diode
+- the trim array
+- the switches, start-up, inverters and power-down switches
+- the pin pull-downs and xfol_load
+- the pgate mirror row, with its cascode row above it
+- the psum mirror row, with its cascode row above it
+- the remaining pmos devices, with xfol_turn in a well of its own on ffeed
+  at the right edge
+- the vdd rail on Metal3 along the top edge
+
+The left edge (x = -45.5 um) is meant to face the input core and the right
+edge (x = 85.1 um) the buffer. The riser column lies between x = 46.0 and
+59.5 um.
+
+Matching
+--------
+
+In the constant-gm row, xref_wide is two diffusions of 32 fingers, one on
+each side of a three-finger diffusion that holds the three diode fingers,
+so every device has its centroid on the row's centre. A dummy finger with
+every terminal on vss closes the row at both ends.
+
+The pgate mirror row shares its vdd stripes between 2-finger units, so each
+drain stripe is one unit. Each half holds, from the outside in, one
+xfol_source finger, 15 units in the order A A B A S A F A A B A S A A B
+(A xref_mirror, B xref_pdiode, S xsink_source, F xfol_source) and one
+xcn_source finger. The two halves are mirror images about xtrim_feed, whose
+single finger is the centre of the row, so every output's centroid is that
+of xref_pdiode. The psum mirror row is one diffusion of 30 fingers with the
+two xcasc_source fingers on icasc at its centre and seven units on each
+side, xtrim_sum in the middle one. Both rows end in dummy cells on vdd.
+Every cascode unit (l = 0.25 um, two fingers) lies directly above the unit
+that it cascodes, and its source stripe meets the unit's drain stripe on a
+straight Metal2 line.
+
+The trim units (2u x 2u) form one row of 24 units between two dummies, in
+the order F F L2 F D F L1 F L2 D F, F, L0, then the mirror image (F
+xtrim_fixed, D xtrim_diode, L0 to L2 xtrim_leg0 to 2). Only the odd counts
+of xtrim_fixed and xtrim_leg0 leave the centre, by half a unit.
+
+Ports
+-----
+
+Every port is at the outline. The signal ports are labelled on the top ends
+of their Metal4 risers, 0.4 um wide and 0.8 um long, at y = 247.89 to
+248.69 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place (um)
+   * - vss
+     - Metal3
+     - rail along the bottom edge, y = 0 to 2
+   * - vdd
+     - Metal3
+     - rail along the top edge, y = 246.69 to 248.69
+   * - trim2, trim1, trim0
+     - Metal4
+     - top edge, x = 47.80, 48.70, 49.60
+   * - vb1, icasc, vbf, nbias, vb2
+     - Metal4
+     - top edge, x = 50.50, 51.40, 52.30, 53.20, 54.10
+   * - en, enb
+     - Metal4
+     - top edge, x = 55.00, 55.90
+
+Results
+-------
+
+``signoff run signoff/cgm_bias.toml -j 2 -v`` gives SIGNOFF PASS. DRC finds
+no error in the kit's deck, LVS matches circuit/cgm_bias.spice (78 devices,
+12 ports), and ``tools/rules.tcl`` passes with 9.58 um as the largest
+distance from N+ to a substrate tie. Magic's netlist holds 460 transistors.
+``make merged`` merges their fingers with ``tools/fingers.tcl`` into 73
+devices named after the schematic, and drops 21 dummies, and the gain row
+simulates that netlist. The planted fault
+``signoff/faults/cgm_bias_mirror.patch``, which takes the gate of
+xtrim_feed to pcascode, fails LVS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - area
+     - 32505 um2 (130.6 um x 248.7 um)
+   * - wiring capacitance, all nets
+     - 2459 fF
+   * - gain at 1 GHz, tt
+     - 14.76 dB
+   * - gain at 1 GHz, slow_hot and slow_cold
+     - 14.40 dB and 14.45 dB
+   * - gain at 1 GHz, fast_cold and fast_hot
+     - 14.93 dB and 14.26 dB
+
+The channels take about half the height, because every net of a row has a
+track of its own there.
