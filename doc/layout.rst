@@ -363,8 +363,8 @@ From the bottom up, the cell contains:
 - the vdd rail on Metal3 along the top edge
 
 The left edge (x = -45.5 um) is meant to face the input core and the right
-edge (x = 85.1 um) the buffer. The riser column lies between x = 46.0 and
-59.5 um.
+edge (x = 85.1 um) the buffer. The riser column holds 37 Metal4 risers
+between x = 45.8 and 78.6 um.
 
 Matching
 --------
