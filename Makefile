@@ -77,14 +77,7 @@ layout-$(TOP): $(addprefix layout-,$(BLOCKS))
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(TOP).tcl < /dev/null > build/gds/$(TOP).magic.log 2>&1
 	$(PYTHON_EXE) layout/extblock.py build/gds/$(TOP).gds
 
-# cgm_bias is simulated from Magic's netlist with the fingers of each device merged
-.PHONY: merged
-merged: layout-cgm_bias
-	$(SIGNOFF) extract signoff/cgm_bias.toml cgm_bias -D merged=""
-	$(TCLSH) tools/fingers.tcl --extracted build/extracted/cgm_bias.spice --schematic circuit/cgm_bias.spice \
-	  --out build/extracted/cgm_bias.merged.spice
-
-signoff: layout merged
+signoff: layout
 	@echo "open items (signoff/pending):"; cat signoff/pending; echo
 	@for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || exit 1; \
