@@ -3,7 +3,13 @@
 * load replica stack
 * Two fingers of each pair device under an eighth of a side's load, so top
 * follows the drains over trim, corner and temperature.
-xcasc_load vdd top vss rppd w=2u l=21.7u ; eight times RL, less the divider's share of the current
+* The load is drawn as four series segments of the core's RL unit (2u x 5.5u),
+* 22.0u in all against the 21.7u that allowed for the divider's share of the
+* current, so that the replica tracks the core's drawn load.
+xcasc_load1 vdd load_a vss rppd w=2u l=5.5u ; eight times RL in four segments
+xcasc_load2 load_a load_b vss rppd w=2u l=5.5u ; same as xcasc_load1
+xcasc_load3 load_b load_c vss rppd w=2u l=5.5u ; same as xcasc_load1
+xcasc_load4 load_c top vss rppd w=2u l=5.5u ; same as xcasc_load1
 xcasc_top1 top vb2 mid vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; one cascode finger
 xcasc_top2 top vb2 mid vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; same as xcasc_top1, a separate draw
 xcasc_bottom1 mid vb1 vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ; one input pair finger at its own vb1
@@ -28,15 +34,6 @@ xcasc_pass vb2 amp vdd vdd sg13_lv_pmos w=64u l=1u ng=8 ; weak inversion, satura
 
 * decoupling
 xcasc_cap vss vb2 vss vss sg13_lv_nmos w=150u l=2u ng=15 ; mos capacitor, about 3.7 pF in inversion, in short fingers so that its channel keeps up at 1 and 2 GHz
-
-* wire load estimates
-xwire_top top vss cparasitic c=3f
-xwire_mid mid vss cparasitic c=2f
-xwire_tap tap vss cparasitic c=2f
-xwire_divider_foot divider_foot vss cparasitic c=1f
-xwire_mid_side mid_side vss cparasitic c=1f
-xwire_tap_side tap_side vss cparasitic c=1f
-xwire_amp amp vss cparasitic c=3f
 
 * power-down
 xoff_amp amp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; pass off
