@@ -123,6 +123,8 @@ foreach {x drain gate} {7.0 foot en 8.6 vb2 enb} {
 }
 
 # replica of one cascode and one input finger a side: D T B B T D
+# its poly keeps 0.18 um from the decoupling's
+set row 14.70
 set finger [device sg13_lv_nmos w 3.75 l 0.13 nf 1 guard 0 topc 1 botc 0 viagate 0]
 foreach {x left right gate gap} {
     10.8 {} {} {} {}
@@ -131,22 +133,22 @@ foreach {x left right gate gap} {
     15.6 {} mid vb1 16.4
     17.2 mid top vb2 18.0
     18.8 {} {} {} {}} {
-    place $finger $x 14.60
+    place $finger $x $row
     expect_size 0.81 4.30
     if {$gate eq ""} {
-        rect m1 [expr {$x - 0.405}] 12.70 [expr {$x + 0.405}] 16.68
-        rect m2 [expr {$x - 0.355}] 12.00 [expr {$x - 0.155}] 12.70
+        rect m1 [expr {$x - 0.405}] [expr {$row - 1.90}] [expr {$x + 0.405}] [expr {$row + 2.08}]
+        rect m2 [expr {$x - 0.355}] 12.00 [expr {$x - 0.155}] [expr {$row - 1.90}]
         continue
     }
     foreach side {-1 1} net [list $left $right] {
         set strip [expr {$x + $side * 0.255}]
         if {$net eq ""} {
-            rect m2 [expr {$strip - 0.1}] 12.00 [expr {$strip + 0.1}] 12.70
+            rect m2 [expr {$strip - 0.1}] 12.00 [expr {$strip + 0.1}] [expr {$row - 1.90}]
         } else {
-            tap $net $strip 12.66 16.35
+            tap $net $strip [expr {$row - 1.94}] [expr {$row + 1.75}]
         }
     }
-    tap $gate $gap {*}[gate_gap $x 16.52 $gap]
+    tap $gate $gap {*}[gate_gap $x [expr {$row + 1.92}] $gap]
 }
 
 # divider, D U L D, with the feet at the bottom
@@ -159,6 +161,11 @@ tap top -21.9 2.075 2.445
 tap foot -20.5 2.075 2.445
 rect m2 -21.9 31.555 -20.5 31.925
 tap tap -21.2 31.555 31.925
+# the dummies' pads alone are under the Metal2 minimum area
+foreach x {-23.3 -19.1} {
+    rect m2 [expr {$x - 0.18}] 1.99 [expr {$x + 0.18}] 2.53
+    rect m2 [expr {$x - 0.18}] 31.47 [expr {$x + 0.18}] 32.01
+}
 lassign [dummy_resistor -23.3 17.00 0.5 29 -1] x1 x2
 rect m1 -24.80 16.50 $x2 17.50
 lassign [dummy_resistor -19.1 17.00 0.5 29 1] x1 x2
