@@ -241,3 +241,17 @@ Two 1.35 pF capacitors and the switch, without rppd, gave a gain step from
 load resistors and the capacitance, so the step follows both. With 95 ohm of
 rppd in series on each side the step follows the ratio of two rppd values
 and spans 9.4 to 10.6 dB (``make lowgain-record``).
+
+Replica poly beside the decoupling
+----------------------------------
+
+The first drawing of casc_bias placed the replica fingers 0.175 um from the
+decoupling's gate poly, under the 0.18 um of Gat.b, and the kit's deck
+reported six errors. The replica row now sits 0.1 um higher.
+
+Divider dummies under the Metal2 minimum area
+---------------------------------------------
+
+The rhigh generator gives each terminal a Metal2 pad of 0.133 um2. On the
+divider's dummies nothing else lands on the pads, so they failed M2.d
+(0.144 um2). Each dummy pad is now drawn 0.54 um high.

@@ -323,3 +323,133 @@ inn cut from its port
     inn port and xcsb were a net of their own. LVS reported a net of the
     layout with xcca's bottom plate and half of xm1b. The TopVia1 is now
     placed at the height of the strap's own bus.
+
+casc_bias
+---------
+
+The cascode bias is drawn by ``layout/casc_bias.tcl`` in the same way as the
+core, and ``make layout-casc_bias`` writes ``build/gds/casc_bias.gds``. Every
+device of ``circuit/casc_bias.spice`` is drawn at its schematic size. The
+load replica is four series rppd of 2 um x 5.5 um (xcasc_load1 to
+xcasc_load4), exactly the core's load unit, so the schematic now holds four
+segments of 22.0 um in all instead of one rppd of 21.7 um. The rhigh
+divider needs nSD as well as EXTBlock in the GDS, and ``layout/extblock.py``
+copies pSD to nSD in every rhigh cell, as the kit's rhigh PCell draws it.
+
+Coordinates are given from the centre of the decoupling row. From the bottom
+up, the cell contains:
+
+- the vss rail on Metal3 over the bottom side of the substrate ring
+- the decoupling xcasc_cap, one device of 15 fingers with its gates joined
+  at the bottom to the vb2 bus, and a vss bar on Metal2 over its stripes
+- the row of l = 1.5 um devices, the two power-down switches xoff_divider and
+  xoff_vb2, and the replica transistors, all with their sources dropped to the
+  vss bar and their gates taken out at the top
+- five Metal3 buses for the nets of these rows (top, divider_foot and vb1,
+  tap_side, mid and en, mid_side and enb, vb2)
+- the sense pair in its own well, tied to icasc, with its buses
+- the pass array in a well on vdd, with xoff_amp inside the same ring
+- the load replica under the vdd rail on the right
+
+The divider runs the height of the lower rows at the left edge, beside the
+decoupling. Longer links between rows run on Metal4.
+
+The replica stack (xcasc_top1/2, xcasc_bottom1/2 and the four load segments)
+lies along the right edge, which faces the input core, as does the vb2 port.
+
+Matching
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Arrangement
+   * - xcasc_sense, xcasc_ref
+     - D S R D, one finger each, in one well on icasc; the dummies have every
+       terminal on icasc
+   * - xcasc_diode, xcasc_dump, xcasc_drive, xcasc_pull
+     - D P P X Y Z P P D, where X is xcasc_dump, Y xcasc_diode, Z xcasc_drive
+       and P a finger of xcasc_pull; the dummies are on vss
+   * - xcasc_upper, xcasc_lower
+     - D U L D, side by side; the dummies have both terminals on vss
+   * - xcasc_pass, xcasc_mirror
+     - one array of 12 fingers of 8 um, D P P P P M M P P P P D, the mirror's
+       two fingers sharing the middle drain stripe; the dummies are on vdd
+   * - replica
+     - D T B B T D, one finger each, mirror-symmetric, so that each top
+       finger's source stripe lies next to its bottom finger's drain stripe
+   * - load replica
+     - D 1 2 3 4 D at the core's pitch of 2.7 um; the dummies are on vdd
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place (um)
+   * - vss
+     - Metal3
+     - bottom rail, x = -25.3 to 21.6, y = 0 to 1.0
+   * - vdd
+     - Metal3
+     - top rail, x = -25.3 to 21.6, y = 43.4 to 44.4
+   * - vb2
+     - Metal3
+     - right edge, x = 20.8 to 21.6, y = 20.4 to 20.8
+   * - vb1
+     - Metal3
+     - right edge, x = 20.8 to 21.6, y = 18.0 to 18.4
+   * - icasc
+     - Metal3
+     - left edge, x = -25.3 to -24.5, y = 29.2 to 29.6
+   * - en
+     - Metal4
+     - bottom edge, x = 7.6 to 8.0, y = 0 to 0.8
+   * - enb
+     - Metal4
+     - bottom edge, x = 9.2 to 9.6, y = 0 to 0.8
+
+Results
+~~~~~~~
+
+``signoff run signoff/casc_bias.toml`` gives SIGNOFF PASS. The kit's KLayout
+deck finds no error, LVS matches circuit/casc_bias.spice (22 devices, 7
+ports), and ``tclsh tools/rules.tcl`` passes (LU.b worst 14.3 um). The cell
+is extracted with capacitance only, because its wiring carries a few
+microamperes of DC and no signal current. Magic's netlist holds 49
+transistors (``signoff extract signoff/casc_bias.toml casc_bias``), of
+which 8 are dummies and 15 are the fingers of the decoupling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - area
+     - 2082 um2 (46.9 um x 44.4 um)
+   * - wiring capacitance, all nets
+     - 188.6 fF
+
+The gain of the whole IP at 1 GHz, with the extracted block and the other
+blocks as schematic (``bench/ac_casc_bias.spice``, run folder
+``build/signoff/casc_bias``), is as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+   * - tt
+     - 14.83
+   * - slow_hot
+     - 14.45
+   * - slow_cold
+     - 14.52
+   * - fast_cold
+     - 15.02
+   * - fast_hot
+     - 14.30
