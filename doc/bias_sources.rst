@@ -25,7 +25,8 @@ a loop, and every current source feeds a node well under the supply.
 casc_bias sets vb2 so that the pair's M1 drain sits at half of the load
 drain. A load replica holds two fingers of each pair device, xcasc_top1 and
 xcasc_top2 on vb2 over xcasc_bottom1 and xcasc_bottom2 on vb1, under
-xcasc_load, an eighth of a side's load. The replica drain (top) therefore
+xcasc_load1 to xcasc_load4, an eighth of a side's load drawn as four series
+segments of the core's load unit. The replica drain (top) therefore
 follows the core's drains over trim, corner and temperature. Two equal rhigh
 halves, xcasc_upper and xcasc_lower, divide top to tap. The pmos sense pair
 xcasc_sense (gate on mid, the replica's M1 drain) and xcasc_ref (gate on tap)
