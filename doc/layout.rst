@@ -336,6 +336,12 @@ segments of 22.0 um in all instead of one rppd of 21.7 um. The rhigh
 divider needs nSD as well as EXTBlock in the GDS, and ``layout/extblock.py``
 copies pSD to nSD in every rhigh cell, as the kit's rhigh PCell draws it.
 
+The longer load raises top by a few millivolts. With the four segments as
+schematic, ``signoff sim signoff/daunt.toml iip3 --corner tt --samples 0
+--out build/casc/iip3_tt`` gives a cascode margin of 0.138 V and an IIP3 of
+9.56 dBm, against 0.130 V and 9.35 dBm with the single 21.7 um rppd
+(``runs/corners/iip3.txt``), so the headroom split still holds.
+
 Coordinates are given from the centre of the decoupling row. From the bottom
 up, the cell contains:
 
