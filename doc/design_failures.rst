@@ -263,3 +263,17 @@ pull-downs, the start-up pull-up chain and the 0.3 um inverter nmos). These
 fingers are now generated without gate contacts and contacted on a poly
 branch 0.45 um below the gate, and the Metal1 of every stripe narrower than
 0.5 um is raised by 0.4 um.
+
+Replica poly beside the decoupling
+----------------------------------
+
+The first drawing of casc_bias placed the replica fingers 0.175 um from the
+decoupling's gate poly, under the 0.18 um of Gat.b, and the kit's deck
+reported six errors. The replica row now sits 0.1 um higher.
+
+Divider dummies under the Metal2 minimum area
+---------------------------------------------
+
+The rhigh generator gives each terminal a Metal2 pad of 0.133 um2. On the
+divider's dummies nothing else lands on the pads, so they failed M2.d
+(0.144 um2). Each dummy pad is now drawn 0.54 um high.
