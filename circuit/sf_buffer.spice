@@ -13,14 +13,10 @@ xmfp vdd gfp outp vss sg13_lv_nmos w=200u l=0.13u ng=40 ; 1.5 mA at low vgs, whi
 xmfn vdd gfn outn vss sg13_lv_nmos w=200u l=0.13u ng=40 ; same as xmfp
 
 * sinks
-xmsp outp nbias vss vss sg13_lv_nmos w=100u l=0.5u ng=25 ; 25 copies of the nbias diode, 1.0 mA, long for output resistance
-xmsn outn nbias vss vss sg13_lv_nmos w=100u l=0.5u ng=25 ; same as xmsp
-
-* wire load estimates
-xwire_gfp gfp vss cparasitic c=10f
-xwire_gfn gfn vss cparasitic c=10f
-xwire_outp outp vss cparasitic c=20f
-xwire_outn outn vss cparasitic c=20f
+* Each sink is 20 fingers of 5 um, because 25 fingers of 4 um have no common
+* centroid in one row.
+xmsp outp nbias vss vss sg13_lv_nmos w=100u l=0.5u ng=20 ; the width of 25 nbias diodes, 1.0 mA, long for output resistance
+xmsn outn nbias vss vss sg13_lv_nmos w=100u l=0.5u ng=20 ; same as xmsp
 
 * power-down
 * The followers and sinks are both off, so small shunts hold the outputs at vss.

@@ -1,0 +1,244 @@
+source layout/procs.tcl
+
+# outline
+set left -33.0
+set right 33.0
+set bottom -19.0
+set top 40.5
+
+# row centres
+set follower_y 0.0
+set sink_y -11.3
+
+# buses on Metal3: bottom, top, left, right (um)
+set bus [dict create \
+    vss    {-19.00 -17.00 -33.00  33.00} \
+    enb    {-16.60 -16.10 -33.00  23.34} \
+    nbias  {-15.70 -15.20 -33.00  19.79} \
+    outp_s { -8.30  -6.80 -24.00  24.00} \
+    outn   { -6.40  -4.90 -24.00  24.00} \
+    outp_f { -4.50  -3.00 -24.00  24.00} \
+    gfp    {  3.90   4.40 -24.63  24.63} \
+    gfn    {  4.80   5.30 -24.63  24.63} \
+    vdd    {  5.70   7.70 -33.00  33.00} \
+    vbf    { 37.40  37.90 -33.00   2.43} \
+    rail   { 38.50  40.50 -33.00  33.00}]
+
+# Metal2 from the end of a strip at y to a bus, then Via2 across the part of
+# the bus between low and high (the whole bus when they are left out)
+# The Via2 area stops 0.06 um short of the strip's end, because Magic spreads
+# the cuts of a 1.5 um area to within 0.04 um of its edges (V2.c1).
+proc tap {name x y {half 0.1} {low {}} {high {}}} {
+    lassign [dict get $::bus $name] bottom top
+    if {$low ne ""} {
+        set bottom $low
+        set top $high
+    }
+    rect m2 [expr {$x - $half}] [expr {min($y, $bottom)}] [expr {$x + $half}] [expr {max($y, $top)}]
+    rect via2 [expr {$x - $half}] [expr {$bottom + 0.06}] [expr {$x + $half}] [expr {$top - 0.06}]
+}
+
+# landing on outn: the followers take its upper part and the sinks its lower
+# part, so that their strips never meet inside the bus
+proc tap_out {name x y from_above} {
+    if {$name ne "outn"} {
+        tap $name $x $y
+        return
+    }
+    lassign [dict get $::bus outn] bottom top
+    if {$from_above} {
+        tap outn $x $y 0.1 [expr {$top - 0.5}] $top
+    } else {
+        tap outn $x $y 0.1 $bottom [expr {$bottom + 0.5}]
+    }
+}
+
+# gate bar to a pad in the gap beside the unit, then Metal2 to the gate bus
+# The bar lies at the top of a follower unit (side 1) and at the bottom of a
+# sink unit (side -1).
+proc take_off {gate x y bar gap side} {
+    set bar_y [expr {$y + $side * 2.625}]
+    set bar_end [expr {$gap < $x ? $x - $bar + 0.10 : $x + $bar - 0.10}]
+    rect m1 [expr {min($gap, $bar_end)}] [expr {$bar_y - 0.08}] [expr {max($gap, $bar_end)}] [expr {$bar_y + 0.08}]
+    foreach layer {m1 m2} {
+        rect $layer [expr {$gap - 0.15}] [expr {$bar_y - 0.15}] [expr {$gap + 0.15}] [expr {$bar_y + 0.15}]
+    }
+    rect via1 [expr {$gap - 0.10}] [expr {$bar_y - 0.10}] [expr {$gap + 0.10}] [expr {$bar_y + 0.10}]
+    tap $gate $gap [expr {$bar_y + $side * 0.15}] 0.15
+}
+
+load sf_buffer -silent
+box values 0 0 0 0
+
+# followers, ten-finger units: D A B B A A B B A D
+# Even stripes are drains on vdd, odd stripes sources to the outputs.
+set unit [device sg13_lv_nmos w 5 l 0.13 nf 10 guard 0 conn_gates 1 topc 1 botc 0 viagate 0]
+set pitch 6.12
+foreach {index side} {0 A 1 B 2 B 3 A 4 A 5 B 6 B 7 A} {
+    set x [expr {($index - 3.5) * $pitch}]
+    place $unit $x $follower_y
+    expect_size 5.4 5.55
+    lassign [expr {$side eq "A" ? {gfp outp_f} : {gfn outn}}] gate out
+    for {set stripe 0} {$stripe <= 10} {incr stripe} {
+        set sx [expr {$x - 2.55 + 0.51 * $stripe}]
+        if {$stripe % 2 == 0} {
+            tap vdd $sx [expr {$follower_y + 2.375}]
+        } else {
+            tap_out $out $sx [expr {$follower_y - 2.565}] 1
+        }
+    }
+    set gap [expr {$index < 4 ? $x - $pitch / 2 : $x + $pitch / 2}]
+    take_off $gate $x $follower_y 2.55 $gap 1
+}
+
+# follower dummies, two fingers on the ring at each row end
+set dummy [device sg13_lv_nmos w 5 l 0.13 nf 2 guard 0 conn_gates 1 topc 1 botc 0 viagate 0]
+foreach side {-1 1} {
+    set x [expr {$side * 25.50}]
+    place $dummy $x $follower_y
+    expect_size 1.32 5.55
+    rect m1 [expr {$x - 0.66}] [expr {$follower_y - 2.525}] [expr {$x + 0.66}] [expr {$follower_y + 2.705}]
+    lassign [lsort -real [list [expr {$x + $side * 0.5}] [expr {$side * 27.08}]]] x1 x2
+    rect m1 $x1 [expr {$follower_y - 1.0}] $x2 [expr {$follower_y + 1.0}]
+}
+
+# sinks, ten-finger units: A B B A
+# Odd stripes are drains to the outputs, even stripes sources on vss.
+set unit [device sg13_lv_nmos w 5 l 0.5 nf 10 guard 0 conn_gates 1 topc 0 botc 1 viagate 0]
+set pitch 9.82
+foreach {index side} {0 A 1 B 2 B 3 A} {
+    set x [expr {($index - 1.5) * $pitch}]
+    place $unit $x $sink_y
+    expect_size 9.1 5.55
+    set out [expr {$side eq "A" ? "outp_s" : "outn"}]
+    for {set stripe 0} {$stripe <= 10} {incr stripe} {
+        set sx [expr {$x - 4.4 + 0.88 * $stripe}]
+        if {$stripe % 2 == 0} {
+            tap vss $sx [expr {$sink_y - 2.375}]
+        } else {
+            tap_out $out $sx [expr {$sink_y + 2.565}] 0
+        }
+    }
+    set gap [expr {$index < 2 ? $x - $pitch / 2 : $x + $pitch / 2}]
+    take_off nbias $x $sink_y 4.4 $gap -1
+}
+
+# sink dummies, taken to vss from their middle stripe
+set dummy [device sg13_lv_nmos w 5 l 0.5 nf 2 guard 0 conn_gates 1 topc 0 botc 1 viagate 0]
+foreach side {-1 1} {
+    set x [expr {$side * 21.03}]
+    place $dummy $x $sink_y
+    expect_size 2.06 5.55
+    rect m1 [expr {$x - 1.03}] [expr {$sink_y - 2.705}] [expr {$x + 1.03}] [expr {$sink_y + 2.525}]
+    tap vss $x [expr {$sink_y - 2.375}]
+}
+
+# power-down shunts beyond the sink dummies, source on the ring
+set shunt [device sg13_lv_nmos w 1 l 0.13 nf 1 guard 0 conn_gates 1 topc 0 botc 1 viagate 0]
+foreach side {-1 1} out {outp_s outn} {
+    set x [expr {$side * 23.19}]
+    place $shunt $x $sink_y
+    expect_size 0.81 1.55
+    tap_out $out [expr {$x - $side * 0.255}] [expr {$sink_y + 0.565}] 0
+    lassign [lsort -real [list [expr {$x + $side * 0.2}] [expr {$side * 27.08}]]] x1 x2
+    rect m1 $x1 [expr {$sink_y - 0.3}] $x2 [expr {$sink_y + 0.5}]
+    foreach layer {m1 m2} {
+        rect $layer [expr {$x - 0.15}] [expr {$sink_y - 0.95}] [expr {$x + 0.15}] [expr {$sink_y - 0.65}]
+    }
+    rect via1 [expr {$x - 0.10}] [expr {$sink_y - 0.90}] [expr {$x + 0.10}] [expr {$sink_y - 0.70}]
+    tap enb $x [expr {$sink_y - 0.95}] 0.15
+}
+
+# substrate ring around both rows, tied down to the vss rail
+box values -27.0 -14.7 27.0 3.4
+sg13g2::guard_ring_draw psc psd
+foreach x {-25.5 0.0 25.5} {
+    rect m1 [expr {$x - 0.2}] -14.9 [expr {$x + 0.2}] -14.5
+    rect via1 [expr {$x - 0.1}] -14.8 [expr {$x + 0.1}] -14.6
+    rect m2 [expr {$x - 0.2}] -14.9 [expr {$x + 0.2}] -14.5
+    tap vss $x -14.9
+}
+
+dict for {name span} $bus {
+    lassign $span y1 y2 x1 x2
+    rect m3 $x1 $y1 $x2 $y2
+}
+
+# vdd down both sides from the rail to the drain bus
+foreach x [list $left [expr {$right - 2.0}]] {
+    rect m4 $x 5.70 [expr {$x + 2.0}] $top
+    rect via3 $x 5.70 [expr {$x + 2.0}] 7.70
+    rect via3 $x 38.50 [expr {$x + 2.0}] $top
+}
+
+# gate bias resistors: D A B D
+set resistor [device rppd w 0.5 l 20 bar 0 guard 0]
+set resistor_y 23.2
+foreach index {0 1 2 3} gate {{} gfp gfn {}} {
+    set x [expr {($index - 1.5) * 1.5}]
+    place $resistor $x $resistor_y
+    expect_size 0.5 20.86
+    tap vbf $x [expr {$resistor_y + 10.425}] 0.18
+    set pad_bottom [expr {$resistor_y - 10.50}]
+    set pad_top [expr {$resistor_y - 9.98}]
+    rect m2 [expr {$x - 0.25}] $pad_bottom [expr {$x + 0.25}] $pad_top
+    if {$gate eq ""} {
+        # dummy: both terminals joined on its outer side
+        set side [expr {$x < 0 ? -1 : 1}]
+        lassign [lsort -real [list [expr {$x + $side * 0.15}] [expr {$x + $side * 0.75}]]] x1 x2
+        rect m1 $x1 [expr {$resistor_y - 10.385}] $x2 [expr {$resistor_y + 10.385}]
+        continue
+    }
+    # Metal4 down to the gate bus, across the vdd bus
+    lassign [dict get $bus $gate] y1 y2
+    stack 2 3 [expr {$x - 0.25}] $pad_bottom [expr {$x + 0.25}] $pad_top
+    rect m4 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $pad_top
+    rect via3 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
+}
+
+# coupling capacitors, bottom plate up to the drain pin, top plate down to the gate bus
+set cap [device cap_cmim w 26 l 26]
+set cap_x 17.1
+foreach side {-1 1} gate {gfp gfn} {
+    set x [expr {$side * $cap_x}]
+    place $cap $x $resistor_y
+    expect_size 27.2 27.2
+
+    rect m5 [expr {$x - 1.0}] 36.60 [expr {$x + 1.0}] $top
+    rect m4 [expr {$x - 1.0}] 39.50 [expr {$x + 1.0}] $top
+    rect via4 [expr {$x - 1.0}] 39.50 [expr {$x + 1.0}] $top
+
+    # Metal5 stays 0.6 um clear of the bottom plate at y = 9.6
+    lassign [dict get $bus $gate] y1 y2
+    rect m6 [expr {$x - 1.0}] 7.00 [expr {$x + 1.0}] 10.60
+    rect m5 [expr {$x - 1.0}] 7.00 [expr {$x + 1.0}] 9.00
+    rect via5 [expr {$x - 0.5}] 7.45 [expr {$x + 0.5}] 8.85
+    rect via4 [expr {$x - 1.0}] 7.00 [expr {$x + 1.0}] 9.00
+    rect m4 [expr {$x - 1.0}] $y1 [expr {$x + 1.0}] 9.00
+    rect via3 [expr {$x - 1.0}] $y1 [expr {$x + 1.0}] $y2
+}
+
+# outputs down to the bottom edge, outp joining both of its buses
+foreach side {-1 1} out {outp_f outn} {
+    set x [expr {$side * $cap_x}]
+    lassign [dict get $bus $out] y1 y2
+    rect m4 [expr {$x - 0.75}] $bottom [expr {$x + 0.75}] $y2
+    rect via3 [expr {$x - 0.75}] $y1 [expr {$x + 0.75}] $y2
+}
+lassign [dict get $bus outp_s] y1 y2
+rect via3 [expr {-$cap_x - 0.75}] $y1 [expr {-$cap_x + 0.75}] $y2
+
+# ports
+pin vdd m3 $left 38.50 $right $top
+pin vss m3 $left $bottom $right -17.00
+pin drp m4 [expr {-$cap_x - 1.0}] 39.50 [expr {-$cap_x + 1.0}] $top
+pin drn m4 [expr {$cap_x - 1.0}] 39.50 [expr {$cap_x + 1.0}] $top
+pin vbf m3 $left 37.40 [expr {$left + 0.8}] 37.90
+pin nbias m3 $left -15.70 [expr {$left + 0.8}] -15.20
+pin outp m4 [expr {-$cap_x - 0.75}] $bottom [expr {-$cap_x + 0.75}] [expr {$bottom + 0.8}]
+pin outn m4 [expr {$cap_x - 0.75}] $bottom [expr {$cap_x + 0.75}] [expr {$bottom + 0.8}]
+pin enb m3 $left -16.60 [expr {$left + 0.8}] -16.10
+
+file mkdir build/gds
+gds write build/gds/sf_buffer.gds
+quit -noprompt
