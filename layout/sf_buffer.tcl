@@ -18,16 +18,16 @@ set bus [dict create \
     outp_s { -8.30  -6.80 -24.00  24.00} \
     outn   { -6.40  -4.90 -24.00  24.00} \
     outp_f { -4.50  -3.00 -24.00  24.00} \
-    gfp    {  3.90   4.40 -24.63  24.63} \
-    gfn    {  4.80   5.30 -24.63  24.63} \
-    vdd    {  5.70   7.70 -33.00  33.00} \
+    gfp    {  3.90   4.20 -24.63  24.63} \
+    gfn    {  4.90   5.20 -24.63  24.63} \
+    vdd    {  6.20   8.20 -33.00  33.00} \
     vbf    { 37.40  37.90 -33.00   2.43} \
     rail   { 38.50  40.50 -33.00  33.00}]
 
 # Metal2 from the end of a strip at y to a bus, then Via2 across the part of
 # the bus between low and high (the whole bus when they are left out)
-# The Via2 area stops 0.06 um short of the strip's end, because Magic spreads
-# the cuts of a 1.5 um area to within 0.04 um of its edges (V2.c1).
+# On a wide bus the Via2 area stops 0.06 um short of the strip's end, because
+# Magic spreads the cuts of a 1.5 um area to within 0.04 um of its edges (V2.c1).
 proc tap {name x y {half 0.1} {low {}} {high {}}} {
     lassign [dict get $::bus $name] bottom top
     if {$low ne ""} {
@@ -35,7 +35,8 @@ proc tap {name x y {half 0.1} {low {}} {high {}}} {
         set top $high
     }
     rect m2 [expr {$x - $half}] [expr {min($y, $bottom)}] [expr {$x + $half}] [expr {max($y, $top)}]
-    rect via2 [expr {$x - $half}] [expr {$bottom + 0.06}] [expr {$x + $half}] [expr {$top - 0.06}]
+    set inset [expr {$top - $bottom > 1.0 ? 0.06 : 0.0}]
+    rect via2 [expr {$x - $half}] [expr {$bottom + $inset}] [expr {$x + $half}] [expr {$top - $inset}]
 }
 
 # landing on outn: the followers take its upper part and the sinks its lower
@@ -166,8 +167,8 @@ dict for {name span} $bus {
 
 # vdd down both sides from the rail to the drain bus
 foreach x [list $left [expr {$right - 2.0}]] {
-    rect m4 $x 5.70 [expr {$x + 2.0}] $top
-    rect via3 $x 5.70 [expr {$x + 2.0}] 7.70
+    rect m4 $x 6.20 [expr {$x + 2.0}] $top
+    rect via3 $x 6.20 [expr {$x + 2.0}] 8.20
     rect via3 $x 38.50 [expr {$x + 2.0}] $top
 }
 
@@ -214,8 +215,8 @@ foreach side {-1 1} gate {gfp gfn} {
     rect m5 [expr {$x - 1.0}] 7.00 [expr {$x + 1.0}] 9.00
     rect via5 [expr {$x - 0.5}] 7.45 [expr {$x + 0.5}] 8.85
     rect via4 [expr {$x - 1.0}] 7.00 [expr {$x + 1.0}] 9.00
-    rect m4 [expr {$x - 1.0}] $y1 [expr {$x + 1.0}] 9.00
-    rect via3 [expr {$x - 1.0}] $y1 [expr {$x + 1.0}] $y2
+    rect m4 [expr {$x - 0.5}] $y1 [expr {$x + 0.5}] 9.00
+    rect via3 [expr {$x - 0.5}] $y1 [expr {$x + 0.5}] $y2
 }
 
 # outputs down to the bottom edge, outp joining both of its buses
