@@ -241,3 +241,34 @@ Two 1.35 pF capacitors and the switch, without rppd, gave a gain step from
 load resistors and the capacitance, so the step follows both. With 95 ohm of
 rppd in series on each side the step follows the ratio of two rppd values
 and spans 9.4 to 10.6 dB (``make lowgain-record``).
+
+Buffer gates cut from their take-offs
+-------------------------------------
+
+In the first drawing of sf_buffer the Metal1 link from each unit's gate
+bar to its take-off ended 0.05 um short of the bar, because it was placed
+from the unit's outline instead of the bar's end. Every unit's gate was a
+net of its own, the kit's deck reported the gaps as Metal1 notches (M1.b),
+and Magic's netlist writer in the LVS step had not finished after five
+minutes. The link now starts 0.1 um inside the bar.
+
+Via2 endcap on the buffer's output buses
+----------------------------------------
+
+Magic spreads the Via2 cuts of an area 1.5 um long to within 0.04 um of its
+ends, and the Metal2 strips of the buffer ended flush with their output
+buses, so the kit's deck reported 31 endcaps under the 0.05 um of V2.c1.
+On buses wider than 1 um the Via2 area now stops 0.06 um short of the
+strip's end.
+
+Gate wiring of the buffer
+-------------------------
+
+The schematic of sf_buffer estimated 10 fF of wiring on each follower gate.
+The first drawing extracted 32.9 fF on gfp and 38.6 fF on gfn, and the
+gain of the whole IP at typical fell from 14.97 dB with the schematic
+buffer to 14.24 dB with the extracted one (``signoff run
+signoff/sf_buffer.toml``). The gate buses were narrowed from 0.5 to
+0.3 um and moved apart and away from the vdd bus, which gives 29.7 and
+32.5 fF and 14.33 dB. The rest comes from buses that span the interleaved
+follower row, as set out in the sf_buffer section of the layout document.

@@ -323,3 +323,197 @@ inn cut from its port
     inn port and xcsb were a net of their own. LVS reported a net of the
     layout with xcca's bottom plate and half of xm1b. The TopVia1 is now
     placed at the height of the strap's own bus.
+
+sf_buffer
+---------
+
+The output buffer is drawn by ``layout/sf_buffer.tcl`` in the same way as
+the core, from the kit's sg13_lv_nmos, rppd and cap_cmim generators, a
+substrate ring and straight wires. ``make layout-sf_buffer`` writes
+``build/gds/sf_buffer.gds``. The devices are those of
+``circuit/sf_buffer.spice``. Each sink is drawn as 20 fingers of 5 um
+instead of 25 fingers of 4 um, with the same width and length, because an
+odd number of fingers has no common centroid in one row.
+
+.. image:: sf_buffer.png
+
+The picture is made by ``$PYTHON_EXE layout/picture.py
+build/gds/sf_buffer.gds doc/sf_buffer.png``.
+
+Floor plan
+~~~~~~~~~~
+
+The cell is 66.0 um x 59.5 um (3927 um2). Coordinates are given from the
+vertical centre line and from the centre of the follower row. The p side
+(xcap, xrbp, xmfp, xmsp, xoff_outp) lies on the left and the n side on the
+right. From the top down, the cell contains:
+
+- the vdd rail on Metal3 along the top edge, with the drp and drn pins on
+  Metal4 above it
+- the vbf bus
+- the two coupling capacitors, with the gate bias resistors between them
+- the vdd bus, joined to the rail by a 2 um Metal4 strap along each side
+  edge
+- the gfn and gfp buses
+- the follower row
+- the outp bus of the followers, the shared outn bus and the outp bus of the
+  sinks
+- the sink row, with a power-down shunt at each end
+- the nbias and enb buses
+- the vss rail on Metal3 along the bottom edge
+
+Both transistor rows lie inside one ptap ring, which is tied to the vss rail
+at x = -25.5, 0 and 25.5 um. The buses are Metal3 and the strips from the
+diffusion stripes and gate take-offs are Metal2. Longer vertical links are
+Metal4, and the capacitor plates are Metal5 (bottom) and TopMetal1 (top).
+Each bottom plate runs up on a Metal5 tab to its drain pin. Each top plate
+comes down on a TopMetal1 tab to a Metal5 pad below the capacitor, and a
+1 um Metal4 leg takes it to its gate bus. The gate bias resistors reach
+the gate buses on Metal4 across the vdd bus, and the vbf bus on Metal2.
+The outputs leave on 1.5 um Metal4 straps at x = -17.1 um (outp) and
+17.1 um (outn), in line with the capacitors and drain pins, and the outp strap
+also joins the two outp buses. The followers' drains and the sinks' sources
+reach their buses through every stripe.
+
+Wires that carry the DC current of a side are sized for at most 1 mA per um
+of width. The output buses and straps are 1.5 um wide, and the vdd and vss
+rails, the vdd bus and the side straps 2 um.
+
+Matching
+~~~~~~~~
+
+Each follower is 40 fingers of 5 um, drawn as four units of ten fingers, in
+a row D A B B A A B B A D. A is xmfp, B is xmfn, and D is a two-finger dummy
+joined to the ring on Metal1. The sinks are drawn in the same way, two
+units of ten fingers each, in a row D A B B A D with two-finger dummies on
+vss. Every device is mirror-symmetric about the centre line, so the two
+devices of each pair share one centroid. Each unit takes its gate out
+through the gap on its outer side, so the two halves of a row are wired
+alike. In the follower row the even stripes are drains and the odd stripes
+are sources, and in the sink row the odd stripes are drains, so each output
+has the five inner stripes of every unit.
+
+The coupling capacitors and their gate and drain links are mirror images.
+The gate bias resistors lie side by side in a row D A B D, where each dummy
+has both terminals on vbf. The two sides differ in the bus that each link
+lands on. The gfp bus lies below the gfn bus, so the Metal4 legs to gfp
+are 1 um longer than those to gfn. The outp strap joins two buses where the
+outn strap joins one, because the followers' and the sinks' strips to the
+far bus would otherwise meet between the rows. The follower strips to outn
+land on its upper half and the sink strips on its lower half.
+
+Ports
+~~~~~
+
+Every port is labelled in the top cell, at the outline.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place (um)
+   * - vdd
+     - Metal3
+     - rail along the top edge, x = -33 to 33, y = 38.5 to 40.5
+   * - vss
+     - Metal3
+     - rail along the bottom edge, x = -33 to 33, y = -19.0 to -17.0
+   * - drp
+     - Metal4
+     - top edge, x = -18.1 to -16.1, y = 39.5 to 40.5
+   * - drn
+     - Metal4
+     - top edge, x = 16.1 to 18.1, y = 39.5 to 40.5
+   * - vbf
+     - Metal3
+     - left edge, x = -33.0 to -32.2, y = 37.4 to 37.9
+   * - nbias
+     - Metal3
+     - left edge, x = -33.0 to -32.2, y = -15.7 to -15.2
+   * - outp
+     - Metal4
+     - bottom edge, x = -17.85 to -16.35, y = -19.0 to -18.2
+   * - outn
+     - Metal4
+     - bottom edge, x = 16.35 to 17.85, y = -19.0 to -18.2
+   * - enb
+     - Metal3
+     - left edge, x = -33.0 to -32.2, y = -16.6 to -16.1
+
+Results
+~~~~~~~
+
+``signoff run signoff/sf_buffer.toml`` on commit c9f5e65 gives SIGNOFF
+PASS. It finds no error in the kit's KLayout deck, LVS matches
+circuit/sf_buffer.spice, and the gain of the whole IP with the extracted
+buffer and the other blocks as schematic holds at the five corners. ``tclsh
+tools/rules.tcl`` finds no violation, with 5.85 um as the largest distance
+from N+ to a substrate tie. ``signoff extract signoff/sf_buffer.toml
+sf_buffer`` gives 130 transistors (122 fingers and 8 dummy fingers), 4
+rppd and 2 cap_cmim, with 356.6 fF of wiring. The buffer is extracted with
+capacitance only.
+
+The schematic column comes from ``signoff sim signoff/sf_buffer.toml ac
+--corner CORNER --samples 0 --schematic`` on the same commit, with the
+sinks in 20 fingers and without the wire-load estimates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic (dB)
+     - Extracted (dB)
+   * - tt
+     - 14.97
+     - 14.33
+   * - slow_hot
+     - 14.61
+     - 13.91
+   * - slow_cold
+     - 14.68
+     - 13.99
+   * - fast_cold
+     - 15.14
+     - 14.54
+   * - fast_hot
+     - 14.43
+     - 13.85
+
+The wiring capacitance of the main nets is given by ``tclsh
+tools/parasitics.tcl --netlist build/extracted/sf_buffer.spice --nets
+gfp,gfn,outp,outn,drp,drn`` on the same commit. A capacitor between two nets
+counts for both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total (fF)
+     - To vss (fF)
+   * - gfp, gfn
+     - 29.7, 32.5
+     - 11.3, 10.9
+   * - outp, outn
+     - 107.4, 104.7
+     - 18.7, 17.8
+   * - drp, drn
+     - 13.9, 13.6
+     - 7.6, 7.6
+
+The gate nets hold three times the 10 fF that the schematic estimated.
+Each gate bus runs the whole follower row, because the units of the two
+followers are interleaved, and the 48 drain strips of the followers cross
+both buses. gfn lies next to the vdd bus, which gives it 3.7 fF more to vdd
+than gfp. About 66 fF of each output is coupling to vdd between the
+neighbouring diffusion stripes of the followers. The output is driven
+through about 70 ohm, so this costs little gain at 1 GHz.
+
+On the first layout (commit 260b919), whose gate buses were 0.5 um wide and
+0.4 um from each other and from the vdd bus, the gain at typical was
+14.24 dB. Copies of that tt run folder, rerun with capacitors deleted from
+the extracted buffer, gave 14.73 dB without those on gfp and gfn, and
+14.81 dB without any. The gate buses are now 0.3 um wide, 0.7 um apart
+and 1.0 um from the vdd bus, and the Metal4 legs from the capacitors 1 um
+wide instead of 2 um. This took about 3 fF off gfp and 6 fF off gfn and
+gave 14.33 dB.
