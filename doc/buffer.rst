@@ -14,7 +14,7 @@ device    size                    role
 xcap      cap_cmim 26u x 26u      coupling from drp (xcan from drn)
 xrbp      rppd 0.5u x 20u         gate bias from vbf (xrbn)
 xmfp      nmos 200u/0.13u, ng=40  follower on outp (xmfn on outn)
-xmsp      nmos 100u/0.5u, ng=25   1.0 mA sink on outp (xmsn on outn)
+xmsp      nmos 100u/0.5u, ng=20   1.0 mA sink on outp (xmsn on outn)
 ========  ======================  =====================================
 
 Bias

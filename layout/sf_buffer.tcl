@@ -22,7 +22,7 @@ set bus [dict create \
     gfn    {  4.90   5.20 -24.63  24.63} \
     vdd    {  6.20   8.20 -33.00  33.00} \
     vbf    { 37.40  37.90 -33.00   2.43} \
-    rail   { 38.50  40.50 -33.00  33.00}]
+    vdd_rail { 38.50  40.50 -33.00  33.00}]
 
 # Metal2 from the end of a strip at y to a bus, then Via2 across the part of
 # the bus between low and high (the whole bus when they are left out)
