@@ -77,11 +77,21 @@ layout-$(TOP): $(addprefix layout-,$(BLOCKS))
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(TOP).tcl < /dev/null > build/gds/$(TOP).magic.log 2>&1
 	$(PYTHON_EXE) layout/extblock.py build/gds/$(TOP).gds
 
+# The configurations run side by side, the whole IP's first because it is
+# the longest, each into its own log, which is printed whole once all have
+# ended, so that every verdict is the last line of its own run.
+CONFIG_NAMES := daunt $(filter-out daunt,$(basename $(notdir $(CONFIGS))))
 signoff: layout
 	@echo "open items (signoff/pending):"; cat signoff/pending; echo
-	@for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	@mkdir -p build/logs
+	@status=0; $(MAKE) --no-print-directory -k -j $(words $(CONFIG_NAMES)) $(addprefix signoff-,$(CONFIG_NAMES)) || status=1; \
+	  for name in $(CONFIG_NAMES); do \
+	    echo "==== signoff run signoff/$$name.toml"; cat build/logs/signoff-$$name.log; echo; \
+	  done; \
+	  exit $$status
+
+signoff-%:
+	@$(SIGNOFF) run signoff/$*.toml > build/logs/signoff-$*.log 2>&1
 
 # records under runs/, each with the command that made it
 records: coefficients trim operating-point noise-record sweep-record cpu
