@@ -34,13 +34,4 @@ xgkn gsn lg vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; same as xgkp
 * weak pull-down, so that an open lg gives high gain
 xlg_pull lg vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1 ; as the trim pins' pull-downs, about 2.3 uA at a high pin
 
-* wire load estimates
-* Each capacitor's Metal5 bottom plate adds about 13 fF to vss.
-xwire_gcp gcp vss cparasitic c=14f
-xwire_gcn gcn vss cparasitic c=14f
-xwire_gsp gsp vss cparasitic c=1f
-xwire_gsn gsn vss cparasitic c=1f
-xwire_gsg gsg vss cparasitic c=2f
-xwire_lg lg vss cparasitic c=5f
-
 .ends gain_switch
