@@ -308,3 +308,16 @@ signoff/sf_buffer.toml``). The gate buses were narrowed from 0.5 to
 0.3 um and moved apart and away from the vdd bus, which gives 29.7 and
 32.5 fF and 14.33 dB. The rest comes from buses that span the interleaved
 follower row, as set out in the sf_buffer section of the layout document.
+
+Small pads of the gain switch
+-----------------------------
+
+The first drawing of gain_switch failed six area rules and one spacing
+rule in the kit's deck. The Metal1 and Metal2 pads that the generator puts
+on the unused terminals of the 0.15 um keepers and of xlg_pull, and the
+Metal2 and Metal3 of the stacks on the rhigh bottom pads, were under the
+minimum areas (M1.d, M2.d, M3.d). The pads now carry extra Metal1 or
+Metal2, and every rhigh bottom pad is drawn 0.54 um high. The generator's
+gate contact on xlg_pull failed M1.b, as on the pin pull-downs of
+cgm_bias, so that finger is drawn without it and contacted on a poly tab
+above the gate.

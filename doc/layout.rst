@@ -751,3 +751,200 @@ the extracted buffer, gave 14.73 dB without those on gfp and gfn, and
 and 1.0 um from the vdd bus, and the Metal4 legs from the capacitors 1 um
 wide instead of 2 um. This took about 3 fF off gfp and 6 fF off gfn and
 gave 14.33 dB.
+
+gain_switch
+-----------
+
+The low-gain shunt is drawn by ``layout/gain_switch.tcl`` from the kit's
+sg13_lv_nmos, rppd, rhigh and cap_cmim generators, a substrate ring and
+straight wires. ``make layout-gain_switch`` writes
+``build/gds/gain_switch.gds``. Every device of ``circuit/gain_switch.spice``
+is drawn at its schematic size and finger count. The schematic no longer
+holds the wire-load estimates, because the extraction replaces them.
+
+.. image:: gain_switch.png
+
+The picture is made by ``$PYTHON_EXE layout/picture.py
+build/gds/gain_switch.gds doc/gain_switch.png``.
+
+Floor plan
+~~~~~~~~~~
+
+The cell is 80.0 um x 56.6 um (4528 um2). Coordinates are given from the
+vertical centre line and the bottom edge. The drp side (xgcp, xgrp, xgbp,
+xgkp) lies on the left and the drn side on the right. From the top down,
+the cell contains:
+
+- the vdd rail on Metal3 along the top edge, with the drp and drn pins on
+  Metal4 over it at x = -21 and 21 um
+- the drp and drn links on Metal3, from the terminal bias resistors out to
+  the pins
+- the two coupling capacitors, mirror images at x = -21 and 21 um, with
+  the terminal bias resistors between them on the centre line
+- the shunt resistors xgrp and xgrn, each under its own capacitor
+- the gsp and gsn buses
+- the transistor row inside a ptap ring: the switch on the centre line, a
+  dummy at each end of it, the keepers at x = -5 and 5 um and the pull-down
+  xlg_pull at x = -12 um
+- the lg and gsg buses
+- the gate resistor xggate, turned to lie along the bottom edge
+- the vss rail on Metal3 along the bottom edge
+
+Each top plate rises on a TopMetal1 tab to a TopVia1 above the capacitor
+and reaches its pin on Metal4. Each bottom plate runs down on a Metal5 tab
+to a via stack on the top pad of its shunt resistor. The buses are Metal3,
+the strips from the diffusion stripes, gate take-offs and resistor pads are
+Metal2, and the drops from xgbp and xgbn to their buses are Metal4, so that
+they cross the switch's strips. vdd reaches the gate of xlg_pull through a
+Metal4 strap down the left edge and a Metal3 feed. The ring is tied to the
+vss rail at x = -16, -10, 10 and 16 um, across xggate.
+
+Matching
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Arrangement
+   * - xgswa, xgswb
+     - one diffusion of six 5 um fingers, A B A B A B, with even stripes on
+       gsp and odd stripes on gsn, so that every finger of xgswa has gsp as
+       its drain and every finger of xgswb has gsn; a one-finger dummy with
+       every terminal on vss at each end
+   * - xgbp, xgbn
+     - D P N D on the centre line between the capacitors; each dummy has
+       both terminals on the drain of its own side
+   * - xgcp, xgcn and xgrp, xgrn
+     - mirror images about the centre line
+   * - xgkp, xgkn
+     - mirror images, drain on the outer side
+
+The gate bar of the switch is taken out through both gaps beside the
+diffusion, to a gsg bus that both sides share. The row has seven stripes,
+so gsp holds the two end stripes and gsn three inner ones, and the two
+sides differ by one stripe. The gsp bus lies 0.8 um above the gsn bus, so
+the drop from xgbn is 0.8 um longer than that from xgbp. lg and gsg are
+common to both sides and leave xggate at its two ends.
+
+Ports
+~~~~~
+
+Every port is labelled in the top cell, at the outline.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place (um)
+   * - vss
+     - Metal3
+     - rail along the bottom edge, x = -40 to 40, y = 0 to 1.0
+   * - vdd
+     - Metal3
+     - rail along the top edge, x = -40 to 40, y = 55.6 to 56.6
+   * - drp
+     - Metal4
+     - top edge, x = -21.5 to -20.5, y = 55.8 to 56.6
+   * - drn
+     - Metal4
+     - top edge, x = 20.5 to 21.5, y = 55.8 to 56.6
+   * - lg
+     - Metal4
+     - bottom edge, x = -0.2 to 0.2, y = 0 to 0.8
+
+Results
+~~~~~~~
+
+``signoff run signoff/gain_switch.toml`` on commit 41cb051 gives SIGNOFF
+PASS. The kit's KLayout deck finds no error, LVS matches
+circuit/gain_switch.spice (12 devices, 5 ports), and ``tclsh
+tools/rules.tcl`` passes with 3.65 um as the largest distance from N+ to a
+substrate tie. ``signoff extract signoff/gain_switch.toml gain_switch``
+gives 11 transistors (6 switch fingers, 2 dummies, the keepers and the
+pull-down), 4 rppd, 4 rhigh and 2 cap_cmim, with 125.8 fF of wiring. The
+block is extracted with capacitance only.
+
+The gain of the whole IP at 1 GHz with the extracted block and the other
+blocks as schematic (``bench/ac_gain_switch.spice``, run folder
+``build/signoff/gain_switch``) is as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+   * - tt
+     - 14.62
+   * - slow_hot
+     - 14.21
+   * - slow_cold
+     - 14.29
+   * - fast_cold
+     - 14.84
+   * - fast_hot
+     - 14.12
+
+With the block as schematic, ``signoff sim signoff/gain_switch.toml ac
+--corner tt --samples 0 --schematic`` gives 15.06 dB, so the drawn shunt
+costs 0.44 dB in high gain. Copies of the tt run folder, rerun with some
+wiring capacitors deleted from the extracted block, give 15.04 dB without
+any, 14.82 dB without the 12.3 fF between gsp and gsn, 14.72 dB without
+those on drp and drn, and 14.73 dB without those on gcp and gcn. The
+capacitance between gsp and gsn is mostly the coupling between
+neighbouring stripes of the switch, which the transistor model does not
+hold.
+
+The wiring capacitance of the main nets is given by ``tclsh
+tools/parasitics.tcl --netlist build/extracted/gain_switch.spice --nets
+gcp,gcn,gsp,gsn,gsg,lg,drp,drn`` on the same commit. A capacitor between two
+nets counts for both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total (fF)
+     - To vss (fF)
+   * - gcp, gcn
+     - 18.7, 17.6
+     - 12.9, 13.0
+   * - gsp, gsn
+     - 18.1, 17.1
+     - 4.2, 3.4
+   * - drp, drn
+     - 16.0, 15.9
+     - 9.1, 9.1
+   * - gsg
+     - 5.2
+     - 3.1
+   * - lg
+     - 4.7
+     - 3.0
+
+In low gain, with a copy of signoff/daunt.toml that adds gain_switch with
+``layout = "build/gds/gain_switch.gds"`` and ``extracted =
+"build/merged/gain_switch.spice"``, ``signoff sim COPY lowgain --corner tt
+--samples 0 --out build/gain/lowgain_tt`` gives the figures below. The core
+is extracted with resistance, cgm_bias and gain_switch from their merged
+netlists, and casc_bias and sf_buffer are still simulated as schematic,
+because signoff/daunt.toml gives them no layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - gain at 1 GHz, lg high
+     - 4.03 dB
+   * - gain at 1 GHz, lg low
+     - 14.07 dB
+   * - gain step
+     - 10.03 dB
+   * - S11, worst from 0.8 to 1.2 GHz, lg high
+     - -16.72 dB
+   * - input resistance, lg high
+     - 62.5 ohm
+   * - noise figure at 1 GHz, lg high
+     - 7.34 dB
