@@ -822,8 +822,7 @@ Matching
 
 The gate bar of the switch is taken out through both gaps beside the
 diffusion, to a gsg bus that both sides share. The row has seven stripes,
-so gsp holds the two end stripes and gsn three inner ones, and the two
-sides differ by one stripe. The gsp bus lies 0.8 um above the gsn bus, so
+so gsp holds four of them, both end stripes among them, and gsn three. The gsp bus lies 0.8 um above the gsn bus, so
 the drop from xgbn is 0.8 um longer than that from xgbp. lg and gsg are
 common to both sides and leave xggate at its two ends.
 
