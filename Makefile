@@ -430,13 +430,14 @@ model-record: model layout
 	  cat build/model/record.log; } > build/model/record.txt; \
 	mv build/model/record.txt runs/model/record.txt; exit $$status
 
-# device area of the whole IP from the block netlists, the drawn core beside it
+# device area of the whole IP from the block netlists, the drawn cells beside it
 AREA_NETLISTS := circuit/lna_core.spice circuit/cgm_bias.spice circuit/casc_bias.spice circuit/sf_buffer.spice circuit/gain_switch.spice
 .PHONY: area
-area:
+area: gds
 	@mkdir -p build/area runs/area
+	$(PYTHON_EXE) layout/bbox.py $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN))) > build/area/drawn.txt
 	{ echo "command: make area"; echo "commit: $(COMMIT)"; \
 	  echo "device area in um2: MOS gate w x l, cap_cmim plate w x l, rppd and rhigh body w x l; cparasitic wire loads not counted"; \
-	  echo "drawn_lna_core is the bounding box of the drawn core (Layout of the input core, Results), not summed"; echo; \
-	  $(TCLSH) tools/area.tcl --drawn doc/layout.rst $(AREA_NETLISTS); } > build/area/record.txt; status=$$?; \
+	  echo "decoupling: the devices named x..._cap; drawn_CELL: the bounding box of each drawn cell (layout/bbox.py), not summed"; echo; \
+	  $(TCLSH) tools/area.tcl --drawn build/area/drawn.txt $(AREA_NETLISTS); } > build/area/record.txt; status=$$?; \
 	  cat build/area/record.txt; mv build/area/record.txt runs/area/record.txt; exit $$status

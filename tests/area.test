@@ -33,7 +33,8 @@ proc altered {number text} {
 
 # known areas
 # known.spice: nmos 10u x 0.5u, pmos 2000n x 0.13u, nmos 4e-6 x 1u with m=2,
-# cap_cmim 20u x 10u and 72u x 72u, rppd 0.5u x 8u, and a cparasitic.
+# cap_cmim 20u x 10u and a 72u x 72u decoupling cell, rppd 0.5u x 8u, and a
+# cparasitic.
 test area-known {each kind of device in its own column} -body {
     row [measure $known] known
 } -result {13.26 200.00 5184.00 4.00 5401.26}
@@ -44,11 +45,16 @@ test area-two-blocks {blocks are summed, 0.072m is 72u} -body {
     list [row $result second] [row $result total] [common::figure $output decoupling_cells] [common::figure $output decoupling_um2]
 } -result {{6.00 0.00 5184.00 0.00 5190.00} {19.26 200.00 10368.00 4.00 10591.26} 2 10368.00}
 
-test area-drawn {drawn area printed beside, not summed} -body {
-    set result [measure --drawn [file join $cases layout.rst] $known]
+test area-drawn {drawn areas printed beside, not summed} -body {
+    set result [measure --drawn [file join $cases drawn.txt] $known]
     set output [lindex $result 1]
-    list [common::figure $output device_total_um2] [common::figure $output drawn_lna_core_um2] [common::figure $output drawn_lna_core_box_um]
-} -result {5401.26 1200 30.0x40.0}
+    list [common::figure $output device_total_um2] [common::figure $output drawn_lna_core_um2] \
+        [common::figure $output drawn_lna_core_box_um] [common::figure $output drawn_sf_buffer_um2]
+} -result {5401.26 1200 30.0x40.0 600}
+
+test area-mos-decoupling {a transistor named as decoupling is counted as such} -body {
+    row [measure [altered 4 "xp_cap a b vdd vdd sg13_lv_pmos w=2000n l=0.13u ng=1"]] known
+} -result {13.00 200.00 5184.26 4.00 5401.26}
 
 # refused inputs
 test area-no-width {device line without w fails} -body {
@@ -77,7 +83,7 @@ test area-missing-file {missing netlist fails, even beside a good one} -body {
     refused [measure $known [file join $folder none.spice]]
 } -result 1
 
-test area-no-drawn {layout document without an area line fails} -body {
+test area-no-drawn {a drawn-area listing with an unreadable line fails} -body {
     refused [measure --drawn $known $known]
 } -result 1
 common::finish

@@ -1,7 +1,7 @@
 set tools [file dirname [file normalize [info script]]]
 source [file join $tools cli.tcl]
 
-set usage {usage: tclsh tools/area.tcl [--drawn FILE] [--decoupling SIDE] NETLIST...
+set usage {usage: tclsh tools/area.tcl [--drawn FILE] NETLIST...
 
 Device area of hand-written block netlists, one subcircuit a file, in um2.
 Every x line is a device whose model is the last word before its first
@@ -14,13 +14,13 @@ name=value pair:
 
 w and l take the suffixes f, p, n, u and m (milli) or none (metres), with
 an optional exponent. Any other suffix (k, meg, g, mil, um, ...) is refused
-rather than guessed. cap_cmim cells of exactly SIDE x SIDE um (default 72)
-are the bias decoupling capacitors and are counted in their own column,
-not in cmim_um2.
+rather than guessed. A device whose instance name ends in _cap is bias
+decoupling and is counted in its own column, whatever its kind.
 
-With --drawn, the drawn area of lna_core is read from the Results table of
-the layout document (a line "7371 um2 (78.0 um x 94.5 um)") and printed
-beside the device area as its bounding box, never added to it.
+With --drawn, the drawn blocks are read from FILE, one line a cell of the
+form "CELL: AREA um2 (WIDTH um x HEIGHT um)" as layout/bbox.py prints it,
+and each is printed beside the device area as its bounding box, never added
+to it.
 
 The script exits 1 and prints no table when a file is missing or holds no
 subcircuit or no device, when a device has no w or l or a value that
@@ -75,7 +75,7 @@ proc area::statements {path} {
 }
 
 # areas of one block
-proc area::block {path side} {
+proc area::block {path} {
     variable kinds
     variable columns
     set name ""
@@ -133,8 +133,7 @@ proc area::block {path side} {
             }
         }
 
-        # decoupling cells are matched on the drawn size, to 1 nm
-        if {$kind eq "cmim" && abs($width - $side) < 1e-3 && abs($length - $side) < 1e-3} {
+        if {[string match -nocase *_cap [lindex $fields 0]]} {
             set kind decoupling
             incr decoupling $copies
         }
@@ -151,20 +150,28 @@ proc area::block {path side} {
     return [list $name $sums $decoupling]
 }
 
-# drawn area from the layout document
+# drawn areas, one line a cell
 proc area::drawn {path} {
     if {![file isfile $path]} {
-        error "no layout document at $path"
+        error "no drawn-area listing at $path"
     }
     set channel [open $path r]
-    set text [read $channel]
+    set lines [split [read $channel] \n]
     close $channel
-    set pattern {([0-9]+(?:\.[0-9]+)?) um2 \(([0-9.]+) um x ([0-9.]+) um\)}
-    set found [regexp -all -inline $pattern $text]
-    if {[llength $found] != 4} {
-        error "$path: no single line 'AREA um2 (X um x Y um)'"
+    set cells {}
+    foreach line $lines {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^(\S+): ([0-9]+(?:\.[0-9]+)?) um2 \(([0-9.]+) um x ([0-9.]+) um\)$} $line -> cell area width height]} {
+            error "$path: unreadable line '$line'"
+        }
+        lappend cells [list $cell $area $width $height]
     }
-    return [lrange $found 1 3]
+    if {[llength $cells] == 0} {
+        error "$path: no drawn cell"
+    }
+    return $cells
 }
 
 proc area::row {label values} {
@@ -173,7 +180,7 @@ proc area::row {label values} {
 
 proc area::run {arguments} {
     variable columns
-    set options {--drawn {} --decoupling 72}
+    set options {--drawn {}}
     set netlists {}
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments word]
@@ -192,12 +199,11 @@ proc area::run {arguments} {
     if {[llength $netlists] == 0} {
         error "no netlist given (see --help)"
     }
-    set side [cli::number --decoupling [dict get $options --decoupling]]
 
     # read everything before printing, so a failure leaves no table
     set blocks {}
     foreach path $netlists {
-        lappend blocks [block $path $side]
+        lappend blocks [block $path]
     }
     set drawn {}
     if {[dict get $options --drawn] ne ""} {
@@ -221,10 +227,10 @@ proc area::run {arguments} {
     puts "decoupling_cells = $cells"
     puts [format "decoupling_um2 = %.2f" [lindex $totals 2]]
     puts [format "device_total_um2 = %.2f" [lindex $totals 4]]
-    if {[llength $drawn] > 0} {
-        lassign $drawn drawn_area width height
-        puts "drawn_lna_core_um2 = $drawn_area"
-        puts "drawn_lna_core_box_um = ${width}x$height"
+    foreach cell $drawn {
+        lassign $cell name drawn_area width height
+        puts "drawn_${name}_um2 = $drawn_area"
+        puts "drawn_${name}_box_um = ${width}x$height"
     }
 }
 

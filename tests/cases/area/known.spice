@@ -8,7 +8,7 @@ xtwin a b vss vss sg13_lv_nmos
 
 * passives
 xsignal a vss cap_cmim w=20u l=10u
-xdecouple b vss cap_cmim w=72u l=72u ; bias decoupling cell
+xdecouple_cap b vss cap_cmim w=72u l=72u ; bias decoupling cell
 xres a b vss rppd w=0.5u l=8u
 
 * not counted
