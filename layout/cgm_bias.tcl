@@ -10,6 +10,7 @@ set track_pitch 0.70
 set track_half 0.18
 set riser_pitch 0.90
 set riser_half 0.20
+set track_gap 0.40
 set ring_margin 1.00
 set channel_pad 0.80
 set rail_height 2.00
@@ -103,7 +104,7 @@ group replica {c -41} vss 0.5 {
     {xrep_dummy n 3.75 0.13 1 {vss vss} vss}
     {xrep_diode n 3.75 0.13 2 {vss rdrain vss} vb1}
     {xrep_cascode n 3.75 0.13 2 {rdrain vb1 rdrain} vb2}}
-group replica right vss 0.5 {
+group replica {c 45} vss 0.5 {
     {xfol_sense n 5 0.13 1 {fsrc ffeed} vbf}}
 
 # nmos cascodes and diodes
@@ -211,7 +212,7 @@ group ptop {c 0} vdd 0.5 {
     {xfol_mirror p 2 0.5 1 {vdd famp} famp}
     {xfol_pass p 2 0.5 8 {vdd vbf vdd vbf vdd vbf vdd vbf vdd} famp}}
 # xfol_turn keeps its own well on ffeed
-group ptop right ffeed 0.5 {
+group ptop {c 45} ffeed 0.5 {
     {xfol_turn p 4 0.5 1 {ffeed fturn} fsrc}}
 
 # pass 1: generate, measure and pack
@@ -417,41 +418,10 @@ foreach tap $taps {
     set channel [expr {$direction eq "up" ? $row + 1 : $row}]
     dict lappend channel_nets $channel [list $net $direction]
 }
-set tracks [dict create]
-set net_channels [dict create]
-for {set channel 0} {$channel <= [llength $rows]} {incr channel} {
-    set ups {}
-    set downs {}
-    if {[dict exists $channel_nets $channel]} {
-        foreach pair [dict get $channel_nets $channel] {
-            lassign $pair net direction
-            if {$direction eq "up"} {
-                lappend ups $net
-            } else {
-                lappend downs $net
-            }
-            dict lappend net_channels $net $channel
-        }
+dict for {channel pairs} $channel_nets {
+    foreach pair $pairs {
+        dict lappend net_channels [lindex $pair 0] $channel
     }
-    set ups [lsort -unique $ups]
-    set downs [lsort -unique $downs]
-    set order {}
-    foreach net $ups {
-        if {$net ni $downs} {
-            lappend order $net
-        }
-    }
-    foreach net $ups {
-        if {$net in $downs} {
-            lappend order $net
-        }
-    }
-    foreach net $downs {
-        if {$net ni $ups} {
-            lappend order $net
-        }
-    }
-    dict set tracks $channel $order
 }
 
 set risers {}
@@ -464,30 +434,141 @@ foreach net [lsort [dict keys $net_channels]] {
     }
 }
 
-# riser column beyond the arrays, then the right-hand groups
-set column 0
-foreach group $groups {
-    if {[dict get $group shift] ne ""} {
-        lassign [ring_box $group] left bottom right top
-        set column [expr {max($column, $right + [dict get $group shift])}]
+# absolute x of every tap, by channel and net
+set tap_x [dict create]
+foreach tap $taps {
+    lassign $tap net x y direction index
+    if {[string match _* $net]} {
+        continue
     }
-}
-set column [expr {$column + 1.5}]
-set riser_x [dict create]
-foreach net $risers {
-    dict set riser_x $net $column
-    set column [expr {$column + $riser_pitch}]
-}
-set index 0
-foreach group $groups {
-    if {[dict get $group shift] eq ""} {
-        lassign [ring_box $group] left bottom right top
-        dict set group shift [expr {$column + 1.0 - $left}]
-        lset groups $index $group
-    }
-    incr index
+    set group [lindex $groups $index]
+    set row [row_index [dict get $group row]]
+    set channel [expr {$direction eq "up" ? $row + 1 : $row}]
+    dict lappend tap_x $net [expr {$x + [dict get $group shift]}]
 }
 
+# risers on a grid over the block, each as near the middle of its taps as
+# the risers already placed let it, ports first at their pins
+set top_channel [expr {[llength $rows] + 1}]
+set riser_x [dict create]
+set riser_used [dict create]
+proc riser_range {net} {
+    set channels [dict get $::net_channels $net]
+    set low [tcl::mathfunc::min {*}$channels]
+    set high [tcl::mathfunc::max {*}$channels]
+    if {$net eq "vss"} {
+        set low -1
+    }
+    if {$net in $::ports} {
+        set high $::top_channel
+    }
+    return [list $low $high]
+}
+proc riser_free {slot low high} {
+    if {![dict exists $::riser_used $slot]} {
+        return 1
+    }
+    foreach range [dict get $::riser_used $slot] {
+        lassign $range a b
+        if {$low <= $b && $a <= $high} {
+            return 0
+        }
+    }
+    return 1
+}
+set pin_slot [expr {-([llength $ports] - 3) / 2.0}]
+foreach net $risers {
+    lassign [riser_range $net] low high
+    if {$net in $ports && $net ni {vdd vss}} {
+        set slot $pin_slot
+        set pin_slot [expr {$pin_slot + 1}]
+    } else {
+        set xs [lsort -real [dict get $tap_x $net]]
+        set want [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $riser_pitch)}]
+        for {set step 0} {$step < 400} {incr step} {
+            set slot [expr {$want + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
+            if {[riser_free $slot $low $high]} {
+                break
+            }
+        }
+    }
+    if {![riser_free $slot $low $high]} {
+        error "riser of $net meets another at slot $slot"
+    }
+    dict lappend riser_used $slot [list $low $high]
+    dict set riser_x $net [expr {$slot * $riser_pitch}]
+}
+
+# tracks: up-only nets lowest, then nets both ways, then down-only nets,
+# each class packed left to right so that nets whose spans do not overlap
+# share a track
+set tracks [dict create]
+set track_of [dict create]
+for {set channel 0} {$channel <= [llength $rows]} {incr channel} {
+    set ups {}
+    set downs {}
+    if {[dict exists $channel_nets $channel]} {
+        foreach pair [dict get $channel_nets $channel] {
+            lassign $pair net direction
+            if {$direction eq "up"} {
+                lappend ups $net
+            } else {
+                lappend downs $net
+            }
+        }
+    }
+    set ups [lsort -unique $ups]
+    set downs [lsort -unique $downs]
+    set classes [list [list] [list] [list]]
+    foreach net [lsort -unique [concat $ups $downs]] {
+        set class [expr {$net ni $downs ? 0 : ($net in $ups ? 1 : 2)}]
+        lset classes $class [concat [lindex $classes $class] [list $net]]
+    }
+    set count 0
+    foreach class $classes {
+        set spans {}
+        foreach net $class {
+            set xs {}
+            foreach tap $taps {
+                lassign $tap tap_net x y direction index
+                if {$tap_net ne $net} {
+                    continue
+                }
+                set group [lindex $groups $index]
+                set row [row_index [dict get $group row]]
+                if {($direction eq "up" ? $row + 1 : $row) == $channel} {
+                    lappend xs [expr {$x + [dict get $group shift]}]
+                }
+            }
+            if {[dict exists $riser_x $net]} {
+                lappend xs [dict get $riser_x $net]
+            }
+            lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
+        set ends {}
+        foreach span [lsort -real -index 1 $spans] {
+            lassign $span net low high
+            set chosen -1
+            for {set index 0} {$index < [llength $ends]} {incr index} {
+                if {[lindex $ends $index] + $track_gap < $low} {
+                    set chosen $index
+                    break
+                }
+            }
+            if {$chosen < 0} {
+                set chosen [llength $ends]
+                lappend ends $high
+            } else {
+                lset ends $chosen $high
+            }
+            dict set track_of $channel $net [expr {$count + $chosen}]
+        }
+        incr count [llength $ends]
+    }
+    dict set tracks $channel $count
+}
+
+puts "tracks $tracks"
 # row heights and channel heights, bottom up
 proc row_extent {row} {
     set low 1e9
@@ -506,11 +587,12 @@ set track_y [dict create]
 set y $rail_height
 for {set channel 0} {$channel <= [llength $rows]} {incr channel} {
     set y [expr {$y + $channel_pad}]
-    foreach net [dict get $tracks $channel] {
-        dict set track_y $channel $net [expr {$y + $track_half}]
-        set y [expr {$y + $track_pitch}]
+    if {[dict exists $track_of $channel]} {
+        dict for {net track} [dict get $track_of $channel] {
+            dict set track_y $channel $net [expr {$y + $track_half + $track * $track_pitch}]
+        }
     }
-    set y [expr {$y + $channel_pad}]
+    set y [expr {$y + [dict get $tracks $channel] * $track_pitch + $channel_pad}]
     if {$channel < [llength $rows]} {
         set row [lindex $rows $channel]
         lassign [row_extent $row] low high
@@ -525,6 +607,10 @@ foreach group $groups {
     lassign [ring_box $group] left bottom right top
     set block_left [expr {min($block_left, $left + [dict get $group shift] - 1.0)}]
     set block_right [expr {max($block_right, $right + [dict get $group shift] + 1.0)}]
+}
+foreach x [dict values $riser_x] {
+    set block_left [expr {min($block_left, $x - 1.0)}]
+    set block_right [expr {max($block_right, $x + 1.0)}]
 }
 
 # pass 3: draw
