@@ -6,13 +6,15 @@ source layout/procs.tcl
 # stripes. A net that reaches more than one channel, and every port, gets a
 # Metal4 riser in the column between the arrays and the right-hand devices.
 
-set track_pitch 0.70
+set track_pitch 0.62
 set track_half 0.18
 set riser_pitch 0.90
 set riser_half 0.20
-set track_gap 0.40
+set track_gap 0.80
+set group_gap 1.6
+set row_pad 0.40
 set ring_margin 1.00
-set channel_pad 0.80
+set channel_pad 0.40
 set rail_height 2.00
 set ports {vdd vss trim2 trim1 trim0 vb1 icasc vbf nbias vb2 en enb}
 
@@ -60,52 +62,36 @@ proc repeat {count args} {
 }
 
 # rows from the bottom up
-set rows {caps passives replica cascodes trim switches pulls pmirror pcasc smirror scasc ptop}
+set rows {caps passives sums cascodes trim switches pmirror pcasc}
 
 # decoupling
 group caps {c 0} vss 0.8 [list \
     [list xrep_cap n 10 2 15 [repeat 16 vss] vb1] \
+    [list xsink_cap n 10 2 10 [repeat 11 vss] nbias] \
     [list xfol_cap n 10 2 15 [repeat 16 vss] vbf]]
 
-# resistors in series segments, with links (nets _*) joined on Metal2
-group passives {c 0} vss 0.9 [list \
-    [list xsink_cap n 10 2 10 [repeat 11 vss] nbias] \
-    {xref_res r 2 12.1 {degen _r1}} \
-    {xref_res r 2 12.1 {vss _r1}} \
-    {xcn_rtop r 0.5 2.6 {cntop cnsrc}} \
-    {xcn_rbot r 0.5 14.9 {cnsrc _c1}} \
-    {xcn_rbot r 0.5 14.9 {_c2 _c1}} \
-    {xcn_rbot r 0.5 14.9 {_c2 _c3}} \
-    {xcn_rbot r 0.5 14.9 {vss _c3}} \
-    {xpcasc_res r 0.5 16 {vdd _p1}} \
-    {xpcasc_res r 0.5 16 {_p2 _p1}} \
-    {xpcasc_res r 0.5 16 {_p2 _p3}} \
-    {xpcasc_res r 0.5 16 {_p4 _p3}} \
-    {xpcasc_res r 0.5 16 {_p4 psource}} \
-    {xfol_res r 0.5 12.25 {fsrc _f1}} \
-    {xfol_res r 0.5 12.25 {vss _f1}}]
-
-# constant-gm pair: 64 fingers of xref_wide about the three diode fingers
-# LVS drops a dummy only when all its terminals share one net, so the
-# dummies are cells of their own rather than end fingers of a diffusion.
-set wide {}
-for {set index 0} {$index <= 32} {incr index} {
-    lappend wide [expr {$index % 2 ? "wdrain" : "degen"}]
+# resistors in series segments of 6 to 8 um, with links (nets _*) joined on
+# Metal2
+proc series {name w l count first last prefix} {
+    set nodes [list $first]
+    for {set index 1} {$index < $count} {incr index} {
+        lappend nodes _$prefix$index
+    }
+    lappend nodes $last
+    set items {}
+    for {set index 0} {$index < $count} {incr index} {
+        set a [lindex $nodes $index]
+        set b [lindex $nodes [expr {$index + 1}]]
+        lappend items [list $name r $w $l [expr {$index % 2 ? [list $b $a] : [list $a $b]}]]
+    }
+    return $items
 }
-group replica {c 0} vss 0.5 [list \
-    {xref_dummy n 3.75 0.13 1 {vss vss} vss} \
-    [list xref_wide n 3.75 0.13 32 $wide ngate] \
-    {xref_diode n 3.75 0.13 3 {vss ndrain vss ndrain} ngate} \
-    [list xref_wide n 3.75 0.13 32 $wide ngate] \
-    {xref_dummy n 3.75 0.13 1 {vss vss} vss}]
-
-# replicas of the core at the left edge, of the follower at the right edge
-group replica {c -41} vss 0.5 {
-    {xrep_dummy n 3.75 0.13 1 {vss vss} vss}
-    {xrep_diode n 3.75 0.13 2 {vss rdrain vss} vb1}
-    {xrep_cascode n 3.75 0.13 2 {rdrain vb1 rdrain} vb2}}
-group replica {c 45} vss 0.5 {
-    {xfol_sense n 5 0.13 1 {fsrc ffeed} vbf}}
+group passives {c -33} vss 0.9 [concat \
+    [series xref_res 2 6.05 4 degen vss r] \
+    [list {xcn_rtop r 0.5 2.6 {cntop cnsrc}}] \
+    [series xcn_rbot 0.5 7.45 8 cnsrc vss c] \
+    [series xpcasc_res 0.5 8 10 vdd psource p] \
+    [series xfol_res 0.5 6.125 4 fsrc vss f]]
 
 # nmos cascodes and diodes
 set dcasc {}
@@ -116,13 +102,27 @@ set wcasc {}
 for {set index 0} {$index <= 32} {incr index} {
     lappend wcasc [expr {$index % 2 ? "pgate" : "wdrain"}]
 }
-group cascodes {c 0} vss 0.6 [list \
+group cascodes {c -27} vss 0.6 [list \
     {xsink_diode n 4 0.5 1 {vss nbias} nbias} \
     [list xref_dcasc n 5 1 12 $dcasc vcn] \
     [list xref_wcasc n 5 0.5 32 $wcasc vcn] \
     {xtrim_cascode n 5 0.5 4 {lsum psum lsum psum lsum} tgate} \
     {xtrim_level n 5 0.5 1 {tdiode tgate} tgate} \
     {xcn_diode n 6 1 1 {cntop vcn} vcn}]
+
+# constant-gm pair: 64 fingers of xref_wide about the three diode fingers
+# LVS drops a dummy only when all its terminals share one net, so the
+# dummies are cells of their own rather than end fingers of a diffusion.
+set wide {}
+for {set index 0} {$index <= 32} {incr index} {
+    lappend wide [expr {$index % 2 ? "wdrain" : "degen"}]
+}
+group cascodes next vss 0.5 [list \
+    {xref_dummy n 3.75 0.13 1 {vss vss} vss} \
+    [list xref_wide n 3.75 0.13 32 $wide ngate] \
+    {xref_diode n 3.75 0.13 3 {vss ndrain vss ndrain} ngate} \
+    [list xref_wide n 3.75 0.13 32 $wide ngate] \
+    {xref_dummy n 3.75 0.13 1 {vss vss} vss}]
 
 # trim legs and trim diode in 2u x 2u units, common centroid
 set legs [dict create D {tdsw tdiode} F {tfsw lsum} L0 {t0sw lsum} L1 {t1sw lsum} L2 {t2sw lsum}]
@@ -138,10 +138,13 @@ foreach name $half {
     lappend items [list xtrim_$name n 2 2 1 [lreverse [dict get $legs $name]] tdiode]
 }
 lappend items {xtrim_dummy n 2 2 1 {vss vss} vss}
-group trim {c 0} vss 0.5 $items
+group trim {c -12} vss 0.5 $items
+group trim next vss 0.6 {
+    {xpin_pull0 nx 0.15 10 1 {vss trim0} vdd}
+    {xpin_pullen nx 0.15 10 1 {vss en} vdd}}
 
 # switches, start-up and power-down
-group switches {c 0} vss 0.5 {
+group switches {c -27} vss 0.5 {
     {xpcasc_sink n 2 2 4 {pswitch pcascode pswitch pcascode pswitch} tdiode}
     {xstart_sense n 2 2 2 {vss sense vss} tdiode}
     {xpcasc_switch n 1 0.13 4 {vss pswitch vss pswitch vss} vdd}
@@ -162,11 +165,7 @@ group switches {c 0} vss 0.5 {
     {xfol_diode n 0.5 2 1 {vss fturn} fturn}
     {xfol_drive n 0.5 2 1 {vss famp} fturn}}
 
-group pulls {c 0} vss 0.6 {
-    {xpin_pull2 nx 0.15 10 1 {vss trim2} vdd}
-    {xpin_pull1 nx 0.15 10 1 {vss trim1} vdd}
-    {xpin_pull0 nx 0.15 10 1 {vss trim0} vdd}
-    {xpin_pullen nx 0.15 10 1 {vss en} vdd}
+group switches next vss 0.6 {
     {xfol_load n 0.5 10 1 {vss vbf} vbf}}
 
 # pgate mirror: 2-finger units on shared vdd stripes about xtrim_feed
@@ -195,15 +194,14 @@ foreach name [lreverse $sum_units] {
     lappend smirror [expr {$name eq "R" ? "smid" : "rmid"}] vdd
 }
 set smirror [concat $smirror icasc [lreverse $smirror]]
-group smirror {c 0} vdd 0 [list \
+group passives {c 32} vdd 0 [list \
     {xsum_dummy p 8 1 1 {vdd vdd} vdd} \
     [list xsum_mirror p 8 1 30 $smirror psum] \
     {xsum_dummy p 8 1 1 {vdd vdd} vdd}]
 
 # pmos misc
-group ptop {c 0} vdd 0.5 {
+group switches next vdd 0.5 {
     {xpcasc_diode p 6 0.25 1 {psource pcascode} pcascode}
-    {xstart_pullup px 0.15 10 3 {vdd pull1 pull2 sense} vss}
     {xpin_invp p 0.6 0.13 1 {vdd select2} trim2}
     {xen_invp p 0.6 0.13 1 {vdd enb} en}
     {xoff_pgate p 1 0.13 1 {vdd pgate} en}
@@ -211,10 +209,6 @@ group ptop {c 0} vdd 0.5 {
     {xoff_famp p 0.5 0.13 1 {vdd famp} en}
     {xfol_mirror p 2 0.5 1 {vdd famp} famp}
     {xfol_pass p 2 0.5 8 {vdd vbf vdd vbf vdd vbf vdd vbf vdd} famp}}
-# xfol_turn keeps its own well on ffeed
-group ptop {c 45} ffeed 0.5 {
-    {xfol_turn p 4 0.5 1 {ffeed fturn} fsrc}}
-
 # pass 1: generate, measure and pack
 # placed: group index, name, type, cell, x of origin, bbox relative to origin
 set placed {}
@@ -256,7 +250,7 @@ proc pack {} {
         switch [lindex $anchor 0] {
             c {set shift [expr {[lindex $anchor 1] - ($low + $high) / 2.0}]}
             at {set shift 0}
-            right {set shift {}}
+            next {set shift {}}
         }
         dict set group placed $items
         dict set group shift $shift
@@ -325,11 +319,28 @@ proc cascode_items {row name width source first step} {
 set left_cascodes [cascode_items pmirror xmirror_left 6 $pmirror 0 2]
 set right_cascodes [cascode_items pmirror xmirror_right 6 [lreverse $pmirror] 0 2]
 group pcasc at vdd 0 [concat $left_cascodes $right_cascodes]
-set sum_cascodes [cascode_items smirror xsum_mirror 8 $smirror 1 2]
-set sum_x [group_stripes smirror xsum_mirror]
+set sum_cascodes [cascode_items passives xsum_mirror 8 $smirror 1 2]
+set sum_x [group_stripes passives xsum_mirror]
 lappend sum_cascodes [list xscasc_dummy pt 8 0.25 2 {vdd vdd vdd} vdd [expr {[lindex $sum_x 1] - 2.76}]]
 lappend sum_cascodes [list xscasc_dummy pt 8 0.25 2 {vdd vdd vdd} vdd [expr {[lindex $sum_x end-1] + 2.76}]]
-group scasc at vdd 0 $sum_cascodes
+group sums at vdd 0 $sum_cascodes
+group sums {c -43} vss 0.6 {
+    {xpin_pull2 nx 0.15 10 1 {vss trim2} vdd}
+    {xpin_pull1 nx 0.15 10 1 {vss trim1} vdd}}
+group sums next vdd 0.5 {
+    {xstart_pullup px 0.15 10 3 {vdd pull1 pull2 sense} vss}}
+
+# xfol_turn keeps its own well on ffeed
+group cascodes next ffeed 0.5 {
+    {xfol_turn p 4 0.5 1 {ffeed fturn} fsrc}}
+
+# replicas of the core and of the follower at the top edge
+group pcasc next vss 0.5 {
+    {xrep_dummy n 3.75 0.13 1 {vss vss} vss}
+    {xrep_diode n 3.75 0.13 2 {vss rdrain vss} vb1}
+    {xrep_cascode n 3.75 0.13 2 {rdrain vb1 rdrain} vb2}}
+group pcasc next vss 0.5 {
+    {xfol_sense n 5 0.13 1 {fsrc ffeed} vbf}}
 pack
 
 # pass 2: taps, rings and channels
@@ -391,6 +402,21 @@ proc ring_box {group} {
     }
     set m $::ring_margin
     return [list [expr {$low - $m}] [expr {$bottom_y - $m}] [expr {$high + $m}] [expr {$top_y + $m}]]
+}
+
+# a group anchored "next" follows the previous group of its row
+set row_right [dict create]
+set index 0
+foreach group $groups {
+    set row [dict get $group row]
+    lassign [ring_box $group] left bottom right top
+    if {[dict get $group anchor] eq "next"} {
+        dict set group shift [expr {[dict get $row_right $row] + $group_gap - $left}]
+        lset groups $index $group
+    }
+    dict set row_right $row [expr {$right + [dict get $group shift]}]
+    puts "extent $row [dict get $group anchor] [format %.1f [expr {$left + [dict get $group shift]}]] [format %.1f [expr {$right + [dict get $group shift]}]]"
+    incr index
 }
 
 set taps {}
@@ -499,6 +525,10 @@ foreach net $risers {
     dict set riser_x $net [expr {$slot * $riser_pitch}]
 }
 
+proc by_left {spans a b} {
+    return [expr {[lindex [dict get $spans $a] 0] < [lindex [dict get $spans $b] 0] ? -1 : 1}]
+}
+
 # tracks: up-only nets lowest, then nets both ways, then down-only nets,
 # each class packed left to right so that nets whose spans do not overlap
 # share a track
@@ -524,46 +554,98 @@ for {set channel 0} {$channel <= [llength $rows]} {incr channel} {
         set class [expr {$net ni $downs ? 0 : ($net in $ups ? 1 : 2)}]
         lset classes $class [concat [lindex $classes $class] [list $net]]
     }
-    set count 0
-    foreach class $classes {
-        set spans {}
-        foreach net $class {
-            set xs {}
-            foreach tap $taps {
-                lassign $tap tap_net x y direction index
-                if {$tap_net ne $net} {
-                    continue
-                }
-                set group [lindex $groups $index]
-                set row [row_index [dict get $group row]]
-                if {($direction eq "up" ? $row + 1 : $row) == $channel} {
-                    lappend xs [expr {$x + [dict get $group shift]}]
-                }
-            }
-            if {[dict exists $riser_x $net]} {
-                lappend xs [dict get $riser_x $net]
-            }
-            lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    # tap pairs closer than Metal2 allows fix which of two nets lies lower
+    set channel_taps {}
+    foreach tap $taps {
+        lassign $tap net x y direction index
+        if {[string match _* $net]} {
+            continue
         }
-        set ends {}
-        foreach span [lsort -real -index 1 $spans] {
-            lassign $span net low high
-            set chosen -1
-            for {set index 0} {$index < [llength $ends]} {incr index} {
-                if {[lindex $ends $index] + $track_gap < $low} {
-                    set chosen $index
+        set group [lindex $groups $index]
+        set row [row_index [dict get $group row]]
+        if {($direction eq "up" ? $row + 1 : $row) == $channel} {
+            lappend channel_taps [list $net [expr {$x + [dict get $group shift]}] $direction]
+        }
+    }
+    set below [dict create]
+    foreach net [concat {*}$classes] {
+        dict set below $net {}
+    }
+    foreach first $channel_taps {
+        lassign $first net x direction
+        foreach second $channel_taps {
+            lassign $second other ox odirection
+            if {$other eq $net || abs($ox - $x) >= 0.41 || $direction ne "up" || $odirection ne "down"} {
+                continue
+            }
+            dict lappend below $other $net
+        }
+    }
+    set spans [dict create]
+    foreach net [concat {*}$classes] {
+        set xs {}
+        foreach tap $channel_taps {
+            if {[lindex $tap 0] eq $net} {
+                lappend xs [lindex $tap 1]
+            }
+        }
+        if {[dict exists $riser_x $net]} {
+            lappend xs [dict get $riser_x $net]
+        }
+        dict set spans $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    set order {}
+    set rank 0
+    foreach class $classes {
+        foreach net [lsort -command [list by_left $spans] $class] {
+            lappend order $net
+        }
+    }
+    set count 0
+    set occupied {}
+    set placed_nets [dict create]
+    while {[llength $order]} {
+        set found -1
+        for {set index 0} {$index < [llength $order]} {incr index} {
+            set net [lindex $order $index]
+            set ready 1
+            foreach other [dict get $below $net] {
+                if {![dict exists $placed_nets $other]} {
+                    set ready 0
+                }
+            }
+            if {$ready} {
+                set found $index
+                break
+            }
+        }
+        if {$found < 0} {
+            error "channel $channel: nets that must lie below each other: $order"
+        }
+        set net [lindex $order $found]
+        set order [lreplace $order $found $found]
+        set floor 0
+        foreach other [dict get $below $net] {
+            set floor [expr {max($floor, [dict get $placed_nets $other] + 1)}]
+        }
+        lassign [dict get $spans $net] low high
+        for {set track $floor} {1} {incr track} {
+            set free 1
+            foreach used $occupied {
+                lassign $used used_track used_low used_high
+                if {$used_track == $track && $low < $used_high + $track_gap && $used_low < $high + $track_gap} {
+                    set free 0
                     break
                 }
             }
-            if {$chosen < 0} {
-                set chosen [llength $ends]
-                lappend ends $high
-            } else {
-                lset ends $chosen $high
+            if {$free} {
+                break
             }
-            dict set track_of $channel $net [expr {$count + $chosen}]
         }
-        incr count [llength $ends]
+        lappend occupied [list $track $low $high]
+        dict set placed_nets $net $track
+        dict set track_of $channel $net $track
+        set count [expr {max($count, $track + 1)}]
     }
     dict set tracks $channel $count
 }
@@ -576,8 +658,8 @@ proc row_extent {row} {
     foreach group $::groups {
         if {[dict get $group row] eq $row} {
             lassign [ring_box $group] left bottom right top
-            set low [expr {min($low, $bottom - 0.9)}]
-            set high [expr {max($high, $top + 0.9)}]
+            set low [expr {min($low, $bottom - $::row_pad)}]
+            set high [expr {max($high, $top + $::row_pad)}]
         }
     }
     return [list $low $high]
