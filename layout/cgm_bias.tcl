@@ -12,9 +12,9 @@ set riser_pitch 0.90
 set riser_half 0.20
 set track_gap 0.80
 set group_gap 1.6
-set row_pad 0.40
-set ring_margin 1.00
-set channel_pad 0.40
+set row_pad 0.20
+set ring_margin 0.60
+set channel_pad 0.20
 set rail_height 2.00
 set ports {vdd vss trim2 trim1 trim0 vb1 icasc vbf nbias vb2 en enb}
 
@@ -426,7 +426,7 @@ foreach group $groups {
         lappend taps {*}[item_taps $item $index]
     }
     lassign [ring_box $group] left bottom right top
-    lappend taps [list [dict get $group bulk] [expr {$left + 0.6}] $top up $index ring]
+    lappend taps [list [dict get $group bulk] $left $top up $index ring]
     incr index
 }
 
@@ -510,7 +510,7 @@ foreach net $risers {
         set pin_slot [expr {$pin_slot + 1}]
     } else {
         set xs [lsort -real [dict get $tap_x $net]]
-        set want [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $riser_pitch)}]
+        set want [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $riser_pitch - 0.5) + 0.5}]
         for {set step 0} {$step < 400} {incr step} {
             set slot [expr {$want + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
             if {[riser_free $slot $low $high]} {
@@ -666,7 +666,7 @@ proc row_extent {row} {
 }
 set row_y [dict create]
 set track_y [dict create]
-set y $rail_height
+set y [expr {$rail_height + 0.1}]
 for {set channel 0} {$channel <= [llength $rows]} {incr channel} {
     set y [expr {$y + $channel_pad}]
     if {[dict exists $track_of $channel]} {
@@ -682,7 +682,7 @@ for {set channel 0} {$channel <= [llength $rows]} {incr channel} {
         set y [expr {$y - $low + $high}]
     }
 }
-set block_top [expr {$y + $rail_height}]
+set block_top [expr {$y + 0.1 + $rail_height}]
 set block_left 1e9
 set block_right -1e9
 foreach group $groups {
