@@ -6,8 +6,8 @@ source layout/procs.tcl
 # stripes. A net that reaches more than one channel, and every port, gets a
 # Metal4 riser in the column between the arrays and the right-hand devices.
 
-set track_pitch 0.62
-set track_half 0.18
+set track_pitch 0.56
+set track_half 0.15
 set riser_pitch 0.90
 set riser_half 0.20
 set track_gap 0.80
@@ -32,6 +32,7 @@ proc unit {type w l nf} {
         n  {set cell [device sg13_lv_nmos w $w l $l nf $nf guard 0 conn_gates 1 topc 0 botc 1 viagate 0]}
         p  {set cell [device sg13_lv_pmos w $w l $l nf $nf guard 0 conn_gates 1 topc 0 botc 1 viagate 0]}
         pt {set cell [device sg13_lv_pmos w $w l $l nf $nf guard 0 conn_gates 1 topc 1 botc 0 viagate 0]}
+        nt {set cell [device sg13_lv_nmos w $w l $l nf $nf guard 0 conn_gates 1 topc 1 botc 0 viagate 0]}
         nx {set cell [device sg13_lv_nmos w $w l $l nf $nf guard 0 conn_gates 0 topc 0 botc 0 viagate 0]}
         px {set cell [device sg13_lv_pmos w $w l $l nf $nf guard 0 conn_gates 0 topc 0 botc 0 viagate 0]}
         r  {set cell [device rppd w $w l $l bar 0 guard 0]}
@@ -64,11 +65,11 @@ proc repeat {count args} {
 # rows from the bottom up
 set rows {caps passives sums cascodes trim switches pmirror pcasc}
 
-# decoupling
+# decoupling on the vss rail, its stripes taken down straight onto the rail
 group caps {c 0} vss 0.8 [list \
-    [list xrep_cap n 10 2 15 [repeat 16 vss] vb1] \
-    [list xsink_cap n 10 2 10 [repeat 11 vss] nbias] \
-    [list xfol_cap n 10 2 15 [repeat 16 vss] vbf]]
+    [list xrep_cap nt 10 2 15 [repeat 16 v:vss] vb1] \
+    [list xsink_cap nt 10 2 10 [repeat 11 v:vss] nbias] \
+    [list xfol_cap nt 10 2 15 [repeat 16 v:vss] vbf]]
 
 # resistors in series segments of 6 to 8 um, with links (nets _*) joined on
 # Metal2
@@ -201,7 +202,6 @@ group passives {c 32} vdd 0 [list \
 
 # pmos misc
 group switches next vdd 0.5 {
-    {xpcasc_diode p 6 0.25 1 {psource pcascode} pcascode}
     {xpin_invp p 0.6 0.13 1 {vdd select2} trim2}
     {xen_invp p 0.6 0.13 1 {vdd enb} en}
     {xoff_pgate p 1 0.13 1 {vdd pgate} en}
@@ -265,7 +265,7 @@ proc pack {} {
 proc stripes {item} {
     lassign [dict get $item size] left bottom right top
     set nf [dict get $item nf]
-    set margin [expr {[dict get $item type] in {n nx} ? 0.30 : 0.92}]
+    set margin [expr {[dict get $item type] in {n nx nt} ? 0.30 : 0.92}]
     set pitch [expr {($right - $left - $margin) / $nf}]
     set centre [expr {[dict get $item origin] + ($left + $right) / 2.0}]
     set result {}
@@ -334,6 +334,9 @@ group sums next vdd 0.5 {
 group cascodes next ffeed 0.5 {
     {xfol_turn p 4 0.5 1 {ffeed fturn} fsrc}}
 
+group pcasc next vdd 0.5 {
+    {xpcasc_diode p 6 0.25 1 {psource pcascode} pcascode}}
+
 # replicas of the core and of the follower at the top edge
 group pcasc next vss 0.5 {
     {xrep_dummy n 3.75 0.13 1 {vss vss} vss}
@@ -376,7 +379,7 @@ proc item_taps {item index} {
         return $taps
     }
     set x [expr {$origin + ($left + $right) / 2.0}]
-    if {$type eq "pt"} {
+    if {$type in {pt nt}} {
         lappend taps [list [dict get $item gate] $x [expr {$top + 0.15}] up $index gate]
     } else {
         lappend taps [list [dict get $item gate] $x [expr {$bottom - 0.15}] down $index gate]
@@ -406,15 +409,19 @@ proc ring_box {group} {
 
 # a group anchored "next" follows the previous group of its row
 set row_right [dict create]
+set row_bulk [dict create]
 set index 0
 foreach group $groups {
     set row [dict get $group row]
     lassign [ring_box $group] left bottom right top
     if {[dict get $group anchor] eq "next"} {
-        dict set group shift [expr {[dict get $row_right $row] + $group_gap - $left}]
+        # two nwells on different nets need 0.62 um between them
+        set gap [expr {[dict get $group bulk] ne "vss" && [dict get $row_bulk $row] ne "vss" ? 2.0 : $group_gap}]
+        dict set group shift [expr {[dict get $row_right $row] + $gap - $left}]
         lset groups $index $group
     }
     dict set row_right $row [expr {$right + [dict get $group shift]}]
+    dict set row_bulk $row [dict get $group bulk]
     puts "extent $row [dict get $group anchor] [format %.1f [expr {$left + [dict get $group shift]}]] [format %.1f [expr {$right + [dict get $group shift]}]]"
     incr index
 }
@@ -668,13 +675,19 @@ set row_y [dict create]
 set track_y [dict create]
 set y [expr {$rail_height + 0.1}]
 for {set channel 0} {$channel <= [llength $rows]} {incr channel} {
-    set y [expr {$y + $channel_pad}]
-    if {[dict exists $track_of $channel]} {
+    if {$channel == 0 && [dict keys [dict get $track_of 0]] eq "vss"} {
+        # the rail itself is the only track below the decoupling
+        dict set track_y 0 vss [expr {$rail_height / 2.0}]
+        set y $rail_height
+    } else {
+        set y [expr {$y + $channel_pad}]
+        if {[dict exists $track_of $channel]} {
         dict for {net track} [dict get $track_of $channel] {
-            dict set track_y $channel $net [expr {$y + $track_half + $track * $track_pitch}]
+                dict set track_y $channel $net [expr {$y + $track_half + $track * $track_pitch}]
+            }
         }
+        set y [expr {$y + [dict get $tracks $channel] * $track_pitch + $channel_pad}]
     }
-    set y [expr {$y + [dict get $tracks $channel] * $track_pitch + $channel_pad}]
     if {$channel < [llength $rows]} {
         set row [lindex $rows $channel]
         lassign [row_extent $row] low high
