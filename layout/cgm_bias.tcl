@@ -334,9 +334,6 @@ group sums next vdd 0.5 {
 group cascodes next ffeed 0.5 {
     {xfol_turn p 4 0.5 1 {ffeed fturn} fsrc}}
 
-group pcasc next vdd 0.5 {
-    {xpcasc_diode p 6 0.25 1 {psource pcascode} pcascode}}
-
 # replicas of the core and of the follower at the top edge
 group pcasc next vss 0.5 {
     {xrep_dummy n 3.75 0.13 1 {vss vss} vss}
@@ -344,6 +341,10 @@ group pcasc next vss 0.5 {
     {xrep_cascode n 3.75 0.13 2 {rdrain vb1 rdrain} vb2}}
 group pcasc next vss 0.5 {
     {xfol_sense n 5 0.13 1 {fsrc ffeed} vbf}}
+
+# pcascode diode at the left end of its cascodes
+group pcasc {c -47.5} vdd 0.5 {
+    {xpcasc_diode p 6 0.25 1 {psource pcascode} pcascode}}
 pack
 
 # pass 2: taps, rings and channels
