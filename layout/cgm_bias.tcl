@@ -12,9 +12,9 @@ set riser_pitch 0.90
 set riser_half 0.20
 set track_gap 0.80
 set group_gap 1.6
-set row_pad 0.20
-set ring_margin 0.60
-set channel_pad 0.20
+set row_pad 0.10
+set ring_margin 0.40
+set channel_pad 0.10
 set rail_height 2.00
 set ports {vdd vss trim2 trim1 trim0 vb1 icasc vbf nbias vb2 en enb}
 
