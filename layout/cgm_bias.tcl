@@ -87,7 +87,7 @@ proc series {name w l count first last prefix} {
     }
     return $items
 }
-group passives {c -33} vss 0.9 [concat \
+group passives {c -28} vss 0.9 [concat \
     [series xref_res 2 6.05 4 degen vss r] \
     [list {xcn_rtop r 0.5 2.6 {cntop cnsrc}}] \
     [series xcn_rbot 0.5 7.45 8 cnsrc vss c] \
@@ -103,7 +103,7 @@ set wcasc {}
 for {set index 0} {$index <= 32} {incr index} {
     lappend wcasc [expr {$index % 2 ? "pgate" : "wdrain"}]
 }
-group cascodes {c -27} vss 0.6 [list \
+group cascodes {c -25} vss 0.6 [list \
     {xsink_diode n 4 0.5 1 {vss nbias} nbias} \
     [list xref_dcasc n 5 1 12 $dcasc vcn] \
     [list xref_wcasc n 5 0.5 32 $wcasc vcn] \
@@ -139,7 +139,7 @@ foreach name $half {
     lappend items [list xtrim_$name n 2 2 1 [lreverse [dict get $legs $name]] tdiode]
 }
 lappend items {xtrim_dummy n 2 2 1 {vss vss} vss}
-group trim {c -12} vss 0.5 $items
+group trim {c -13} vss 0.5 $items
 group trim next vss 0.6 {
     {xpin_pull0 nx 0.15 10 1 {vss trim0} vdd}
     {xpin_pullen nx 0.15 10 1 {vss en} vdd}}
@@ -195,7 +195,7 @@ foreach name [lreverse $sum_units] {
     lappend smirror [expr {$name eq "R" ? "smid" : "rmid"}] vdd
 }
 set smirror [concat $smirror icasc [lreverse $smirror]]
-group passives {c 32} vdd 0 [list \
+group passives {c 21} vdd 0 [list \
     {xsum_dummy p 8 1 1 {vdd vdd} vdd} \
     [list xsum_mirror p 8 1 30 $smirror psum] \
     {xsum_dummy p 8 1 1 {vdd vdd} vdd}]
@@ -209,6 +209,8 @@ group switches next vdd 0.5 {
     {xoff_famp p 0.5 0.13 1 {vdd famp} en}
     {xfol_mirror p 2 0.5 1 {vdd famp} famp}
     {xfol_pass p 2 0.5 8 {vdd vbf vdd vbf vdd vbf vdd vbf vdd} famp}}
+group switches next vss 0.6 {
+    {xpin_pull1 nx 0.15 10 1 {vss trim1} vdd}}
 # pass 1: generate, measure and pack
 # placed: group index, name, type, cell, x of origin, bbox relative to origin
 set placed {}
@@ -324,9 +326,8 @@ set sum_x [group_stripes passives xsum_mirror]
 lappend sum_cascodes [list xscasc_dummy pt 8 0.25 2 {vdd vdd vdd} vdd [expr {[lindex $sum_x 1] - 2.76}]]
 lappend sum_cascodes [list xscasc_dummy pt 8 0.25 2 {vdd vdd vdd} vdd [expr {[lindex $sum_x end-1] + 2.76}]]
 group sums at vdd 0 $sum_cascodes
-group sums {c -43} vss 0.6 {
-    {xpin_pull2 nx 0.15 10 1 {vss trim2} vdd}
-    {xpin_pull1 nx 0.15 10 1 {vss trim1} vdd}}
+group sums {c -47} vss 0.6 {
+    {xpin_pull2 nx 0.15 10 1 {vss trim2} vdd}}
 group sums next vdd 0.5 {
     {xstart_pullup px 0.15 10 3 {vdd pull1 pull2 sense} vss}}
 
@@ -510,7 +511,7 @@ proc riser_free {slot low high} {
     }
     return 1
 }
-set pin_slot [expr {-([llength $ports] - 3) / 2.0}]
+set pin_slot [expr {-([llength $ports] - 3) / 2.0 - 1}]
 foreach net $risers {
     lassign [riser_range $net] low high
     if {$net in $ports && $net ni {vdd vss}} {
@@ -701,8 +702,8 @@ set block_left 1e9
 set block_right -1e9
 foreach group $groups {
     lassign [ring_box $group] left bottom right top
-    set block_left [expr {min($block_left, $left + [dict get $group shift] - 1.0)}]
-    set block_right [expr {max($block_right, $right + [dict get $group shift] + 1.0)}]
+    set block_left [expr {min($block_left, $left + [dict get $group shift] - 0.7)}]
+    set block_right [expr {max($block_right, $right + [dict get $group shift] + 0.7)}]
 }
 foreach x [dict values $riser_x] {
     set block_left [expr {min($block_left, $x - 1.0)}]
