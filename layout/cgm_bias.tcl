@@ -15,7 +15,7 @@ set group_gap 1.6
 set row_pad 0.10
 set ring_margin 0.40
 set channel_pad 0.10
-set rail_height 2.00
+set rail_height 1.40
 set ports {vdd vss trim2 trim1 trim0 vb1 icasc vbf nbias vb2 en enb}
 
 load cgm_bias -silent
@@ -424,7 +424,6 @@ foreach group $groups {
     }
     dict set row_right $row [expr {$right + [dict get $group shift]}]
     dict set row_bulk $row [dict get $group bulk]
-    puts "extent $row [dict get $group anchor] [format %.1f [expr {$left + [dict get $group shift]}]] [format %.1f [expr {$right + [dict get $group shift]}]]"
     incr index
 }
 
@@ -659,7 +658,6 @@ for {set channel 0} {$channel <= [llength $rows]} {incr channel} {
     dict set tracks $channel $count
 }
 
-puts "tracks $tracks"
 # row heights and channel heights, bottom up
 proc row_extent {row} {
     set low 1e9
@@ -702,8 +700,9 @@ set block_left 1e9
 set block_right -1e9
 foreach group $groups {
     lassign [ring_box $group] left bottom right top
-    set block_left [expr {min($block_left, $left + [dict get $group shift] - 0.7)}]
-    set block_right [expr {max($block_right, $right + [dict get $group shift] + 0.7)}]
+    set edge [expr {[dict get $group bulk] eq "vss" ? 0.3 : 0.7}]
+    set block_left [expr {min($block_left, $left + [dict get $group shift] - $edge)}]
+    set block_right [expr {max($block_right, $right + [dict get $group shift] + $edge)}]
 }
 foreach x [dict values $riser_x] {
     set block_left [expr {min($block_left, $x - 1.0)}]
@@ -846,19 +845,21 @@ dict for {net x} $riser_x {
     set ys [dict get $riser_span $net]
     set y1 [tcl::mathfunc::min {*}$ys]
     set y2 [tcl::mathfunc::max {*}$ys]
+    set bottom [expr {$y1 - $track_half}]
+    set top [expr {$y2 + $track_half}]
     if {$net eq "vss"} {
-        set y1 1.0
+        set bottom 0.3
     } elseif {$net in $ports} {
-        set y2 $block_top
+        set top $block_top
     }
-    rect m4 [expr {$x - $riser_half}] [expr {$y1 - $track_half}] [expr {$x + $riser_half}] [expr {$y2 + $track_half}]
+    rect m4 [expr {$x - $riser_half}] $bottom [expr {$x + $riser_half}] $top
     foreach y $ys {
         rect via3 [expr {$x - $riser_half}] [expr {$y - $track_half}] [expr {$x + $riser_half}] [expr {$y + $track_half}]
     }
     if {$net eq "vss"} {
-        rect via3 [expr {$x - $riser_half}] 0.6 [expr {$x + $riser_half}] 1.4
+        rect via3 [expr {$x - $riser_half}] 0.3 [expr {$x + $riser_half}] 1.1
     } elseif {$net eq "vdd"} {
-        rect via3 [expr {$x - $riser_half}] [expr {$block_top - 1.4}] [expr {$x + $riser_half}] [expr {$block_top - 0.6}]
+        rect via3 [expr {$x - $riser_half}] [expr {$block_top - 1.1}] [expr {$x + $riser_half}] [expr {$block_top - 0.3}]
     }
 }
 
