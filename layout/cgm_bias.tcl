@@ -71,8 +71,8 @@ group caps {c 0} vss 0.8 [list \
     [list xsink_cap nt 10 2 10 [repeat 11 v:vss] nbias] \
     [list xfol_cap nt 10 2 15 [repeat 16 v:vss] vbf]]
 
-# resistors in series segments of 6 to 8 um, with links (nets _*) joined on
-# Metal2
+# resistors in series segments of about 12 um, with links (nets _*) joined
+# on Metal2
 proc series {name w l count first last prefix} {
     set nodes [list $first]
     for {set index 1} {$index < $count} {incr index} {
@@ -87,12 +87,15 @@ proc series {name w l count first last prefix} {
     }
     return $items
 }
-group passives {c -28} vss 0.9 [concat \
-    [series xref_res 2 6.05 4 degen vss r] \
+group passives {c -37.5} vss 0.9 [concat \
+    [series xref_res 2 12.1 2 degen vss r] \
     [list {xcn_rtop r 0.5 2.6 {cntop cnsrc}}] \
-    [series xcn_rbot 0.5 7.45 8 cnsrc vss c] \
-    [series xpcasc_res 0.5 8 10 vdd psource p] \
-    [series xfol_res 0.5 6.125 4 fsrc vss f]]
+    [series xcn_rbot 0.5 11.92 5 cnsrc vss c] \
+    [series xpcasc_res 0.5 10 8 vdd psource p] \
+    [series xfol_res 0.5 12.25 2 fsrc vss f]]
+group passives next vss 0.6 {
+    {xpin_pull0 nx 0.15 10 1 {vss trim0} vdd}
+    {xpin_pullen nx 0.15 10 1 {vss en} vdd}}
 
 # nmos cascodes and diodes
 set dcasc {}
@@ -103,7 +106,7 @@ set wcasc {}
 for {set index 0} {$index <= 32} {incr index} {
     lappend wcasc [expr {$index % 2 ? "pgate" : "wdrain"}]
 }
-group cascodes {c -25} vss 0.6 [list \
+group cascodes {c -23.5} vss 0.6 [list \
     {xsink_diode n 4 0.5 1 {vss nbias} nbias} \
     [list xref_dcasc n 5 1 12 $dcasc vcn] \
     [list xref_wcasc n 5 0.5 32 $wcasc vcn] \
@@ -139,13 +142,10 @@ foreach name $half {
     lappend items [list xtrim_$name n 2 2 1 [lreverse [dict get $legs $name]] tdiode]
 }
 lappend items {xtrim_dummy n 2 2 1 {vss vss} vss}
-group trim {c -13} vss 0.5 $items
-group trim next vss 0.6 {
-    {xpin_pull0 nx 0.15 10 1 {vss trim0} vdd}
-    {xpin_pullen nx 0.15 10 1 {vss en} vdd}}
+group trim {c 0} vss 0.5 $items
 
 # switches, start-up and power-down
-group switches {c -27} vss 0.5 {
+group switches {c -25.3} vss 0.5 {
     {xpcasc_sink n 2 2 4 {pswitch pcascode pswitch pcascode pswitch} tdiode}
     {xstart_sense n 2 2 2 {vss sense vss} tdiode}
     {xpcasc_switch n 1 0.13 4 {vss pswitch vss pswitch vss} vdd}
@@ -180,7 +180,7 @@ foreach name [lreverse $mirror_units] {
     lappend pmirror [dict get $mirror_net $name] vdd
 }
 lappend pmirror cmid
-group pmirror {c 0} vdd 0 [list \
+group pmirror {c -1.5} vdd 0 [list \
     {xmirror_dummy p 6 0.85 1 {vdd vdd} vdd} \
     [list xmirror_left p 6 0.85 32 $pmirror pgate] \
     {xtrim_feed p 6 0.85 1 {vdd tgate} pgate} \
@@ -195,7 +195,7 @@ foreach name [lreverse $sum_units] {
     lappend smirror [expr {$name eq "R" ? "smid" : "rmid"}] vdd
 }
 set smirror [concat $smirror icasc [lreverse $smirror]]
-group passives {c 21} vdd 0 [list \
+group passives {c 27} vdd 0 [list \
     {xsum_dummy p 8 1 1 {vdd vdd} vdd} \
     [list xsum_mirror p 8 1 30 $smirror psum] \
     {xsum_dummy p 8 1 1 {vdd vdd} vdd}]
@@ -326,7 +326,7 @@ set sum_x [group_stripes passives xsum_mirror]
 lappend sum_cascodes [list xscasc_dummy pt 8 0.25 2 {vdd vdd vdd} vdd [expr {[lindex $sum_x 1] - 2.76}]]
 lappend sum_cascodes [list xscasc_dummy pt 8 0.25 2 {vdd vdd vdd} vdd [expr {[lindex $sum_x end-1] + 2.76}]]
 group sums at vdd 0 $sum_cascodes
-group sums {c -47} vss 0.6 {
+group sums {c -46.5} vss 0.6 {
     {xpin_pull2 nx 0.15 10 1 {vss trim2} vdd}}
 group sums next vdd 0.5 {
     {xstart_pullup px 0.15 10 3 {vdd pull1 pull2 sense} vss}}
@@ -344,7 +344,7 @@ group pcasc next vss 0.5 {
     {xfol_sense n 5 0.13 1 {fsrc ffeed} vbf}}
 
 # pcascode diode at the left end of its cascodes
-group pcasc {c -47.5} vdd 0.5 {
+group pcasc {c -49} vdd 0.5 {
     {xpcasc_diode p 6 0.25 1 {psource pcascode} pcascode}}
 pack
 
@@ -787,6 +787,7 @@ foreach {net ends} $links {
 
 # Metal2 taps to their tracks
 set spans [dict create]
+set vias [dict create]
 set vertical {}
 foreach tap $taps {
     lassign $tap net x y direction index kind
@@ -801,7 +802,21 @@ foreach tap $taps {
     set ty [dict get $track_y $channel $net]
     set end [expr {$direction eq "up" ? $ty + $track_half : $ty - $track_half}]
     rect m2 [expr {$x - 0.10}] [expr {min($y, $end)}] [expr {$x + 0.10}] [expr {max($y, $end)}]
-    rect via2 [expr {$x - 0.10}] [expr {$ty - $track_half}] [expr {$x + 0.10}] [expr {$ty + $track_half}]
+    # two taps of one net too close for two vias share the first via
+    set near {}
+    if {[dict exists $vias $channel,$net]} {
+        foreach other [dict get $vias $channel,$net] {
+            if {abs($other - $x) < 0.45} {
+                set near $other
+            }
+        }
+    }
+    if {$near eq ""} {
+        rect via2 [expr {$x - 0.10}] [expr {$ty - $track_half}] [expr {$x + 0.10}] [expr {$ty + $track_half}]
+        dict lappend vias $channel,$net $x
+    } else {
+        rect m2 [expr {min($x, $near) - 0.15}] [expr {$ty - $track_half}] [expr {max($x, $near) + 0.15}] [expr {$ty + $track_half}]
+    }
     dict lappend spans $channel,$net $x
     lappend vertical [list $net $x [expr {min($y, $end)}] [expr {max($y, $end)}] $direction [dict get $group row]]
 }
