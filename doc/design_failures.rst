@@ -308,3 +308,29 @@ signoff/sf_buffer.toml``). The gate buses were narrowed from 0.5 to
 0.3 um and moved apart and away from the vdd bus, which gives 29.7 and
 32.5 fF and 14.33 dB. The rest comes from buses that span the interleaved
 follower row, as set out in the sf_buffer section of the layout document.
+
+Compact cgm_bias
+----------------
+
+Several faults were met while cgm_bias was redrawn in side-by-side rows,
+each reported by ``signoff run signoff/cgm_bias.toml --only drc,lvs``.
+
+- The pins sit on a 0.9 um grid offset by half a pitch from the other
+  risers, so a pin riser and its neighbour came 0.45 um apart (8 errors of
+  M4.b). Every riser now uses the pins' grid.
+- With the channel margins narrowed, the lowest track came 0.2 um from the
+  vss rail, under the 0.24 um of M3.e. The first channel now starts 0.1 um
+  higher.
+- Two pmos groups placed 1.6 um apart left 0.4 um between their nwells,
+  under the 0.62 um of NW.b. Neighbouring pmos groups are now 2.0 um apart.
+- The decoupling, drawn with its gate contacts at the top, was given the
+  pmos stripe pitch, so its taps missed the generator's stripes and met
+  them on Metal2 (16 errors of M2.b). Every nmos now takes the nmos pitch.
+- Two taps of one net 0.31 um apart each had a Via2 on the same track
+  (V2.b). The second tap now joins the first one's via on Metal2.
+
+xref_res was first split into four segments of 6.05 um. The two added
+contacts raised its resistance, and iref fell from 61.33 uA to 59.61 uA
+at typical (the ac bench of ``signoff run signoff/cgm_bias.toml`` on commit
+a1b5522). The resistor is back in two segments of 12.1 um, as drawn before,
+and the run on commit 11bce3d gives 61.34 uA.

@@ -330,44 +330,53 @@ cgm_bias
 The constant-gm bias is drawn by ``layout/cgm_bias.tcl`` from the same kit
 generators (sg13_lv_nmos, sg13_lv_pmos and rppd). Every device of
 ``circuit/cgm_bias.spice`` is drawn with the sizes and finger counts that the
-schematic gives. Its rows of transistors lie one above the other, each
-group in its own tap ring, a ptap ring on vss for nmos and an ntap ring in
-an nwell on vdd for pmos. Every source, drain and gate is taken straight up
-or down on Metal2 to a Metal3 track in the channel beside its row. A net
-that reaches more than one channel, and every port, has a Metal4 riser in a
-column to the right of the arrays, so that no wire bends.
+schematic gives. The devices stand in eight rows, and most rows hold two or
+three groups side by side, each group in its own tap ring (a ptap ring on vss
+for nmos, an ntap ring in an nwell on vdd for pmos). Every source, drain and
+gate is taken straight up or down on Metal2 to a Metal3 track in the channel
+beside its row. Nets whose spans in a channel do not overlap share a track,
+so the nine channels hold 71 tracks. A net that reaches more than one
+channel, and every port, has a Metal4 riser over the devices, placed near
+the middle of its taps or at its pin. No wire bends.
 
 .. image:: layout_cgm_bias.png
 
-Floor plan
-----------
+The picture is made from ``build/gds/cgm_bias.gds`` with KLayout's
+LayoutView and the kit's layer properties.
 
-From the bottom up, the cell contains:
+Floor plan
+~~~~~~~~~~
+
+The cell is 104.1 um x 114.7 um (11941 um2), from x = -52.57 to 51.56 um and
+y = 0 to 114.67 um. From the bottom up, it contains:
 
 - the vss rail on Metal3 along the bottom edge
-- the decoupling capacitors xrep_cap and xfol_cap in 2u fingers
-- xsink_cap and the resistors, xcn_rbot, xpcasc_res, xfol_res and xref_res
-  drawn as series segments of 12.1 to 16 um joined on Metal2
-- the constant-gm row, with the replica of the input pair and its cascode
-  (xrep_diode1/2, xrep_cascode) at the left edge and xfol_sense at the right
-  edge
-- the nmos cascodes xref_dcasc and xref_wcasc, xtrim_cascode, xtrim_level
-  and the diodes xcn_diode and xsink_diode
-- the trim array
-- the switches, start-up, inverters and power-down switches
-- the pin pull-downs and xfol_load
-- the pgate mirror row, with its cascode row above it
-- the psum mirror row, with its cascode row above it
-- the remaining pmos devices, with xfol_turn in a well of its own on ffeed
-  at the right edge
+- the decoupling xrep_cap, xsink_cap and xfol_cap in one ring, their sources
+  and drains dropped straight onto the vss rail and their gates taken up
+- the resistors in series segments of 10 to 12.25 um joined on Metal2
+  (xref_res in two segments of 12.1 um, xcn_rbot in five, xpcasc_res in
+  eight, xfol_res in two), the pull-downs of trim0 and en, and the psum
+  mirror row on the right
+- the psum cascode row above its mirror row, with the trim2 pull-down and
+  the start-up pull-up chain on the left
+- the nmos cascodes and diodes on the left, the constant-gm row in the
+  middle and xfol_turn in a well of its own on ffeed at the right
+- the trim array, centred
+- the switches, start-up and power-down nmos, xfol_load, the small pmos
+  devices and the trim1 pull-down
+- the pgate mirror row
+- the pgate cascode row above its mirror row, with xpcasc_diode at its left
+  end and the pair replica (xrep_diode1/2, xrep_cascode) and xfol_sense at
+  its right end, along the top edge
 - the vdd rail on Metal3 along the top edge
 
-The left edge (x = -45.5 um) is meant to face the input core and the right
-edge (x = 85.1 um) the buffer. The riser column holds 37 Metal4 risers
-between x = 45.8 and 78.6 um.
+The top edge faces the input core. The pgate cascode row takes the middle of
+the top row, so the pair replica lies at x = 42.5 to 47.7 um, about 45 um to
+the right of the vb1 and vb2 pins. The decoupling needs no channel below it,
+because the vss rail is its only track there.
 
 Matching
---------
+~~~~~~~~
 
 In the constant-gm row, xref_wide is two diffusions of 32 fingers, one on
 each side of a three-finger diffusion that holds the three diode fingers,
@@ -393,11 +402,69 @@ xtrim_fixed, D xtrim_diode, L0 to L2 xtrim_leg0 to 2). Only the odd counts
 of xtrim_fixed and xtrim_leg0 leave the centre, by half a unit.
 
 Ports
------
+~~~~~
 
 Every port is at the outline. The signal ports are labelled on the top ends
-of their Metal4 risers, 0.4 um wide and 0.8 um long, at y = 247.89 to
-248.69 um.
+of their Metal4 risers, 0.4 um wide, from y = 113.87 um to the top edge. The
+pin row is centred at x = -0.9 um, and the cell's centre is at x = -0.5 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place (um)
+   * - vss
+     - Metal3
+     - rail along the bottom edge, y = 0 to 1.4
+   * - vdd
+     - Metal3
+     - rail along the top edge, y = 113.27 to 114.67
+   * - trim2, trim1, trim0
+     - Metal4
+     - top edge, x = -4.95, -4.05, -3.15
+   * - vb1, icasc, vbf, nbias, vb2
+     - Metal4
+     - top edge, x = -2.25, -1.35, -0.45, 0.45, 1.35
+   * - en, enb
+     - Metal4
+     - top edge, x = 2.25, 3.15
+
+The x values are the centres of the pins.
+
+Results
+~~~~~~~
+
+``signoff run signoff/cgm_bias.toml -j 2 -v`` on commit 11bce3d gives
+SIGNOFF PASS (run folder ``build/signoff/cgm_bias``). DRC finds no error in
+the kit's deck, LVS matches circuit/cgm_bias.spice (78 devices, 12 ports),
+and ``tools/rules.tcl`` passes with 5.83 um as the largest distance from N+
+to a substrate tie. Magic's netlist (``signoff extract layout/extract.toml
+cgm_bias``) holds 460 transistors and 18 rppd segments. ``make merged``
+merges the fingers into 73 devices named after the schematic and drops 21
+dummies, and the gain row simulates that netlist. The planted fault
+``signoff/faults/cgm_bias_mirror.patch``, which takes the gate of
+xtrim_feed to pcascode, fails LVS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - area
+     - 11941 um2 (104.1 um x 114.7 um)
+   * - wiring capacitance, all nets
+     - 1769.5 fF
+   * - gain at 1 GHz, tt
+     - 14.89 dB
+   * - gain at 1 GHz, slow_hot and slow_cold
+     - 14.54 dB and 14.60 dB
+   * - gain at 1 GHz, fast_cold and fast_hot
+     - 15.04 dB and 14.35 dB
+
+The drawing of commit a73b110 stacked every row in one column, with a track
+of its own for each net and a column of 37 risers at the side. Its sign-off
+run gave 32505 um2 and 2459 fF.
 
 casc_bias
 ---------
@@ -551,35 +618,6 @@ Every port is labelled in the top cell, at the outline.
    * - Port
      - Layer
      - Place (um)
-   * - vss
-     - Metal3
-     - rail along the bottom edge, y = 0 to 2
-   * - vdd
-     - Metal3
-     - rail along the top edge, y = 246.69 to 248.69
-   * - trim2, trim1, trim0
-     - Metal4
-     - top edge, x = 47.80, 48.70, 49.60
-   * - vb1, icasc, vbf, nbias, vb2
-     - Metal4
-     - top edge, x = 50.50, 51.40, 52.30, 53.20, 54.10
-   * - en, enb
-     - Metal4
-     - top edge, x = 55.00, 55.90
-
-Results
--------
-
-``signoff run signoff/cgm_bias.toml -j 2 -v`` gives SIGNOFF PASS. DRC finds
-no error in the kit's deck, LVS matches circuit/cgm_bias.spice (78 devices,
-12 ports), and ``tools/rules.tcl`` passes with 9.58 um as the largest
-distance from N+ to a substrate tie. Magic's netlist holds 460 transistors.
-``make merged`` merges their fingers with ``tools/fingers.tcl`` into 73
-devices named after the schematic, and drops 21 dummies, and the gain row
-simulates that netlist. The planted fault
-``signoff/faults/cgm_bias_mirror.patch``, which takes the gate of
-xtrim_feed to pcascode, fails LVS.
-
      - bottom rail, x = -25.3 to 21.6, y = 0 to 1.0
    * - vdd
      - Metal3
@@ -644,20 +682,6 @@ which 8 are dummies and 15 are the fingers of the decoupling.
 
    * - Figure
      - Value
-   * - area
-     - 32505 um2 (130.6 um x 248.7 um)
-   * - wiring capacitance, all nets
-     - 2459 fF
-   * - gain at 1 GHz, tt
-     - 14.76 dB
-   * - gain at 1 GHz, slow_hot and slow_cold
-     - 14.40 dB and 14.45 dB
-   * - gain at 1 GHz, fast_cold and fast_hot
-     - 14.93 dB and 14.26 dB
-
-The channels take about half the height, because every net of a row has a
-track of its own there.
-
      - 2082 um2 (46.9 um x 44.4 um)
    * - wiring capacitance, all nets
      - 188.6 fF

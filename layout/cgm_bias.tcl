@@ -3,8 +3,9 @@ source layout/procs.tcl
 # Every device is a kit generator cell with its stripes tapped straight up
 # (or down, for nets written v:NAME) on Metal2 to a Metal3 track in the
 # channel beside its row. The gate bar is tapped on the side away from the
-# stripes. A net that reaches more than one channel, and every port, gets a
-# Metal4 riser in the column between the arrays and the right-hand devices.
+# stripes. Nets whose spans in a channel do not overlap share a track. A net
+# that reaches more than one channel, and every port, gets a Metal4 riser
+# over the devices, near the middle of its taps or at its pin.
 
 set track_pitch 0.56
 set track_half 0.15
