@@ -469,17 +469,14 @@ foreach net [lsort [dict keys $net_channels]] {
     }
 }
 
-# absolute x of every tap, by channel and net
+# absolute x of every tap, by net
 set tap_x [dict create]
 foreach tap $taps {
     lassign $tap net x y direction index
     if {[string match _* $net]} {
         continue
     }
-    set group [lindex $groups $index]
-    set row [row_index [dict get $group row]]
-    set channel [expr {$direction eq "up" ? $row + 1 : $row}]
-    dict lappend tap_x $net [expr {$x + [dict get $group shift]}]
+    dict lappend tap_x $net [expr {$x + [dict get [lindex $groups $index] shift]}]
 }
 
 # risers on a grid over the block, each as near the middle of its taps as
@@ -538,9 +535,11 @@ proc by_left {spans a b} {
     return [expr {[lindex [dict get $spans $a] 0] < [lindex [dict get $spans $b] 0] ? -1 : 1}]
 }
 
-# tracks: up-only nets lowest, then nets both ways, then down-only nets,
-# each class packed left to right so that nets whose spans do not overlap
-# share a track
+# tracks, taken in the order up-only nets, nets both ways, down-only nets,
+# each from the left
+# A net goes on the lowest track that is clear along its span and above
+# every net whose down-tap meets one of its up-taps, so nets whose spans do
+# not overlap share a track.
 set tracks [dict create]
 set track_of [dict create]
 for {set channel 0} {$channel <= [llength $rows]} {incr channel} {
@@ -563,6 +562,7 @@ for {set channel 0} {$channel <= [llength $rows]} {incr channel} {
         set class [expr {$net ni $downs ? 0 : ($net in $ups ? 1 : 2)}]
         lset classes $class [concat [lindex $classes $class] [list $net]]
     }
+
     # tap pairs closer than Metal2 allows fix which of two nets lies lower
     set channel_taps {}
     foreach tap $taps {
@@ -604,7 +604,6 @@ for {set channel 0} {$channel <= [llength $rows]} {incr channel} {
         dict set spans $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     }
     set order {}
-    set rank 0
     foreach class $classes {
         foreach net [lsort -command [list by_left $spans] $class] {
             lappend order $net
