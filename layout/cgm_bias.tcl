@@ -3,16 +3,20 @@ source layout/procs.tcl
 # Every device is a kit generator cell with its stripes tapped straight up
 # (or down, for nets written v:NAME) on Metal2 to a Metal3 track in the
 # channel beside its row. The gate bar is tapped on the side away from the
-# stripes. A net that reaches more than one channel, and every port, gets a
-# Metal4 riser in the column between the arrays and the right-hand devices.
+# stripes. Nets whose spans in a channel do not overlap share a track. A net
+# that reaches more than one channel, and every port, gets a Metal4 riser
+# over the devices, near the middle of its taps or at its pin.
 
-set track_pitch 0.70
-set track_half 0.18
+set track_pitch 0.56
+set track_half 0.15
 set riser_pitch 0.90
 set riser_half 0.20
-set ring_margin 1.00
-set channel_pad 0.80
-set rail_height 2.00
+set track_gap 0.80
+set group_gap 1.6
+set row_pad 0.10
+set ring_margin 0.40
+set channel_pad 0.10
+set rail_height 1.40
 set ports {vdd vss trim2 trim1 trim0 vb1 icasc vbf nbias vb2 en enb}
 
 load cgm_bias -silent
@@ -29,6 +33,7 @@ proc unit {type w l nf} {
         n  {set cell [device sg13_lv_nmos w $w l $l nf $nf guard 0 conn_gates 1 topc 0 botc 1 viagate 0]}
         p  {set cell [device sg13_lv_pmos w $w l $l nf $nf guard 0 conn_gates 1 topc 0 botc 1 viagate 0]}
         pt {set cell [device sg13_lv_pmos w $w l $l nf $nf guard 0 conn_gates 1 topc 1 botc 0 viagate 0]}
+        nt {set cell [device sg13_lv_nmos w $w l $l nf $nf guard 0 conn_gates 1 topc 1 botc 0 viagate 0]}
         nx {set cell [device sg13_lv_nmos w $w l $l nf $nf guard 0 conn_gates 0 topc 0 botc 0 viagate 0]}
         px {set cell [device sg13_lv_pmos w $w l $l nf $nf guard 0 conn_gates 0 topc 0 botc 0 viagate 0]}
         r  {set cell [device rppd w $w l $l bar 0 guard 0]}
@@ -59,52 +64,39 @@ proc repeat {count args} {
 }
 
 # rows from the bottom up
-set rows {caps passives replica cascodes trim switches pulls pmirror pcasc smirror scasc ptop}
+set rows {caps passives sums cascodes trim switches pmirror pcasc}
 
-# decoupling
+# decoupling on the vss rail, its stripes taken down straight onto the rail
 group caps {c 0} vss 0.8 [list \
-    [list xrep_cap n 10 2 15 [repeat 16 vss] vb1] \
-    [list xfol_cap n 10 2 15 [repeat 16 vss] vbf]]
+    [list xrep_cap nt 10 2 15 [repeat 16 v:vss] vb1] \
+    [list xsink_cap nt 10 2 10 [repeat 11 v:vss] nbias] \
+    [list xfol_cap nt 10 2 15 [repeat 16 v:vss] vbf]]
 
-# resistors in series segments, with links (nets _*) joined on Metal2
-group passives {c 0} vss 0.9 [list \
-    [list xsink_cap n 10 2 10 [repeat 11 vss] nbias] \
-    {xref_res r 2 12.1 {degen _r1}} \
-    {xref_res r 2 12.1 {vss _r1}} \
-    {xcn_rtop r 0.5 2.6 {cntop cnsrc}} \
-    {xcn_rbot r 0.5 14.9 {cnsrc _c1}} \
-    {xcn_rbot r 0.5 14.9 {_c2 _c1}} \
-    {xcn_rbot r 0.5 14.9 {_c2 _c3}} \
-    {xcn_rbot r 0.5 14.9 {vss _c3}} \
-    {xpcasc_res r 0.5 16 {vdd _p1}} \
-    {xpcasc_res r 0.5 16 {_p2 _p1}} \
-    {xpcasc_res r 0.5 16 {_p2 _p3}} \
-    {xpcasc_res r 0.5 16 {_p4 _p3}} \
-    {xpcasc_res r 0.5 16 {_p4 psource}} \
-    {xfol_res r 0.5 12.25 {fsrc _f1}} \
-    {xfol_res r 0.5 12.25 {vss _f1}}]
-
-# constant-gm pair: 64 fingers of xref_wide about the three diode fingers
-# LVS drops a dummy only when all its terminals share one net, so the
-# dummies are cells of their own rather than end fingers of a diffusion.
-set wide {}
-for {set index 0} {$index <= 32} {incr index} {
-    lappend wide [expr {$index % 2 ? "wdrain" : "degen"}]
+# resistors in series segments of about 12 um, with links (nets _*) joined
+# on Metal2
+proc series {name w l count first last prefix} {
+    set nodes [list $first]
+    for {set index 1} {$index < $count} {incr index} {
+        lappend nodes _$prefix$index
+    }
+    lappend nodes $last
+    set items {}
+    for {set index 0} {$index < $count} {incr index} {
+        set a [lindex $nodes $index]
+        set b [lindex $nodes [expr {$index + 1}]]
+        lappend items [list $name r $w $l [expr {$index % 2 ? [list $b $a] : [list $a $b]}]]
+    }
+    return $items
 }
-group replica {c 0} vss 0.5 [list \
-    {xref_dummy n 3.75 0.13 1 {vss vss} vss} \
-    [list xref_wide n 3.75 0.13 32 $wide ngate] \
-    {xref_diode n 3.75 0.13 3 {vss ndrain vss ndrain} ngate} \
-    [list xref_wide n 3.75 0.13 32 $wide ngate] \
-    {xref_dummy n 3.75 0.13 1 {vss vss} vss}]
-
-# replicas of the core at the left edge, of the follower at the right edge
-group replica {c -41} vss 0.5 {
-    {xrep_dummy n 3.75 0.13 1 {vss vss} vss}
-    {xrep_diode n 3.75 0.13 2 {vss rdrain vss} vb1}
-    {xrep_cascode n 3.75 0.13 2 {rdrain vb1 rdrain} vb2}}
-group replica right vss 0.5 {
-    {xfol_sense n 5 0.13 1 {fsrc ffeed} vbf}}
+group passives {c -37.5} vss 0.9 [concat \
+    [series xref_res 2 12.1 2 degen vss r] \
+    [list {xcn_rtop r 0.5 2.6 {cntop cnsrc}}] \
+    [series xcn_rbot 0.5 11.92 5 cnsrc vss c] \
+    [series xpcasc_res 0.5 10 8 vdd psource p] \
+    [series xfol_res 0.5 12.25 2 fsrc vss f]]
+group passives next vss 0.6 {
+    {xpin_pull0 nx 0.15 10 1 {vss trim0} vdd}
+    {xpin_pullen nx 0.15 10 1 {vss en} vdd}}
 
 # nmos cascodes and diodes
 set dcasc {}
@@ -115,13 +107,27 @@ set wcasc {}
 for {set index 0} {$index <= 32} {incr index} {
     lappend wcasc [expr {$index % 2 ? "pgate" : "wdrain"}]
 }
-group cascodes {c 0} vss 0.6 [list \
+group cascodes {c -23.5} vss 0.6 [list \
     {xsink_diode n 4 0.5 1 {vss nbias} nbias} \
     [list xref_dcasc n 5 1 12 $dcasc vcn] \
     [list xref_wcasc n 5 0.5 32 $wcasc vcn] \
     {xtrim_cascode n 5 0.5 4 {lsum psum lsum psum lsum} tgate} \
     {xtrim_level n 5 0.5 1 {tdiode tgate} tgate} \
     {xcn_diode n 6 1 1 {cntop vcn} vcn}]
+
+# constant-gm pair: 64 fingers of xref_wide about the three diode fingers
+# LVS drops a dummy only when all its terminals share one net, so the
+# dummies are cells of their own rather than end fingers of a diffusion.
+set wide {}
+for {set index 0} {$index <= 32} {incr index} {
+    lappend wide [expr {$index % 2 ? "wdrain" : "degen"}]
+}
+group cascodes next vss 0.5 [list \
+    {xref_dummy n 3.75 0.13 1 {vss vss} vss} \
+    [list xref_wide n 3.75 0.13 32 $wide ngate] \
+    {xref_diode n 3.75 0.13 3 {vss ndrain vss ndrain} ngate} \
+    [list xref_wide n 3.75 0.13 32 $wide ngate] \
+    {xref_dummy n 3.75 0.13 1 {vss vss} vss}]
 
 # trim legs and trim diode in 2u x 2u units, common centroid
 set legs [dict create D {tdsw tdiode} F {tfsw lsum} L0 {t0sw lsum} L1 {t1sw lsum} L2 {t2sw lsum}]
@@ -140,7 +146,7 @@ lappend items {xtrim_dummy n 2 2 1 {vss vss} vss}
 group trim {c 0} vss 0.5 $items
 
 # switches, start-up and power-down
-group switches {c 0} vss 0.5 {
+group switches {c -25.3} vss 0.5 {
     {xpcasc_sink n 2 2 4 {pswitch pcascode pswitch pcascode pswitch} tdiode}
     {xstart_sense n 2 2 2 {vss sense vss} tdiode}
     {xpcasc_switch n 1 0.13 4 {vss pswitch vss pswitch vss} vdd}
@@ -161,11 +167,7 @@ group switches {c 0} vss 0.5 {
     {xfol_diode n 0.5 2 1 {vss fturn} fturn}
     {xfol_drive n 0.5 2 1 {vss famp} fturn}}
 
-group pulls {c 0} vss 0.6 {
-    {xpin_pull2 nx 0.15 10 1 {vss trim2} vdd}
-    {xpin_pull1 nx 0.15 10 1 {vss trim1} vdd}
-    {xpin_pull0 nx 0.15 10 1 {vss trim0} vdd}
-    {xpin_pullen nx 0.15 10 1 {vss en} vdd}
+group switches next vss 0.6 {
     {xfol_load n 0.5 10 1 {vss vbf} vbf}}
 
 # pgate mirror: 2-finger units on shared vdd stripes about xtrim_feed
@@ -179,7 +181,7 @@ foreach name [lreverse $mirror_units] {
     lappend pmirror [dict get $mirror_net $name] vdd
 }
 lappend pmirror cmid
-group pmirror {c 0} vdd 0 [list \
+group pmirror {c -1.5} vdd 0 [list \
     {xmirror_dummy p 6 0.85 1 {vdd vdd} vdd} \
     [list xmirror_left p 6 0.85 32 $pmirror pgate] \
     {xtrim_feed p 6 0.85 1 {vdd tgate} pgate} \
@@ -194,15 +196,13 @@ foreach name [lreverse $sum_units] {
     lappend smirror [expr {$name eq "R" ? "smid" : "rmid"}] vdd
 }
 set smirror [concat $smirror icasc [lreverse $smirror]]
-group smirror {c 0} vdd 0 [list \
+group passives {c 27} vdd 0 [list \
     {xsum_dummy p 8 1 1 {vdd vdd} vdd} \
     [list xsum_mirror p 8 1 30 $smirror psum] \
     {xsum_dummy p 8 1 1 {vdd vdd} vdd}]
 
 # pmos misc
-group ptop {c 0} vdd 0.5 {
-    {xpcasc_diode p 6 0.25 1 {psource pcascode} pcascode}
-    {xstart_pullup px 0.15 10 3 {vdd pull1 pull2 sense} vss}
+group switches next vdd 0.5 {
     {xpin_invp p 0.6 0.13 1 {vdd select2} trim2}
     {xen_invp p 0.6 0.13 1 {vdd enb} en}
     {xoff_pgate p 1 0.13 1 {vdd pgate} en}
@@ -210,10 +210,8 @@ group ptop {c 0} vdd 0.5 {
     {xoff_famp p 0.5 0.13 1 {vdd famp} en}
     {xfol_mirror p 2 0.5 1 {vdd famp} famp}
     {xfol_pass p 2 0.5 8 {vdd vbf vdd vbf vdd vbf vdd vbf vdd} famp}}
-# xfol_turn keeps its own well on ffeed
-group ptop right ffeed 0.5 {
-    {xfol_turn p 4 0.5 1 {ffeed fturn} fsrc}}
-
+group switches next vss 0.6 {
+    {xpin_pull1 nx 0.15 10 1 {vss trim1} vdd}}
 # pass 1: generate, measure and pack
 # placed: group index, name, type, cell, x of origin, bbox relative to origin
 set placed {}
@@ -255,7 +253,7 @@ proc pack {} {
         switch [lindex $anchor 0] {
             c {set shift [expr {[lindex $anchor 1] - ($low + $high) / 2.0}]}
             at {set shift 0}
-            right {set shift {}}
+            next {set shift {}}
         }
         dict set group placed $items
         dict set group shift $shift
@@ -270,7 +268,7 @@ proc pack {} {
 proc stripes {item} {
     lassign [dict get $item size] left bottom right top
     set nf [dict get $item nf]
-    set margin [expr {[dict get $item type] in {n nx} ? 0.30 : 0.92}]
+    set margin [expr {[dict get $item type] in {n nx nt} ? 0.30 : 0.92}]
     set pitch [expr {($right - $left - $margin) / $nf}]
     set centre [expr {[dict get $item origin] + ($left + $right) / 2.0}]
     set result {}
@@ -324,11 +322,31 @@ proc cascode_items {row name width source first step} {
 set left_cascodes [cascode_items pmirror xmirror_left 6 $pmirror 0 2]
 set right_cascodes [cascode_items pmirror xmirror_right 6 [lreverse $pmirror] 0 2]
 group pcasc at vdd 0 [concat $left_cascodes $right_cascodes]
-set sum_cascodes [cascode_items smirror xsum_mirror 8 $smirror 1 2]
-set sum_x [group_stripes smirror xsum_mirror]
+set sum_cascodes [cascode_items passives xsum_mirror 8 $smirror 1 2]
+set sum_x [group_stripes passives xsum_mirror]
 lappend sum_cascodes [list xscasc_dummy pt 8 0.25 2 {vdd vdd vdd} vdd [expr {[lindex $sum_x 1] - 2.76}]]
 lappend sum_cascodes [list xscasc_dummy pt 8 0.25 2 {vdd vdd vdd} vdd [expr {[lindex $sum_x end-1] + 2.76}]]
-group scasc at vdd 0 $sum_cascodes
+group sums at vdd 0 $sum_cascodes
+group sums {c -46.5} vss 0.6 {
+    {xpin_pull2 nx 0.15 10 1 {vss trim2} vdd}}
+group sums next vdd 0.5 {
+    {xstart_pullup px 0.15 10 3 {vdd pull1 pull2 sense} vss}}
+
+# xfol_turn keeps its own well on ffeed
+group cascodes next ffeed 0.5 {
+    {xfol_turn p 4 0.5 1 {ffeed fturn} fsrc}}
+
+# replicas of the core and of the follower at the top edge
+group pcasc next vss 0.5 {
+    {xrep_dummy n 3.75 0.13 1 {vss vss} vss}
+    {xrep_diode n 3.75 0.13 2 {vss rdrain vss} vb1}
+    {xrep_cascode n 3.75 0.13 2 {rdrain vb1 rdrain} vb2}}
+group pcasc next vss 0.5 {
+    {xfol_sense n 5 0.13 1 {fsrc ffeed} vbf}}
+
+# pcascode diode at the left end of its cascodes
+group pcasc {c -49} vdd 0.5 {
+    {xpcasc_diode p 6 0.25 1 {psource pcascode} pcascode}}
 pack
 
 # pass 2: taps, rings and channels
@@ -364,7 +382,7 @@ proc item_taps {item index} {
         return $taps
     }
     set x [expr {$origin + ($left + $right) / 2.0}]
-    if {$type eq "pt"} {
+    if {$type in {pt nt}} {
         lappend taps [list [dict get $item gate] $x [expr {$top + 0.15}] up $index gate]
     } else {
         lappend taps [list [dict get $item gate] $x [expr {$bottom - 0.15}] down $index gate]
@@ -392,6 +410,24 @@ proc ring_box {group} {
     return [list [expr {$low - $m}] [expr {$bottom_y - $m}] [expr {$high + $m}] [expr {$top_y + $m}]]
 }
 
+# a group anchored "next" follows the previous group of its row
+set row_right [dict create]
+set row_bulk [dict create]
+set index 0
+foreach group $groups {
+    set row [dict get $group row]
+    lassign [ring_box $group] left bottom right top
+    if {[dict get $group anchor] eq "next"} {
+        # two nwells on different nets need 0.62 um between them
+        set gap [expr {[dict get $group bulk] ne "vss" && [dict get $row_bulk $row] ne "vss" ? 2.0 : $group_gap}]
+        dict set group shift [expr {[dict get $row_right $row] + $gap - $left}]
+        lset groups $index $group
+    }
+    dict set row_right $row [expr {$right + [dict get $group shift]}]
+    dict set row_bulk $row [dict get $group bulk]
+    incr index
+}
+
 set taps {}
 set index 0
 foreach group $groups {
@@ -399,7 +435,7 @@ foreach group $groups {
         lappend taps {*}[item_taps $item $index]
     }
     lassign [ring_box $group] left bottom right top
-    lappend taps [list [dict get $group bulk] [expr {$left + 0.6}] $top up $index ring]
+    lappend taps [list [dict get $group bulk] $left $top up $index ring]
     incr index
 }
 
@@ -417,41 +453,10 @@ foreach tap $taps {
     set channel [expr {$direction eq "up" ? $row + 1 : $row}]
     dict lappend channel_nets $channel [list $net $direction]
 }
-set tracks [dict create]
-set net_channels [dict create]
-for {set channel 0} {$channel <= [llength $rows]} {incr channel} {
-    set ups {}
-    set downs {}
-    if {[dict exists $channel_nets $channel]} {
-        foreach pair [dict get $channel_nets $channel] {
-            lassign $pair net direction
-            if {$direction eq "up"} {
-                lappend ups $net
-            } else {
-                lappend downs $net
-            }
-            dict lappend net_channels $net $channel
-        }
+dict for {channel pairs} $channel_nets {
+    foreach pair $pairs {
+        dict lappend net_channels [lindex $pair 0] $channel
     }
-    set ups [lsort -unique $ups]
-    set downs [lsort -unique $downs]
-    set order {}
-    foreach net $ups {
-        if {$net ni $downs} {
-            lappend order $net
-        }
-    }
-    foreach net $ups {
-        if {$net in $downs} {
-            lappend order $net
-        }
-    }
-    foreach net $downs {
-        if {$net ni $ups} {
-            lappend order $net
-        }
-    }
-    dict set tracks $channel $order
 }
 
 set risers {}
@@ -464,28 +469,193 @@ foreach net [lsort [dict keys $net_channels]] {
     }
 }
 
-# riser column beyond the arrays, then the right-hand groups
-set column 0
-foreach group $groups {
-    if {[dict get $group shift] ne ""} {
-        lassign [ring_box $group] left bottom right top
-        set column [expr {max($column, $right + [dict get $group shift])}]
+# absolute x of every tap, by net
+set tap_x [dict create]
+foreach tap $taps {
+    lassign $tap net x y direction index
+    if {[string match _* $net]} {
+        continue
     }
+    dict lappend tap_x $net [expr {$x + [dict get [lindex $groups $index] shift]}]
 }
-set column [expr {$column + 1.5}]
+
+# risers on a grid over the block, each as near the middle of its taps as
+# the risers already placed let it, ports first at their pins
+set top_channel [expr {[llength $rows] + 1}]
 set riser_x [dict create]
-foreach net $risers {
-    dict set riser_x $net $column
-    set column [expr {$column + $riser_pitch}]
-}
-set index 0
-foreach group $groups {
-    if {[dict get $group shift] eq ""} {
-        lassign [ring_box $group] left bottom right top
-        dict set group shift [expr {$column + 1.0 - $left}]
-        lset groups $index $group
+set riser_used [dict create]
+proc riser_range {net} {
+    set channels [dict get $::net_channels $net]
+    set low [tcl::mathfunc::min {*}$channels]
+    set high [tcl::mathfunc::max {*}$channels]
+    if {$net eq "vss"} {
+        set low -1
     }
-    incr index
+    if {$net in $::ports} {
+        set high $::top_channel
+    }
+    return [list $low $high]
+}
+proc riser_free {slot low high} {
+    if {![dict exists $::riser_used $slot]} {
+        return 1
+    }
+    foreach range [dict get $::riser_used $slot] {
+        lassign $range a b
+        if {$low <= $b && $a <= $high} {
+            return 0
+        }
+    }
+    return 1
+}
+set pin_slot [expr {-([llength $ports] - 3) / 2.0 - 1}]
+foreach net $risers {
+    lassign [riser_range $net] low high
+    if {$net in $ports && $net ni {vdd vss}} {
+        set slot $pin_slot
+        set pin_slot [expr {$pin_slot + 1}]
+    } else {
+        set xs [lsort -real [dict get $tap_x $net]]
+        set want [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $riser_pitch - 0.5) + 0.5}]
+        for {set step 0} {$step < 400} {incr step} {
+            set slot [expr {$want + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
+            if {[riser_free $slot $low $high]} {
+                break
+            }
+        }
+    }
+    if {![riser_free $slot $low $high]} {
+        error "riser of $net meets another at slot $slot"
+    }
+    dict lappend riser_used $slot [list $low $high]
+    dict set riser_x $net [expr {$slot * $riser_pitch}]
+}
+
+proc by_left {spans a b} {
+    return [expr {[lindex [dict get $spans $a] 0] < [lindex [dict get $spans $b] 0] ? -1 : 1}]
+}
+
+# tracks, taken in the order up-only nets, nets both ways, down-only nets,
+# each from the left
+# A net goes on the lowest track that is clear along its span and above
+# every net whose down-tap meets one of its up-taps, so nets whose spans do
+# not overlap share a track.
+set tracks [dict create]
+set track_of [dict create]
+for {set channel 0} {$channel <= [llength $rows]} {incr channel} {
+    set ups {}
+    set downs {}
+    if {[dict exists $channel_nets $channel]} {
+        foreach pair [dict get $channel_nets $channel] {
+            lassign $pair net direction
+            if {$direction eq "up"} {
+                lappend ups $net
+            } else {
+                lappend downs $net
+            }
+        }
+    }
+    set ups [lsort -unique $ups]
+    set downs [lsort -unique $downs]
+    set classes [list [list] [list] [list]]
+    foreach net [lsort -unique [concat $ups $downs]] {
+        set class [expr {$net ni $downs ? 0 : ($net in $ups ? 1 : 2)}]
+        lset classes $class [concat [lindex $classes $class] [list $net]]
+    }
+
+    # tap pairs closer than Metal2 allows fix which of two nets lies lower
+    set channel_taps {}
+    foreach tap $taps {
+        lassign $tap net x y direction index
+        if {[string match _* $net]} {
+            continue
+        }
+        set group [lindex $groups $index]
+        set row [row_index [dict get $group row]]
+        if {($direction eq "up" ? $row + 1 : $row) == $channel} {
+            lappend channel_taps [list $net [expr {$x + [dict get $group shift]}] $direction]
+        }
+    }
+    set below [dict create]
+    foreach net [concat {*}$classes] {
+        dict set below $net {}
+    }
+    foreach first $channel_taps {
+        lassign $first net x direction
+        foreach second $channel_taps {
+            lassign $second other ox odirection
+            if {$other eq $net || abs($ox - $x) >= 0.41 || $direction ne "up" || $odirection ne "down"} {
+                continue
+            }
+            dict lappend below $other $net
+        }
+    }
+    set spans [dict create]
+    foreach net [concat {*}$classes] {
+        set xs {}
+        foreach tap $channel_taps {
+            if {[lindex $tap 0] eq $net} {
+                lappend xs [lindex $tap 1]
+            }
+        }
+        if {[dict exists $riser_x $net]} {
+            lappend xs [dict get $riser_x $net]
+        }
+        dict set spans $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    set order {}
+    foreach class $classes {
+        foreach net [lsort -command [list by_left $spans] $class] {
+            lappend order $net
+        }
+    }
+    set count 0
+    set occupied {}
+    set placed_nets [dict create]
+    while {[llength $order]} {
+        set found -1
+        for {set index 0} {$index < [llength $order]} {incr index} {
+            set net [lindex $order $index]
+            set ready 1
+            foreach other [dict get $below $net] {
+                if {![dict exists $placed_nets $other]} {
+                    set ready 0
+                }
+            }
+            if {$ready} {
+                set found $index
+                break
+            }
+        }
+        if {$found < 0} {
+            error "channel $channel: nets that must lie below each other: $order"
+        }
+        set net [lindex $order $found]
+        set order [lreplace $order $found $found]
+        set floor 0
+        foreach other [dict get $below $net] {
+            set floor [expr {max($floor, [dict get $placed_nets $other] + 1)}]
+        }
+        lassign [dict get $spans $net] low high
+        for {set track $floor} {1} {incr track} {
+            set free 1
+            foreach used $occupied {
+                lassign $used used_track used_low used_high
+                if {$used_track == $track && $low < $used_high + $track_gap && $used_low < $high + $track_gap} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} {
+                break
+            }
+        }
+        lappend occupied [list $track $low $high]
+        dict set placed_nets $net $track
+        dict set track_of $channel $net $track
+        set count [expr {max($count, $track + 1)}]
+    }
+    dict set tracks $channel $count
 }
 
 # row heights and channel heights, bottom up
@@ -495,22 +665,29 @@ proc row_extent {row} {
     foreach group $::groups {
         if {[dict get $group row] eq $row} {
             lassign [ring_box $group] left bottom right top
-            set low [expr {min($low, $bottom - 0.9)}]
-            set high [expr {max($high, $top + 0.9)}]
+            set low [expr {min($low, $bottom - $::row_pad)}]
+            set high [expr {max($high, $top + $::row_pad)}]
         }
     }
     return [list $low $high]
 }
 set row_y [dict create]
 set track_y [dict create]
-set y $rail_height
+set y [expr {$rail_height + 0.1}]
 for {set channel 0} {$channel <= [llength $rows]} {incr channel} {
-    set y [expr {$y + $channel_pad}]
-    foreach net [dict get $tracks $channel] {
-        dict set track_y $channel $net [expr {$y + $track_half}]
-        set y [expr {$y + $track_pitch}]
+    if {$channel == 0 && [dict keys [dict get $track_of 0]] eq "vss"} {
+        # the rail itself is the only track below the decoupling
+        dict set track_y 0 vss [expr {$rail_height / 2.0}]
+        set y $rail_height
+    } else {
+        set y [expr {$y + $channel_pad}]
+        if {[dict exists $track_of $channel]} {
+        dict for {net track} [dict get $track_of $channel] {
+                dict set track_y $channel $net [expr {$y + $track_half + $track * $track_pitch}]
+            }
+        }
+        set y [expr {$y + [dict get $tracks $channel] * $track_pitch + $channel_pad}]
     }
-    set y [expr {$y + $channel_pad}]
     if {$channel < [llength $rows]} {
         set row [lindex $rows $channel]
         lassign [row_extent $row] low high
@@ -518,13 +695,18 @@ for {set channel 0} {$channel <= [llength $rows]} {incr channel} {
         set y [expr {$y - $low + $high}]
     }
 }
-set block_top [expr {$y + $rail_height}]
+set block_top [expr {$y + 0.1 + $rail_height}]
 set block_left 1e9
 set block_right -1e9
 foreach group $groups {
     lassign [ring_box $group] left bottom right top
-    set block_left [expr {min($block_left, $left + [dict get $group shift] - 1.0)}]
-    set block_right [expr {max($block_right, $right + [dict get $group shift] + 1.0)}]
+    set edge [expr {[dict get $group bulk] eq "vss" ? 0.3 : 0.7}]
+    set block_left [expr {min($block_left, $left + [dict get $group shift] - $edge)}]
+    set block_right [expr {max($block_right, $right + [dict get $group shift] + $edge)}]
+}
+foreach x [dict values $riser_x] {
+    set block_left [expr {min($block_left, $x - 1.0)}]
+    set block_right [expr {max($block_right, $x + 1.0)}]
 }
 
 # pass 3: draw
@@ -605,6 +787,7 @@ foreach {net ends} $links {
 
 # Metal2 taps to their tracks
 set spans [dict create]
+set vias [dict create]
 set vertical {}
 foreach tap $taps {
     lassign $tap net x y direction index kind
@@ -619,7 +802,21 @@ foreach tap $taps {
     set ty [dict get $track_y $channel $net]
     set end [expr {$direction eq "up" ? $ty + $track_half : $ty - $track_half}]
     rect m2 [expr {$x - 0.10}] [expr {min($y, $end)}] [expr {$x + 0.10}] [expr {max($y, $end)}]
-    rect via2 [expr {$x - 0.10}] [expr {$ty - $track_half}] [expr {$x + 0.10}] [expr {$ty + $track_half}]
+    # two taps of one net too close for two vias share the first via
+    set near {}
+    if {[dict exists $vias $channel,$net]} {
+        foreach other [dict get $vias $channel,$net] {
+            if {abs($other - $x) < 0.45} {
+                set near $other
+            }
+        }
+    }
+    if {$near eq ""} {
+        rect via2 [expr {$x - 0.10}] [expr {$ty - $track_half}] [expr {$x + 0.10}] [expr {$ty + $track_half}]
+        dict lappend vias $channel,$net $x
+    } else {
+        rect m2 [expr {min($x, $near) - 0.15}] [expr {$ty - $track_half}] [expr {max($x, $near) + 0.15}] [expr {$ty + $track_half}]
+    }
     dict lappend spans $channel,$net $x
     lappend vertical [list $net $x [expr {min($y, $end)}] [expr {max($y, $end)}] $direction [dict get $group row]]
 }
@@ -663,19 +860,21 @@ dict for {net x} $riser_x {
     set ys [dict get $riser_span $net]
     set y1 [tcl::mathfunc::min {*}$ys]
     set y2 [tcl::mathfunc::max {*}$ys]
+    set bottom [expr {$y1 - $track_half}]
+    set top [expr {$y2 + $track_half}]
     if {$net eq "vss"} {
-        set y1 1.0
+        set bottom 0.3
     } elseif {$net in $ports} {
-        set y2 $block_top
+        set top $block_top
     }
-    rect m4 [expr {$x - $riser_half}] [expr {$y1 - $track_half}] [expr {$x + $riser_half}] [expr {$y2 + $track_half}]
+    rect m4 [expr {$x - $riser_half}] $bottom [expr {$x + $riser_half}] $top
     foreach y $ys {
         rect via3 [expr {$x - $riser_half}] [expr {$y - $track_half}] [expr {$x + $riser_half}] [expr {$y + $track_half}]
     }
     if {$net eq "vss"} {
-        rect via3 [expr {$x - $riser_half}] 0.6 [expr {$x + $riser_half}] 1.4
+        rect via3 [expr {$x - $riser_half}] 0.3 [expr {$x + $riser_half}] 1.1
     } elseif {$net eq "vdd"} {
-        rect via3 [expr {$x - $riser_half}] [expr {$block_top - 1.4}] [expr {$x + $riser_half}] [expr {$block_top - 0.6}]
+        rect via3 [expr {$x - $riser_half}] [expr {$block_top - 1.1}] [expr {$x + $riser_half}] [expr {$block_top - 0.3}]
     }
 }
 
