@@ -17,7 +17,11 @@ view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech
 view.max_hier()
 if len(sys.argv) == 7:
     left, bottom, right, top = (float(value) for value in sys.argv[3:7])
-    view.zoom_box(db.DBox(left, bottom, right, top))
+    box = db.DBox(left, bottom, right, top)
 else:
-    view.zoom_fit()
-view.save_image(png, 640, 720)
+    box = view.active_cellview().layout().top_cell().dbbox()
+view.zoom_box(box)
+
+# the cell's own aspect, at most 640 wide and 900 high
+scale = min(640 / box.width(), 900 / box.height())
+view.save_image(png, round(box.width() * scale), round(box.height() * scale))
