@@ -18,9 +18,7 @@ set bus [dict create \
     outp_s { -8.30  -6.80 -24.00  24.00} \
     outn   { -6.40  -4.90 -24.00  24.00} \
     outp_f { -4.50  -3.00 -24.00  24.00} \
-    gfp    {  3.90   4.20 -24.63  24.63} \
-    gfn    {  4.90   5.20 -24.63  24.63} \
-    vdd    {  6.20   8.20 -33.00  33.00} \
+    vdd    {  3.30   5.30 -33.00  33.00} \
     vbf    { 37.40  37.90 -33.00   2.43} \
     vdd_rail { 38.50  40.50 -33.00  33.00}]
 
@@ -38,6 +36,15 @@ proc tap {name x y {half 0.1} {low {}} {high {}}} {
     set inset [expr {$top - $bottom > 1.0 ? 0.06 : 0.0}]
     rect via2 [expr {$x - $half}] [expr {$bottom + $inset}] [expr {$x + $half}] [expr {$top - $inset}]
 }
+
+# gate tracks on Metal5 above the vdd bus: bottom, top, left, right (um)
+# The two nets swap tracks at the centre line, so that each net has the upper
+# track on one half of the row and the lower track on the other.
+set gate_track [dict create \
+    gfp_left  { 8.40  8.70 -24.63  -0.50} \
+    gfn_left  { 6.30  6.60 -24.63  -1.50} \
+    gfn_right { 8.40  8.70   0.50  24.63} \
+    gfp_right { 6.30  6.60  -1.00  24.63}]
 
 # landing on outn: the followers take its upper part and the sinks its lower
 # part, so that their strips never meet inside the bus
@@ -68,6 +75,22 @@ proc take_off {gate x y bar gap side} {
     tap $gate $gap [expr {$bar_y + $side * 0.15}] 0.15
 }
 
+# follower gate bar to a via stack in the gap beside the unit, then Metal4 up
+# across the vdd bus to the gate track
+proc rise {track x y bar gap} {
+    set bar_y [expr {$y + 2.625}]
+    set bar_end [expr {$gap < $x ? $x - $bar + 0.10 : $x + $bar - 0.10}]
+    rect m1 [expr {min($gap, $bar_end)}] [expr {$bar_y - 0.08}] [expr {max($gap, $bar_end)}] [expr {$bar_y + 0.08}]
+    rect m1 [expr {$gap - 0.15}] [expr {$bar_y - 0.15}] [expr {$gap + 0.15}] [expr {$bar_y + 0.15}]
+    foreach layer {m2 m3} {
+        rect $layer [expr {$gap - 0.15}] [expr {$bar_y - 0.15}] [expr {$gap + 0.15}] [expr {$bar_y + 0.35}]
+    }
+    stack 1 3 [expr {$gap - 0.10}] [expr {$bar_y - 0.10}] [expr {$gap + 0.10}] [expr {$bar_y + 0.10}]
+    lassign [dict get $::gate_track $track] bottom top
+    rect m4 [expr {$gap - 0.15}] [expr {$bar_y - 0.15}] [expr {$gap + 0.15}] $top
+    rect via4 [expr {$gap - 0.10}] [expr {$bottom + 0.05}] [expr {$gap + 0.10}] [expr {$top - 0.05}]
+}
+
 load sf_buffer -silent
 box values 0 0 0 0
 
@@ -89,7 +112,7 @@ foreach {index side} {0 A 1 B 2 B 3 A 4 A 5 B 6 B 7 A} {
         }
     }
     set gap [expr {$index < 4 ? $x - $pitch / 2 : $x + $pitch / 2}]
-    take_off $gate $x $follower_y 2.55 $gap 1
+    rise ${gate}_[expr {$index < 4 ? "left" : "right"}] $x $follower_y 2.55 $gap
 }
 
 # follower dummies, two fingers on the ring at each row end
@@ -166,9 +189,10 @@ dict for {name span} $bus {
 }
 
 # vdd down both sides from the rail to the drain bus
+lassign [dict get $bus vdd] y1 y2
 foreach x [list $left [expr {$right - 2.0}]] {
-    rect m4 $x 6.20 [expr {$x + 2.0}] $top
-    rect via3 $x 6.20 [expr {$x + 2.0}] 8.20
+    rect m4 $x $y1 [expr {$x + 2.0}] $top
+    rect via3 $x $y1 [expr {$x + 2.0}] $y2
     rect via3 $x 38.50 [expr {$x + 2.0}] $top
 }
 
@@ -190,14 +214,38 @@ foreach index {0 1 2 3} gate {{} gfp gfn {}} {
         rect m1 $x1 [expr {$resistor_y - 10.385}] $x2 [expr {$resistor_y + 10.385}]
         continue
     }
-    # Metal4 down to the gate bus, across the vdd bus
-    lassign [dict get $bus $gate] y1 y2
+    # Metal4 down to the upper gate track, and on for gfp to its lower track
+    # on the right half
     stack 2 3 [expr {$x - 0.25}] $pad_bottom [expr {$x + 0.25}] $pad_top
-    rect m4 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $pad_top
-    rect via3 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
+    set half [expr {$x < 0 ? "left" : "right"}]
+    lassign [dict get $gate_track ${gate}_$half] y1 y2
+    set leg_bottom $y1
+    rect via4 [expr {$x - 0.20}] [expr {$y1 + 0.05}] [expr {$x + 0.20}] [expr {$y2 - 0.05}]
+    if {$gate eq "gfp"} {
+        lassign [dict get $gate_track gfp_right] y1 y2
+        set leg_bottom $y1
+        rect via4 [expr {$x - 0.20}] [expr {$y1 + 0.05}] [expr {$x + 0.20}] [expr {$y2 - 0.05}]
+    }
+    rect m4 [expr {$x - 0.25}] $leg_bottom [expr {$x + 0.25}] $pad_top
 }
 
-# coupling capacitors, bottom plate up to the drain pin, top plate down to the gate bus
+# gfn across the centre line, from its lower track on the left to its upper
+# track on the right: Metal3 under the gfp leg, then Metal4 up
+lassign [dict get $gate_track gfn_left] y1 y2
+lassign [dict get $gate_track gfn_right] y3 y4
+rect m3 -1.80 $y1 1.80 $y2
+rect m4 -1.80 [expr {$y2 - 0.50}] -1.50 $y2
+stack 3 4 -1.75 [expr {$y1 + 0.05}] -1.55 [expr {$y2 - 0.05}]
+rect m4 1.50 $y1 1.80 $y4
+rect via3 1.55 [expr {$y1 + 0.05}] 1.75 [expr {$y2 - 0.05}]
+rect via4 1.55 [expr {$y3 + 0.05}] 1.75 [expr {$y4 - 0.05}]
+
+dict for {name span} $gate_track {
+    lassign $span y1 y2 x1 x2
+    rect m5 $x1 $y1 $x2 $y2
+}
+
+# coupling capacitors, bottom plate up to the drain pin, top plate down to the upper gate track
 set cap [device cap_cmim w 26 l 26]
 set cap_x 17.1
 foreach side {-1 1} gate {gfp gfn} {
@@ -210,13 +258,9 @@ foreach side {-1 1} gate {gfp gfn} {
     rect via4 [expr {$x - 1.0}] 39.50 [expr {$x + 1.0}] $top
 
     # Metal5 stays 0.6 um clear of the bottom plate at y = 9.6
-    lassign [dict get $bus $gate] y1 y2
-    rect m6 [expr {$x - 1.0}] 7.00 [expr {$x + 1.0}] 10.60
-    rect m5 [expr {$x - 1.0}] 7.00 [expr {$x + 1.0}] 9.00
-    rect via5 [expr {$x - 0.5}] 7.45 [expr {$x + 0.5}] 8.85
-    rect via4 [expr {$x - 1.0}] 7.00 [expr {$x + 1.0}] 9.00
-    rect m4 [expr {$x - 0.5}] $y1 [expr {$x + 0.5}] 9.00
-    rect via3 [expr {$x - 0.5}] $y1 [expr {$x + 0.5}] $y2
+    rect m6 [expr {$x - 1.0}] 7.60 [expr {$x + 1.0}] 10.60
+    rect m5 [expr {$x - 1.0}] 7.60 [expr {$x + 1.0}] 9.00
+    rect via5 [expr {$x - 0.5}] 8.05 [expr {$x + 0.5}] 8.85
 }
 
 # outputs down to the bottom edge, outp joining both of its buses
