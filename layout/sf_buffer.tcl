@@ -15,9 +15,12 @@ set bus [dict create \
     vss    {-19.00 -17.00 -33.00  33.00} \
     enb    {-16.60 -16.10 -33.00  23.34} \
     nbias  {-15.70 -15.20 -33.00  19.79} \
-    outp_s { -8.30  -6.80 -24.00  24.00} \
-    outn   { -6.40  -4.90 -24.00  24.00} \
-    outp_f { -4.50  -3.00 -24.00  24.00} \
+    top_left     { -3.90  -2.90 -24.00  -0.20} \
+    top_right    { -3.90  -2.90   0.20  24.00} \
+    middle_left  { -6.20  -5.20 -24.00  -1.22} \
+    middle_right { -6.20  -5.20  -0.75  24.00} \
+    bottom_left  { -8.50  -7.50 -24.00  -2.05} \
+    bottom_right { -8.50  -7.50  -1.75  24.00} \
     vdd    {  3.30   5.30 -33.00  33.00} \
     vbf    { 37.40  37.90 -33.00   2.43} \
     vdd_rail { 38.50  40.50 -33.00  33.00}]
@@ -25,7 +28,7 @@ set bus [dict create \
 # Metal2 from the end of a strip at y to a bus, then Via2 across the part of
 # the bus between low and high (the whole bus when they are left out)
 # On a wide bus the Via2 area stops 0.06 um short of the strip's end, because
-# Magic spreads the cuts of a 1.5 um area to within 0.04 um of its edges (V2.c1).
+# Magic spreads the cuts of a 1 um or wider area to within 0.04 um of its edges (V2.c1).
 proc tap {name x y {half 0.1} {low {}} {high {}}} {
     lassign [dict get $::bus $name] bottom top
     if {$low ne ""} {
@@ -33,7 +36,7 @@ proc tap {name x y {half 0.1} {low {}} {high {}}} {
         set top $high
     }
     rect m2 [expr {$x - $half}] [expr {min($y, $bottom)}] [expr {$x + $half}] [expr {max($y, $top)}]
-    set inset [expr {$top - $bottom > 1.0 ? 0.06 : 0.0}]
+    set inset [expr {$top - $bottom > 0.9 ? 0.06 : 0.0}]
     rect via2 [expr {$x - $half}] [expr {$bottom + $inset}] [expr {$x + $half}] [expr {$top - $inset}]
 }
 
@@ -46,18 +49,24 @@ set gate_track [dict create \
     gfn_right { 8.40  8.70   0.50  24.63} \
     gfp_right { 6.30  6.60  -1.00  24.63}]
 
-# landing on outn: the followers take its upper part and the sinks its lower
-# part, so that their strips never meet inside the bus
-proc tap_out {name x y from_above} {
-    if {$name ne "outn"} {
-        tap $name $x $y
+# output tracks between the rows
+# On the left half outp has the top and bottom tracks and outn the middle one,
+# on the right half the nets swap, so both outputs see the same wiring. Each
+# row lands on its own outer track directly and on the middle track across the
+# other, the followers on its upper part and the sinks on its lower part, so
+# that their strips never meet inside it.
+proc land {net x y row} {
+    set half [expr {$x < 0 ? "left" : "right"}]
+    set outer [expr {$row eq "follower" ? "top" : "bottom"}]
+    if {($half eq "left") == ($net eq "outp")} {
+        tap ${outer}_$half $x $y
         return
     }
-    lassign [dict get $::bus outn] bottom top
-    if {$from_above} {
-        tap outn $x $y 0.1 [expr {$top - 0.5}] $top
+    lassign [dict get $::bus middle_$half] bottom top
+    if {$row eq "follower"} {
+        tap middle_$half $x $y 0.1 [expr {$top - 0.5}] $top
     } else {
-        tap outn $x $y 0.1 $bottom [expr {$bottom + 0.5}]
+        tap middle_$half $x $y 0.1 $bottom [expr {$bottom + 0.5}]
     }
 }
 
@@ -96,19 +105,22 @@ box values 0 0 0 0
 
 # followers, ten-finger units: D A B B A A B B A D
 # Even stripes are drains on vdd, odd stripes sources to the outputs.
-set unit [device sg13_lv_nmos w 5 l 0.13 nf 10 guard 0 conn_gates 1 topc 1 botc 0 viagate 0]
+# Contacts cover the middle fifth of each stripe, so that the drain and source
+# metal of neighbouring stripes face each other over 1 um instead of 5 um.
+set unit [device sg13_lv_nmos w 5 l 0.13 nf 10 guard 0 conn_gates 1 topc 1 botc 0 viagate 0 \
+    diffcov 20 viasrc 20 viadrn 20]
 set pitch 6.12
 foreach {index side} {0 A 1 B 2 B 3 A 4 A 5 B 6 B 7 A} {
     set x [expr {($index - 3.5) * $pitch}]
     place $unit $x $follower_y
     expect_size 5.4 5.55
-    lassign [expr {$side eq "A" ? {gfp outp_f} : {gfn outn}}] gate out
+    lassign [expr {$side eq "A" ? {gfp outp} : {gfn outn}}] gate out
     for {set stripe 0} {$stripe <= 10} {incr stripe} {
         set sx [expr {$x - 2.55 + 0.51 * $stripe}]
         if {$stripe % 2 == 0} {
-            tap vdd $sx [expr {$follower_y + 2.375}]
+            tap vdd $sx $follower_y
         } else {
-            tap_out $out $sx [expr {$follower_y - 2.565}] 1
+            land $out $sx $follower_y follower
         }
     }
     set gap [expr {$index < 4 ? $x - $pitch / 2 : $x + $pitch / 2}]
@@ -128,19 +140,20 @@ foreach side {-1 1} {
 
 # sinks, ten-finger units: A B B A
 # Odd stripes are drains to the outputs, even stripes sources on vss.
-set unit [device sg13_lv_nmos w 5 l 0.5 nf 10 guard 0 conn_gates 1 topc 0 botc 1 viagate 0]
+set unit [device sg13_lv_nmos w 5 l 0.5 nf 10 guard 0 conn_gates 1 topc 0 botc 1 viagate 0 \
+    diffcov 20 viasrc 20 viadrn 20]
 set pitch 9.82
 foreach {index side} {0 A 1 B 2 B 3 A} {
     set x [expr {($index - 1.5) * $pitch}]
     place $unit $x $sink_y
     expect_size 9.1 5.55
-    set out [expr {$side eq "A" ? "outp_s" : "outn"}]
+    set out [expr {$side eq "A" ? "outp" : "outn"}]
     for {set stripe 0} {$stripe <= 10} {incr stripe} {
         set sx [expr {$x - 4.4 + 0.88 * $stripe}]
         if {$stripe % 2 == 0} {
-            tap vss $sx [expr {$sink_y - 2.375}]
+            tap vss $sx [expr {$sink_y + 0.1}]
         } else {
-            tap_out $out $sx [expr {$sink_y + 2.565}] 0
+            land $out $sx [expr {$sink_y + 0.1}] sink
         }
     }
     set gap [expr {$index < 2 ? $x - $pitch / 2 : $x + $pitch / 2}]
@@ -159,11 +172,11 @@ foreach side {-1 1} {
 
 # power-down shunts beyond the sink dummies, source on the ring
 set shunt [device sg13_lv_nmos w 1 l 0.13 nf 1 guard 0 conn_gates 1 topc 0 botc 1 viagate 0]
-foreach side {-1 1} out {outp_s outn} {
+foreach side {-1 1} out {outp outn} {
     set x [expr {$side * 23.19}]
     place $shunt $x $sink_y
     expect_size 0.81 1.55
-    tap_out $out [expr {$x - $side * 0.255}] [expr {$sink_y + 0.565}] 0
+    land $out [expr {$x - $side * 0.255}] [expr {$sink_y + 0.565}] sink
     lassign [lsort -real [list [expr {$x + $side * 0.2}] [expr {$side * 27.08}]]] x1 x2
     rect m1 $x1 [expr {$sink_y - 0.3}] $x2 [expr {$sink_y + 0.5}]
     foreach layer {m1 m2} {
@@ -248,7 +261,7 @@ dict for {name span} $gate_track {
 # coupling capacitors, bottom plate up to the drain pin, top plate down to the upper gate track
 set cap [device cap_cmim w 26 l 26]
 set cap_x 17.1
-foreach side {-1 1} gate {gfp gfn} {
+foreach side {-1 1} {
     set x [expr {$side * $cap_x}]
     place $cap $x $resistor_y
     expect_size 27.2 27.2
@@ -263,15 +276,27 @@ foreach side {-1 1} gate {gfp gfn} {
     rect via5 [expr {$x - 0.5}] 8.05 [expr {$x + 0.5}] 8.85
 }
 
-# outputs down to the bottom edge, outp joining both of its buses
-foreach side {-1 1} out {outp_f outn} {
+# outputs down to the bottom edge, each strap joining the top and bottom tracks
+# of its net
+foreach side {-1 1} half {left right} {
     set x [expr {$side * $cap_x}]
-    lassign [dict get $bus $out] y1 y2
+    lassign [dict get $bus top_$half] y1 y2
     rect m4 [expr {$x - 0.75}] $bottom [expr {$x + 0.75}] $y2
-    rect via3 [expr {$x - 0.75}] $y1 [expr {$x + 0.75}] $y2
+    foreach track {top bottom} {
+        lassign [dict get $bus ${track}_$half] y1 y2
+        rect via3 [expr {$x - 0.75}] [expr {$y1 + 0.06}] [expr {$x + 0.75}] [expr {$y2 - 0.06}]
+    }
 }
-lassign [dict get $bus outp_s] y1 y2
-rect via3 [expr {-$cap_x - 0.75}] $y1 [expr {-$cap_x + 0.75}] $y2
+
+# outputs across the centre line on Metal4: outp from the top left track to
+# the middle right one, outn from the middle left track to the bottom right one
+foreach {x1 x2 upper lower} {-0.70 -0.20 top_left middle_right -1.75 -1.25 middle_left bottom_right} {
+    lassign [dict get $bus $upper] y3 y4
+    lassign [dict get $bus $lower] y1 y2
+    rect m4 $x1 $y1 $x2 $y4
+    rect via3 $x1 [expr {$y3 + 0.06}] $x2 [expr {$y4 - 0.06}]
+    rect via3 $x1 [expr {$y1 + 0.06}] $x2 [expr {$y2 - 0.06}]
+}
 
 # ports
 pin vdd m3 $left 38.50 $right $top
