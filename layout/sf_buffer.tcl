@@ -17,8 +17,8 @@ set bus [dict create \
     nbias  {-15.70 -15.20 -33.00  19.79} \
     top_left     { -3.90  -2.90 -24.00  -0.20} \
     top_right    { -3.90  -2.90   0.20  24.00} \
-    middle_left  { -6.20  -5.20 -24.00  -1.22} \
-    middle_right { -6.20  -5.20  -0.75  24.00} \
+    middle_left  { -6.30  -5.10 -24.00  -1.22} \
+    middle_right { -6.30  -5.10  -0.75  24.00} \
     bottom_left  { -8.50  -7.50 -24.00  -2.05} \
     bottom_right { -8.50  -7.50  -1.75  24.00} \
     vdd    {  3.30   5.30 -33.00  33.00} \
@@ -64,9 +64,9 @@ proc land {net x y row} {
     }
     lassign [dict get $::bus middle_$half] bottom top
     if {$row eq "follower"} {
-        tap middle_$half $x $y 0.1 [expr {$top - 0.5}] $top
+        tap middle_$half $x $y 0.1 [expr {$top - 0.45}] $top
     } else {
-        tap middle_$half $x $y 0.1 $bottom [expr {$bottom + 0.5}]
+        tap middle_$half $x $y 0.1 $bottom [expr {$bottom + 0.45}]
     }
 }
 
