@@ -45,9 +45,9 @@ proc tap {name x y {half 0.1} {low {}} {high {}}} {
 # track on one half of the row and the lower track on the other.
 set gate_track [dict create \
     gfp_left  { 8.40  8.70 -24.63  -0.50} \
-    gfn_left  { 6.30  6.60 -24.63  -1.50} \
+    gfn_left  { 5.90  6.20 -24.63  -1.50} \
     gfn_right { 8.40  8.70   0.50  24.63} \
-    gfp_right { 6.30  6.60  -1.00  24.63}]
+    gfp_right { 5.90  6.20  -1.00  24.63}]
 
 # output tracks between the rows
 # On the left half outp has the top and bottom tracks and outn the middle one,
@@ -105,10 +105,10 @@ box values 0 0 0 0
 
 # followers, ten-finger units: D A B B A A B B A D
 # Even stripes are drains on vdd, odd stripes sources to the outputs.
-# Contacts cover the middle fifth of each stripe, so that the drain and source
-# metal of neighbouring stripes face each other over 1 um instead of 5 um.
+# Two contacts in the middle of each stripe, so that the drain and source
+# metal of neighbouring stripes face each other over 0.7 um instead of 5 um.
 set unit [device sg13_lv_nmos w 5 l 0.13 nf 10 guard 0 conn_gates 1 topc 1 botc 0 viagate 0 \
-    diffcov 20 viasrc 20 viadrn 20]
+    diffcov 15 viasrc 15 viadrn 15]
 set pitch 6.12
 foreach {index side} {0 A 1 B 2 B 3 A 4 A 5 B 6 B 7 A} {
     set x [expr {($index - 3.5) * $pitch}]
