@@ -21,7 +21,7 @@ set bus [dict create \
     middle_right { -6.30  -5.10  -0.75  24.00} \
     bottom_left  { -8.50  -7.50 -24.00  -2.05} \
     bottom_right { -8.50  -7.50  -1.75  24.00} \
-    vdd    {  3.30   5.30 -33.00  33.00} \
+    vdd    {  0.65   2.20 -33.00  33.00} \
     vbf    { 37.40  37.90 -33.00   2.43} \
     vdd_rail { 38.50  40.50 -33.00  33.00}]
 
@@ -45,9 +45,9 @@ proc tap {name x y {half 0.1} {low {}} {high {}}} {
 # track on one half of the row and the lower track on the other.
 set gate_track [dict create \
     gfp_left  { 8.40  8.70 -24.63  -0.50} \
-    gfn_left  { 5.90  6.20 -24.63  -1.50} \
+    gfn_left  { 4.40  4.70 -24.63  -1.50} \
     gfn_right { 8.40  8.70   0.50  24.63} \
-    gfp_right { 5.90  6.20  -1.00  24.63}]
+    gfp_right { 4.40  4.70  -1.00  24.63}]
 
 # output tracks between the rows
 # On the left half outp has the top and bottom tracks and outn the middle one,
