@@ -25,7 +25,7 @@ set bus [dict create \
     vbf    { 37.40  37.90 -33.00   2.43} \
     vdd_rail { 38.50  40.50 -33.00  33.00}]
 
-# Metal2 from the end of a strip at y to a bus, then Via2 across the part of
+# Metal2 from a stripe's contacts at y to a bus, then Via2 across the part of
 # the bus between low and high (the whole bus when they are left out)
 # On a wide bus the Via2 area stops 0.06 um short of the strip's end, because
 # Magic spreads the cuts of a 1 um or wider area to within 0.04 um of its edges (V2.c1).
@@ -70,22 +70,21 @@ proc land {net x y row} {
     }
 }
 
-# gate bar to a pad in the gap beside the unit, then Metal2 to the gate bus
-# The bar lies at the top of a follower unit (side 1) and at the bottom of a
-# sink unit (side -1).
-proc take_off {gate x y bar gap side} {
-    set bar_y [expr {$y + $side * 2.625}]
+# sink gate bar to a pad in the gap beside the unit, then Metal2 down to the
+# nbias bus
+proc take_off {x y bar gap} {
+    set bar_y [expr {$y - 2.625}]
     set bar_end [expr {$gap < $x ? $x - $bar + 0.10 : $x + $bar - 0.10}]
     rect m1 [expr {min($gap, $bar_end)}] [expr {$bar_y - 0.08}] [expr {max($gap, $bar_end)}] [expr {$bar_y + 0.08}]
     foreach layer {m1 m2} {
         rect $layer [expr {$gap - 0.15}] [expr {$bar_y - 0.15}] [expr {$gap + 0.15}] [expr {$bar_y + 0.15}]
     }
     rect via1 [expr {$gap - 0.10}] [expr {$bar_y - 0.10}] [expr {$gap + 0.10}] [expr {$bar_y + 0.10}]
-    tap $gate $gap [expr {$bar_y + $side * 0.15}] 0.15
+    tap nbias $gap [expr {$bar_y - 0.15}] 0.15
 }
 
-# follower gate bar to a via stack in the gap beside the unit, then Metal4 up
-# across the vdd bus to the gate track
+# follower gate bar to a via stack in the gap beside the unit, then Metal4
+# straight up to the gate track
 proc rise {track x y bar gap} {
     set bar_y [expr {$y + 2.625}]
     set bar_end [expr {$gap < $x ? $x - $bar + 0.10 : $x + $bar - 0.10}]
@@ -157,7 +156,7 @@ foreach {index side} {0 A 1 B 2 B 3 A} {
         }
     }
     set gap [expr {$index < 2 ? $x - $pitch / 2 : $x + $pitch / 2}]
-    take_off nbias $x $sink_y 4.4 $gap -1
+    take_off $x $sink_y 4.4 $gap
 }
 
 # sink dummies, taken to vss from their middle stripe
@@ -258,7 +257,8 @@ dict for {name span} $gate_track {
     rect m5 $x1 $y1 $x2 $y2
 }
 
-# coupling capacitors, bottom plate up to the drain pin, top plate down to the upper gate track
+# coupling capacitors, bottom plate up to the drain pin and top plate down to
+# the upper gate track
 set cap [device cap_cmim w 26 l 26]
 set cap_x 17.1
 foreach side {-1 1} {
