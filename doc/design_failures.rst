@@ -308,3 +308,25 @@ signoff/sf_buffer.toml``). The gate buses were narrowed from 0.5 to
 0.3 um and moved apart and away from the vdd bus, which gives 29.7 and
 32.5 fF and 14.33 dB. The rest comes from buses that span the interleaved
 follower row, as set out in the sf_buffer section of the layout document.
+
+Buffer wiring cost IIP3
+-----------------------
+
+With the first drawing of sf_buffer extracted, the IIP3 of the whole IP at
+typical was 8.35 dBm against 10.04 dBm with the schematic buffer, and the
+IM3 product rose by 2.7 dB (``signoff sim signoff/daunt.toml iip3 --corner
+tt --samples 0``, runs build/buf/base_ext and build/buf/base_sch). The kit's
+generator contacts every stripe over its whole width with Metal1 and Metal2,
+so the drain and source metal of neighbouring stripes put 66 fF between each
+output and vdd. Added to the schematic as capacitors, that output wiring
+alone took IIP3 to 8.02 dBm. The outp net also had one more bus than outn,
+and gfn lay next to the vdd bus, so the two sides differed by 2.7 and
+2.8 fF.
+
+The follower stripes are now contacted over their middle 0.7 um and the sink
+stripes over 1 um, which leaves 11.9 fF from each output to vdd. The vdd
+bus lies over the drain half of the follower row, the gate nets run on
+Metal5 above it, and the gate and output nets swap tracks at the centre line,
+so the nets of a pair match within 0.4 fF. IIP3 is 9.59 dBm and the gain
+0.52 dB below the schematic buffer's (run build/buf/v6_tt). The rest is set
+out in the sf_buffer section of the layout document.

@@ -466,32 +466,41 @@ right. From the top down, the cell contains:
   Metal4 above it
 - the vbf bus
 - the two coupling capacitors, with the gate bias resistors between them
-- the vdd bus, joined to the rail by a 2 um Metal4 strap along each side
-  edge
-- the gfn and gfp buses
+- the two gate tracks on Metal5
+- the vdd bus on Metal3 over the drain half of the follower row, joined to
+  the rail by a 2 um Metal4 strap along each side edge
 - the follower row
-- the outp bus of the followers, the shared outn bus and the outp bus of the
-  sinks
+- three output tracks on Metal3
 - the sink row, with a power-down shunt at each end
 - the nbias and enb buses
 - the vss rail on Metal3 along the bottom edge
 
 Both transistor rows lie inside one ptap ring, which is tied to the vss rail
-at x = -25.5, 0 and 25.5 um. The buses are Metal3 and the strips from the
-diffusion stripes and gate take-offs are Metal2. Longer vertical links are
-Metal4, and the capacitor plates are Metal5 (bottom) and TopMetal1 (top).
-Each bottom plate runs up on a Metal5 tab to its drain pin. Each top plate
-comes down on a TopMetal1 tab to a Metal5 pad below the capacitor, and a
-1 um Metal4 leg takes it to its gate bus. The gate bias resistors reach
-the gate buses on Metal4 across the vdd bus, and the vbf bus on Metal2.
-The outputs leave on 1.5 um Metal4 straps at x = -17.1 um (outp) and
-17.1 um (outn), in line with the capacitors and drain pins, and the outp strap
-also joins the two outp buses. The followers' drains and the sinks' sources
-reach their buses through every stripe.
+at x = -25.5, 0 and 25.5 um. The follower and sink units are contacted only
+in the middle of their stripes, by two contacts a stripe in the followers
+and three in the sinks, and every stripe is taken on Metal2 from there to
+its bus. The follower drains go up to the vdd bus and the sources down to
+the output tracks, so the metal of a drain stripe and that of its
+neighbouring source stripes face each other over 0.7 um instead of the
+whole 5 um finger. The unit's diffusion carries the current to the
+contacts.
+
+Each follower unit takes its gate from the bar at the top of the unit to a
+via stack in the gap beside it, and from there a Metal4 riser goes straight
+up, past the vdd bus, to its gate track. The gate tracks lie at y = 4.4 and
+8.4 um, between the vdd bus and the capacitors, where nothing else is
+drawn. Each top plate comes down on a TopMetal1 tab to a Metal5 pad on the
+upper gate track, and each bottom plate runs up on a Metal5 tab to its
+drain pin. The gate bias resistors reach the upper gate tracks on Metal4
+and the vbf bus on Metal2. The outputs leave on 1.5 um Metal4 straps at
+x = -17.1 um (outp) and 17.1 um (outn), in line with the capacitors and
+drain pins, and each strap joins the top and bottom tracks of its net.
 
 Wires that carry the DC current of a side are sized for at most 1 mA per um
-of width. The output buses and straps are 1.5 um wide, and the vdd and vss
-rails, the vdd bus and the side straps 2 um.
+of width. The vdd bus is 1.55 um wide and carries at most the 1.5 mA of one
+side strap. The output tracks are 1.0 um wide (the middle one 1.2 um) and
+carry at most the 0.75 mA of two follower units. The output straps are
+1.5 um wide, and the vdd and vss rails and the side straps 2 um.
 
 Matching
 ~~~~~~~~
@@ -531,12 +540,23 @@ has the five inner stripes of every unit.
 
 The coupling capacitors and their gate and drain links are mirror images.
 The gate bias resistors lie side by side in a row D A B D, where each dummy
-has both terminals on vbf. The two sides differ in the bus that each link
-lands on. The gfp bus lies below the gfn bus, so the Metal4 legs to gfp
-are 1 um longer than those to gfn. The outp strap joins two buses where the
-outn strap joins one, because the followers' and the sinks' strips to the
-far bus would otherwise meet between the rows. The follower strips to outn
-land on its upper half and the sink strips on its lower half.
+has both terminals on vbf.
+
+Both gate nets and both output nets swap tracks at the centre line, so that
+the wiring of each net on one half is the mirror image of the other net's
+wiring on the other half. gfp has the upper gate track on the left and the
+lower one on the right, and gfn the reverse. The upper track of each half
+takes the capacitor and the resistor of its own side. gfp changes track on
+the downward extension of its resistor leg, and gfn on a Metal3 link under
+that leg and a Metal4 rise beside its own leg. Of the output tracks, outp
+has the top and bottom ones on the left and the middle one on the right,
+and outn the reverse. The followers land on the top track and the sinks on
+the bottom one directly, and both rows land on the middle track across the
+outer one, the followers on its upper part and the sinks on its lower part,
+so that their strips never meet inside it. The outputs change sides on two
+Metal4 links at x = -0.45 um (outp, top to middle) and -1.5 um (outn,
+middle to bottom). Only these links and their track ends differ between
+the two nets.
 
 Ports
 ~~~~~
@@ -666,19 +686,20 @@ The gain of the whole IP at 1 GHz, with the extracted block and the other
 blocks as schematic (``bench/ac_casc_bias.spice``, run folder
 ``build/signoff/casc_bias``), is as follows.
 
-``signoff run signoff/sf_buffer.toml`` on commit c9f5e65 gives SIGNOFF
+``signoff run signoff/sf_buffer.toml`` on commit ed786f5 gives SIGNOFF
 PASS. It finds no error in the kit's KLayout deck, LVS matches
 circuit/sf_buffer.spice, and the gain of the whole IP with the extracted
 buffer and the other blocks as schematic holds at the five corners. ``tclsh
 tools/rules.tcl`` finds no violation, with 5.85 um as the largest distance
 from N+ to a substrate tie. ``signoff extract signoff/sf_buffer.toml
 sf_buffer`` gives 130 transistors (122 fingers and 8 dummy fingers), 4
-rppd and 2 cap_cmim, with 356.6 fF of wiring. The buffer is extracted with
+rppd and 2 cap_cmim, with 187.9 fF of wiring. The buffer is extracted with
 capacitance only.
 
 The schematic column comes from ``signoff sim signoff/sf_buffer.toml ac
---corner CORNER --samples 0 --schematic`` on the same commit, with the
-sinks in 20 fingers and without the wire-load estimates.
+--corner tt,slow_hot,slow_cold,fast_cold,fast_hot --samples 0 --schematic
+--out build/buf/ac_schematic_v6`` on the same commit, and the extracted
+column from the sign-off run (``build/signoff/sf_buffer``).
 
 .. list-table::
    :header-rows: 1
@@ -700,19 +721,19 @@ sinks in 20 fingers and without the wire-load estimates.
      - Extracted (dB)
    * - tt
      - 14.97
-     - 14.33
+     - 14.48
    * - slow_hot
-     - 14.61
-     - 13.91
+     - 14.60
+     - 14.08
    * - slow_cold
      - 14.68
-     - 13.99
+     - 14.16
    * - fast_cold
-     - 15.14
-     - 14.54
+     - 15.13
+     - 14.69
    * - fast_hot
-     - 14.43
-     - 13.85
+     - 14.41
+     - 13.98
 
 The wiring capacitance of the main nets is given by ``tclsh
 tools/parasitics.tcl --netlist build/extracted/sf_buffer.spice --nets
@@ -726,28 +747,77 @@ counts for both.
      - Total (fF)
      - To vss (fF)
    * - gfp, gfn
-     - 29.7, 32.5
-     - 11.3, 10.9
+     - 21.3, 21.2
+     - 12.3, 12.3
    * - outp, outn
-     - 107.4, 104.7
-     - 18.7, 17.8
+     - 31.3, 30.9
+     - 9.2, 8.8
    * - drp, drn
-     - 13.9, 13.6
-     - 7.6, 7.6
+     - 14.0, 13.7
+     - 7.2, 7.3
 
-The gate nets hold three times the 10 fF that the schematic estimated.
-Each gate bus runs the whole follower row, because the units of the two
-followers are interleaved, and the 48 drain strips of the followers cross
-both buses. gfn lies next to the vdd bus, which gives it 3.7 fF more to vdd
-than gfp. About 66 fF of each output is coupling to vdd between the
-neighbouring diffusion stripes of the followers. The output is driven
-through about 70 ohm, so this costs little gain at 1 GHz.
+About 5.6 fF of each gate net is the generator's own poly outside the
+active area, and about 7 fF of each drain net is the bottom plate of its
+capacitor. About 12 fF of each output is still coupling to vdd between the
+contacted middles of neighbouring stripes. The outputs couple to each other
+by 7.2 fF, mostly between the tracks and where strips cross the outer track
+of the other net. Each gate net couples to the other by 1.9 fF.
 
-On the first layout (commit 260b919), whose gate buses were 0.5 um wide and
-0.4 um from each other and from the vdd bus, the gain at typical was
-14.24 dB. Copies of that tt run folder, rerun with capacitors deleted from
-the extracted buffer, gave 14.73 dB without those on gfp and gfn, and
-14.81 dB without any. The gate buses are now 0.3 um wide, 0.7 um apart
-and 1.0 um from the vdd bus, and the Metal4 legs from the capacitors 1 um
-wide instead of 2 um. This took about 3 fF off gfp and 6 fF off gfn and
-gave 14.33 dB.
+Linearity and gain
+~~~~~~~~~~~~~~~~~~
+
+The two-tone bench of the whole IP is run with ``signoff sim
+signoff/daunt.toml iip3 --corner tt --samples 0 --out build/buf/RUN``. The
+schematic buffer is simulated from a copy of signoff/daunt.toml without the
+buffer's [[cell]] entry (``build/buf/daunt_schematic.toml``). Only the
+extracted buffer differs between the runs, and the other drawn blocks are
+extracted in every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Buffer
+     - Run
+     - IIP3 (dBm)
+     - Output tone (dBV)
+     - IM3 (dBV)
+   * - schematic
+     - base_sch
+     - 10.04
+     - -23.15
+     - -103.28
+   * - first drawing (commit a73b110)
+     - base_ext
+     - 8.35
+     - -23.83
+     - -100.54
+   * - this drawing (commit 6e21ca1)
+     - v6_tt
+     - 9.59
+     - -23.67
+     - -102.84
+
+The extracted buffer now costs 0.45 dB of IIP3 and 0.52 dB of gain, against
+1.69 dB and 0.68 dB on the first drawing. Neither is yet within 0.3 dB.
+
+Three runs on modified netlists show where the cost lies. With the first
+drawing's output wiring added to the schematic buffer as capacitors (66 fF
+from each output to vdd, 15 fF between the outputs and 19 fF to vss, run
+exp_outcap), IIP3 falls to 8.02 dBm and the gain does not change, so the
+output wiring caused most of the lost IIP3. With the gate wiring deleted
+from the first drawing's extracted netlist (run exp_nogate), the gain rises
+by 0.42 dB and IIP3 falls by 0.42 dB. Load on the gate and drain nodes
+thus trades gain for IIP3, and taking it off cannot recover both. With the schematic buffer written as the merged netlist
+writes its devices (40 and 20 fingers of 5 um with Magic's junction areas
+and pre_layout=0) and no wiring at all (run exp_junction), IIP3 is 9.77 dBm
+and the tone -23.32 dBV. The device form alone therefore costs 0.27 dB of
+IIP3 and 0.17 dB of gain, which leaves 0.03 dB of IIP3 for the wiring within
+a 0.3 dB budget.
+
+The first drawing interleaved full-length drain and source metal in every
+unit, which put 66 fF between each output and vdd, and it ran both gate
+buses the whole row with the drain strips crossing them. Its outp net had
+two buses and outn one, and gfn lay next to the vdd bus, so the nets of a
+pair differed by 2.7 fF. The contacts are now in the middle of the stripes,
+the vdd bus lies over the drain half of the follower row, and the gate and
+output nets swap tracks at the centre line.
