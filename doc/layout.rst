@@ -487,7 +487,7 @@ contacts.
 
 Each follower unit takes its gate from the bar at the top of the unit to a
 via stack in the gap beside it, and from there a Metal4 riser goes straight
-up, past the vdd bus, to its gate track. The gate tracks lie at y = 4.4 and
+up to its gate track. The gate tracks lie at y = 4.4 and
 8.4 um, between the vdd bus and the capacitors, where nothing else is
 drawn. Each top plate comes down on a TopMetal1 tab to a Metal5 pad on the
 upper gate track, and each bottom plate runs up on a Metal5 tab to its
@@ -499,7 +499,7 @@ drain pins, and each strap joins the top and bottom tracks of its net.
 Wires that carry the DC current of a side are sized for at most 1 mA per um
 of width. The vdd bus is 1.55 um wide and carries at most the 1.5 mA of one
 side strap. The output tracks are 1.0 um wide (the middle one 1.2 um) and
-carry at most the 0.75 mA of two follower units. The output straps are
+carry at most 1 mA. The output straps are
 1.5 um wide, and the vdd and vss rails and the side straps 2 um.
 
 Matching
