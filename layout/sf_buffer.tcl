@@ -15,12 +15,10 @@ set bus [dict create \
     vss    {-19.00 -17.00 -33.00  33.00} \
     enb    {-16.60 -16.10 -33.00  23.34} \
     nbias  {-15.70 -15.20 -33.00  19.79} \
-    top_left     { -3.90  -2.90 -24.00  -0.20} \
-    top_right    { -3.90  -2.90   0.20  24.00} \
-    middle_left  { -6.30  -5.10 -24.00  -1.22} \
-    middle_right { -6.30  -5.10  -0.75  24.00} \
-    bottom_left  { -8.50  -7.50 -24.00  -2.05} \
-    bottom_right { -8.50  -7.50  -1.75  24.00} \
+    top_left     { -4.00  -3.00 -24.00  -1.00} \
+    top_right    { -4.00  -3.00  -0.70  24.00} \
+    bottom_left  { -8.50  -7.50 -24.00  -0.20} \
+    bottom_right { -8.50  -7.50   0.20  24.00} \
     vdd    {  0.65   2.20 -33.00  33.00} \
     vbf    { 37.40  37.90 -33.00   2.43} \
     vdd_rail { 38.50  40.50 -33.00  33.00}]
@@ -50,24 +48,39 @@ set gate_track [dict create \
     gfp_right { 4.40  4.70  -1.00  24.63}]
 
 # output tracks between the rows
-# On the left half outp has the top and bottom tracks and outn the middle one,
-# on the right half the nets swap, so both outputs see the same wiring. Each
-# row lands on its own outer track directly and on the middle track across the
-# other, the followers on its upper part and the sinks on its lower part, so
-# that their strips never meet inside it.
-proc land {net x y row} {
+# On the left half outn has the top track and outp the bottom one, on the
+# right half the reverse, so both outputs see the same wiring. A unit next to
+# its net's track lands on it strip by strip. A unit of the other net joins
+# its strips on a Metal3 collector over its own half of the row and crosses
+# the near track once, on a Metal4 link at x.
+proc land {net x y strips row link} {
     set half [expr {$x < 0 ? "left" : "right"}]
-    set outer [expr {$row eq "follower" ? "top" : "bottom"}]
-    if {($half eq "left") == ($net eq "outp")} {
-        tap ${outer}_$half $x $y
+    set near [expr {$row eq "follower" ? "top" : "bottom"}]
+    set far [expr {$row eq "follower" ? "bottom" : "top"}]
+    if {($half eq "left") == ($net eq "outn") == ($row eq "follower")} {
+        foreach sx $strips {
+            tap ${near}_$half $sx $y
+        }
         return
     }
-    lassign [dict get $::bus middle_$half] bottom top
     if {$row eq "follower"} {
-        tap middle_$half $x $y 0.1 [expr {$top - 0.45}] $top
+        set y1 [expr {$y - 1.90}]
+        set y2 [expr {$y - 1.10}]
+        set edge $y1
     } else {
-        tap middle_$half $x $y 0.1 $bottom [expr {$bottom + 0.45}]
+        set y1 [expr {$y + 0.90}]
+        set y2 [expr {$y + 1.70}]
+        set edge $y2
     }
+    rect m3 [expr {[lindex $strips 0] - 0.10}] $y1 [expr {[lindex $strips end] + 0.10}] $y2
+    foreach sx $strips {
+        rect m2 [expr {$sx - 0.10}] [expr {min($y, $edge)}] [expr {$sx + 0.10}] [expr {max($y, $edge)}]
+        rect via2 [expr {$sx - 0.10}] $y1 [expr {$sx + 0.10}] $y2
+    }
+    lassign [dict get $::bus ${far}_$half] y3 y4
+    rect m4 [expr {$link - 0.25}] [expr {min($y1, $y3)}] [expr {$link + 0.25}] [expr {max($y2, $y4)}]
+    rect via3 [expr {$link - 0.25}] $y1 [expr {$link + 0.25}] $y2
+    rect via3 [expr {$link - 0.25}] [expr {$y3 + 0.06}] [expr {$link + 0.25}] [expr {$y4 - 0.06}]
 }
 
 # sink gate bar to a pad in the gap beside the unit, then Metal2 down to the
@@ -114,14 +127,16 @@ foreach {index side} {0 A 1 B 2 B 3 A 4 A 5 B 6 B 7 A} {
     place $unit $x $follower_y
     expect_size 5.4 5.55
     lassign [expr {$side eq "A" ? {gfp outp} : {gfn outn}}] gate out
+    set strips {}
     for {set stripe 0} {$stripe <= 10} {incr stripe} {
         set sx [expr {$x - 2.55 + 0.51 * $stripe}]
         if {$stripe % 2 == 0} {
             tap vdd $sx $follower_y
         } else {
-            land $out $sx $follower_y follower
+            lappend strips $sx
         }
     }
+    land $out $x $follower_y $strips follower $x
     set gap [expr {$index < 4 ? $x - $pitch / 2 : $x + $pitch / 2}]
     rise ${gate}_[expr {$index < 4 ? "left" : "right"}] $x $follower_y 2.55 $gap
 }
@@ -142,19 +157,23 @@ foreach side {-1 1} {
 set unit [device sg13_lv_nmos w 5 l 0.5 nf 10 guard 0 conn_gates 1 topc 0 botc 1 viagate 0 \
     diffcov 20 viasrc 20 viadrn 20]
 set pitch 9.82
-foreach {index side} {0 A 1 B 2 B 3 A} {
+# A sink of the far track's net links at x, the right A unit off its centre
+# to clear the follower drop above it.
+foreach {index side link} {0 A {} 1 B -4.91 2 B {} 3 A 12.30} {
     set x [expr {($index - 1.5) * $pitch}]
     place $unit $x $sink_y
     expect_size 9.1 5.55
     set out [expr {$side eq "A" ? "outp" : "outn"}]
+    set strips {}
     for {set stripe 0} {$stripe <= 10} {incr stripe} {
         set sx [expr {$x - 4.4 + 0.88 * $stripe}]
         if {$stripe % 2 == 0} {
             tap vss $sx [expr {$sink_y + 0.1}]
         } else {
-            land $out $sx [expr {$sink_y + 0.1}] sink
+            lappend strips $sx
         }
     }
+    land $out $x [expr {$sink_y + 0.1}] $strips sink $link
     set gap [expr {$index < 2 ? $x - $pitch / 2 : $x + $pitch / 2}]
     take_off $x $sink_y 4.4 $gap
 }
@@ -175,7 +194,7 @@ foreach side {-1 1} out {outp outn} {
     set x [expr {$side * 23.19}]
     place $shunt $x $sink_y
     expect_size 0.81 1.55
-    land $out [expr {$x - $side * 0.255}] [expr {$sink_y + 0.565}] sink
+    tap bottom_[expr {$side < 0 ? "left" : "right"}] [expr {$x - $side * 0.255}] [expr {$sink_y + 0.565}]
     lassign [lsort -real [list [expr {$x + $side * 0.2}] [expr {$side * 27.08}]]] x1 x2
     rect m1 $x1 [expr {$sink_y - 0.3}] $x2 [expr {$sink_y + 0.5}]
     foreach layer {m1 m2} {
@@ -276,27 +295,29 @@ foreach side {-1 1} {
     rect via5 [expr {$x - 0.5}] 8.05 [expr {$x + 0.5}] 8.85
 }
 
-# outputs down to the bottom edge, each strap joining the top and bottom tracks
-# of its net
+# outputs down to the bottom edge, each strap landing on the bottom track of
+# its side
 foreach side {-1 1} half {left right} {
     set x [expr {$side * $cap_x}]
-    lassign [dict get $bus top_$half] y1 y2
+    lassign [dict get $bus bottom_$half] y1 y2
     rect m4 [expr {$x - 0.75}] $bottom [expr {$x + 0.75}] $y2
-    foreach track {top bottom} {
-        lassign [dict get $bus ${track}_$half] y1 y2
-        rect via3 [expr {$x - 0.75}] [expr {$y1 + 0.06}] [expr {$x + 0.75}] [expr {$y2 - 0.06}]
-    }
+    rect via3 [expr {$x - 0.75}] [expr {$y1 + 0.06}] [expr {$x + 0.75}] [expr {$y2 - 0.06}]
 }
 
-# outputs across the centre line on Metal4: outp from the top left track to
-# the middle right one, outn from the middle left track to the bottom right one
-foreach {x1 x2 upper lower} {-0.70 -0.20 top_left middle_right -1.75 -1.25 middle_left bottom_right} {
-    lassign [dict get $bus $upper] y3 y4
-    lassign [dict get $bus $lower] y1 y2
-    rect m4 $x1 $y1 $x2 $y4
-    rect via3 $x1 [expr {$y3 + 0.06}] $x2 [expr {$y4 - 0.06}]
-    rect via3 $x1 [expr {$y1 + 0.06}] $x2 [expr {$y2 - 0.06}]
+# outputs across the centre line: outp from the bottom left track to the top
+# right one on Metal4, outn from the top left track over it on Metal5 to the
+# bottom right one
+lassign [dict get $bus top_left] y3 y4
+lassign [dict get $bus bottom_left] y1 y2
+rect m4 -0.70 $y1 -0.20 $y4
+rect via3 -0.70 [expr {$y3 + 0.06}] -0.20 [expr {$y4 - 0.06}]
+rect via3 -0.70 [expr {$y1 + 0.06}] -0.20 [expr {$y2 - 0.06}]
+foreach x1 {-1.40 0.20} y [list $y3 $y1] {
+    rect m4 $x1 $y [expr {$x1 + 0.40}] [expr {$y + 1.0}]
+    stack 3 4 [expr {$x1 + 0.05}] [expr {$y + 0.06}] [expr {$x1 + 0.35}] [expr {$y + 0.94}]
 }
+rect m5 -1.40 [expr {$y3 + 0.25}] 0.60 [expr {$y4 - 0.25}]
+rect m5 0.20 $y1 0.60 [expr {$y4 - 0.25}]
 
 # ports
 pin vdd m3 $left 38.50 $right $top
