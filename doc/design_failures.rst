@@ -324,9 +324,10 @@ and gfn lay next to the vdd bus, so the two sides differed by 2.7 and
 2.8 fF.
 
 The follower stripes are now contacted over their middle 0.7 um and the sink
-stripes over 1 um, which leaves 11.9 fF from each output to vdd. The vdd
+stripes over 1 um, which leaves 12.1 fF from each output to vdd. The vdd
 bus lies over the drain half of the follower row, the gate nets run on
 Metal5 above it, and the gate and output nets swap tracks at the centre line,
-so the nets of a pair match within 0.4 fF. IIP3 is 9.59 dBm and the gain
-0.52 dB below the schematic buffer's (run build/buf/v6_tt). The rest is set
-out in the sf_buffer section of the layout document.
+so the nets of a pair match within 0.3 fF. IIP3 is 9.67 dBm and the gain
+0.51 dB below the schematic buffer's (run build/buf/v7_tt), so neither is
+yet within 0.3 dB. The rest is set out in the sf_buffer section of the
+layout document.

@@ -470,7 +470,7 @@ right. From the top down, the cell contains:
 - the vdd bus on Metal3 over the drain half of the follower row, joined to
   the rail by a 2 um Metal4 strap along each side edge
 - the follower row
-- three output tracks on Metal3
+- two output tracks on Metal3
 - the sink row, with a power-down shunt at each end
 - the nbias and enb buses
 - the vss rail on Metal3 along the bottom edge
@@ -494,12 +494,13 @@ upper gate track, and each bottom plate runs up on a Metal5 tab to its
 drain pin. The gate bias resistors reach the upper gate tracks on Metal4
 and the vbf bus on Metal2. The outputs leave on 1.5 um Metal4 straps at
 x = -17.1 um (outp) and 17.1 um (outn), in line with the capacitors and
-drain pins, and each strap joins the top and bottom tracks of its net.
+drain pins, and each strap lands on the bottom track of its side.
 
 Wires that carry the DC current of a side are sized for at most 1 mA per um
 of width. The vdd bus is 1.55 um wide and carries at most the 1.5 mA of one
-side strap. The output tracks are 1.0 um wide (the middle one 1.2 um) and
-carry at most 1 mA. The output straps are
+side strap. The output tracks are 1.0 um wide and carry at most 1 mA, and
+the Metal4 links that carry the current of one unit are 0.5 um wide. The
+output straps are
 1.5 um wide, and the vdd and vss rails and the side straps 2 um.
 
 Matching
@@ -548,15 +549,20 @@ wiring on the other half. gfp has the upper gate track on the left and the
 lower one on the right, and gfn the reverse. The upper track of each half
 takes the capacitor and the resistor of its own side. gfp changes track on
 the downward extension of its resistor leg, and gfn on a Metal3 link under
-that leg and a Metal4 rise beside its own leg. Of the output tracks, outp
-has the top and bottom ones on the left and the middle one on the right,
-and outn the reverse. The followers land on the top track and the sinks on
-the bottom one directly, and both rows land on the middle track across the
-outer one, the followers on its upper part and the sinks on its lower part,
-so that their strips never meet inside it. The outputs change sides on two
-Metal4 links at x = -0.45 um (outp, top to middle) and -1.5 um (outn,
-middle to bottom). Only these links and their track ends differ between
-the two nets.
+that leg and a Metal4 rise beside its own leg.
+
+Of the output tracks, outp has the bottom one on the left and the top one on
+the right, and outn the reverse. A follower unit lands on the top track and
+a sink unit on the bottom track strip by strip where that track is its own
+net's. A unit of the other net joins its five strips on a Metal3 collector
+over its own half of the row and crosses the near track once, on a Metal4
+link to the far track. These are the A followers and the B sink on the left
+and the B followers and the A sink on the right, so each net has two
+crossing follower units and one crossing sink unit. The outputs change sides
+at the centre line, outp on a Metal4 link at x = -0.45 um and outn on a
+Metal5 link over it. These links, the track ends near the centre and the
+outn strap, which passes over the collector of the right A sink, are the
+only differences between the two nets.
 
 Ports
 ~~~~~
@@ -686,20 +692,20 @@ The gain of the whole IP at 1 GHz, with the extracted block and the other
 blocks as schematic (``bench/ac_casc_bias.spice``, run folder
 ``build/signoff/casc_bias``), is as follows.
 
-``signoff run signoff/sf_buffer.toml`` on commit ed786f5 gives SIGNOFF
+``signoff run signoff/sf_buffer.toml`` on commit 0964a97 gives SIGNOFF
 PASS. It finds no error in the kit's KLayout deck, LVS matches
 circuit/sf_buffer.spice, and the gain of the whole IP with the extracted
 buffer and the other blocks as schematic holds at the five corners. ``tclsh
 tools/rules.tcl`` finds no violation, with 5.85 um as the largest distance
 from N+ to a substrate tie. ``signoff extract signoff/sf_buffer.toml
 sf_buffer`` gives 130 transistors (122 fingers and 8 dummy fingers), 4
-rppd and 2 cap_cmim, with 187.9 fF of wiring. The buffer is extracted with
+rppd and 2 cap_cmim, with 184.5 fF of wiring. The buffer is extracted with
 capacitance only.
 
 The schematic column comes from ``signoff sim signoff/sf_buffer.toml ac
 --corner tt,slow_hot,slow_cold,fast_cold,fast_hot --samples 0 --schematic
---out build/buf/ac_schematic_v6`` on the same commit, and the extracted
-column from the sign-off run (``build/signoff/sf_buffer``).
+--out build/buf/ac_schematic_v6``, and the extracted column from the
+sign-off run (``build/signoff/sf_buffer``).
 
 .. list-table::
    :header-rows: 1
@@ -750,8 +756,8 @@ counts for both.
      - 21.3, 21.2
      - 12.3, 12.3
    * - outp, outn
-     - 31.3, 30.9
-     - 9.2, 8.8
+     - 28.3, 28.0
+     - 8.5, 8.3
    * - drp, drn
      - 14.0, 13.7
      - 7.2, 7.3
@@ -760,8 +766,7 @@ About 5.6 fF of each gate net is the generator's own poly outside the
 active area, and about 7 fF of each drain net is the bottom plate of its
 capacitor. About 12 fF of each output is still coupling to vdd between the
 contacted middles of neighbouring stripes. The outputs couple to each other
-by 7.2 fF, mostly between the tracks and where strips cross the outer track
-of the other net. Each gate net couples to the other by 1.9 fF.
+by 4.6 fF and the gate nets by 1.8 fF.
 
 Linearity and gain
 ~~~~~~~~~~~~~~~~~~
@@ -791,13 +796,13 @@ extracted in every run.
      - 8.35
      - -23.83
      - -100.54
-   * - this drawing (commit 6e21ca1)
-     - v6_tt
-     - 9.59
+   * - this drawing (commit 0964a97)
+     - v7_tt
+     - 9.67
      - -23.67
-     - -102.84
+     - -103.00
 
-The extracted buffer now costs 0.45 dB of IIP3 and 0.52 dB of gain, against
+The extracted buffer now costs 0.37 dB of IIP3 and 0.51 dB of gain, against
 1.69 dB and 0.68 dB on the first drawing. Neither is yet within 0.3 dB.
 
 Three runs on modified netlists show where the cost lies. With the first
@@ -812,12 +817,16 @@ writes its devices (40 and 20 fingers of 5 um with Magic's junction areas
 and pre_layout=0) and no wiring at all (run exp_junction), IIP3 is 9.77 dBm
 and the tone -23.32 dBV. The device form alone therefore costs 0.27 dB of
 IIP3 and 0.17 dB of gain, which leaves 0.03 dB of IIP3 for the wiring within
-a 0.3 dB budget.
+a 0.3 dB budget. The output wiring that is left still matters. With it
+deleted from the extracted netlist of commit 6e21ca1, whose outputs held
+31 fF each (run exp_v6_noout), IIP3 rises from 9.59 to 10.20 dBm at the same
+gain.
 
 The first drawing interleaved full-length drain and source metal in every
 unit, which put 66 fF between each output and vdd, and it ran both gate
 buses the whole row with the drain strips crossing them. Its outp net had
 two buses and outn one, and gfn lay next to the vdd bus, so the nets of a
 pair differed by 2.7 fF. The contacts are now in the middle of the stripes,
-the vdd bus lies over the drain half of the follower row, and the gate and
-output nets swap tracks at the centre line.
+the vdd bus lies over the drain half of the follower row, the gate and
+output nets swap tracks at the centre line, and a unit of the far net crosses
+a track on one link instead of five strips.
