@@ -805,15 +805,15 @@ extracted in every run.
 The extracted buffer now costs 0.37 dB of IIP3 and 0.51 dB of gain, against
 1.69 dB and 0.68 dB on the first drawing. Neither is yet within 0.3 dB.
 
-Three runs on modified netlists show where the cost lies. With the first
+Runs on modified netlists show where the cost lies. With the first
 drawing's output wiring added to the schematic buffer as capacitors (66 fF
 from each output to vdd, 15 fF between the outputs and 19 fF to vss, run
 exp_outcap), IIP3 falls to 8.02 dBm and the gain does not change, so the
 output wiring caused most of the lost IIP3. With the gate wiring deleted
 from the first drawing's extracted netlist (run exp_nogate), the gain rises
 by 0.42 dB and IIP3 falls by 0.42 dB. Load on the gate and drain nodes
-thus trades gain for IIP3, and taking it off cannot recover both. With the schematic buffer written as the merged netlist
-writes its devices (40 and 20 fingers of 5 um with Magic's junction areas
+thus trades gain for IIP3, and taking it off cannot recover both. With the
+schematic buffer written as the merged netlist writes its devices (40 and 20 fingers of 5 um with Magic's junction areas
 and pre_layout=0) and no wiring at all (run exp_junction), IIP3 is 9.77 dBm
 and the tone -23.32 dBV. The device form alone therefore costs 0.27 dB of
 IIP3 and 0.17 dB of gain, which leaves 0.03 dB of IIP3 for the wiring within
@@ -826,7 +826,7 @@ The first drawing interleaved full-length drain and source metal in every
 unit, which put 66 fF between each output and vdd, and it ran both gate
 buses the whole row with the drain strips crossing them. Its outp net had
 two buses and outn one, and gfn lay next to the vdd bus, so the nets of a
-pair differed by 2.7 fF. The contacts are now in the middle of the stripes,
+pair differed by 2.7 and 2.8 fF. The contacts are now in the middle of the stripes,
 the vdd bus lies over the drain half of the follower row, the gate and
 output nets swap tracks at the centre line, and a unit of the far net crosses
 a track on one link instead of five strips.
