@@ -27,6 +27,7 @@ set num_threads=1
 option reltol=1e-4
 op
 let supply_ma = -1000 * i(v.xsupply.vs)
+set supply_value = "$&supply_ma"
 
 * differential
 ac dec 100 10meg 10g
@@ -43,6 +44,6 @@ meas ac zdiff_min min zdiffre from=10e6 to=10e9
 echo "gain_db = $&gain_at" > ac.txt
 echo "s11_max_db = $&s11_worst" >> ac.txt
 echo "zin_diff_min_ohm = $&zdiff_min" >> ac.txt
-echo "supply_ma = $&supply_ma" >> ac.txt
+echo "supply_ma = $supply_value" >> ac.txt
 .endc
 .end

@@ -347,3 +347,26 @@ contacts raised its resistance, and iref fell from 61.33 uA to 59.61 uA
 at typical (the ac bench of ``signoff run signoff/cgm_bias.toml`` on commit
 a1b5522). The resistor is back in two segments of 12.1 um, as drawn before,
 and the run on commit 11bce3d gives 61.34 uA.
+
+Buffer wiring cost IIP3
+-----------------------
+
+With the first drawing of sf_buffer extracted, the IIP3 of the whole IP at
+typical was 8.35 dBm against 10.04 dBm with the schematic buffer, and the
+IM3 product rose by 2.7 dB (``signoff sim signoff/daunt.toml iip3 --corner
+tt --samples 0``, runs build/buf/base_ext and build/buf/base_sch). The kit's
+generator contacts every stripe over its whole width with Metal1 and Metal2,
+so the drain and source metal of neighbouring stripes put 66 fF between each
+output and vdd. Added to the schematic as capacitors, that output wiring
+alone took IIP3 to 8.02 dBm. The outp net also had one more bus than outn,
+and gfn lay next to the vdd bus, so the two sides differed by 2.7 and
+2.8 fF.
+
+The follower stripes are now contacted over their middle 0.7 um and the sink
+stripes over 1 um, which leaves 12.1 fF from each output to vdd. The vdd
+bus lies over the drain half of the follower row, the gate nets run on
+Metal5 above it, and the gate and output nets swap tracks at the centre line,
+so the nets of a pair match within 0.3 fF. IIP3 is 9.67 dBm and the gain
+0.51 dB below the schematic buffer's (run build/buf/v7_tt), so neither is
+yet within 0.3 dB. The rest is set out in the sf_buffer section of the
+layout document.

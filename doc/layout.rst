@@ -1,5 +1,167 @@
-Layout of the input core
-========================
+Layout
+======
+
+Every block of DAUNT is drawn by a Magic script of its own under
+``layout/``, which places the kit's device generators (sg13_lv_nmos,
+sg13_lv_pmos, rppd, rhigh and cap_cmim) and the kit's guard-ring routine
+and draws straight wires between them. ``make layout`` runs each script with
+the kit's magicrc into ``build/gds/``, then ``layout/daunt_lna.tcl``, which
+reads the five blocks back from their GDS, places them and wires them into
+the top cell daunt_lna. Magic writes rppd and rhigh without EXTBlock, and
+rhigh without nSD, which the kit's PCells draw and which Magic needs to read
+the resistors back, so ``layout/extblock.py`` copies pSD to EXTBlock in every
+resistor cell and to nSD in every rhigh cell.
+
+.. image:: layout.png
+
+The picture shows the top cell and is made by ``$PYTHON_EXE
+layout/picture.py build/gds/daunt_lna.gds doc/layout.png``.
+
+Areas
+-----
+
+``make area`` (``runs/area/record.txt``) gives the bounding box of each
+drawn cell beside the area of its devices (gate, capacitor plate and
+resistor body).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Drawn (um2)
+     - Box (um)
+     - Devices (um2)
+   * - lna_core
+     - 7371
+     - 78.0 x 94.5
+     - 4132
+   * - cgm_bias
+     - 11941
+     - 104.1 x 114.7
+     - 2000
+   * - casc_bias
+     - 2082
+     - 46.9 x 44.4
+     - 470
+   * - sf_buffer
+     - 3927
+     - 66.0 x 59.5
+     - 1524
+   * - gain_switch
+     - 4528
+     - 80.0 x 56.6
+     - 2384
+   * - daunt_lna
+     - 62999
+     - 182.2 x 345.8
+     - 10510
+
+The blocks take 29,849 um2 of the top cell's 62,999 um2. The rest is the
+bias channel, the supply trunks, the wiring up the core's left side and the
+space beside the narrower blocks of the RF column and above the cascode
+bias. The decoupling is 1,100 um2 of nmos gate (``_cap`` devices), where
+six cap_cmim of 7.8 pF took 31,104 um2 before.
+
+Netlists for simulation
+-----------------------
+
+The core is simulated from Magic's netlist with wire resistance and
+capacitance, as ``signoff extract`` writes it. The other four blocks are
+extracted with wire capacitance only, because their wiring carries DC or
+small currents, and Magic writes every finger of a device as a transistor of
+its own, which made every bench of the whole IP about three times slower
+(an iip3 run at tt took 364 s against 122 s with the fingers merged by the
+model). ``make layout`` therefore extracts them with ``signoff extract
+layout/extract.toml`` and merges the fingers with ``tools/fingers.tcl`` into
+``build/merged/``, which ``signoff/daunt.toml`` names as their extracted
+netlists. The fingers of one device share all four nets, so they become one
+instance of a finger's width with m equal to the finger count and the mean
+of their junction areas and perimeters. The kit's model passes m to the
+transistor as its multiplier and its junction terms are linear in area and
+perimeter, so the instance carries the current and capacitance of its
+fingers exactly (an ac run of the whole IP gave 14.544 dB both with the
+separate fingers of the core and with them merged in this way), and its
+mismatch scales with the total area as theirs does. A single instance with
+ng equal to the finger count would not, because the model then gives about
+30 % less gate capacitance than separate fingers. Each instance takes the
+name of the schematic's device on the same nets, so the benches probe it by
+name. Dummies, whose terminals share one net, are dropped. Every capacitor
+of the extraction is kept, and signoff checks that the netlist matches the
+schematic and holds Magic's capacitance.
+
+Top cell
+--------
+
+``layout/daunt_lna.tcl`` reads the five blocks back from their GDS as they
+stand (``gds readonly``), places them and draws the wires between them and
+the labelled ports. The cell is 182.2 um x 345.8 um.
+
+Floor plan
+~~~~~~~~~~
+
+The RF path stands on the vertical centre line. From the top down, the cell
+contains:
+
+- the buffer, flipped so that its drain pins face down and its outputs lie
+  on the top edge
+- the gain switch
+- the input core at the origin, its inputs led out to the left and right
+  edges on TopMetal1 at the height of its input feeds
+- a channel of ten Metal3 tracks, one for each signal pin of the
+  constant-gm bias
+- the constant-gm bias on the right and the cascode bias on the left, side
+  by side along the bottom edge, the cascode bias flipped so that its en and
+  enb pins face up
+
+Each drain rises straight from the core's pin to the buffer's on a TopMetal1
+strap 2 um wide at x = -17 um (drp) or 17 um (drn), over the gain switch,
+whose pins it meets through a short Metal4 jog and a stack of vias. The two
+straps are mirror images, except that the core's drp pin lies 1.3 um below
+its drn pin. Each pin of the constant-gm bias rises on Metal4 to its track.
+The tracks lead vb1 to the core, vb1 and vb2 down to the cascode bias, vb2
+up the core's left side to the core's pin, vbf, nbias and enb up the same
+side to the buffer's left pins, icasc round the far side of the cascode
+bias, en down to the cascode bias and the trim pins and en out to the left
+edge. lg enters from the left edge between the core and the gain switch.
+
+vdd runs in a Metal5 trunk 4 um wide along each side edge and vss in a
+Metal5 trunk just inside it. Each block's rails are extended on Metal3 (the
+core's vdd on Metal2, lifted clear of its dummy resistors' pads) to the
+trunks and joined to them by via stacks, so every vdd link crosses only the
+vss trunk, under it.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - inp, inn
+     - TopMetal1
+     - left and right edge, at the height of the core's input feeds
+   * - outp, outn
+     - Metal4
+     - top edge, x = -17.1 and 17.1 um
+   * - trim2, trim1, trim0, en
+     - Metal3
+     - left edge, on their bias tracks
+   * - lg
+     - Metal3
+     - left edge, between the core and the gain switch
+   * - vdd, vss
+     - Metal5
+     - left trunks, at the top edge
+
+Results
+~~~~~~~
+
+TOP_RESULTS
+
+lna_core
+--------
 
 The input core lna_core is drawn by ``layout/lna_core.tcl``, a Magic script
 that places the kit's device generators (sg13_lv_nmos, rppd and cap_cmim), a
@@ -10,13 +172,8 @@ resistor's pSD and which Magic needs to read the resistor back, so
 ``layout/extblock.py`` copies pSD to EXTBlock in every resistor cell of the
 GDS. The devices are those of ``circuit/lna_core.spice``, drawn as they stand.
 
-.. image:: layout.png
-
-The picture is made by ``$PYTHON_EXE layout/picture.py
-build/gds/lna_core.gds doc/layout.png``.
-
 Floorplan
----------
+~~~~~~~~~
 
 The cell is symmetric about its vertical centre line, with the inp side
 (xm1a, xm2a, xrga, xrla, gp, drp) on the left and the inn side on the right.
@@ -43,7 +200,7 @@ the row through a feed 3.95 um wide on Metal3 to TopMetal1 to the strap
 that carries its port (see Wire resistance below).
 
 Matching
---------
+~~~~~~~~
 
 Each transistor of the pairs is 60 um wide in 16 fingers, drawn as four units
 of four 3.75 um fingers. Both rows read D A B B A A B B A D, where A is xm1a
@@ -78,7 +235,7 @@ crosses the gn bus, gn's Metal4 strap starts at x = -8.7 um instead of
 extracted resistances below show what the two differences cost.
 
 Ports
------
+~~~~~
 
 Every port is labelled in the top cell.
 
@@ -114,7 +271,7 @@ Every port is labelled in the top cell.
      - rail over the load resistors, y = 19.7 to 20.5
 
 Results
--------
+~~~~~~~
 
 ``signoff run signoff/lna_core.toml -j 2 -v`` gives SIGNOFF PASS. It finds
 no error in the kit's KLayout deck (antenna and density rules are not run on
@@ -181,7 +338,7 @@ hold. The input nets gained 14 fF with their wider feeds, and the gate nets
 3.6 and 4.0 fF with the widened take-off of the input pair.
 
 Wire resistance
----------------
+~~~~~~~~~~~~~~~
 
 The resistance of a path is that which the whole current meets when it
 divides equally among the devices: 1 A enters the net's resistor network at
@@ -291,7 +448,7 @@ pair, section Results.
      - 12.97
 
 Design failures
----------------
+~~~~~~~~~~~~~~~
 
 Wire resistance in series with the inputs
     The first layout was signed off with capacitance only, and gave 15.28 dB
@@ -338,11 +495,6 @@ beside its row. Nets whose spans in a channel do not overlap share a track,
 so the nine channels hold 71 tracks. A net that reaches more than one
 channel, and every port, has a Metal4 riser over the devices, placed near
 the middle of its taps or at its pin. No wire bends.
-
-.. image:: layout_cgm_bias.png
-
-The picture is made from ``build/gds/cgm_bias.gds`` with KLayout's
-LayoutView and the kit's layer properties.
 
 Floor plan
 ~~~~~~~~~~
@@ -505,61 +657,6 @@ decoupling. Longer links between rows run on Metal4.
 The replica stack (xcasc_top1/2, xcasc_bottom1/2 and the four load segments)
 lies along the right edge, which faces the input core, as does the vb2 port.
 
-sf_buffer
----------
-
-The output buffer is drawn by ``layout/sf_buffer.tcl`` in the same way as
-the core, from the kit's sg13_lv_nmos, rppd and cap_cmim generators, a
-substrate ring and straight wires. ``make layout-sf_buffer`` writes
-``build/gds/sf_buffer.gds``. The devices are those of
-``circuit/sf_buffer.spice``. Each sink is drawn as 20 fingers of 5 um
-instead of 25 fingers of 4 um, with the same width and length, because an
-odd number of fingers has no common centroid in one row.
-
-.. image:: sf_buffer.png
-
-The picture is made by ``$PYTHON_EXE layout/picture.py
-build/gds/sf_buffer.gds doc/sf_buffer.png``.
-
-Floor plan
-~~~~~~~~~~
-
-The cell is 66.0 um x 59.5 um (3927 um2). Coordinates are given from the
-vertical centre line and from the centre of the follower row. The p side
-(xcap, xrbp, xmfp, xmsp, xoff_outp) lies on the left and the n side on the
-right. From the top down, the cell contains:
-
-- the vdd rail on Metal3 along the top edge, with the drp and drn pins on
-  Metal4 above it
-- the vbf bus
-- the two coupling capacitors, with the gate bias resistors between them
-- the vdd bus, joined to the rail by a 2 um Metal4 strap along each side
-  edge
-- the gfn and gfp buses
-- the follower row
-- the outp bus of the followers, the shared outn bus and the outp bus of the
-  sinks
-- the sink row, with a power-down shunt at each end
-- the nbias and enb buses
-- the vss rail on Metal3 along the bottom edge
-
-Both transistor rows lie inside one ptap ring, which is tied to the vss rail
-at x = -25.5, 0 and 25.5 um. The buses are Metal3 and the strips from the
-diffusion stripes and gate take-offs are Metal2. Longer vertical links are
-Metal4, and the capacitor plates are Metal5 (bottom) and TopMetal1 (top).
-Each bottom plate runs up on a Metal5 tab to its drain pin. Each top plate
-comes down on a TopMetal1 tab to a Metal5 pad below the capacitor, and a
-1 um Metal4 leg takes it to its gate bus. The gate bias resistors reach
-the gate buses on Metal4 across the vdd bus, and the vbf bus on Metal2.
-The outputs leave on 1.5 um Metal4 straps at x = -17.1 um (outp) and
-17.1 um (outn), in line with the capacitors and drain pins, and the outp strap
-also joins the two outp buses. The followers' drains and the sinks' sources
-reach their buses through every stripe.
-
-Wires that carry the DC current of a side are sized for at most 1 mA per um
-of width. The output buses and straps are 1.5 um wide, and the vdd and vss
-rails, the vdd bus and the side straps 2 um.
-
 Matching
 ~~~~~~~~
 
@@ -585,30 +682,8 @@ Matching
    * - load replica
      - D 1 2 3 4 D at the core's pitch of 2.7 um; the dummies are on vdd
 
-Each follower is 40 fingers of 5 um, drawn as four units of ten fingers, in
-a row D A B B A A B B A D. A is xmfp, B is xmfn, and D is a two-finger dummy
-joined to the ring on Metal1. The sinks are drawn in the same way, two
-units of ten fingers each, in a row D A B B A D with two-finger dummies on
-vss. Every device is mirror-symmetric about the centre line, so the two
-devices of each pair share one centroid. Each unit takes its gate out
-through the gap on its outer side, so the two halves of a row are wired
-alike. In the follower row the even stripes are drains and the odd stripes
-are sources, and in the sink row the odd stripes are drains, so each output
-has the five inner stripes of every unit.
-
-The coupling capacitors and their gate and drain links are mirror images.
-The gate bias resistors lie side by side in a row D A B D, where each dummy
-has both terminals on vbf. The two sides differ in the bus that each link
-lands on. The gfp bus lies below the gfn bus, so the Metal4 legs to gfp
-are 1 um longer than those to gfn. The outp strap joins two buses where the
-outn strap joins one, because the followers' and the sinks' strips to the
-far bus would otherwise meet between the rows. The follower strips to outn
-land on its upper half and the sink strips on its lower half.
-
 Ports
 ~~~~~
-
-
 
 Every port is labelled in the top cell, at the outline.
 
@@ -618,6 +693,8 @@ Every port is labelled in the top cell, at the outline.
    * - Port
      - Layer
      - Place (um)
+   * - vss
+     - Metal3
      - bottom rail, x = -25.3 to 21.6, y = 0 to 1.0
    * - vdd
      - Metal3
@@ -638,6 +715,157 @@ Every port is labelled in the top cell, at the outline.
      - Metal4
      - bottom edge, x = 9.2 to 9.6, y = 0 to 0.8
 
+Results
+~~~~~~~
+
+``signoff run signoff/casc_bias.toml`` gives SIGNOFF PASS. The kit's KLayout
+deck finds no error, LVS matches circuit/casc_bias.spice (22 devices, 7
+ports), and ``tclsh tools/rules.tcl`` passes (LU.b worst 14.3 um). The cell
+is extracted with capacitance only, because its wiring carries a few
+microamperes of DC and no signal current. Magic's netlist holds 49
+transistors (``signoff extract signoff/casc_bias.toml casc_bias``), of
+which 8 are dummies and 15 are the fingers of the decoupling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - area
+     - 2082 um2 (46.9 um x 44.4 um)
+   * - wiring capacitance, all nets
+     - 188.6 fF
+
+The gain of the whole IP at 1 GHz, with the extracted block and the other
+blocks as schematic (``bench/ac_casc_bias.spice``, run folder
+``build/signoff/casc_bias``), is as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+   * - tt
+     - 14.83
+   * - slow_hot
+     - 14.45
+   * - slow_cold
+     - 14.52
+   * - fast_cold
+     - 15.02
+   * - fast_hot
+     - 14.30
+
+sf_buffer
+---------
+
+The output buffer is drawn by ``layout/sf_buffer.tcl`` in the same way as
+the core, from the kit's sg13_lv_nmos, rppd and cap_cmim generators, a
+substrate ring and straight wires. ``make layout-sf_buffer`` writes
+``build/gds/sf_buffer.gds``. The devices are those of
+``circuit/sf_buffer.spice``. Each sink is drawn as 20 fingers of 5 um
+instead of 25 fingers of 4 um, with the same width and length, because an
+odd number of fingers has no common centroid in one row.
+
+Floor plan
+~~~~~~~~~~
+
+The cell is 66.0 um x 59.5 um (3927 um2). Coordinates are given from the
+vertical centre line and from the centre of the follower row. The p side
+(xcap, xrbp, xmfp, xmsp, xoff_outp) lies on the left and the n side on the
+right. From the top down, the cell contains:
+
+- the vdd rail on Metal3 along the top edge, with the drp and drn pins on
+  Metal4 above it
+- the vbf bus
+- the two coupling capacitors, with the gate bias resistors between them
+- the two gate tracks on Metal5
+- the vdd bus on Metal3 over the drain half of the follower row, joined to
+  the rail by a 2 um Metal4 strap along each side edge
+- the follower row
+- two output tracks on Metal3
+- the sink row, with a power-down shunt at each end
+- the nbias and enb buses
+- the vss rail on Metal3 along the bottom edge
+
+Both transistor rows lie inside one ptap ring, which is tied to the vss rail
+at x = -25.5, 0 and 25.5 um. The follower and sink units are contacted only
+in the middle of their stripes, by two contacts a stripe in the followers
+and three in the sinks, and every stripe is taken on Metal2 from there to
+its bus. The follower drains go up to the vdd bus and the sources down to
+the output tracks, so the metal of a drain stripe and that of its
+neighbouring source stripes face each other over 0.7 um instead of the
+whole 5 um finger. The unit's diffusion carries the current to the
+contacts.
+
+Each follower unit takes its gate from the bar at the top of the unit to a
+via stack in the gap beside it, and from there a Metal4 riser goes straight
+up to its gate track. The gate tracks lie at y = 4.4 and
+8.4 um, between the vdd bus and the capacitors, where nothing else is
+drawn. Each top plate comes down on a TopMetal1 tab to a Metal5 pad on the
+upper gate track, and each bottom plate runs up on a Metal5 tab to its
+drain pin. The gate bias resistors reach the upper gate tracks on Metal4
+and the vbf bus on Metal2. The outputs leave on 1.5 um Metal4 straps at
+x = -17.1 um (outp) and 17.1 um (outn), in line with the capacitors and
+drain pins, and each strap lands on the bottom track of its side.
+
+Wires that carry the DC current of a side are sized for at most 1 mA per um
+of width. The vdd bus is 1.55 um wide and carries at most the 1.5 mA of one
+side strap. The output tracks are 1.0 um wide and carry at most 1 mA, and
+the Metal4 links that carry the current of one unit are 0.5 um wide. The
+output straps are
+1.5 um wide, and the vdd and vss rails and the side straps 2 um.
+
+Matching
+~~~~~~~~
+
+Each follower is 40 fingers of 5 um, drawn as four units of ten fingers, in
+a row D A B B A A B B A D. A is xmfp, B is xmfn, and D is a two-finger dummy
+joined to the ring on Metal1. The sinks are drawn in the same way, two
+units of ten fingers each, in a row D A B B A D with two-finger dummies on
+vss. Every device is mirror-symmetric about the centre line, so the two
+devices of each pair share one centroid. Each unit takes its gate out
+through the gap on its outer side, so the two halves of a row are wired
+alike. In the follower row the even stripes are drains and the odd stripes
+are sources, and in the sink row the odd stripes are drains, so each output
+has the five inner stripes of every unit.
+
+The coupling capacitors and their gate and drain links are mirror images.
+The gate bias resistors lie side by side in a row D A B D, where each dummy
+has both terminals on vbf.
+
+Both gate nets and both output nets swap tracks at the centre line, so that
+the wiring of each net on one half is the mirror image of the other net's
+wiring on the other half. gfp has the upper gate track on the left and the
+lower one on the right, and gfn the reverse. The upper track of each half
+takes the capacitor and the resistor of its own side. gfp changes track on
+the downward extension of its resistor leg, and gfn on a Metal3 link under
+that leg and a Metal4 rise beside its own leg.
+
+Of the output tracks, outp has the bottom one on the left and the top one on
+the right, and outn the reverse. A follower unit lands on the top track and
+a sink unit on the bottom track strip by strip where that track is its own
+net's. A unit of the other net joins its five strips on a Metal3 collector
+over its own half of the row and crosses the near track once, on a Metal4
+link to the far track. These are the A followers and the B sink on the left
+and the B followers and the A sink on the right, so each net has two
+crossing follower units and one crossing sink unit. The outputs change sides
+at the centre line, outp on a Metal4 link at x = -0.45 um and outn on a
+Metal5 link over it. These links, the track ends near the centre and the
+outn strap, which passes over the collector of the right A sink, are the
+only differences between the two nets.
+
+Ports
+~~~~~
+
+Every port is labelled in the top cell, at the outline.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place (um)
    * - vdd
      - Metal3
      - rail along the top edge, x = -33 to 33, y = 38.5 to 40.5
@@ -669,74 +897,42 @@ Every port is labelled in the top cell, at the outline.
 Results
 ~~~~~~~
 
-``signoff run signoff/casc_bias.toml`` gives SIGNOFF PASS. The kit's KLayout
-deck finds no error, LVS matches circuit/casc_bias.spice (22 devices, 7
-ports), and ``tclsh tools/rules.tcl`` passes (LU.b worst 14.3 um). The cell
-is extracted with capacitance only, because its wiring carries a few
-microamperes of DC and no signal current. Magic's netlist holds 49
-transistors (``signoff extract signoff/casc_bias.toml casc_bias``), of
-which 8 are dummies and 15 are the fingers of the decoupling.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Value
-     - 2082 um2 (46.9 um x 44.4 um)
-   * - wiring capacitance, all nets
-     - 188.6 fF
-
-The gain of the whole IP at 1 GHz, with the extracted block and the other
-blocks as schematic (``bench/ac_casc_bias.spice``, run folder
-``build/signoff/casc_bias``), is as follows.
-
-``signoff run signoff/sf_buffer.toml`` on commit c9f5e65 gives SIGNOFF
+``signoff run signoff/sf_buffer.toml`` on commit 0964a97 gives SIGNOFF
 PASS. It finds no error in the kit's KLayout deck, LVS matches
 circuit/sf_buffer.spice, and the gain of the whole IP with the extracted
 buffer and the other blocks as schematic holds at the five corners. ``tclsh
 tools/rules.tcl`` finds no violation, with 5.85 um as the largest distance
 from N+ to a substrate tie. ``signoff extract signoff/sf_buffer.toml
 sf_buffer`` gives 130 transistors (122 fingers and 8 dummy fingers), 4
-rppd and 2 cap_cmim, with 356.6 fF of wiring. The buffer is extracted with
+rppd and 2 cap_cmim, with 184.5 fF of wiring. The buffer is extracted with
 capacitance only.
 
 The schematic column comes from ``signoff sim signoff/sf_buffer.toml ac
---corner CORNER --samples 0 --schematic`` on the same commit, with the
-sinks in 20 fingers and without the wire-load estimates.
+--corner tt,slow_hot,slow_cold,fast_cold,fast_hot --samples 0 --schematic
+--out build/buf/ac_schematic_v6``, and the extracted column from the
+sign-off run (``build/signoff/sf_buffer``).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Gain (dB)
-   * - tt
-     - 14.83
-   * - slow_hot
-     - 14.45
-   * - slow_cold
-     - 14.52
-   * - fast_cold
-     - 15.02
-   * - fast_hot
-     - 14.30
-
      - Schematic (dB)
      - Extracted (dB)
    * - tt
      - 14.97
-     - 14.33
+     - 14.48
    * - slow_hot
-     - 14.61
-     - 13.91
+     - 14.60
+     - 14.08
    * - slow_cold
      - 14.68
-     - 13.99
+     - 14.16
    * - fast_cold
-     - 15.14
-     - 14.54
+     - 15.13
+     - 14.69
    * - fast_hot
-     - 14.43
-     - 13.85
+     - 14.41
+     - 13.98
 
 The wiring capacitance of the main nets is given by ``tclsh
 tools/parasitics.tcl --netlist build/extracted/sf_buffer.spice --nets
@@ -750,31 +946,83 @@ counts for both.
      - Total (fF)
      - To vss (fF)
    * - gfp, gfn
-     - 29.7, 32.5
-     - 11.3, 10.9
+     - 21.3, 21.2
+     - 12.3, 12.3
    * - outp, outn
-     - 107.4, 104.7
-     - 18.7, 17.8
+     - 28.3, 28.0
+     - 8.5, 8.3
    * - drp, drn
-     - 13.9, 13.6
-     - 7.6, 7.6
+     - 14.0, 13.7
+     - 7.2, 7.3
 
-The gate nets hold three times the 10 fF that the schematic estimated.
-Each gate bus runs the whole follower row, because the units of the two
-followers are interleaved, and the 48 drain strips of the followers cross
-both buses. gfn lies next to the vdd bus, which gives it 3.7 fF more to vdd
-than gfp. About 66 fF of each output is coupling to vdd between the
-neighbouring diffusion stripes of the followers. The output is driven
-through about 70 ohm, so this costs little gain at 1 GHz.
+About 5.6 fF of each gate net is the generator's own poly outside the
+active area, and about 7 fF of each drain net is the bottom plate of its
+capacitor. About 12 fF of each output is still coupling to vdd between the
+contacted middles of neighbouring stripes. The outputs couple to each other
+by 4.6 fF and the gate nets by 1.8 fF.
 
-On the first layout (commit 260b919), whose gate buses were 0.5 um wide and
-0.4 um from each other and from the vdd bus, the gain at typical was
-14.24 dB. Copies of that tt run folder, rerun with capacitors deleted from
-the extracted buffer, gave 14.73 dB without those on gfp and gfn, and
-14.81 dB without any. The gate buses are now 0.3 um wide, 0.7 um apart
-and 1.0 um from the vdd bus, and the Metal4 legs from the capacitors 1 um
-wide instead of 2 um. This took about 3 fF off gfp and 6 fF off gfn and
-gave 14.33 dB.
+Linearity and gain
+~~~~~~~~~~~~~~~~~~
+
+The two-tone bench of the whole IP is run with ``signoff sim
+signoff/daunt.toml iip3 --corner tt --samples 0 --out build/buf/RUN``. The
+schematic buffer is simulated from a copy of signoff/daunt.toml without the
+buffer's [[cell]] entry (``build/buf/daunt_schematic.toml``). Only the
+extracted buffer differs between the runs, and the other drawn blocks are
+extracted in every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Buffer
+     - Run
+     - IIP3 (dBm)
+     - Output tone (dBV)
+     - IM3 (dBV)
+   * - schematic
+     - base_sch
+     - 10.04
+     - -23.15
+     - -103.28
+   * - first drawing (commit a73b110)
+     - base_ext
+     - 8.35
+     - -23.83
+     - -100.54
+   * - this drawing (commit 0964a97)
+     - v7_tt
+     - 9.67
+     - -23.67
+     - -103.00
+
+The extracted buffer now costs 0.37 dB of IIP3 and 0.51 dB of gain, against
+1.69 dB and 0.68 dB on the first drawing. Neither is yet within 0.3 dB.
+
+Runs on modified netlists show where the cost lies. With the first
+drawing's output wiring added to the schematic buffer as capacitors (66 fF
+from each output to vdd, 15 fF between the outputs and 19 fF to vss, run
+exp_outcap), IIP3 falls to 8.02 dBm and the gain does not change, so the
+output wiring caused most of the lost IIP3. With the gate wiring deleted
+from the first drawing's extracted netlist (run exp_nogate), the gain rises
+by 0.42 dB and IIP3 falls by 0.42 dB. Load on the gate and drain nodes
+thus trades gain for IIP3, and taking it off cannot recover both. With the
+schematic buffer written as the merged netlist writes its devices (40 and 20 fingers of 5 um with Magic's junction areas
+and pre_layout=0) and no wiring at all (run exp_junction), IIP3 is 9.77 dBm
+and the tone -23.32 dBV. The device form alone therefore costs 0.27 dB of
+IIP3 and 0.17 dB of gain, which leaves 0.03 dB of IIP3 for the wiring within
+a 0.3 dB budget. The output wiring that is left still matters. With it
+deleted from the extracted netlist of commit 6e21ca1, whose outputs held
+31 fF each (run exp_v6_noout), IIP3 rises from 9.59 to 10.20 dBm at the same
+gain.
+
+The first drawing interleaved full-length drain and source metal in every
+unit, which put 66 fF between each output and vdd, and it ran both gate
+buses the whole row with the drain strips crossing them. Its outp net had
+two buses and outn one, and gfn lay next to the vdd bus, so the nets of a
+pair differed by 2.7 and 2.8 fF. The contacts are now in the middle of the stripes,
+the vdd bus lies over the drain half of the follower row, the gate and
+output nets swap tracks at the centre line, and a unit of the far net crosses
+a track on one link instead of five strips.
 
 gain_switch
 -----------
@@ -785,11 +1033,6 @@ straight wires. ``make layout-gain_switch`` writes
 ``build/gds/gain_switch.gds``. Every device of ``circuit/gain_switch.spice``
 is drawn at its schematic size and finger count. The schematic no longer
 holds the wire-load estimates, because the extraction replaces them.
-
-.. image:: gain_switch.png
-
-The picture is made by ``$PYTHON_EXE layout/picture.py
-build/gds/gain_switch.gds doc/gain_switch.png``.
 
 Floor plan
 ~~~~~~~~~~
