@@ -158,7 +158,47 @@ Ports
 Results
 ~~~~~~~
 
-TOP_RESULTS
+``signoff run signoff/daunt_lna.toml`` on commit caa417e gives SIGNOFF
+PASS (run folder ``build/signoff/daunt_lna``). The kit's KLayout deck finds
+no error in the whole cell, LVS matches circuit/daunt_lna.spice with the
+blocks' schematics, and ``tclsh tools/rules.tcl`` passes on it. The gain row
+simulates the whole IP extracted flat from the top cell with wire
+capacitance (bench/ac_top.spice), so the wiring between the blocks is in
+it. The core is extracted without wire resistance here, which its own
+configuration and signoff/daunt.toml keep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - S11 (dB)
+     - Supply current (mA)
+   * - tt
+     - 13.67
+     - -16.4
+     - 5.82
+   * - slow_hot
+     - 13.20
+     - -15.3
+     - 5.44
+   * - slow_cold
+     - 13.28
+     - -15.4
+     - 4.38
+   * - fast_cold
+     - 13.95
+     - -14.6
+     - 6.24
+   * - fast_hot
+     - 13.26
+     - -15.4
+     - 7.35
+
+The flat extraction gives the gain about 0.6 dB under the figures of
+signoff/daunt.toml, where each block is extracted alone. The TopMetal1
+drain straps, about 70 um long over the gain switch, and the other wires
+between the blocks account for the difference.
 
 lna_core
 --------

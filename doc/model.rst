@@ -331,12 +331,16 @@ cubic can't hold. That share was not separated further.
 Planted fault
 -------------
 
-``signoff/faults/model_coupling.patch`` makes the follower buffer's coupling
-capacitors 2.6 um square in place of 26 um. The model bench, run on a patched
-copy of the project at slow_hot, gave a model gain of -1.11 dB against the
-11 dB of row model_gain. The model still follows the transistors' gain
-(-1.11 dB), so the fault is caught by the gain row. The other corners were
-not run with the fault.
+``signoff/faults/switch_gate.patch`` feeds the gain switch's gate resistor
+from vdd in place of lg, in the schematic and in the drawing of gain_switch
+alike, so the IP stays in low gain whatever lg says. The copy rebuilds its
+layout (``make layout``), and the model bench runs on the patched, extracted
+IP. The model, fitted to the transistors, follows their gain down, so the
+fault is caught by row model_gain. The figures of the faulted runs are in
+the faults part of the sign-off report (``build/signoff/daunt/report.json``).
+An earlier form of this fault shrank the buffer's coupling capacitors in the
+schematic, which no longer reaches the simulation now that the buffer is
+simulated as drawn.
 
 Limits of the model
 -------------------
