@@ -477,7 +477,7 @@ Settling of the bias nodes
 --------------------------
 
 The startup row judges the reference current alone, while vb1, vb2 and vbf
-each carry 15.6 pF. The startup bench
+each carry their decoupling. The startup bench
 therefore also records the three nodes, and ``tools/startup.tcl`` gives
 bias_settle_us, the last time after the end of either ramp at which one of
 them lies more than 10 mV from its value at the end of the record. The

@@ -890,64 +890,55 @@ so the compression point above comes from the transistors.
 Area
 ----
 
-Area is reported and has no limit. ``make area`` (``tools/area.tcl``,
-``runs/area/record.txt``) sums the device area of the five block netlists:
-gate area of the MOS devices, plate area of cap_cmim and body area of rppd
-and rhigh,
-each w times l. The wire-load estimates count nothing. The six 7.8 pF bias
-decoupling capacitors (72 um x 72 um each, two on each of vb1, vb2 and vbf)
-are listed apart and included in the total.
+Area is reported and has no limit. Every block is drawn, and the IP is
+delivered as the top cell daunt_lna, 182.2 um x 345.8 um (62,999 um2), with
+its ports on the outline (``doc/layout.rst``).
 
-.. list-table:: Device area (um2), ``make area``
+.. image:: layout.png
+
+``make area`` (``runs/area/record.txt``) gives each drawn cell's bounding
+box (``layout/bbox.py``) beside the area of its devices (``tools/area.tcl``:
+gate area of the MOS devices, plate area of cap_cmim and body area of rppd
+and rhigh, each w times l). The decoupling is the nmos capacitance on vb1,
+vb2, vbf and nbias, 1,100 um2 of gate in all, sized from the loops' phase
+margin and the IIP3 runs (``doc/bias_sources.rst``, section Decoupling).
+
+.. list-table:: Area (um2), ``make area``
    :header-rows: 1
 
-   * - block
-     - MOS gates
-     - cap_cmim
-     - decoupling cap_cmim
-     - rppd and rhigh
-     - total
+   * - cell
+     - drawn
+     - devices
+     - of which decoupling
    * - lna_core
-     - 31.2
-     - 4016.5
+     - 7,371
+     - 4,132
      - 0
-     - 84.0
-     - 4131.7
    * - cgm_bias
-     - 1068.5
-     - 1296.0
-     - 20736.0
-     - 131.8
-     - 23232.3
+     - 11,941
+     - 2,000
+     - 800
    * - casc_bias
-     - 97.0
-     - 0
-     - 10368.0
-     - 72.4
-     - 10537.4
+     - 2,082
+     - 470
+     - 300
    * - sf_buffer
-     - 152.3
-     - 1352.0
+     - 3,927
+     - 1,524
      - 0
-     - 20.0
-     - 1524.3
    * - gain_switch
-     - 5.4
-     - 2312.0
+     - 4,528
+     - 2,384
      - 0
-     - 66.6
-     - 2384.0
-   * - whole IP
-     - 1354.4
-     - 8976.5
-     - 31104.0
-     - 374.8
-     - 41809.7
+   * - daunt_lna (top cell)
+     - 62,999
+     - 10,510
+     - 1,100
 
-Only lna_core is drawn. Its bounding box is 78.0 um x 94.5 um, 7371 um2
-(Layout of the input core, section Results), and it is given beside the
-device area, never summed with it. The decoupling capacitors make up 74 % of
-the device area.
+The five blocks take 29,849 um2 of the top cell. The rest holds the channel
+of bias tracks under the core, the supply trunks at the side edges, the
+wiring up the core's left side, and the space beside the narrower blocks of
+the RF column.
 
 Open items
 ----------
@@ -979,7 +970,5 @@ every run.
 
 Beyond the pending list, in low gain IIP3 from -20 dBm tones stays above
 +8 dBm only at tt, slow_cold and fast_cold (6.62 dBm at slow_hot and
-7.02 dBm at fast_hot). Only lna_core is drawn, so cgm_bias, casc_bias,
-sf_buffer and gain_switch are simulated as schematic with estimated wire
-loads. The reviews' items that were not run are listed in
+7.02 dBm at fast_hot). The reviews' items that were not run are listed in
 ``doc/design_review.rst``.
