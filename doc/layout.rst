@@ -89,6 +89,47 @@ name. Dummies, whose terminals share one net, are dropped. Every capacitor
 of the extraction is kept, and signoff checks that the netlist matches the
 schematic and holds Magic's capacitance.
 
+Each block's own configuration (``signoff/BLOCK.toml``) extracts wire
+resistance as well and simulates Magic's netlist as it stands. The gain of
+the whole IP at 1 GHz with one block extracted and the others as schematic
+shows what the resistance moves. The c column comes from the same decks
+with a copy of each configuration set to ``parasitics = "c"`` (``signoff
+sim ... ac``, run folders under ``build/cmp/``), the rc column from
+``signoff run signoff/BLOCK.toml``, both on commit 80a0a5e.
+
+.. list-table:: Gain at 1 GHz (dB), c / rc
+   :header-rows: 1
+
+   * - block
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - fast_hot
+   * - casc_bias
+     - 15.06 / 15.06
+     - 14.73 / 14.73
+     - 14.80 / 14.81
+     - 15.21 / 15.21
+     - 14.49 / 14.49
+   * - sf_buffer
+     - 14.60 / 14.48
+     - 14.22 / 14.10
+     - 14.30 / 14.18
+     - 14.77 / 14.65
+     - 14.06 / 13.94
+   * - gain_switch
+     - 14.62 / 14.63
+     - 14.21 / 14.22
+     - 14.29 / 14.30
+     - 14.84 / 14.85
+     - 14.12 / 14.12
+
+The cascode bias and the gain switch move by 0.01 dB at most. The buffer's
+wire resistance takes 0.12 dB of gain at every corner, which the rows of
+signoff/daunt.toml leave out, against 2.9 dB of margin on the gain rows.
+CGM_RC
+
 Top cell
 --------
 
@@ -632,9 +673,10 @@ SIGNOFF PASS (run folder ``build/signoff/cgm_bias``). DRC finds no error in
 the kit's deck, LVS matches circuit/cgm_bias.spice (78 devices, 12 ports),
 and ``tools/rules.tcl`` passes with 5.83 um as the largest distance from N+
 to a substrate tie. Magic's netlist (``signoff extract layout/extract.toml
-cgm_bias``) holds 460 transistors and 18 rppd segments. ``make merged``
+cgm_bias``) holds 460 transistors and 18 rppd segments. ``make layout``
 merges the fingers into 73 devices named after the schematic and drops 21
-dummies, and the gain row simulates that netlist. The planted fault
+dummies for signoff/daunt.toml. These figures were taken with wire
+capacitance only. The planted fault
 ``signoff/faults/cgm_bias_mirror.patch``, which takes the gate of
 xtrim_feed to pcascode, fails LVS.
 
@@ -761,8 +803,7 @@ Results
 ``signoff run signoff/casc_bias.toml`` gives SIGNOFF PASS. The kit's KLayout
 deck finds no error, LVS matches circuit/casc_bias.spice (22 devices, 7
 ports), and ``tclsh tools/rules.tcl`` passes (LU.b worst 14.3 um). The cell
-is extracted with capacitance only, because its wiring carries a few
-microamperes of DC and no signal current. Magic's netlist holds 49
+was extracted with capacitance only for these figures. Magic's netlist holds 49
 transistors (``signoff extract signoff/casc_bias.toml casc_bias``), of
 which 8 are dummies and 15 are the fingers of the decoupling.
 
@@ -944,8 +985,8 @@ buffer and the other blocks as schematic holds at the five corners. ``tclsh
 tools/rules.tcl`` finds no violation, with 5.85 um as the largest distance
 from N+ to a substrate tie. ``signoff extract signoff/sf_buffer.toml
 sf_buffer`` gives 130 transistors (122 fingers and 8 dummy fingers), 4
-rppd and 2 cap_cmim, with 184.5 fF of wiring. The buffer is extracted with
-capacitance only.
+rppd and 2 cap_cmim, with 184.5 fF of wiring. These figures were taken
+with wire capacitance only.
 
 The schematic column comes from ``signoff sim signoff/sf_buffer.toml ac
 --corner tt,slow_hot,slow_cold,fast_cold,fast_hot --samples 0 --schematic
@@ -1169,8 +1210,8 @@ circuit/gain_switch.spice (12 devices, 5 ports), and ``tclsh
 tools/rules.tcl`` passes with 3.65 um as the largest distance from N+ to a
 substrate tie. ``signoff extract signoff/gain_switch.toml gain_switch``
 gives 11 transistors (6 switch fingers, 2 dummies, the keepers and the
-pull-down), 4 rppd, 4 rhigh and 2 cap_cmim, with 125.8 fF of wiring. The
-block is extracted with capacitance only.
+pull-down), 4 rppd, 4 rhigh and 2 cap_cmim, with 125.8 fF of wiring. These
+figures were taken with wire capacitance only.
 
 The gain of the whole IP at 1 GHz with the extracted block and the other
 blocks as schematic (``bench/ac_gain_switch.spice``, run folder

@@ -331,12 +331,12 @@ cubic can't hold. That share was not separated further.
 Planted fault
 -------------
 
-``signoff/faults/switch_gate.patch`` feeds the gain switch's gate resistor
-from vdd in place of lg, in the schematic and in the drawing of gain_switch
-alike, so the IP stays in low gain whatever lg says. The copy rebuilds its
-layout (``make layout``), and the model bench runs on the patched, extracted
-IP. The model, fitted to the transistors, follows their gain down, so the
-fault is caught by row model_gain. The figures of the faulted runs are in
+``signoff/faults/lg_tied.patch`` ties the gain switch's internal lg bus to
+vdd and leaves its lg pin unconnected, in the schematic and in the drawing of
+gain_switch alike, so the IP stays in low gain whatever lg says. The copy
+rebuilds its layout (``make layout``), and the model bench runs on the
+patched, extracted IP. The model, fitted to the transistors, follows their
+gain down, so the fault is caught by row model_gain. The figures of the faulted runs are in
 the faults part of the sign-off report (``build/signoff/daunt/report.json``).
 An earlier form of this fault shrank the buffer's coupling capacitors in the
 schematic, which no longer reaches the simulation now that the buffer is
