@@ -21,17 +21,6 @@ set bus [dict create \
     vdd          {43.40 44.40 -25.30  21.60} \
     vss          { 0.00  1.00 -25.30  21.60}]
 
-# Metal2 from an existing span y1..y2 at x to a bus, then Via2 across the bus
-proc tap {name x y1 y2 {half 0.1}} {
-    lassign [dict get $::bus $name] bottom top
-    if {$bottom >= $y2} {
-        rect m2 [expr {$x - $half}] $y2 [expr {$x + $half}] $top
-    } elseif {$top <= $y1} {
-        rect m2 [expr {$x - $half}] $bottom [expr {$x + $half}] $y1
-    }
-    rect via2 [expr {$x - $half}] $bottom [expr {$x + $half}] $top
-}
-
 # Metal4 trunk at x between two buses, with Via3 on each
 proc trunk {x from to} {
     set spans {}

@@ -15,17 +15,6 @@ set bus [dict create \
     drp {10.40 11.30 -17.00 11.40} \
     drn {11.70 12.60 -11.40 17.00}]
 
-# Metal2 from an existing span y1..y2 at x to a bus, then Via2 across the bus
-proc tap {name x y1 y2 {half 0.1}} {
-    lassign [dict get $::bus $name] bottom top
-    if {$bottom >= $y2} {
-        rect m2 [expr {$x - $half}] $y2 [expr {$x + $half}] $top
-    } elseif {$top <= $y1} {
-        rect m2 [expr {$x - $half}] $bottom [expr {$x + $half}] $y1
-    }
-    rect via2 [expr {$x - $half}] $bottom [expr {$x + $half}] $top
-}
-
 # one row of four-finger units, pattern D A B B A A B B A D
 # Each unit has Metal2 strips on its outer (3) and inner (2) diffusion
 # stripes, 0.51 um apart, and a Metal1 gate bar at the bottom. The gate is

@@ -39,3 +39,15 @@ proc top_via {x y} {
     rect m6 [expr {$x - 0.80}] [expr {$y - 0.80}] [expr {$x + 0.80}] [expr {$y + 0.80}]
     rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
 }
+
+# Metal2 from an existing span y1..y2 at x to a bus of the
+# script's own bus table, then Via2 across the bus
+proc tap {name x y1 y2 {half 0.1}} {
+    lassign [dict get $::bus $name] bottom top
+    if {$bottom >= $y2} {
+        rect m2 [expr {$x - $half}] $y2 [expr {$x + $half}] $top
+    } elseif {$top <= $y1} {
+        rect m2 [expr {$x - $half}] $bottom [expr {$x + $half}] $y1
+    }
+    rect via2 [expr {$x - $half}] $bottom [expr {$x + $half}] $top
+}
