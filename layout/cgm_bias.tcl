@@ -843,6 +843,7 @@ if {$clashes} {
 
 # tracks, risers and rails
 set riser_span [dict create]
+set metal4 {}
 dict for {key xs} $spans {
     lassign [split $key ,] channel net
     set ty [dict get $track_y $channel $net]
@@ -868,6 +869,7 @@ dict for {net x} $riser_x {
         set top $block_top
     }
     rect m4 [expr {$x - $riser_half}] $bottom [expr {$x + $riser_half}] $top
+    lappend metal4 [list $net [expr {$x - $riser_half}] $bottom [expr {$x + $riser_half}] $top]
     foreach y $ys {
         rect via3 [expr {$x - $riser_half}] [expr {$y - $track_half}] [expr {$x + $riser_half}] [expr {$y + $track_half}]
     }
@@ -877,6 +879,89 @@ dict for {net x} $riser_x {
         rect via3 [expr {$x - $riser_half}] [expr {$block_top - 1.1}] [expr {$x + $riser_half}] [expr {$block_top - 0.3}]
     }
 }
+
+# supply straps
+# The single Metal4 riser of vss and of vdd, with one via on each track,
+# gave tens of ohms between the rails and the devices. Wire resistance then
+# lifted vb1 by 16 mV, so Metal5 straps of each supply cross the block and
+# land on every track of their net wherever Metal4 leaves room, and stand on
+# the rails through via arrays.
+set strap_width 4.0
+set strap_pitch 5.0
+set strap_count [expr {int(($block_right - $block_left - 1.0 + $strap_pitch - $strap_width) / $strap_pitch)}]
+set strap_start [expr {($block_left + $block_right) / 2.0 - (($strap_count - 1) * $strap_pitch + $strap_width) / 2.0}]
+set straps {}
+for {set index 0} {$index < $strap_count} {incr index} {
+    set x1 [expr {$strap_start + $index * $strap_pitch}]
+    lappend straps [list [expr {$index % 2 ? "vdd" : "vss"}] $x1 [expr {$x1 + $strap_width}]]
+}
+
+# free stretches of Metal4 across x1..x2 at height y1..y2, for a pad of net
+proc metal4_free {net x1 x2 y1 y2} {
+    set free [list [list $x1 $x2]]
+    foreach shape $::metal4 {
+        lassign $shape other a b c d
+        if {$other eq $net || $d < $y1 - 0.3 || $b > $y2 + 0.3} {
+            continue
+        }
+        set a [expr {$a - 0.3}]
+        set c [expr {$c + 0.3}]
+        set next {}
+        foreach span $free {
+            lassign $span low high
+            if {$c <= $low || $a >= $high} {
+                lappend next $span
+                continue
+            }
+            if {$a > $low} {
+                lappend next [list $low $a]
+            }
+            if {$c < $high} {
+                lappend next [list $c $high]
+            }
+        }
+        set free $next
+    }
+    return [lmap span $free {expr {[lindex $span 1] - [lindex $span 0] >= 0.4 ? $span : [continue]}}]
+}
+
+set landings 0
+foreach strap $straps {
+    lassign $strap net x1 x2
+    rect m5 $x1 0 $x2 $block_top
+    dict for {key xs} $spans {
+        lassign [split $key ,] channel other
+        if {$other ne $net} {
+            continue
+        }
+        set ty [dict get $track_y $channel $net]
+        if {[dict exists $riser_x $net]} {
+            lappend xs [dict get $riser_x $net]
+        }
+        set low [expr {max($x1 + 0.1, [tcl::mathfunc::min {*}$xs] - 0.25)}]
+        set high [expr {min($x2 - 0.1, [tcl::mathfunc::max {*}$xs] + 0.25)}]
+        if {$high - $low < 0.4} {
+            continue
+        }
+        foreach span [metal4_free $net $low $high [expr {$ty - $track_half}] [expr {$ty + $track_half}]] {
+            lassign $span a b
+            stack 3 4 $a [expr {$ty - $track_half}] $b [expr {$ty + $track_half}]
+            incr landings
+        }
+    }
+    if {$net eq "vss"} {
+        set y1 0.2
+        set y2 [expr {$rail_height - 0.2}]
+    } else {
+        set y1 [expr {$block_top - $rail_height + 0.2}]
+        set y2 [expr {$block_top - 0.2}]
+    }
+    foreach span [metal4_free $net [expr {$x1 + 0.1}] [expr {$x2 - 0.1}] $y1 $y2] {
+        lassign $span a b
+        stack 3 4 $a $y1 $b $y2
+    }
+}
+puts "supply straps [llength $straps], track landings $landings"
 
 # ports
 pin vss m3 $block_left 0 $block_right $rail_height
