@@ -930,10 +930,10 @@ proc metal4_free {net x1 x2 y1 y2} {
 # riser between them put 60 ohm in series with it, which lowered the
 # reference by 1.6 %. A TopMetal1 bridge from the middle of the row's degen
 # track to the track above the resistor carries the current instead.
-proc bridge_end {channel centre reach} {
-    set ty [dict get $::track_y $channel degen]
+proc bridge_end {net channel centre reach} {
+    set ty [dict get $::track_y $channel $net]
     set best {}
-    foreach span [metal4_free degen [expr {$centre - $reach}] [expr {$centre + $reach}] \
+    foreach span [metal4_free $net [expr {$centre - $reach}] [expr {$centre + $reach}] \
             [expr {$ty - $::track_half}] [expr {$ty + $::track_half}]] {
         lassign $span a b
         if {$best eq "" || $b - $a > [lindex $best 1] - [lindex $best 0]} {
@@ -941,23 +941,29 @@ proc bridge_end {channel centre reach} {
         }
     }
     if {$best eq "" || [lindex $best 1] - [lindex $best 0] < 1.2} {
-        error "no room for the degen bridge in channel $channel"
+        error "no room for the $net bridge in channel $channel"
     }
     lassign $best a b
     return [list [expr {max($a, $centre - $reach)}] $ty [expr {min($b, $centre + $reach)}]]
 }
-set res_x [lindex [dict get $tap_x degen] 0]
-foreach x [dict get $tap_x degen] {
-    set res_x [expr {min($res_x, $x)}]
-}
-set bridge [list \
-    [bridge_end [expr {[row_index passives] + 1}] [expr {$res_x + 1.0}] 1.0] \
-    [bridge_end [expr {[row_index cascodes] + 1}] [dict get $riser_x degen] 1.0]]
+# The same holds for fsrc, between xfol_sense at the top right and xfol_res.
+set res_x [tcl::mathfunc::min {*}[dict get $tap_x degen]]
+set fol_x [tcl::mathfunc::max {*}[dict get $tap_x fsrc]]
+set fol_res_x [tcl::mathfunc::min {*}[dict get $tap_x fsrc]]
+set bridges [dict create \
+    degen [list \
+        [bridge_end degen [expr {[row_index passives] + 1}] [expr {$res_x + 1.0}] 1.0] \
+        [bridge_end degen [expr {[row_index cascodes] + 1}] [dict get $riser_x degen] 1.0]] \
+    fsrc [list \
+        [bridge_end fsrc [expr {[row_index passives] + 1}] [expr {$fol_res_x + 1.0}] 1.0] \
+        [bridge_end fsrc [expr {[row_index pcasc] + 1}] [expr {$fol_x - 1.0}] 1.0]]]
 set holes {}
-foreach end $bridge {
-    lassign $end a ty b
-    lappend holes [list [expr {$a - 0.6}] [expr {$ty - 1.2}] [expr {$b + 0.6}] [expr {$ty + 1.2}]]
-    lappend metal4 [list degen [expr {$a - 0.6}] [expr {$ty - 1.2}] [expr {$b + 0.6}] [expr {$ty + 1.2}]]
+dict for {net ends} $bridges {
+    foreach end $ends {
+        lassign $end a ty b
+        lappend holes [list [expr {$a - 0.6}] [expr {$ty - 1.2}] [expr {$b + 0.6}] [expr {$ty + 1.2}]]
+        lappend metal4 [list $net [expr {$a - 0.6}] [expr {$ty - 1.2}] [expr {$b + 0.6}] [expr {$ty + 1.2}]]
+    }
 }
 
 set landings 0
@@ -1000,18 +1006,27 @@ foreach strap $straps {
         stack 3 4 $a $y1 $b $y2
     }
 }
-foreach end $bridge {
-    lassign $end a ty b
-    stack 3 4 $a [expr {$ty - $track_half}] $b [expr {$ty + $track_half}]
-    rect m5 [expr {$a - 0.3}] [expr {$ty - 0.9}] [expr {$b + 0.3}] [expr {$ty + 0.9}]
-    rect m6 [expr {$a - 0.3}] [expr {$ty - 1.0}] [expr {$b + 0.3}] [expr {$ty + 1.0}]
-    rect via5 [expr {$a + 0.12}] [expr {$ty - 0.5}] [expr {$b - 0.12}] [expr {$ty + 0.5}]
+# degen rises at the resistor and then runs right, fsrc runs right at the
+# resistor and then rises, so the two bridges do not cross
+dict for {net ends} $bridges {
+    foreach end $ends {
+        lassign $end a ty b
+        stack 3 4 $a [expr {$ty - $track_half}] $b [expr {$ty + $track_half}]
+        rect m5 [expr {$a - 0.3}] [expr {$ty - 0.9}] [expr {$b + 0.3}] [expr {$ty + 0.9}]
+        rect m6 [expr {$a - 0.3}] [expr {$ty - 1.0}] [expr {$b + 0.3}] [expr {$ty + 1.0}]
+        rect via5 [expr {$a + 0.12}] [expr {$ty - 0.5}] [expr {$b - 0.12}] [expr {$ty + 0.5}]
+    }
+    lassign [lindex $ends 0] a1 y1 b1
+    lassign [lindex $ends 1] a2 y2 b2
+    if {$net eq "degen"} {
+        rect m6 [expr {$a1 - 0.3}] [expr {$y1 - 1.0}] [expr {$b1 + 0.3}] [expr {$y2 + 1.0}]
+        rect m6 [expr {$a1 - 0.3}] [expr {$y2 - 1.0}] [expr {$b2 + 0.3}] [expr {$y2 + 1.0}]
+    } else {
+        rect m6 [expr {$a1 - 0.3}] [expr {$y1 - 1.0}] [expr {$b2 + 0.3}] [expr {$y1 + 1.0}]
+        rect m6 [expr {$a2 - 0.3}] [expr {$y1 - 1.0}] [expr {$b2 + 0.3}] [expr {$y2 + 1.0}]
+    }
+    puts "$net bridge from [format %.2f $a1] [format %.2f $y1] to [format %.2f $b2] [format %.2f $y2]"
 }
-lassign [lindex $bridge 0] a1 y1 b1
-lassign [lindex $bridge 1] a2 y2 b2
-rect m6 [expr {$a1 - 0.3}] [expr {$y1 - 1.0}] [expr {$b1 + 0.3}] [expr {$y2 + 1.0}]
-rect m6 [expr {$a1 - 0.3}] [expr {$y2 - 1.0}] [expr {$b2 + 0.3}] [expr {$y2 + 1.0}]
-puts "degen bridge from [format %.2f $a1] [format %.2f $y1] to [format %.2f $b2] [format %.2f $y2]"
 puts "supply straps [llength $straps], track landings $landings"
 
 # ports
