@@ -534,7 +534,9 @@ gate is taken straight up or down on Metal2 to a Metal3 track in the channel
 beside its row. Nets whose spans in a channel do not overlap share a track,
 so the nine channels hold 71 tracks. A net that reaches more than one
 channel, and every port, has a Metal4 riser over the devices, placed near
-the middle of its taps or at its pin. No wire bends.
+the middle of its taps or at its pin. Metal5 straps carry vss and vdd
+over the whole block, and two TopMetal1 bridges carry the reference
+resistors' currents (see Wire resistance below).
 
 Floor plan
 ~~~~~~~~~~

@@ -897,6 +897,7 @@ for {set index 0} {$index < $strap_count} {incr index} {
 }
 
 # free stretches of Metal4 across x1..x2 at height y1..y2, for a pad of net
+# A pad on a track must be 0.5 um long for the Metal4 minimum area.
 proc metal4_free {net x1 x2 y1 y2} {
     set free [list [list $x1 $x2]]
     foreach shape $::metal4 {
@@ -922,7 +923,7 @@ proc metal4_free {net x1 x2 y1 y2} {
         }
         set free $next
     }
-    return [lmap span $free {expr {[lindex $span 1] - [lindex $span 0] >= 0.4 ? $span : [continue]}}]
+    return [lmap span $free {expr {[lindex $span 1] - [lindex $span 0] >= 0.5 ? $span : [continue]}}]
 }
 
 # degen bridge on TopMetal1
