@@ -348,6 +348,27 @@ at typical (the ac bench of ``signoff run signoff/cgm_bias.toml`` on commit
 a1b5522). The resistor is back in two segments of 12.1 um, as drawn before,
 and the run on commit 11bce3d gives 61.34 uA.
 
+Wire resistance moved the bias
+------------------------------
+
+With cgm_bias extracted with wire resistance as well as capacitance, the
+operating point of the whole IP at typical moved from the
+capacitance-only extraction by 16.0 mV on vb1, -17.9 mV on vb2, 11.6 mV on
+vbf and 10.6 % in supply current, and the gain rose by 0.8 dB (runs
+build/cgm/c_tt and build/cgm/rc_tt on commit 80a0a5e). The
+vss and vdd nets each reached the devices through one Metal4 riser 0.4 um
+wide and one Via3 per track, about 25 ohm from the rail. The bias therefore
+stood 9 to 14 mV above its vss pin and up to 16 mV below its vdd pin, and
+vb1, taken from a replica at the top edge, rose with it. The degen path
+from the constant-gm row to xref_res, 75 um away, measured 60 ohm, and the
+fsrc path from xfol_sense to xfol_res measured 104 ohm.
+
+Metal5 straps of each supply, 4 um wide on a 5 um pitch, now cross the
+block and land on every vss and vdd track through Via3 and Via4 wherever
+Metal4 leaves room. TopMetal1 bridges join the degen and fsrc tracks at
+both ends. The remaining offsets and what is left to do are given in the
+cgm_bias section of the layout document, under Wire resistance.
+
 Buffer wiring cost IIP3
 -----------------------
 

@@ -629,12 +629,14 @@ The x values are the centres of the pins.
 Results
 ~~~~~~~
 
-``signoff run signoff/cgm_bias.toml -j 2 -v`` on commit 11bce3d gives
-SIGNOFF PASS (run folder ``build/signoff/cgm_bias``). DRC finds no error in
-the kit's deck, LVS matches circuit/cgm_bias.spice (78 devices, 12 ports),
-and ``tools/rules.tcl`` passes with 5.83 um as the largest distance from N+
-to a substrate tie. Magic's netlist (``signoff extract layout/extract.toml
-cgm_bias``) holds 460 transistors and 18 rppd segments. ``make merged``
+``signoff run signoff/cgm_bias.toml -j 2 -v`` on commit 9b1e3d2 gives
+SIGNOFF PASS (run folder ``build/signoff/cgm_bias``), with the block
+extracted with wire resistance. DRC finds no error in the kit's deck, LVS
+matches circuit/cgm_bias.spice (78 devices, 12 ports), and
+``tools/rules.tcl`` passes with 5.83 um as the largest distance from N+ to a
+substrate tie. Magic's netlist (``signoff extract signoff/cgm_bias.toml
+cgm_bias``) holds 460 transistors, 18 rppd segments and 5746 wire
+resistors. ``make merged``
 merges the fingers into 73 devices named after the schematic and drops 21
 dummies, and the gain row simulates that netlist. The planted fault
 ``signoff/faults/cgm_bias_mirror.patch``, which takes the gate of
@@ -648,13 +650,74 @@ xtrim_feed to pcascode, fails LVS.
    * - area
      - 11941 um2 (104.1 um x 114.7 um)
    * - wiring capacitance, all nets
-     - 1769.5 fF
+     - 2227.5 fF
    * - gain at 1 GHz, tt
-     - 14.89 dB
+     - 15.06 dB
    * - gain at 1 GHz, slow_hot and slow_cold
-     - 14.54 dB and 14.60 dB
+     - 14.73 dB and 14.79 dB
    * - gain at 1 GHz, fast_cold and fast_hot
-     - 15.04 dB and 14.35 dB
+     - 15.19 dB and 14.49 dB
+
+The operating point at slow_cold is found by source stepping, after both
+gmin stepping methods fail.
+
+Wire resistance
+~~~~~~~~~~~~~~~
+
+Each supply has ten Metal5 straps, 4 um wide on a 5 um pitch, that
+alternate across the block from the bottom rail to the top rail. A vss strap
+stands on the vss rail and a vdd strap on the vdd rail through a Via3 and
+Via4 array. Along its width, a strap lands on every track of its own net
+through a Via3 and Via4 pad wherever Metal4 leaves 0.5 um between risers
+(139 pads). Two TopMetal1 bridges, 2 um wide, join the degen track of the
+constant-gm row at x = 24.75 um to the track above xref_res at x = -49.15 um,
+and the fsrc track of xfol_sense at x = 48.9 um to the track above xfol_res
+at x = -24.5 um, each end through Via3, Via4 and TopVia1 arrays in a gap cut
+in the straps. The bridges run with one bend, and the two do not cross.
+
+The operating point of the whole IP at typical is compared between the
+block extracted with capacitance only (``parasitics = "c"``) and with wire
+resistance as well, the other blocks as schematic. The first column is the
+drawing of commit 80a0a5e (runs ``build/cgm/c_tt`` and
+``build/cgm/rc_tt``), the second that of commit 9b1e3d2 (the tt run of the
+sign-off run above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - c
+     - rc, 80a0a5e
+     - rc, 9b1e3d2
+   * - degen
+     - 0.1961 V
+     - 0.2092 V
+     - 0.1987 V
+   * - vb1
+     - 0.5875 V
+     - 0.6035 V
+     - 0.5889 V
+   * - vb2
+     - 1.0061 V
+     - 0.9882 V
+     - 1.0047 V
+   * - vbf
+     - 0.9374 V
+     - 0.9490 V
+     - 0.9404 V
+   * - supply current
+     - 5.818 mA
+     - 6.433 mA
+     - 5.886 mA
+
+vb1 and vb2 now move by 1.4 mV, but vbf still moves by 3.0 mV and the
+supply current by 1.2 %. In the drawing with the degen bridge alone
+(commit 7d90790), setting every vss wire resistance a thousand times lower
+in the netlist took vb1 from 1.4 mV to -1.4 mV and the supply current from
+1.2 % to -0.7 % (``build/cgm/E1``), so much of what remains is in the vss
+return, and the rest of vbf in the follower's own nets. The sources of the three xref_diode fingers sit 0.4 to 1.3 mV above
+the foot of xref_res, which raises the reference. A Kelvin tie between the
+two, on a track that carries no other current, is not drawn yet.
 
 The drawing of commit a73b110 stacked every row in one column, with a track
 of its own for each net and a column of 37 risers at the side. Its sign-off
