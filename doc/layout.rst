@@ -242,10 +242,10 @@ configuration and signoff/daunt.toml keep.
      - -15.4
      - 7.35
 
-The flat extraction gives the gain about 0.6 dB under the figures of
-signoff/daunt.toml, where each block is extracted alone. The TopMetal1
-drain straps, about 70 um long over the gain switch, and the other wires
-between the blocks account for the difference.
+The core is extracted here with capacitance only, as part of the flat top
+cell, while signoff/daunt.toml extracts it with wire resistance and the
+other blocks alone. The two gains were not set against each other corner
+by corner.
 
 lna_core
 --------
