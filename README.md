@@ -51,11 +51,15 @@ The datasheet is `doc/datasheet.rst`. Every figure below comes from the sign-off
 
 The verdict is SIGNOFF OPEN, because the cascode margin at fast_hot stands in `signoff/pending`, unmet after three recorded attempts. At the default code the drains' IIP3 is set by the cancellation wherever the supply and corner leave M1 its room: 13.22 dBm at typical, 12.39 at slow_cold and 12.60 at fast_cold, with the trim's maximum one code away (`runs/trim_report/tt.txt`). The port then follows the follower buffer, which costs 3.9 to 4.8 dB there and gives 1.2 dB back at fast_cold. At slow_hot (5.64 dBm at the drains) and fast_hot (2.76 dBm) IIP3 is set by headroom: the drains sit about 0.15 V above both saturation voltages at fast_hot, and the cascode keeps 11 mV at the two-tone trough against the 50 mV asked for (`doc/headroom.rst`). The noise figure at slow_hot, 4.29 dB, is 0.21 dB from its limit, and the IM3 slope at typical, 3.29, lies 0.01 under the top of its range, because the products near the cancellation do not grow exactly with the cube of the level. The cross-coupling ratio A is 0.80 at typical. The planted start-up fault (`signoff/faults/startup.patch`), the planted power-down fault (`signoff/faults/powerdown_injector.patch`, the start-up injector left running while en is low) and the planted coupling fault of the model (`signoff/faults/model_coupling.patch`) are caught. In low gain IIP3 from -20 dBm tones reads 13.73, 6.62, 8.11, 11.97 and 7.02 dBm at the five corners, so it stays above +8 dBm only at tt, slow_cold and fast_cold. The 1 dB compression point and the reverse isolation are in the datasheet (`make compression`, `make isolation`). The supply current at the crossing ff, 1.32 V and 85 C reads 7.54 mA, over the 7.5 mA that the specification holds at 1.2 V and 27 C; it is listed in `signoff/pending`.
 
-### Drawn core
+### Drawn IP
 
-`signoff run signoff/lna_core.toml` checks the drawn input core: DRC in the kit's deck, LVS against `circuit/lna_core.spice`, and the gain of the whole IP with the extracted core and the other blocks as schematic, with a planted crossed coupling capacitor that LVS must catch. It gives SIGNOFF PASS: no DRC error (antenna and density rules are not run on the cell), an LVS match of 12 devices and 8 ports, the gain row met at the five corners, the planted fault caught by LVS, and 7371 um2 of area. `make parasitics` records the wiring capacitance of the main nets and the resistance from each port to its sources (1.23 and 1.29 ohm) and from each coupling capacitor to its gates (5.47 and 5.30 ohm, down from 9.6 and 9.5 ohm with the input pair's gate take-off on Metal2) in `runs/parasitics/lna_core.txt`. `doc/gate_resistance.rst` states which gate resistance the noise figure holds, and `make nf-rfmode` records the bound with the kit's RF device form (4.61 dB at slow_hot on the schematic core, against 4.03 dB with rfmode=0 and 4.29 dB on the extracted core, `runs/nf_rfmode/slow_hot.txt`). The layout, its matching and its parasitics are described in `doc/layout.rst`; `make rules` runs the project's own LU.b and wide-metal spacing script (`tools/rules.tcl`) on it, with no violation (worst LU.b distance 4.57 um). The whole IP's device area is 41,810 um2, of which the six 7.8 pF bias decoupling capacitors take 31,104 um2 (`make area`, `runs/area/record.txt`).
+Every block is drawn by a short Magic script of its own from the kit's device generators, and `layout/daunt_lna.tcl` places the five blocks and wires them into the top cell daunt_lna, 182.2 um x 345.8 um (62,999 um2), with its ports on the outline: inp and inn on TopMetal1 at the left and right edges, outp and outn at the top edge, the trim pins, en and lg at the left edge, and vdd and vss on Metal5 trunks along both side edges (`doc/layout.rst`). `make layout` builds all of it into `build/gds/`. The blocks' devices take 10,510 um2, of which the nmos decoupling on vb1, vb2, vbf and nbias takes 1,100 um2 where six 7.8 pF cap_cmim took 31,104 um2 before (`make area`, `runs/area/record.txt`).
 
-![lna_core layout](doc/layout.png)
+![daunt_lna layout](doc/layout.png)
+
+Each block has a configuration of its own (`signoff/lna_core.toml`, `cgm_bias.toml`, `casc_bias.toml`, `sf_buffer.toml`, `gain_switch.toml`): DRC in the kit's deck, LVS against its netlist in `circuit/`, extraction with wire resistance and capacitance, and the gain of the whole IP with that block extracted and the others as schematic. `signoff/daunt_lna.toml` does the same for the top cell, whose gain row simulates the whole IP extracted flat, the wiring between the blocks included. LVS catches the two planted layout slips, a crossed coupling capacitor in the core (`signoff/faults/lna_core_crossed.patch`) and a mirror gate on the wrong net in the constant-gm bias (`signoff/faults/cgm_bias_mirror.patch`). `make rules` runs the project's own LU.b and wide-metal spacing script (`tools/rules.tcl`) on every drawn cell.
+
+In `signoff/daunt.toml` every row runs with all five blocks extracted. The core keeps wire resistance. The other four blocks are extracted with wire capacitance, and `make layout` merges the fingers of each device into one instance named after the schematic's (`tools/fingers.tcl`), because Magic's separate fingers made every bench about three times slower. Their own configurations show what the resistance left out moves: 0.01 dB of gain for the cascode bias and the gain switch, 0.12 dB for the buffer, and in the constant-gm bias, after its supply wiring was reworked, 1.4 mV on vb1 and vb2, 3 mV on vbf and 1.2 % of supply current (`doc/layout.rst`, Netlists for simulation). `make parasitics` records the core's wiring capacitance and the resistance from each port to its sources (`runs/parasitics/lna_core.txt`), and `doc/gate_resistance.rst` states which gate resistance the noise figure holds.
 
 ### Trim
 
@@ -76,7 +80,7 @@ The drains' IIP3 at typical has its maximum at offset -1 (13.88 dBm), next to th
 
 ## Open items
 
-`signoff/pending` lists what is not met, and CI prints it with every run: the cascode margin at fast_hot (unmet after three recorded attempts, best 0.011 V at the default code) and the supply current at the crossing ff, 1.32 V, 85 C (7.54 mA). In low gain IIP3 from -20 dBm tones stays above +8 dBm at three corners of five, and no row holds it. Only lna_core is drawn; the other four blocks are simulated as schematic with estimated wire loads. The reviews' items that were not run are listed in `doc/design_review.rst`. Every record under `runs/` names the command and the commit that made it.
+`signoff/pending` lists what is not met, and CI prints it with every run: the cascode margin at fast_hot (unmet after three recorded attempts, best 0.028 V at the default code with every block extracted) and the supply current at the crossing ff, 1.32 V, 85 C (7.52 mA). In low gain IIP3 from -20 dBm tones stays above +8 dBm at two corners of five (`runs/lowgain/record.txt`), and no row holds it. The constant-gm bias's wire resistance still moves vbf by 3 mV and the supply current by 1.2 % at typical, which the rows of `signoff/daunt.toml` leave out, as they leave out the buffer's 0.12 dB. The reviews' items that were not run are listed in `doc/design_review.rst`. Every record under `runs/` names the command and the commit that made it. The records of `make trim-report`, `crossings`, `compression`, `isolation`, `lowgain-record`, `powerdown-record`, `curves-record`, `sweep-record`, `noise-record`, `open-pins`, `model-record` and `corners-record` ran on the drawn IP before the last rework of the constant-gm bias's supply wiring, which moved its capacitance-only netlist and no bias node by more than 1 mV; the schematic studies (`coefficients`, `trim`, `operating-point`, `cancellation`, `shunt-scan`, `prediction`, `port-gap`, `nf-rfmode`) were not rerun on it.
 
 ## Setup and test
 
@@ -97,8 +101,8 @@ make test
 | IHP SG13G2 PDK 0.3.0 at `$PDK_ROOT/ihp-sg13g2` | sg13_lv_nmos, sg13_lv_pmos, rppd, rhigh, cap_cmim and cparasitic models |
 | Tcl 8.6 with tcltest | measurement code in `tools/` and its tests |
 | GNU make | every target |
-| Magic 8.3 with the kit's magicrc | draws lna_core from `layout/lna_core.tcl` |
-| Python with the klayout module (`$PYTHON_EXE`) | EXTBlock in the GDS, the layout picture and the project's rule script |
+| Magic 8.3 with the kit's magicrc | draws every block and the top cell from the scripts in `layout/` |
+| Python with the klayout module (`$PYTHON_EXE`) | EXTBlock and nSD in the GDS, the layout picture, the drawn areas and the project's rule script |
 | OpenVAF | compiles `model/daunt_lna.va` for the model bench (into its run folder, and into `build/model/` by `make model`) |
 | gnuplot (Debian's gnuplot-nox) | the datasheet's curves, `make plots`, which installs it when it is missing |
 | signoff | the project's sign-off: `signoff run signoff/daunt.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending` |
@@ -110,9 +114,9 @@ make test
 | `circuit/` | one hand-written subcircuit a block: lna_core, cgm_bias, casc_bias, sf_buffer, gain_switch (the low-gain shunt on lg), and the top cell daunt_lna |
 | `model/` | the Verilog-A model of the RF path |
 | `bench/` | the fixture and one ngspice deck a bench: function, ac, noise, iip3, sweep, current, startup, loops, powerdown, lowgain, lowgain_iip3, lowgain_settle, compression, isolation, and the model bench's decks |
-| `layout/` | the Magic script of lna_core, the EXTBlock step, the layout picture and the rule script |
+| `layout/` | one Magic script a block and one for the top cell, their shared procedures, the EXTBlock step, the extraction configuration for the finger merge, the layout picture, the bounding boxes and the rule script |
 | `tools/` | Tcl measurement code run as post scripts, the coefficient extraction and the record tables |
 | `tests/` | tcltest unit tests, with project-written inputs in `tests/cases/` |
-| `signoff/` | the configurations (daunt, lna_core, the crossings, the datasheet records), the copy of the locked rows, the planted faults and the pending list |
+| `signoff/` | the configurations (daunt, one for each drawn block, the top cell daunt_lna, the crossings, the datasheet records), the copy of the locked rows, the planted faults and the pending list |
 | `runs/` | recorded runs, each with the command that made it |
 | `doc/` | the datasheet and its curves, the design review, the design failures, the operating point, the bias sources, the cancellation, the cascode headroom, the buffer, the gate resistance, the model, the layout, the power-down pin and the low-gain mode |
