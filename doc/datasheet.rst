@@ -262,29 +262,29 @@ would move the followers' bias and every figure below.
    * - tt
      - 0.419
      - 0.231
-     - 101.4
+     - 100.9
    * - slow_hot
      - 0.422
      - 0.208
-     - 108.5
+     - 108.0
    * - slow_cold
      - 0.341
      - 0.189
-     - 116.2
+     - 114.5
    * - fast_cold
      - 0.414
      - 0.245
-     - 95.2
+     - 94.5
    * - fast_hot
      - 0.478
      - 0.243
-     - 89.4
+     - 89.3
 
 The DC levels and sink margins come from ``make operating-point``
 (``doc/operating_point.rst`` and ``runs/op/``), the output resistance from
-the model bench's ac run (``make model-record``, ``runs/model/record.txt``),
-the real part of the differential output impedance at 1 GHz with the input
-quiet. The side-to-side DC offset was not run in the project's benches. The
+the model bench's ac run (``make model-record``, ``runs/model/record.txt``,
+commit 80a0a5e, every block extracted), the real part of the differential
+output impedance at 1 GHz with the input quiet. The side-to-side DC offset was not run in the project's benches. The
 review of the follower rework ran the buffer alone over 20 mismatch seeds
 at typical in a scratch deck that is not kept, and read a sigma of 1.9 mV
 between the outputs and 9.4 mV on their common level.
@@ -300,10 +300,13 @@ xpin_pull0) that draws about 2.3 uA at a high pin and holds a low pin at
 about 0.2 Mohm to vss (a single device at tt in a scratch deck), so open
 pins read 000. A driver of 1 kohm overrides it with about 2 mV.
 
-In the table, vb1 comes from ``make trim`` (``runs/trim/tt.txt``, tt, 1.2 V,
-27 C, schematic operating point), and IIP3, the noise figure and the
-cascode margin from ``make trim-report`` (``runs/trim_report/tt.txt``,
-extracted core, commit fb2f236).
+In the table, vb1 comes from ``make trim`` (``runs/trim/tt.txt``, commit
+f75b21a, tt, 1.2 V, 27 C). It is an operating point of the schematic, so it
+leaves out the extraction. IIP3, the noise figure and the cascode margin come
+from ``make trim-report`` (``runs/trim_report/tt.txt``, commit 8bc9c47) with
+every block extracted from its drawing. The record marks that commit "with
+changes" because the blocks' own configurations were being changed when it
+ran. The circuits and layouts were those of the commit.
 
 .. list-table:: Trim codes
    :header-rows: 1
@@ -322,110 +325,112 @@ extracted core, commit fb2f236).
      - -4
      - 000
      - 0.5627
-     - 9.24
-     - 6.94
-     - 4.13
-     - 4.71
-     - 0.084
-     - 8.80
+     - 9.61
+     - 6.70
+     - 4.26
+     - 4.86
+     - 0.099
+     - 9.22
    * - 101
      - -3
      - 001
      - 0.5695
-     - 12.59
-     - 8.55
-     - 4.01
-     - 4.59
-     - 0.065
-     - 6.67
+     - 12.49
+     - 8.12
+     - 4.14
+     - 4.73
+     - 0.081
+     - 7.23
    * - 110
      - -2
      - 010
      - 0.5761
-     - 17.29
-     - 10.66
-     - 3.90
-     - 4.47
-     - 0.046
-     - 5.11
+     - 13.84
+     - 9.80
+     - 4.03
+     - 4.61
+     - 0.063
+     - 5.78
    * - 111
      - -1
      - 011
      - 0.5823
-     - 11.63
-     - 13.88
-     - 3.81
-     - 4.38
-     - 0.028
-     - 3.78
+     - 10.98
+     - 11.86
+     - 3.93
+     - 4.51
+     - 0.045
+     - 4.59
    * - 000 (default)
      - 0
      - 100
      - 0.5884
-     - 9.35
-     - 13.22
-     - 3.73
-     - 4.29
-     - 0.011
-     - 2.59
+     - 9.15
+     - 13.58
+     - 3.85
+     - 4.42
+     - 0.028
+     - 3.52
    * - 001
      - +1
      - 101
      - 0.5942
-     - 7.88
-     - 10.43
-     - 3.65
-     - 4.21
-     - -0.006
-     - 1.48
+     - 7.92
+     - 12.41
+     - 3.77
+     - 4.35
+     - 0.012
+     - 2.53
    * - 010
      - +2
      - 110
      - 0.5999
-     - 6.74
-     - 8.57
-     - 3.58
-     - 4.15
-     - -0.022
-     - 0.44
+     - 6.97
+     - 10.22
+     - 3.70
+     - 4.28
+     - -0.004
+     - 1.56
    * - 011
      - +3
      - 111
      - 0.6054
-     - 5.78
-     - 7.14
-     - 3.52
-     - 4.09
-     - -0.037
-     - -0.54
+     - 6.17
+     - 8.65
+     - 3.64
+     - 4.22
+     - -0.019
+     - 0.62
 
-Codes 110 to 011 (offsets -2 to +3) hold every row of the specification
-that the report runs. At offsets -3 and -4 the noise figure at slow_hot
-passes 4.5 dB. IIP3 stays above -5 dBm at fast_hot at every code. The
-project's cascode margin at fast_hot holds only at offsets -4 and -3, so no
-code holds it together with the noise figure. Rows other than IIP3 and the
-noise figure were run at the default code only.
+Codes 000 to 011 (offsets 0 to +3) hold every row of the specification
+that the report runs. At offsets -1 to -4 the noise figure at slow_hot
+passes 4.5 dB, at offset -1 by 0.01 dB. IIP3 stays above -5 dBm at fast_hot
+at every code. The project's cascode margin at fast_hot holds only at
+offsets -4 to -2, so no code holds it together with the noise figure. Rows
+other than IIP3 and the noise figure were run at the default code only.
 
 The noise figure in this table, as everywhere in this document, is the
 small-signal result of ngspice's .noise analysis at 1 GHz. ngspice has no
 periodic noise analysis, so the mixing of device noise by the large signal
 is not included.
 
-The drains' IIP3 at typical has its maximum at offset -1, next to the
-default, and falls on both sides, so the trim moves vb1 across the core's
-cancellation (Cascode headroom, section Headroom split). The port peaks at
-offset -2, where the follower buffer's own products partly cancel the
-drains'. A lower vb1 raises the noise figure by about 0.1 dB a code.
+The drains' IIP3 at typical has its maximum at the default code and falls
+on both sides, so the trim moves vb1 across the core's cancellation
+(Cascode headroom, section Headroom split). The port peaks at offset -2,
+where the follower buffer's own products partly cancel the drains'. A lower
+vb1 raises the noise figure by about 0.1 dB a code.
 
 Untrimmed state
 ~~~~~~~~~~~~~~~
 
 Every specification row is judged at the default code, with the pins driven
 to 000 through 1 kohm. ``make open-pins`` (``runs/open_pins/slow_hot.txt``,
-commit c2db49c) runs the noise and startup benches at slow_hot with the pins
-driven to 000 and with them left open. Both states read the same: noise
-figure 4.29 dB, start-up 0 us and bias settling 0.524 us after the end of
-the ramp.
+commit 8bc9c47, every block extracted) runs the noise and startup benches at
+slow_hot with the pins driven to 000 and with them left open. The record
+marks the commit "with changes" for the blocks' own configurations, and the
+circuits and layouts were those of the commit. Both states read the same:
+noise figure 4.42 dB, start-up 0 us and bias settling 0.162 us after the end
+of the ramp.
 
 Application circuit
 -------------------
@@ -634,19 +639,25 @@ The supply current is taken at 1.2 V and 27 C at each process corner.
 
 The figures come from the run folders of the clean-clone CI run that the
 README names, the IIP3 rows and the margins also from ``make
-corners-record`` (``runs/corners/iip3.txt``) and the model rows from ``make
-model-record`` (``runs/model/record.txt``), both on commit fb2f236, the same
-circuit. The noise figure at slow_hot is the extracted core with
-``rfmode=0``; ``make nf-rfmode`` (``runs/nf_rfmode/slow_hot.txt``) gives
+corners-record`` (``runs/corners/iip3.txt``, commit 03b38a0) and the model
+rows from ``make model-record`` (``runs/model/record.txt``, commit 80a0a5e,
+whose circuits and layouts are those of 03b38a0), both with every block
+extracted from its drawing. The noise figure at slow_hot is the extracted
+core with ``rfmode=0``; ``make nf-rfmode`` (``runs/nf_rfmode/slow_hot.txt``) gives
 4.03 dB for the schematic core and 4.61 dB with the kit's RF form
 (``rfmode=1``) on M1 and M2, which bounds the gate resistance that the
 extraction leaves out (Gate resistance of the input pair).
 
 IIP3 at the default code is set by the cancellation at typical and at the
-cold corners, where the drains read 13.22, 12.39 and 12.60 dBm, and the
-follower buffer then sets the port. At slow_hot and fast_hot it is set by
-headroom: at fast_hot the drains sit about 0.15 V above both saturation
-voltages, and the cascode keeps 11 mV at the two-tone trough.
+cold corners, where the drains read 13.58, 11.19 and 11.61 dBm at tt,
+slow_cold and fast_cold (``runs/corners/iip3.txt``). At typical the default
+code is also the peak of the drains' IIP3 over the trim codes
+(``runs/trim_report/tt.txt``). The follower buffer then sets the port at tt
+and slow_cold (9.15 and 6.46 dBm). At fast_cold its own products partly
+cancel the drains', and the port reads 12.39 dBm. At slow_hot and fast_hot
+IIP3 is set by headroom. At fast_hot the drains sit about 0.15 V above both
+saturation voltages, and the cascode keeps 28 mV at the two-tone trough,
+where the drains read 3.90 dBm and the port 3.52 dBm.
 
 Compression and isolation
 -------------------------
@@ -659,8 +670,10 @@ of a sweep from -30 to +10 dBm (``make compression``, ``bench/compression.spice`
 100 ohm at both ports: a differential source of 100 ohm at the outputs,
 beside the mixer loads, and the port terminated at the inputs (``make
 isolation``, ``bench/isolation.spice``, ``runs/isolation/record.txt``). Both
-ran on commit fb2f236 with lna_core extracted and the other blocks as
-schematic.
+ran on commit 03b38a0 with every block extracted from its drawing, lna_core
+with wire resistance and capacitance and the other four with wire
+capacitance and their fingers merged (``doc/layout.rst``, section Netlists
+for simulation).
 
 .. list-table:: Compression point and isolation at 1 GHz
    :header-rows: 1
@@ -671,36 +684,36 @@ schematic.
      - isolation, high gain (dB)
      - isolation, low gain (dB)
    * - tt
-     - -8.76
-     - -3.88
-     - 70.2
-     - 80.3
+     - -8.27
+     - -3.93
+     - 71.2
+     - 80.8
    * - slow_hot
-     - -9.99
-     - -5.54
-     - 68.3
-     - 78.6
+     - -9.56
+     - -5.58
+     - 69.2
+     - 78.9
    * - slow_cold
-     - -10.06
-     - -5.40
-     - 71.9
-     - 82.3
+     - -9.75
+     - -5.64
+     - 73.0
+     - 82.8
    * - fast_cold
-     - -7.68
-     - -2.76
-     - 72.2
-     - 81.8
+     - -7.36
+     - -2.83
+     - 73.3
+     - 82.5
    * - fast_hot
-     - -9.80
-     - -5.38
-     - 66.2
-     - 75.6
+     - -9.35
+     - -5.30
+     - 67.3
+     - 76.3
 
-The compression point lies about 18 dB under the two-tone intercept at
+The compression point lies about 17 dB under the two-tone intercept at
 typical, not the 9.6 dB of a single cubic term, because near the
 cancellation the products and the compression of one tone come from
 different terms. The gain does not expand on its way to compression in high
-gain, and by at most 0.03 dB in low gain. The Verilog-A model is fitted to the
+gain, and by at most 0.02 dB in low gain. The Verilog-A model is fitted to the
 products and does not give the compression point.
 
 Curves
@@ -830,11 +843,12 @@ differential input admittance, a voltage gain with a cubic term and an output
 resistance, with one set for each gain mode chosen by its parameter
 ``low_gain``, and compiles with OpenVAF (Verilog-A model of the RF path).
 Its parameters are fitted at each corner and in each mode from the
-transistors of the five blocks, with lna_core extracted: the small-signal
-parameters from an ac run, the cubic term from two tones at -25 dBm. The
-agreement rows compare the model's two-tone IIP3 at -30 dBm with that of the
-transistors in the same bench. The figures come from ``make model-record``
-(``runs/model/record.txt``) on commit fb2f236.
+transistors of the five blocks, every block extracted from its drawing: the
+small-signal parameters from an ac run, the cubic term from two tones at
+-25 dBm. The agreement rows compare the model's two-tone IIP3 at -30 dBm with
+that of the transistors in the same bench. The figures come from ``make
+model-record`` (``runs/model/record.txt``) on commit 80a0a5e, whose circuits
+and layouts are those of commit 03b38a0.
 
 .. list-table:: Model agreement, default code
    :header-rows: 1
@@ -847,43 +861,43 @@ transistors in the same bench. The figures come from ``make model-record``
      - transistors, low gain (dBm)
      - model - transistors, low gain (dB)
    * - tt
-     - 8.19
-     - 9.35
-     - -1.16
-     - 13.00
-     - 12.83
-     - +0.17
+     - 8.39
+     - 9.15
+     - -0.76
+     - 13.14
+     - 13.11
+     - +0.02
    * - slow_hot
-     - 3.47
-     - 4.40
-     - -0.93
-     - 6.90
-     - 6.97
-     - -0.07
+     - 4.12
+     - 4.76
+     - -0.64
+     - 6.32
+     - 6.38
+     - -0.05
    * - slow_cold
-     - 6.55
-     - 7.54
-     - -0.99
-     - 8.26
-     - 8.34
-     - -0.08
+     - 5.86
+     - 6.46
+     - -0.60
+     - 7.24
+     - 7.31
+     - -0.07
    * - fast_cold
-     - 12.65
-     - 13.78
-     - -1.13
-     - 11.65
-     - 11.54
-     - +0.10
+     - 11.69
+     - 12.39
+     - -0.70
+     - 12.80
+     - 12.71
+     - +0.09
    * - fast_hot
-     - 1.85
-     - 2.59
-     - -0.74
-     - 7.58
-     - 7.71
-     - -0.14
+     - 2.92
+     - 3.52
+     - -0.60
+     - 7.29
+     - 7.40
+     - -0.11
 
 The model meets the 2 dB of rows model_agreement and model_agreement_low at
-every corner. The gains agree within 0.001 dB. The model describes the
+every corner. The gains agree within 0.002 dB. The model describes the
 two-tone products and compresses one tone far later than the transistors,
 so the compression point above comes from the transistors.
 
