@@ -720,40 +720,45 @@ Curves
 ------
 
 The curves are drawn by ``make plots`` (``tools/plots.gp``) from the records
-named in each caption.
+named in each caption, every block extracted from its drawing.
 
 .. figure:: plots/gain_s11.png
 
    Gain and S11 at tt and slow_hot, default code (``make curves-record``,
-   ``runs/curves/ac_tt.txt`` and ``runs/curves/ac_slow_hot.txt``).
+   ``runs/curves/ac_tt.txt`` and ``runs/curves/ac_slow_hot.txt``, commit
+   03b38a0).
 
 .. figure:: plots/nf.png
 
    Noise figure from .noise at tt and slow_hot, default code
    (``make curves-record``, ``runs/curves/nf_tt.txt`` and
-   ``runs/curves/nf_slow_hot.txt``).
+   ``runs/curves/nf_slow_hot.txt``, commit 03b38a0). The contributions at
+   slow_hot and 1 GHz are listed by ``make noise-record``
+   (``runs/noise/slow_hot.txt``, commit 03b38a0), which reads the same
+   4.42 dB.
 
 .. figure:: plots/trim.png
 
    IIP3 at the port and at the drains at tt, and the noise figure at tt and
    at slow_hot, against the trim offset (``make trim-report``,
-   ``runs/trim_report/tt.txt``).
+   ``runs/trim_report/tt.txt``, commit 8bc9c47 with the block
+   configurations then being changed).
 
 .. figure:: plots/sweep.png
 
    Two-tone sweep at tt, tone and IM3 against input power per tone
-   (``make sweep-record``, ``runs/sweep/tt.txt``).
+   (``make sweep-record``, ``runs/sweep/tt.txt``, commit 8bc9c47).
 
 .. figure:: plots/iip3_corners.png
 
    IIP3 at the port at every corner, default code (``make corners-record``,
-   ``runs/corners/iip3.txt``).
+   ``runs/corners/iip3.txt``, commit 03b38a0).
 
 .. figure:: plots/compression.png
 
    Gain from the source against the available power of one 1 GHz tone at
    tt in both modes, default code (``make compression``,
-   ``runs/compression/record.txt``).
+   ``runs/compression/record.txt``, commit 03b38a0).
 
 Changes from the 90 nm design
 -----------------------------
@@ -969,20 +974,24 @@ every run.
      - reason
    * - daunt:spec:cascode_margin
      - unmet after three recorded attempts
-     - 0.011 V at fast_hot at the default code (``runs/corners/iip3.txt``)
+     - 0.028 V at fast_hot at the default code with every block extracted
+       (``runs/corners/iip3.txt``, commit 03b38a0)
      - at ff, 1.08 V and 85 C the drains sit about 0.15 V above both
        saturation voltages, less than the two-tone swing of about 80 mV plus
-       50 mV of margin. Codes 100 and 101 hold it there but take the noise
-       figure at slow_hot over 4.5 dB.
+       50 mV of margin. Codes 100, 101 and 110 hold it there (0.099, 0.081
+       and 0.063 V) but take the noise figure at slow_hot over 4.5 dB (4.86,
+       4.73 and 4.61 dB, ``runs/trim_report/tt.txt``).
    * - current_ff_hot_high
      - unmet at a crossing, listed
-     - 7.54 mA at ff, 1.32 V, 85 C, bcs (``runs/crossings/record.txt``)
+     - 7.52 mA at ff, 1.32 V, 85 C, bcs (``make crossings``,
+       ``runs/crossings/record.txt``, commit 8bc9c47 with the block
+       configurations then being changed)
      - the specification holds the supply current at 1.2 V and 27 C, where
        the worst corner reads 6.64 mA. At the highest supply and
        temperature the constant-gm reference and every current it sets
        draw more.
 
 Beyond the pending list, in low gain IIP3 from -20 dBm tones stays above
-+8 dBm only at tt, slow_cold and fast_cold (6.62 dBm at slow_hot and
-7.02 dBm at fast_hot). The reviews' items that were not run are listed in
-``doc/design_review.rst``.
++8 dBm only at tt and fast_cold (6.17 dBm at slow_hot, 7.29 dBm at slow_cold
+and 6.84 dBm at fast_hot, ``runs/lowgain/record.txt``, commit 03b38a0). The
+reviews' items that were not run are listed in ``doc/design_review.rst``.
