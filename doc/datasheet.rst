@@ -118,7 +118,7 @@ allowed, and the tables below give the time it takes.
      - none
      - none
      - none
-     - 0.33 uA
+     - 0.39 uA
    * - high
      - low or open
      - high gain, the specified mode
@@ -129,9 +129,9 @@ allowed, and the tables below give the time it takes.
    * - high
      - high
      - low gain
-     - 4.05
-     - 7.34
-     - 12.91
+     - 3.55
+     - 7.52
+     - 13.26
      - 5.76 mA
 
 In low gain the switch's keepers draw about 16 uA more, under the supply
@@ -139,7 +139,7 @@ current's resolution here. The gain is from the pins to the outputs, the
 noise figure is the small-signal .noise result, and IIP3 is referred to the
 available power of the 100 ohm port, as in Results.
 
-.. list-table:: Power-down and wake-up at every corner (``make powerdown-record``, ``runs/powerdown/record.txt``)
+.. list-table:: Power-down and wake-up at every corner (``make powerdown-record``, ``runs/powerdown/record.txt``, commit 03b38a0)
    :header-rows: 1
 
    * - corner
@@ -148,28 +148,28 @@ available power of the 100 ohm port, as in Results.
      - wake-up, first (us)
      - wake-up, second (us)
    * - tt
-     - 0.257
-     - 0.334
-     - 0.31
+     - 0.289
+     - 0.385
+     - 0.21
      - 0.31
    * - slow_hot
-     - 0.202
-     - 0.275
-     - 0.51
-     - 0.51
+     - 0.234
+     - 0.338
+     - 0.41
+     - 0.41
    * - slow_cold
-     - 0.127
-     - 0.220
-     - 0.51
-     - 0.51
+     - 0.123
+     - 0.258
+     - 0.31
+     - 0.41
    * - fast_cold
-     - 0.393
-     - 0.466
+     - 0.430
+     - 0.507
      - 0.21
      - 0.21
    * - fast_hot
-     - 1.636
-     - 1.625
+     - 1.646
+     - 1.677
      - 0.31
      - 0.31
 
@@ -182,7 +182,7 @@ up to 100 ns late but never early. Rows off_current (at most 10 uA) and
 wake_time (at most 2 us) hold both at every corner. ``doc/power_down.rst``
 lists the switched nodes.
 
-.. list-table:: Low-gain mode at every corner (``make lowgain-record``, ``runs/lowgain/record.txt``)
+.. list-table:: Low-gain mode at every corner (``make lowgain-record``, ``runs/lowgain/record.txt``, commit 03b38a0)
    :header-rows: 1
 
    * - corner
@@ -194,51 +194,51 @@ lists the switched nodes.
      - IIP3, -20 dBm tones (dBm)
      - NF (dB)
    * - tt
-     - 4.05
-     - 10.32
-     - -16.6
+     - 3.55
+     - 9.81
+     - -16.7
      - 0.57
-     - 12.91
-     - 13.73
-     - 7.34
+     - 13.26
+     - 12.83
+     - 7.52
    * - slow_hot
-     - 3.38
-     - 10.60
+     - 2.91
+     - 9.98
      - -15.8
      - 0.54
-     - 7.01
-     - 6.62
-     - 8.20
+     - 6.46
+     - 6.17
+     - 8.37
    * - slow_cold
-     - 3.37
-     - 10.69
+     - 2.89
+     - 10.08
      - -15.9
      - 0.53
-     - 8.49
-     - 8.11
-     - 7.17
+     - 7.59
+     - 7.29
+     - 7.33
    * - fast_cold
-     - 4.82
-     - 9.76
-     - -14.6
+     - 4.27
+     - 9.35
+     - -14.7
      - 0.62
-     - 11.52
-     - 11.97
-     - 6.52
+     - 12.76
+     - 13.18
+     - 6.70
    * - fast_hot
-     - 4.31
-     - 9.56
-     - -15.2
+     - 3.78
+     - 9.15
+     - -15.3
      - 0.65
-     - 7.69
-     - 7.02
-     - 7.60
+     - 7.38
+     - 6.84
+     - 7.79
 
 Project rows hold the step at 8 to 12 dB, S11 at most -8 dB, Re(Zin) above
 0 ohm and IIP3 from -30 dBm tones at least +5 dBm at every corner. From
--20 dBm tones IIP3 stays above +8 dBm at tt, slow_cold and fast_cold and
-reads 6.6 and 7.0 dBm at slow_hot and fast_hot. A change of lg while the IP
-runs moves vb1, vb2 and vbf by at most 2.4 mV, because the shunt carries no
+-20 dBm tones IIP3 stays above +8 dBm at tt and fast_cold and reads 6.2, 7.3
+and 6.8 dBm at slow_hot, slow_cold and fast_hot. A change of lg while the IP
+runs moves vb1, vb2 and vbf by at most 6.6 mV, because the shunt carries no
 DC current, so row lowgain_settle (10 mV within 1 us) reads 0 us at every
 corner. ``doc/low_gain.rst`` describes the switch.
 
