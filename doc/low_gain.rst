@@ -71,32 +71,33 @@ xlg_pull  nmos 0.15u/10u            pull-down of lg
 Results
 -------
 
-The figures come from ``make lowgain-record`` on commit 0fbfd5f, whose run
+The figures come from ``make lowgain-record`` on commit 03b38a0, whose run
 folders are under ``build/lowgain_record/run/spec/BENCH/CORNER`` and whose
-output is ``runs/lowgain/record.txt``. lna_core is extracted from its drawn
-layout with wire resistance, and the other blocks, gain_switch among them,
-are schematic with estimated wire loads. The lowgain bench runs .ac and
-.noise, the lowgain_iip3 bench two tones at 1.00 and 1.02 GHz at -30 and
--20 dBm each with a floor check, and the lowgain_settle bench a transient in
-which lg rises at 0.2 us and falls at 2.2 us. The gain step is the high-gain
+output is ``runs/lowgain/record.txt``. Every block is extracted from its
+drawing, lna_core with wire resistance and capacitance and the other four,
+gain_switch among them, with wire capacitance and their fingers merged
+(``doc/layout.rst``, section Netlists for simulation). The lowgain bench
+runs .ac and .noise, the lowgain_iip3 bench two tones at 1.00 and 1.02 GHz
+at -30 and -20 dBm each with a floor check, and the lowgain_settle bench a
+transient in which lg rises at 0.2 us and falls at 2.2 us. The gain step is the high-gain
 gain less the low-gain gain at the same corner, both from the lowgain bench.
 
 =============================  ===========  ======  ========  =========  =========  ========
 figure                         limit        tt      slow_hot  slow_cold  fast_cold  fast_hot
 =============================  ===========  ======  ========  =========  =========  ========
-gain step (dB)                 8 to 12      10.32   10.60     10.69      9.76       9.56
-gain with lg high (dB)                      4.05    3.38      3.37       4.82       4.31
-S11, 0.8 to 1.2 GHz (dB)       at most -8   -16.6   -15.8     -15.9      -14.6      -15.2
-least Re(Zin) to 10 GHz (ohm)  above 0      0.573   0.538     0.528      0.623      0.646
-Re(Zin) at 1 GHz, diff (ohm)                62.3    60.8      60.9       62.5       63.5
-IIP3, -30 dBm tones (dBm)      at least 5   12.91   7.01      8.49       11.52      7.69
-IIP3, -20 dBm tones (dBm)                   13.73   6.62      8.11       11.97      7.02
-noise figure (dB)                           7.34    8.20      7.17       6.52       7.60
+gain step (dB)                 8 to 12      9.81    9.98      10.08      9.35       9.15
+gain with lg high (dB)                      3.55    2.91      2.89       4.27       3.78
+S11, 0.8 to 1.2 GHz (dB)       at most -8   -16.7   -15.8     -15.9      -14.7      -15.3
+least Re(Zin) to 10 GHz (ohm)  above 0      0.573   0.537     0.527      0.621      0.646
+Re(Zin) at 1 GHz, diff (ohm)                62.5    60.8      61.0       62.8       63.8
+IIP3, -30 dBm tones (dBm)      at least 5   13.26   6.46      7.59       12.76      7.38
+IIP3, -20 dBm tones (dBm)                   12.83   6.17      7.29       13.18      6.84
+noise figure (dB)                           7.52    8.37      7.33       6.70       7.79
 bias settling after lg (us)    at most 1    0       0         0          0          0
-largest bias excursion (mV)                 1.83    1.24      1.28       2.38       1.39
+largest bias excursion (mV)                 5.61    4.02      3.93       6.64       3.98
 =============================  ===========  ======  ========  =========  =========  ========
 
-The bias nodes vb1, vb2 and vbf move by at most 2.4 mV when lg changes,
+The bias nodes vb1, vb2 and vbf move by at most 6.6 mV when lg changes,
 because the shunt carries no DC current and the keepers draw only the 8 uA
 of the terminal bias resistors, so the settling figure is zero at every
 corner. The noise figure is a small-signal .noise result with the port at
@@ -111,9 +112,10 @@ Open items
 ----------
 
 The architecture's pin table asks at least +8 dBm of IIP3 from -20 dBm tones
-at every corner. That is met at tt, slow_cold and fast_cold (6.62 dBm at
-slow_hot, 7.02 dBm at fast_hot), and no row holds it. The -30 dBm figure
-that row lowgain_iip3 holds is met with at least 2.0 dB to spare.
+at every corner. That is met at tt and fast_cold (6.17 dBm at slow_hot,
+7.29 dBm at slow_cold and 6.84 dBm at fast_hot), and no row holds it. The
+-30 dBm figure that row lowgain_iip3 holds is met with at least 1.4 dB to
+spare.
 
 With lg low the switch's junctions and the capacitors' bottom plates load
 the drains, so the high-gain figures move. At typical they change as

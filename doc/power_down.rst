@@ -122,7 +122,8 @@ Results
 -------
 
 From ``make powerdown-record`` (``runs/powerdown/record.txt``, commit
-71ea39b, run folder ``build/powerdown/run``):
+03b38a0, run folder ``build/powerdown/run``), with every block extracted
+from its drawing (``doc/layout.rst``, section Netlists for simulation):
 
 .. list-table::
    :header-rows: 1
@@ -133,28 +134,28 @@ From ``make powerdown-record`` (``runs/powerdown/record.txt``, commit
      - wake-up, first rise (us)
      - wake-up, second rise (us)
    * - tt
-     - 0.257
-     - 0.334
-     - 0.31
+     - 0.289
+     - 0.385
+     - 0.21
      - 0.31
    * - slow_hot
-     - 0.202
-     - 0.275
-     - 0.51
-     - 0.51
+     - 0.234
+     - 0.338
+     - 0.41
+     - 0.41
    * - slow_cold
-     - 0.127
-     - 0.220
-     - 0.51
-     - 0.51
+     - 0.123
+     - 0.258
+     - 0.31
+     - 0.41
    * - fast_cold
-     - 0.393
-     - 0.466
+     - 0.430
+     - 0.507
      - 0.21
      - 0.21
    * - fast_hot
-     - 1.636
-     - 1.625
+     - 1.646
+     - 1.677
      - 0.31
      - 0.31
 
