@@ -284,10 +284,11 @@ The DC levels and sink margins come from ``make operating-point``
 (``doc/operating_point.rst`` and ``runs/op/``), the output resistance from
 the model bench's ac run (``make model-record``, ``runs/model/record.txt``,
 commit 80a0a5e, every block extracted), the real part of the differential
-output impedance at 1 GHz with the input quiet. The side-to-side DC offset was not run in the project's benches. The
-review of the follower rework ran the buffer alone over 20 mismatch seeds
-at typical in a scratch deck that is not kept, and read a sigma of 1.9 mV
-between the outputs and 9.4 mV on their common level.
+output impedance at 1 GHz with the input quiet. The side-to-side DC offset
+was not run in the project's benches. The review of the follower rework ran
+the buffer alone over 20 mismatch seeds at typical in a scratch deck that is
+not kept, and read a sigma of 1.9 mV between the outputs and 9.4 mV on their
+common level.
 
 Trim
 ----
@@ -643,8 +644,8 @@ corners-record`` (``runs/corners/iip3.txt``, commit 03b38a0) and the model
 rows from ``make model-record`` (``runs/model/record.txt``, commit 80a0a5e,
 whose circuits and layouts are those of 03b38a0), both with every block
 extracted from its drawing. The noise figure at slow_hot is the extracted
-core with ``rfmode=0``; ``make nf-rfmode`` (``runs/nf_rfmode/slow_hot.txt``) gives
-4.03 dB for the schematic core and 4.61 dB with the kit's RF form
+core with ``rfmode=0``; ``make nf-rfmode`` (``runs/nf_rfmode/slow_hot.txt``)
+gives 4.03 dB for the schematic core and 4.61 dB with the kit's RF form
 (``rfmode=1``) on M1 and M2, which bounds the gate resistance that the
 extraction leaves out (Gate resistance of the input pair).
 

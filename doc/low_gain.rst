@@ -79,8 +79,9 @@ gain_switch among them, with wire capacitance and their fingers merged
 (``doc/layout.rst``, section Netlists for simulation). The lowgain bench
 runs .ac and .noise, the lowgain_iip3 bench two tones at 1.00 and 1.02 GHz
 at -30 and -20 dBm each with a floor check, and the lowgain_settle bench a
-transient in which lg rises at 0.2 us and falls at 2.2 us. The gain step is the high-gain
-gain less the low-gain gain at the same corner, both from the lowgain bench.
+transient in which lg rises at 0.2 us and falls at 2.2 us. The gain step is
+the high-gain gain less the low-gain gain at the same corner, both from the
+lowgain bench.
 
 =============================  ===========  ======  ========  =========  =========  ========
 figure                         limit        tt      slow_hot  slow_cold  fast_cold  fast_hot
