@@ -1,6 +1,6 @@
 # Recorded runs
 
-Each record is made by one make target from the project root. It names that target on its first line (`command: make ...`) and on its second line the commit it ran on (`commit: ...`), marked `with changes` when circuit, bench, layout, model or signoff files differed from that commit. The curves under `curves/` carry both in one comment line. Records of benches run through signoff use the extracted lna_core once `make layout` has built it, with the other blocks as schematic. The records of tools that build their own decks (coefficients, trim, operating point, cancellation) use the schematic. A record is rewritten whole by its target, failures included.
+Each record is made by one make target from the project root. It names that target on its first line (`command: make ...`) and on its second line the commit it ran on (`commit: ...`), marked `with changes` when circuit, bench, layout, model or signoff files differed from that commit. The curves under `curves/` carry both in one comment line. Records of benches run through signoff use every block extracted from its drawing once `make layout` has built it (lna_core with wire resistance, the other blocks with wire capacitance and their fingers merged); records made before the blocks were drawn used the extracted core and the other blocks as schematic, as their commits show. The records of tools that build their own decks (coefficients, trim, operating point, cancellation) use the schematic. A record is rewritten whole by its target, failures included.
 
 | record | target | contents |
 |---|---|---|
