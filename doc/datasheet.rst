@@ -830,16 +830,14 @@ Headroom at 1.2 V
 The reference runs at 1.2 V. DAUNT must also hold at 1.08 V, where the load
 drop, M2 and M1 share what the supply leaves. The constant-gm bias holds
 gm RL, so the pair current and the load drop rise with temperature, and at
-fast_hot (ff, 1.08 V, 85 C) the drains sit only 0.147 V above both
-saturation voltages. The cascode bias was changed to give M2 the margin
-that M1 did not use (M1 now 60 mV above vdsat). Two items stay open because
-of this budget (Cascode headroom):
-
-- cascode_margin, M2's margin at the two-tone trough, best 0.013 V at
-  fast_hot against 0.05 V
-- the trim centre, because with M1 at its new drain voltage the drains'
-  IIP3 peaks at the lowest code, and moving the range there takes the noise
-  figure at slow_hot over its limit
+fast_hot (ff, 1.08 V, 85 C) the drains sit only about 0.15 V above both
+saturation voltages. The cascode bias holds M1's drain at half of the
+drain's DC level, so M1 and M2 share that room by ratio (Cascode headroom).
+One item stays open because of this budget: cascode_margin, M2's margin at
+the two-tone trough, best 0.028 V at fast_hot against 0.05 V
+(``runs/corners/iip3.txt``, every block extracted). Pin codes 100, 101 and
+110 hold it there but take the noise figure at slow_hot over its limit
+(Trim).
 
 Verilog-A model
 ---------------
