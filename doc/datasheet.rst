@@ -122,22 +122,24 @@ allowed, and the tables below give the time it takes.
    * - high
      - low or open
      - high gain, the specified mode
-     - 14.37
-     - 3.73
-     - 9.35
-     - 5.76 mA
+     - 13.52
+     - 3.83
+     - 10.64
+     - 5.78 mA
    * - high
      - high
      - low gain
      - 3.55
      - 7.52
      - 13.26
-     - 5.76 mA
+     - 5.78 mA
 
 In low gain the switch's keepers draw about 16 uA more, under the supply
 current's resolution here. The gain is from the pins to the outputs, the
 noise figure is the small-signal .noise result, and IIP3 is referred to the
-available power of the 100 ohm port, as in Results.
+available power of the 100 ohm port, as in Results. The high-gain row comes
+from the CI run that Results names, the low-gain row from ``make
+lowgain-record`` (``runs/lowgain/record.txt``, commit 03b38a0).
 
 .. list-table:: Power-down and wake-up at every corner (``make powerdown-record``, ``runs/powerdown/record.txt``, commit 03b38a0)
    :header-rows: 1
@@ -504,9 +506,11 @@ those of the sign-off configuration:
      - 85
      - bcs
 
-Every figure is taken at the default trim code with lna_core extracted with
-wire resistance and capacitance from its layout and cgm_bias, casc_bias,
-sf_buffer and gain_switch as schematic (``signoff run signoff/daunt.toml``).
+Every figure is taken at the default trim code with every block extracted
+from its drawing (``signoff run signoff/daunt.toml``): lna_core with wire
+resistance and capacitance, and cgm_bias, casc_bias, sf_buffer and
+gain_switch with wire capacitance and the fingers of each device merged
+(Layout, section Netlists for simulation).
 The supply current is taken at 1.2 V and 27 C at each process corner.
 
 .. list-table:: Results at typical and at the worst corner
@@ -519,18 +523,18 @@ The supply current is taken at 1.2 V and 27 C at each process corner.
      - status
    * - gain at 1 GHz, pins to outputs (ac)
      - at least 11 dB
-     - 14.37 dB
-     - 13.86 dB (fast_hot)
+     - 13.52 dB
+     - 13.07 dB (slow_hot)
      - met
    * - gain of a tone after a supply ramp (function)
      - at least 11 dB
-     - 14.36 dB
-     - 13.84 dB (fast_hot)
+     - 13.51 dB
+     - 13.05 dB (slow_hot)
      - met
    * - S11, worst from 0.8 to 1.2 GHz
      - at most -8 dB
-     - -16.9 dB
-     - -14.8 dB (fast_cold)
+     - -17.0 dB
+     - -14.9 dB (fast_cold)
      - met
    * - real part of the input impedance, differential and common mode, 10 MHz to 10 GHz
      - at least 0 ohm
@@ -539,88 +543,88 @@ The supply current is taken at 1.2 V and 27 C at each process corner.
      - met
    * - noise figure at 1 GHz (.noise)
      - at most 4.5 dB
-     - 3.73 dB
-     - 4.29 dB (slow_hot)
+     - 3.83 dB
+     - 4.40 dB (slow_hot)
      - met
    * - IIP3, -30 dBm tones at 1.00 and 1.02 GHz, at every corner
      - at least -5 dBm
-     - 9.35 dBm
-     - 2.59 dBm (fast_hot)
+     - 10.64 dBm
+     - 3.64 dBm (fast_hot)
      - met
    * - IIP3 over 8 mismatch samples at tt
      - at least -5 dBm
-     - 6.61 to 10.66 dBm
-     - 6.61 dBm
+     - 8.67 to 16.98 dBm
+     - 8.67 dBm
      - met
    * - IIP3 at typical (stretch)
      - at least +2 dBm
-     - 9.35 dBm
+     - 10.64 dBm
      - not applicable
      - met
    * - IM3 slope, -35 to -25 dBm (``make sweep-record``)
      - 2.7 to 3.3
-     - 3.29
+     - 3.24
      - not applicable
      - met
    * - supply current, 1.2 V and 27 C
      - at most 7.5 mA
-     - 5.76 mA
+     - 5.78 mA
      - 6.64 mA (ff)
      - met
    * - start-up after 1 us and 100 us ramps
      - at most 1 us
      - 0 us
-     - 0 us
+     - 0 us (tt, slow_hot, slow_cold, fast_cold, fast_hot)
      - met
    * - model IIP3 against the transistors, high gain
      - at most 2 dB
-     - 1.16 dB
-     - 1.16 dB (tt)
+     - 1.01 dB
+     - 1.01 dB (tt)
      - met
    * - model_agreement_low: the same in low gain
      - at most 2 dB
-     - 0.17 dB
-     - 0.17 dB (tt)
+     - 0.06 dB
+     - 0.11 dB (fast_cold, fast_hot)
      - met
    * - bias_settle: vb1, vb2 and vbf within 10 mV after the ramps
      - at most 1 us
-     - 0.249 us
-     - 0.524 us (slow_hot)
+     - 0.067 us
+     - 0.165 us (slow_hot)
      - met
    * - loop_margin: phase margin of the vb2 and vbf loops
      - at least 45 deg
-     - 85.6 deg
-     - 84.0 deg (fast_cold)
+     - 66.2 deg
+     - 63.3 deg (fast_cold)
      - met
    * - cascode_margin: M2 vds - vdsat at the two-tone trough
      - at least 0.05 V
-     - 0.130 V
-     - 0.011 V (fast_hot)
+     - 0.147 V
+     - 0.028 V (fast_hot)
      - unmet, pending
    * - buffer_margin: followers and sinks at the two-tone trough
      - at least 0.05 V
      - not judged
-     - 0.115 V (slow_cold)
+     - 0.116 V (slow_cold)
      - met
    * - off_current: supply current with en low
      - at most 10 uA
-     - 0.33 uA
-     - 1.64 uA (fast_hot)
+     - 0.39 uA
+     - 1.68 uA (fast_hot)
      - met
    * - wake_time: tone within 0.5 dB after en rises, twice
      - at most 2 us
      - 0.31 us
-     - 0.51 us (slow_hot, slow_cold)
+     - 0.41 us (slow_hot, slow_cold)
      - met
    * - lowgain_step: gain step in low gain
      - 8 to 12 dB
-     - 10.32 dB
-     - 9.56 dB (fast_hot)
+     - 9.85 dB
+     - 9.18 dB (fast_hot)
      - met
    * - lowgain_s11: S11 in low gain, 0.8 to 1.2 GHz
      - at most -8 dB
-     - -16.6 dB
-     - -14.6 dB (fast_cold)
+     - -16.7 dB
+     - -14.7 dB (fast_cold)
      - met
    * - lowgain_stability: least Re(Zin) in low gain
      - at least 0 ohm
@@ -629,21 +633,21 @@ The supply current is taken at 1.2 V and 27 C at each process corner.
      - met
    * - lowgain_iip3: IIP3 in low gain, -30 dBm tones
      - at least +5 dBm
-     - 12.91 dBm
-     - 7.01 dBm (slow_hot)
+     - 13.07 dBm
+     - 6.92 dBm (slow_hot)
      - met
    * - lowgain_settle: vb1, vb2 and vbf within 10 mV after lg changes
      - at most 1 us
      - 0 us
-     - 0 us
+     - 0 us (tt, slow_hot, slow_cold, fast_cold, fast_hot)
      - met
 
-The figures come from the run folders of the clean-clone CI run that the
-README names, the IIP3 rows and the margins also from ``make
-corners-record`` (``runs/corners/iip3.txt``, commit 03b38a0) and the model
-rows from ``make model-record`` (``runs/model/record.txt``, commit 80a0a5e,
-whose circuits and layouts are those of 03b38a0), both with every block
-extracted from its drawing. The noise figure at slow_hot is the extracted
+The figures come from the run folders of the clean-clone CI run on commit
+1c63409 that the README names. The records ``runs/corners/iip3.txt`` (commit
+03b38a0) and ``runs/model/record.txt`` (commit 80a0a5e) ran on the drawing
+before the last rework of cgm_bias's supply wiring. They read the same
+reference current, but 9.15 dBm at the port at typical where the run above
+reads 10.64 dBm, because the port's products partly cancel. The noise figure at slow_hot is the extracted
 core with ``rfmode=0``; ``make nf-rfmode`` (``runs/nf_rfmode/slow_hot.txt``)
 gives 4.03 dB for the schematic core and 4.61 dB with the kit's RF form
 (``rfmode=1``) on M1 and M2, which bounds the gate resistance that the

@@ -19,37 +19,37 @@ DAUNT is a differential low-noise amplifier IP for a receiver front end near 1 G
 
 ## Results
 
-The datasheet is `doc/datasheet.rst`. Every figure below comes from the sign-off benches at the default trim code (pins at 000), with lna_core extracted with wire resistance and capacitance from its drawn layout (`make layout`) and cgm_bias, casc_bias, sf_buffer and gain_switch as schematic; signoff labels such a mixed run "met on the schematic". The corners are tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, resistors and capacitors wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast_cold (ff, 1.32 V, -20 C, bcs) and fast_hot (ff, 1.08 V, 85 C, bcs). The supply current is taken at 1.2 V and 27 C at each process corner. The figures were read from the run folders of the clean-clone CI run named under Setup and test; the model rows agree with `make model-record` and the IIP3 rows with `make corners-record` (`runs/corners/iip3.txt`), both on commit fb2f236, the same circuit.
+The datasheet is `doc/datasheet.rst`. Every figure below comes from the sign-off benches at the default trim code (pins at 000), with every block extracted from its drawing (`make layout`): lna_core with wire resistance and capacitance, and cgm_bias, casc_bias, sf_buffer and gain_switch with wire capacitance and the fingers of each device merged (Drawn IP, below). The corners are tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, resistors and capacitors wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast_cold (ff, 1.32 V, -20 C, bcs) and fast_hot (ff, 1.08 V, 85 C, bcs). The supply current is taken at 1.2 V and 27 C at each process corner. The figures were read from the run folders of the clean-clone CI run on commit 1c63409 named under Setup and test.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | fast_hot | status |
 |---|---|---|---|---|---|---|---|
-| gain, tone after a supply ramp (function, transient) | at least 11 dB | 14.36 | 13.96 | 14.06 | 14.57 | 13.84 | met |
-| gain at 1 GHz, pins to outputs (ac) | at least 11 dB | 14.37 | 13.98 | 14.07 | 14.58 | 13.86 | met |
-| S11, worst from 0.8 to 1.2 GHz | at most -8 dB | -16.9 | -15.6 | -15.8 | -14.8 | -15.5 | met |
+| gain, tone after a supply ramp (function, transient) | at least 11 dB | 13.51 | 13.05 | 13.14 | 13.77 | 13.07 | met |
+| gain at 1 GHz, pins to outputs (ac) | at least 11 dB | 13.52 | 13.07 | 13.16 | 13.78 | 13.09 | met |
+| S11, worst from 0.8 to 1.2 GHz | at most -8 dB | -17.0 | -15.6 | -15.7 | -14.9 | -15.6 | met |
 | real part of the input impedance, least of differential and common mode from 10 MHz to 10 GHz | at least 0 ohm | 0.57 | 0.54 | 0.53 | 0.62 | 0.65 | met |
-| noise figure at 1 GHz (.noise, small-signal) | at most 4.5 dB | 3.73 | 4.29 | 3.46 | 3.30 | 4.19 | met |
-| IIP3, -30 dBm tones at 1.00 and 1.02 GHz, at every corner | at least -5 dBm | 9.35 | 4.40 | 7.54 | 13.78 | 2.59 | met |
-| IIP3 over 8 mismatch samples at tt | at least -5 dBm | 6.61 to 10.66 | | | | | met |
-| IIP3 goal at typical (stretch) | at least +2 dBm | 9.35 | | | | | met |
-| IM3 slope, -35 to -25 dBm | 2.7 to 3.3 | 3.29 | | | | | met |
-| supply current, 1.2 V and 27 C | at most 7.5 mA | 5.76 | 4.84 | 4.84 | 6.64 | 6.64 | met |
+| noise figure at 1 GHz (.noise, small-signal) | at most 4.5 dB | 3.83 | 4.40 | 3.56 | 3.39 | 4.29 | met |
+| IIP3, -30 dBm tones at 1.00 and 1.02 GHz, at every corner | at least -5 dBm | 10.64 | 5.30 | 8.52 | 14.82 | 3.64 | met |
+| IIP3 over 8 mismatch samples at tt | at least -5 dBm | 8.67 to 16.98 |  |  |  |  | met |
+| IIP3 goal at typical (stretch) | at least +2 dBm | 10.64 |  |  |  |  | met |
+| IM3 slope, -35 to -25 dBm | 2.7 to 3.3 | 3.24 |  |  |  |  | met |
+| supply current, 1.2 V and 27 C | at most 7.5 mA | 5.78 | 4.87 | 4.87 | 6.64 | 6.64 | met |
 | start-up after 1 us and 100 us ramps | at most 1 us | 0 | 0 | 0 | 0 | 0 | met |
-| model IIP3 against the transistors, high gain | at most 2 dB | 1.16 | 0.93 | 0.99 | 1.13 | 0.74 | met |
-| bias nodes within 10 mV after the ramps (project row) | at most 1 us | 0.249 | 0.524 | 0.485 | 0.064 | 0.077 | met |
-| phase margin of the vb2 and vbf loops (project row) | at least 45 deg | 85.6 | 88.8 | 88.7 | 84.0 | 86.0 | met |
-| M2 above vdsat at the two-tone trough (project row) | at least 0.05 V | 0.130 | 0.071 | 0.156 | 0.196 | 0.011 | unmet, pending |
-| buffer devices above vdsat at the two-tone trough (project row) | at least 0.05 V | | 0.136 | 0.115 | | | met |
-| model gain (project row, the model fault's row) | at least 11 dB | 14.37 | 13.98 | 14.07 | 14.58 | 13.86 | met |
-| supply current with en low, from a transient (project row) | at most 10 uA | 0.33 | 0.28 | 0.22 | 0.47 | 1.64 | met |
-| wake-up after en rises, tone within 0.5 dB, twice (project row) | at most 2 us | 0.31 | 0.51 | 0.51 | 0.21 | 0.31 | met |
-| low gain: gain step under high gain (project row) | 8 to 12 dB | 10.32 | 10.60 | 10.69 | 9.76 | 9.56 | met |
-| low gain: S11, 0.8 to 1.2 GHz (project row) | at most -8 dB | -16.6 | -15.8 | -15.9 | -14.6 | -15.2 | met |
+| model IIP3 against the transistors, high gain | at most 2 dB | 1.01 | 0.73 | 0.87 | 0.88 | 0.65 | met |
+| bias nodes within 10 mV after the ramps (project row) | at most 1 us | 0.067 | 0.165 | 0.133 | 0.000 | 0.006 | met |
+| phase margin of the vb2 and vbf loops (project row) | at least 45 deg | 66.2 | 72.0 | 75.8 | 63.3 | 67.2 | met |
+| M2 above vdsat at the two-tone trough (project row) | at least 0.05 V | 0.147 | 0.086 | 0.170 | 0.215 | 0.028 | unmet, pending |
+| buffer devices above vdsat at the two-tone trough (project row) | at least 0.05 V |  | 0.138 | 0.116 |  |  | met |
+| model gain (project row, the model fault's row) | at least 11 dB | 13.52 | 13.07 | 13.16 | 13.78 | 13.09 | met |
+| supply current with en low, from a transient (project row) | at most 10 uA | 0.39 | 0.35 | 0.26 | 0.51 | 1.68 | met |
+| wake-up after en rises, tone within 0.5 dB, twice (project row) | at most 2 us | 0.31 | 0.41 | 0.41 | 0.21 | 0.31 | met |
+| low gain: gain step under high gain (project row) | 8 to 12 dB | 9.85 | 10.04 | 10.13 | 9.38 | 9.18 | met |
+| low gain: S11, 0.8 to 1.2 GHz (project row) | at most -8 dB | -16.7 | -15.8 | -15.9 | -14.7 | -15.3 | met |
 | low gain: least real part of the input impedance to 10 GHz (project row) | at least 0 ohm | 0.57 | 0.54 | 0.53 | 0.62 | 0.65 | met |
-| low gain: IIP3, -30 dBm tones (project row) | at least +5 dBm | 12.91 | 7.01 | 8.49 | 11.52 | 7.69 | met |
+| low gain: IIP3, -30 dBm tones (project row) | at least +5 dBm | 13.07 | 6.92 | 8.64 | 12.09 | 7.56 | met |
 | low gain: vb1, vb2 and vbf within 10 mV after lg changes (project row) | at most 1 us | 0 | 0 | 0 | 0 | 0 | met |
-| low gain: model IIP3 against the transistors (project row) | at most 2 dB | 0.17 | 0.07 | 0.08 | 0.10 | 0.14 | met |
+| low gain: model IIP3 against the transistors (project row) | at most 2 dB | 0.06 | 0.06 | 0.06 | 0.11 | 0.11 | met |
 
-The verdict is SIGNOFF OPEN, because the cascode margin at fast_hot stands in `signoff/pending`, unmet after three recorded attempts. At the default code the drains' IIP3 is set by the cancellation wherever the supply and corner leave M1 its room: 13.22 dBm at typical, 12.39 at slow_cold and 12.60 at fast_cold, with the trim's maximum one code away (`runs/trim_report/tt.txt`). The port then follows the follower buffer, which costs 3.9 to 4.8 dB there and gives 1.2 dB back at fast_cold. At slow_hot (5.64 dBm at the drains) and fast_hot (2.76 dBm) IIP3 is set by headroom: the drains sit about 0.15 V above both saturation voltages at fast_hot, and the cascode keeps 11 mV at the two-tone trough against the 50 mV asked for (`doc/headroom.rst`). The noise figure at slow_hot, 4.29 dB, is 0.21 dB from its limit, and the IM3 slope at typical, 3.29, lies 0.01 under the top of its range, because the products near the cancellation do not grow exactly with the cube of the level. The cross-coupling ratio A is 0.80 at typical. The planted start-up fault (`signoff/faults/startup.patch`), the planted power-down fault (`signoff/faults/powerdown_injector.patch`, the start-up injector left running while en is low) and the planted coupling fault of the model (`signoff/faults/model_coupling.patch`) are caught. In low gain IIP3 from -20 dBm tones reads 13.73, 6.62, 8.11, 11.97 and 7.02 dBm at the five corners, so it stays above +8 dBm only at tt, slow_cold and fast_cold. The 1 dB compression point and the reverse isolation are in the datasheet (`make compression`, `make isolation`). The supply current at the crossing ff, 1.32 V and 85 C reads 7.54 mA, over the 7.5 mA that the specification holds at 1.2 V and 27 C; it is listed in `signoff/pending`.
+The verdict is SIGNOFF OPEN, because the cascode margin at fast_hot stands in `signoff/pending`, unmet after three recorded attempts. At the default code the drains' IIP3 reads 13.40 dBm at typical, 10.87 at slow_cold and 11.50 at fast_cold, where the cancellation sets it, and 6.75 dBm at slow_hot and 3.85 dBm at fast_hot, where headroom sets it: at fast_hot the drains sit about 0.15 V above both saturation voltages, and the cascode keeps 28 mV at the two-tone trough against the 50 mV asked for (`doc/headroom.rst`). The port follows the follower buffer, whose own products partly cancel the drains' at typical and fast_cold. The noise figure at slow_hot, 4.40 dB, is 0.10 dB from its limit, 0.11 dB more than before the blocks were drawn, and the gain lost 0.8 to 0.9 dB, most of it to the drawn buffer and gain switch (`doc/layout.rst`). The cross-coupling ratio A is 0.80 at typical. The planted start-up fault (`signoff/faults/startup.patch`), the planted power-down fault (`signoff/faults/powerdown_injector.patch`, the start-up injector left running while en is low) and the planted fault of the model (`signoff/faults/lg_tied.patch`, the gain switch's lg bus tied to vdd) change the drawing and the schematic alike, rebuild the layout and are caught. In low gain IIP3 from -20 dBm tones reads 12.83, 6.17, 7.29, 13.18 and 6.84 dBm at the five corners (`runs/lowgain/record.txt`), so it stays above +8 dBm only at tt and fast_cold. The 1 dB compression point and the reverse isolation are in the datasheet (`make compression`, `make isolation`). The supply current at the crossing ff, 1.32 V and 85 C reads 7.52 mA, over the 7.5 mA that the specification holds at 1.2 V and 27 C; it is listed in `signoff/pending`.
 
 ### Drawn IP
 
@@ -63,24 +63,24 @@ In `signoff/daunt.toml` every row runs with all five blocks extracted. The core 
 
 ### Trim
 
-The trim pins carry a signed offset from the default code. The top bit is inverted inside cgm_bias, so pins at 000, or left open, give the default, and a weak pull-down holds each open pin at 0 (`make open-pins` records the noise figure and start-up at slow_hot with the pins driven to 000 and left open, `runs/open_pins/slow_hot.txt`). `make trim-report` records at every code IIP3 and the small-signal noise figure at typical, the noise figure at slow_hot and the cascode margin and IIP3 at fast_hot (`runs/trim_report/tt.txt`, extracted core, commit fb2f236), and `make trim` the bias (`runs/trim/tt.txt`).
+The trim pins carry a signed offset from the default code. The top bit is inverted inside cgm_bias, so pins at 000, or left open, give the default, and a weak pull-down holds each open pin at 0 (`make open-pins` records the noise figure and start-up at slow_hot with the pins driven to 000 and left open, `runs/open_pins/slow_hot.txt`). `make trim-report` records at every code IIP3 and the small-signal noise figure at typical, the noise figure at slow_hot and the cascode margin and IIP3 at fast_hot (`runs/trim_report/tt.txt`, every block extracted, commit 8bc9c47), and `make trim` the bias (`runs/trim/tt.txt`).
 
 | pin code | offset | vb1 (V) | IIP3 at the port, tt (dBm) | IIP3 at the drains, tt (dBm) | NF, tt (dB) | NF, slow_hot (dB) | cascode margin, fast_hot (V) | IIP3 at the port, fast_hot (dBm) |
 |---|---|---|---|---|---|---|---|---|
-| 100 | -4 | 0.5627 | 9.24 | 6.94 | 4.13 | 4.71 | 0.084 | 8.80 |
-| 101 | -3 | 0.5695 | 12.59 | 8.55 | 4.01 | 4.59 | 0.065 | 6.67 |
-| 110 | -2 | 0.5761 | 17.29 | 10.66 | 3.90 | 4.47 | 0.046 | 5.11 |
-| 111 | -1 | 0.5823 | 11.63 | 13.88 | 3.81 | 4.38 | 0.028 | 3.78 |
-| 000 (default) | 0 | 0.5884 | 9.35 | 13.22 | 3.73 | 4.29 | 0.011 | 2.59 |
-| 001 | +1 | 0.5942 | 7.88 | 10.43 | 3.65 | 4.21 | -0.006 | 1.48 |
-| 010 | +2 | 0.5999 | 6.74 | 8.57 | 3.58 | 4.15 | -0.022 | 0.44 |
-| 011 | +3 | 0.6054 | 5.78 | 7.14 | 3.52 | 4.09 | -0.037 | -0.54 |
+| 100 | -4 | 0.5627 | 9.61 | 6.70 | 4.26 | 4.86 | 0.099 | 9.22 |
+| 101 | -3 | 0.5695 | 12.49 | 8.12 | 4.14 | 4.73 | 0.081 | 7.23 |
+| 110 | -2 | 0.5761 | 13.84 | 9.80 | 4.03 | 4.61 | 0.063 | 5.78 |
+| 111 | -1 | 0.5823 | 10.98 | 11.86 | 3.93 | 4.51 | 0.045 | 4.59 |
+| 000 (default) | 0 | 0.5884 | 9.15 | 13.57 | 3.85 | 4.42 | 0.028 | 3.52 |
+| 001 | +1 | 0.5942 | 7.92 | 12.41 | 3.77 | 4.35 | 0.012 | 2.52 |
+| 010 | +2 | 0.5999 | 6.97 | 10.22 | 3.70 | 4.28 | -0.004 | 1.56 |
+| 011 | +3 | 0.6054 | 6.17 | 8.65 | 3.64 | 4.22 | -0.019 | 0.62 |
 
-The drains' IIP3 at typical has its maximum at offset -1 (13.88 dBm), next to the default (13.22 dBm), and falls on both sides, so the trim moves vb1 across the cancellation. The port peaks at offset -2, where the follower buffer's own products partly cancel the drains'. Codes 110 to 011 (offsets -2 to +3) hold every row of the specification that the report runs: the noise figure at slow_hot is 4.47 dB at offset -2 and passes 4.5 dB at offsets -3 and -4 (4.59 and 4.71 dB), and IIP3 stays above -5 dBm at fast_hot at every code. The project's cascode margin holds at fast_hot only at offsets -4 and -3, which break the noise figure, so no code holds both. The report ran IIP3 at typical and fast_hot and the noise figure at typical and slow_hot at every code; the other rows were run at the default code only.
+The drains' IIP3 at typical has its maximum at the default code (13.57 dBm) and falls on both sides, so the trim moves vb1 across the cancellation. The port peaks at offset -2, where the follower buffer's own products partly cancel the drains'. Codes 000 to 011 (offsets 0 to +3) hold every row of the specification that the report runs: the noise figure at slow_hot is 4.42 dB at the default code and passes 4.5 dB at offsets -1 to -4 (4.51 to 4.86 dB), and IIP3 stays above -5 dBm at fast_hot at every code. The project's cascode margin holds at fast_hot only at offsets -4 to -2, which break the noise figure, so no code holds both. The report ran IIP3 at typical and fast_hot and the noise figure at typical and slow_hot at every code; the other rows were run at the default code only. It ran on the drawing of commit 8bc9c47, before the last rework of the constant-gm bias's supply wiring, after which the sign-off run reads the same reference current, 13.40 dBm at the drains and 10.64 dBm at the port at typical.
 
 ## Open items
 
-`signoff/pending` lists what is not met, and CI prints it with every run: the cascode margin at fast_hot (unmet after three recorded attempts, best 0.028 V at the default code with every block extracted) and the supply current at the crossing ff, 1.32 V, 85 C (7.52 mA). In low gain IIP3 from -20 dBm tones stays above +8 dBm at two corners of five (`runs/lowgain/record.txt`), and no row holds it. The constant-gm bias's wire resistance still moves vbf by 3 mV and the supply current by 1.2 % at typical, which the rows of `signoff/daunt.toml` leave out, as they leave out the buffer's 0.12 dB. The reviews' items that were not run are listed in `doc/design_review.rst`. Every record under `runs/` names the command and the commit that made it. The records of `make trim-report`, `crossings`, `compression`, `isolation`, `lowgain-record`, `powerdown-record`, `curves-record`, `sweep-record`, `noise-record`, `open-pins`, `model-record` and `corners-record` ran on the drawn IP before the last rework of the constant-gm bias's supply wiring, which moved its capacitance-only netlist and no bias node by more than 1 mV; the schematic studies (`coefficients`, `trim`, `operating-point`, `cancellation`, `shunt-scan`, `prediction`, `port-gap`, `nf-rfmode`) were not rerun on it.
+`signoff/pending` lists what is not met, and CI prints it with every run: the cascode margin at fast_hot (unmet after three recorded attempts, best 0.028 V at the default code with every block extracted) and the supply current at the crossing ff, 1.32 V, 85 C (7.52 mA). In low gain IIP3 from -20 dBm tones stays above +8 dBm at two corners of five (`runs/lowgain/record.txt`), and no row holds it. The constant-gm bias's wire resistance still moves vbf by 3 mV and the supply current by 1.2 % at typical, which the rows of `signoff/daunt.toml` leave out, as they leave out the buffer's 0.12 dB. The reviews' items that were not run are listed in `doc/design_review.rst`. Every record under `runs/` names the command and the commit that made it. The records of `make trim-report`, `crossings`, `compression`, `isolation`, `lowgain-record`, `powerdown-record`, `curves-record`, `sweep-record`, `noise-record`, `open-pins`, `model-record` and `corners-record` ran on the drawn IP before the last rework of the constant-gm bias's supply wiring. The sign-off run after it reads the same reference current and 13.40 against 13.57 dBm at the drains at typical, but 10.64 against 9.15 dBm at the port, whose products partly cancel; those records were not rerun. the schematic studies (`coefficients`, `trim`, `operating-point`, `cancellation`, `shunt-scan`, `prediction`, `port-gap`, `nf-rfmode`) were not rerun on it.
 
 ## Setup and test
 
