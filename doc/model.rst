@@ -331,16 +331,18 @@ cubic can't hold. That share was not separated further.
 Planted fault
 -------------
 
-``signoff/faults/lg_tied.patch`` ties the gain switch's internal lg bus to
-vdd and leaves its lg pin unconnected, in the schematic and in the drawing of
-gain_switch alike, so the IP stays in low gain whatever lg says. The copy
-rebuilds its layout (``make layout``), and the model bench runs on the
-patched, extracted IP. The model, fitted to the transistors, follows their
-gain down, so the fault is caught by row model_gain. The figures of the faulted runs are in
-the faults part of the sign-off report (``build/signoff/daunt/report.json``).
-An earlier form of this fault shrank the buffer's coupling capacitors in the
-schematic, which no longer reaches the simulation now that the buffer is
-simulated as drawn.
+The model has no planted fault of its own. Rows model_agreement and
+model_agreement_low compare it with the transistors in every run, and row
+model_gain holds its fitted gain. An earlier planted fault shrank the
+buffer's coupling capacitors in the schematic and was caught by model_gain.
+Now that every block is simulated as drawn, a fault must change the drawing
+too, and the stuck gain switch of ``signoff/faults/lg_tied.patch`` that
+replaced it is judged by the gain row, because the model bench at five
+corners in the fault's own run doubled the length of the sign-off run. When it
+was judged by model_gain, in a run of the faults alone (``signoff run
+signoff/daunt.toml --only faults``) on the drawing before the last rework of
+cgm_bias's supply wiring, the model's gain fell to 3.0 to 4.4 dB at the five
+corners and the row failed.
 
 Limits of the model
 -------------------

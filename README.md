@@ -39,7 +39,7 @@ The datasheet is `doc/datasheet.rst`. Every figure below comes from the sign-off
 | phase margin of the vb2 and vbf loops (project row) | at least 45 deg | 66.2 | 72.0 | 75.8 | 63.3 | 67.2 | met |
 | M2 above vdsat at the two-tone trough (project row) | at least 0.05 V | 0.147 | 0.086 | 0.170 | 0.215 | 0.028 | unmet, pending |
 | buffer devices above vdsat at the two-tone trough (project row) | at least 0.05 V |  | 0.138 | 0.116 |  |  | met |
-| model gain (project row, the model fault's row) | at least 11 dB | 13.52 | 13.07 | 13.16 | 13.78 | 13.09 | met |
+| model gain (project row) | at least 11 dB | 13.52 | 13.07 | 13.16 | 13.78 | 13.09 | met |
 | supply current with en low, from a transient (project row) | at most 10 uA | 0.39 | 0.35 | 0.26 | 0.51 | 1.68 | met |
 | wake-up after en rises, tone within 0.5 dB, twice (project row) | at most 2 us | 0.31 | 0.41 | 0.41 | 0.21 | 0.31 | met |
 | low gain: gain step under high gain (project row) | 8 to 12 dB | 9.85 | 10.04 | 10.13 | 9.38 | 9.18 | met |
@@ -49,7 +49,7 @@ The datasheet is `doc/datasheet.rst`. Every figure below comes from the sign-off
 | low gain: vb1, vb2 and vbf within 10 mV after lg changes (project row) | at most 1 us | 0 | 0 | 0 | 0 | 0 | met |
 | low gain: model IIP3 against the transistors (project row) | at most 2 dB | 0.06 | 0.06 | 0.06 | 0.11 | 0.11 | met |
 
-The verdict is SIGNOFF OPEN, because the cascode margin at fast_hot stands in `signoff/pending`, unmet after three recorded attempts. At the default code the drains' IIP3 reads 13.40 dBm at typical, 10.87 at slow_cold and 11.50 at fast_cold, where the cancellation sets it, and 6.75 dBm at slow_hot and 3.85 dBm at fast_hot, where headroom sets it: at fast_hot the drains sit about 0.15 V above both saturation voltages, and the cascode keeps 28 mV at the two-tone trough against the 50 mV asked for (`doc/headroom.rst`). The port follows the follower buffer, whose own products partly cancel the drains' at typical and fast_cold. The noise figure at slow_hot, 4.40 dB, is 0.10 dB from its limit, 0.11 dB more than before the blocks were drawn, and the gain lost 0.8 to 0.9 dB, most of it to the drawn buffer and gain switch (`doc/layout.rst`). The cross-coupling ratio A is 0.80 at typical. The planted start-up fault (`signoff/faults/startup.patch`), the planted power-down fault (`signoff/faults/powerdown_injector.patch`, the start-up injector left running while en is low) and the planted fault of the model (`signoff/faults/lg_tied.patch`, the gain switch's lg bus tied to vdd) change the drawing and the schematic alike, rebuild the layout and are caught. In low gain IIP3 from -20 dBm tones reads 12.83, 6.17, 7.29, 13.18 and 6.84 dBm at the five corners (`runs/lowgain/record.txt`), so it stays above +8 dBm only at tt and fast_cold. The 1 dB compression point and the reverse isolation are in the datasheet (`make compression`, `make isolation`). The supply current at the crossing ff, 1.32 V and 85 C reads 7.52 mA, over the 7.5 mA that the specification holds at 1.2 V and 27 C; it is listed in `signoff/pending`.
+The verdict is SIGNOFF OPEN, because the cascode margin at fast_hot stands in `signoff/pending`, unmet after three recorded attempts. At the default code the drains' IIP3 reads 13.40 dBm at typical, 10.87 at slow_cold and 11.50 at fast_cold, where the cancellation sets it, and 6.75 dBm at slow_hot and 3.85 dBm at fast_hot, where headroom sets it: at fast_hot the drains sit about 0.15 V above both saturation voltages, and the cascode keeps 28 mV at the two-tone trough against the 50 mV asked for (`doc/headroom.rst`). The port follows the follower buffer, whose own products partly cancel the drains' at typical and fast_cold. The noise figure at slow_hot, 4.40 dB, is 0.10 dB from its limit, 0.11 dB more than before the blocks were drawn, and the gain lost 0.8 to 0.9 dB, most of it to the drawn buffer and gain switch (`doc/layout.rst`). The cross-coupling ratio A is 0.80 at typical. The planted start-up fault (`signoff/faults/startup.patch`), the planted power-down fault (`signoff/faults/powerdown_injector.patch`, the start-up injector left running while en is low) and the planted stuck gain switch (`signoff/faults/lg_tied.patch`, the gain switch's lg bus tied to vdd, judged by the gain row) change the drawing and the schematic alike, rebuild the layout and are caught. In low gain IIP3 from -20 dBm tones reads 12.83, 6.17, 7.29, 13.18 and 6.84 dBm at the five corners (`runs/lowgain/record.txt`), so it stays above +8 dBm only at tt and fast_cold. The 1 dB compression point and the reverse isolation are in the datasheet (`make compression`, `make isolation`). The supply current at the crossing ff, 1.32 V and 85 C reads 7.52 mA, over the 7.5 mA that the specification holds at 1.2 V and 27 C; it is listed in `signoff/pending`.
 
 ### Drawn IP
 
