@@ -706,7 +706,10 @@ xtrim_feed to pcascode, fails LVS.
      - 15.19 dB and 14.49 dB
 
 The operating point at slow_cold is found by source stepping, after both
-gmin stepping methods fail.
+gmin stepping methods fail. Because the runs with wire resistance take 4 to 11
+minutes at the cold and fast corners, the configuration's row now runs at tt
+and slow_hot only, while signoff/daunt.toml runs every row at the five
+corners on the capacitance-only netlist.
 
 Wire resistance
 ~~~~~~~~~~~~~~~
