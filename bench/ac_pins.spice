@@ -1,25 +1,7 @@
 * DAUNT ac bench body without the reference-current probe, for the top cell
 * extracted flat and for cgm_bias extracted with wire resistance, where no
 * device keeps its name; it has no title line so that it can be included
-.include bench/fixture.spice
-.include bench/nodeset.spice
-
-xsupply vdd 0 supply_fixed
-xtrim trim2 trim1 trim0 0 trim_default start={vdd}
-xmode en lg 0 mode_pins start={vdd}
-xdut vdd 0 inp inn outp outn trim2 trim1 trim0 en lg daunt_lna
-
-vprobep nodep inp dc 0
-vproben noden inn dc 0
-xinductorp nodep 0 source_inductor
-xinductorn noden 0 source_inductor
-xport nodep noden sp sn port
-vdiffp sp center dc 0 ac 0.5
-vdiffn center sn dc 0 ac 0.5
-vcommon center 0 dc 0 ac 0
-
-xloadp outp 0 mixer_load
-xloadn outn 0 mixer_load
+.include bench/ac_setup.spice
 
 .control
 set num_threads=1
