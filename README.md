@@ -91,7 +91,7 @@ apt-get install -y make tcl
 make test
 ```
 
-`.ci/run` does both. Its last clean-clone run, on commit 8450751, exited 0 in 24 min 9 s of wall time on 8 cores and 157.1 CPU-minutes (user plus system, as `time` printed them): 302 unit tests passed; daunt SIGNOFF OPEN with 24 of its 25 rows met and only the cascode margin failing, as `signoff/pending` lists it, and its three planted faults caught; lna_core, cgm_bias, casc_bias, sf_buffer, gain_switch and the top cell daunt_lna SIGNOFF PASS, with the two layout faults caught by LVS. Its row figures equal those of the clean-clone run on commit 1c63409 that the table gives, whose circuits and layouts are the same (that run took 39 min 50 s and 209.6 CPU-minutes, because its stuck-switch fault was judged by the model bench at five corners and cgm_bias's own row ran with wire resistance at five corners). This paragraph was written after those runs. `make test` runs the Tcl unit tests (`tests/all.tcl`, closing with `N passed, N failed`), builds the layout, runs the rule script on every drawn cell and runs `signoff run` on each configuration in `signoff/`, side by side, printing each run's whole log at the end. `make` alone builds the layout and runs the twelve benches once at typical side by side, one ngspice thread each, printing each bench's line as it ends and one table at the end, so it takes about as long as its longest bench. On the clean clone of commit 8450751 it took 4 min 46 s on 8 cores with nothing else running, and exited 0. `make plots` draws the datasheet's curves from the records under `runs/` and installs Debian's gnuplot-nox when gnuplot is missing; the records come from the targets `trim-report`, `sweep-record`, `curves-record`, `corners-record` and `compression`. The longer records (`make trim-report`, `model-record`, `compression`, `isolation`, `lowgain-record`, `powerdown-record`, `crossings`, `cancellation`) run outside CI and are committed under `runs/` with the command and commit that made them.
+`.ci/run` does both. Its last clean-clone run, on commit f14ed69, exited 0 in 27 min 50 s of wall time on 8 cores and 180.4 CPU-minutes (user plus system, as `time` printed them), 0.4 over the 180 CPU-minutes that CI must stay within; the run before it, on commit 8450751 with the same benches (f14ed69 only moved the ac benches' shared fixture into one file), took 24 min 9 s and 157.1 CPU-minutes. Both gave: 302 unit tests passed; daunt SIGNOFF OPEN with 24 of its 25 rows met and only the cascode margin failing, as `signoff/pending` lists it, and its three planted faults caught; lna_core, cgm_bias, casc_bias, sf_buffer, gain_switch and the top cell daunt_lna SIGNOFF PASS, with the two layout faults caught by LVS. Its row figures equal those of the clean-clone run on commit 1c63409 that the table gives, whose circuits and layouts are the same (that run took 39 min 50 s and 209.6 CPU-minutes, because its stuck-switch fault was judged by the model bench at five corners and cgm_bias's own row ran with wire resistance at five corners). This paragraph was written after those runs. `make test` runs the Tcl unit tests (`tests/all.tcl`, closing with `N passed, N failed`), builds the layout, runs the rule script on every drawn cell and runs `signoff run` on each configuration in `signoff/`, side by side, printing each run's whole log at the end. `make` alone builds the layout and runs the twelve benches once at typical side by side, one ngspice thread each, printing each bench's line as it ends and one table at the end, so it takes about as long as its longest bench. On the clean clone of commit 8450751 it took 4 min 46 s on 8 cores with nothing else running, and exited 0. `make plots` draws the datasheet's curves from the records under `runs/` and installs Debian's gnuplot-nox when gnuplot is missing; the records come from the targets `trim-report`, `sweep-record`, `curves-record`, `corners-record` and `compression`. The longer records (`make trim-report`, `model-record`, `compression`, `isolation`, `lowgain-record`, `powerdown-record`, `crossings`, `cancellation`) run outside CI and are committed under `runs/` with the command and commit that made them.
 
 ## Tools
 
